@@ -1,0 +1,48 @@
+# bluebandsizer flow
+
+SHELL := /bin/bash
+TCLSH ?= tclsh
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+export PDK_ROOT
+export OMP_NUM_THREADS := 1
+
+CELLS := ota
+TIME := scripts/stage
+
+.PHONY: all tables design netlist layout signoff test unit clean
+
+all: tables design netlist layout signoff
+
+# Tables are not built yet; the step stands in signoff/pending
+tables:
+	@echo "tables: bbs tables is not built yet, so nothing is swept"
+
+design:
+	@$(TIME) design $(TCLSH) bin/bbs netlist
+
+netlist: design
+	@mkdir -p build/netlist $(HOME)/.xschem
+	@for cell in $(CELLS); do \
+	  $(TIME) "netlist $$cell" xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    --rcfile $(XSCHEMRC) -o build/netlist -N $$cell.spice xschem/$$cell.sch || exit 1; \
+	  test -s build/netlist/$$cell.spice || { echo "netlist: xschem wrote no build/netlist/$$cell.spice"; exit 1; }; \
+	done
+
+layout:
+	@mkdir -p build/gds
+	@$(TIME) layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null
+	@test -s build/gds/ota.gds || { echo "layout: magic wrote no build/gds/ota.gds"; exit 1; }
+
+signoff: netlist layout
+	@$(TIME) signoff signoff run signoff/chanfilt.toml
+
+unit:
+	@$(TIME) "own tests" $(TCLSH) tests/all.tcl
+
+test: netlist layout unit
+	@$(TIME) signoff signoff run signoff/chanfilt.toml
+
+clean:
+	rm -rf build
