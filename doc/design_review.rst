@@ -1,0 +1,117 @@
+Design review
+=============
+
+The channel filter plan was reviewed twice before design work started, and a later reading of the plan and the specification added two more cases. This page keeps every finding with the case that fails, how it was fixed, and the test or run that covers it. A covering run is marked *run* with its result, or *to come* where the block it needs is not built yet. Every row that is not met stands in ``signoff/pending`` with its figure.
+
+Severity is *high* where the finding would fail a binding row of the specification or sign-off itself, and *medium* where it fails a stretch row or a budget.
+
+Findings of the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 24 7 25 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - OTA DC gain far below 70 dB
+     - With 0.10 V on the input pair and 0.15 V on the pfet source at ss_cold, nlvt gm/gds is 29 and plvt gm/gds 18 (8 to 10 at 85 C). The gain is about 58 dB and the worst atten_615 in the window about 0.75 dB.
+     - high
+     - Headroom goes to gain (pair VDS at least 0.25 V, pfet source at least 0.30 V) and both cascodes are regulated, with a native nfet pair as the nfet-side booster. Predistortion of the element values recovers only 0.07 dB to 0.1 dB, so it stays a trim.
+     - OTA bench rows ``ota_gain``, ``ota_pair_vds`` and ``ota_psrc_vsd`` at every corner (*run*, see below). The study's table of atten_615 against OTA gain is *to come*.
+   * - 2
+     - A linear DAC cannot cover the spread
+     - Iu x (77 + code) spans 1.40 in current and 1.35 in gm, because gm grows as current to the power 0.89. With the code-31 reference and the MIM edge term, no centring passed both ss and ff.
+     - high
+     - Segmented DAC of two coarse mirror-ratio bits and three fine binary bits on an offset of about 70, at least 1.45 in gm, every gm step under 1.3%, and at least 3 codes above the calibrated code at the slowest corner.
+     - Rows ``dac_gm_range``, ``dac_gm_step``, ``dac_monotonic`` and ``ref_headroom`` (*to come*, pending while the bias and DAC cell is not built).
+   * - 3
+     - Doublet gm mismatch of 1.1% to 3%, not 0.5%
+     - The doublet's gm moves about 0.6% per mV of pair offset. With the kit's threshold mismatch at the planned sizes, sigma(gm)/gm is about 1.2%, and 2 of 10 ladder samples failed atten_615.
+     - high
+     - The input stage is a plain pair in weak inversion, whose gm depends on the pair offset only to second order, so sigma(gm) is set by the tail mirror, which is sized for it.
+     - OTA bench row ``ota_gm_sigma`` over 30 fixed-seed mismatch samples (*run*, see below). The 10-sample filter rows are *to come*.
+   * - 4
+     - The planted fault was not caught
+     - With the notch nearest 900 kHz in the L2 branch and the fault in the L4 gyrator, the faulted copy still passed atten_900 after calibration.
+     - high
+     - The study fixes the extraction order, halves each of the twelve gyrator OTAs at every corner after calibration, and plants the one that fails atten_900 by at least 5 dB everywhere.
+     - The ``halved_resonator`` fault entry, which must fail ``spec:atten_900`` (*to come*, pending while the filter is not built).
+   * - 5
+     - Bridge capacitors counted at half value
+     - A capacitor from one side of a node to the same side of another is worth half its value differentially. Mapped at C_k x C_u per side, the notches move to 1197, 1404 and 2328 kHz.
+     - high
+     - Bridge capacitors are drawn at 2 x C_k x C_u per side, and every per-side parasitic (the 1 pF output load among them) counts as half.
+     - A test of the map step against an ngspice run of the passive ladder (*to come* with the map step).
+   * - 6
+     - Linear range of plus and minus 106 mV to 128 mV, not 150 mV
+     - The doublet is compressed by 1.5 dB to 2.4 dB at plus and minus 150 mV at every corner.
+     - medium
+     - The swing is restated from measurement, and C_u is set from the chosen stage's measured compression and noise.
+     - OTA bench stretch row ``ota_compression`` (*run*, see below) and the ``dynamic_range`` row (*to come*).
+   * - 7
+     - CI would take about 140 CPU minutes
+     - A 32-code search at 5 corners and 10 samples, compression by transient bisection and the fault rerun add up to about 140 CPU minutes.
+     - high
+     - The tune bench bisects, compression comes from 2 or 3 short transients, and CI prints a measured time for every stage.
+     - The ``stage NAME SECONDS`` lines of ``make test`` (*run*, see below).
+   * - 8
+     - Temperature drift above 5 kHz with a fixed reference mix
+     - The PTAT fraction that equalises gm at -30 C and 85 C leaves gm 1.08% low at both ends, which moves the 3 dB frequency by 6.6 kHz to 6.9 kHz.
+     - medium
+     - The study predicts drift from the tables and tries a lower inversion level or a curvature term. The stretch row is printed with its best figure while unmet.
+     - The ``temp_drift`` stretch row (*to come* with the filter).
+   * - 9
+     - Excess phase, not DC gain, sets the band edge
+     - With L = 2 um cascodes and booster doublets in the band, arg(gm) at 600 kHz is -1.15 to -1.55 degrees, atten_615 shows 3.5 dB of peaking and the calibration curve is no longer monotonic. A bench of DC gain and booster stability alone passes this OTA.
+     - high
+     - The OTA's first target is its integrator phase error at 600 kHz, between 0.03 degrees of lead and 0.25 degrees of lag at the lowest and highest bias, with L = 0.5 um cascodes and booster doublets above the band. The tune bench checks monotonicity and falls back to a full search.
+     - OTA bench rows ``ota_phase_lo`` and ``ota_phase_hi`` (*run*, see below), and ``cal_full_search`` of the tune bench (*to come*).
+   * - 10
+     - The pfet-side booster has no room at ss_cold
+     - With its well at vdd the pfet cascode gate must sit near 0.05 V at ss_cold. A booster built like the nfet side stops at 0.33 V, the pfet source is left with 0.08 V and the gain falls to 54 dB.
+     - high
+     - The pfet-side booster is level-shifted (an nlvt pair with a source follower), and each pfet cascode sits in its own n-well tied to its source.
+     - OTA bench rows on the booster levels and loop gains at the highest bias (*run*, see below).
+   * - 11
+     - The native booster works only as a reference-driven pair at L = 0.9 um
+     - As a common-source stage the native device holds the cascode source at its own VGS (0.11 V or less). As a pair at L = 0.5 um its loop gain falls to 10.6 dB at ff_hot, and the load's systematic offset leaves the input pair 0.19 V to 0.22 V.
+     - medium
+     - The nfet-side booster is a reference-driven native pair at L = 0.9 um with a mirror load.
+     - OTA bench rows ``ota_pair_vds`` and the nfet booster loop gain at every corner (*run*, see below). The native tables are *to come* with the table step.
+
+Cases from a reading of the plan and the specification
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 24 7 25 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - DAC mismatch can open a gap with no valid code
+     - From code 15 to 16 the coarse bits switch, and the current goes from 1.11 x 77 to 1.24 x 70 units, a gm step of 1.0138 against a window of 1.0154. A mirror branch 1.5% high makes the step about 1.0165, so a die whose scale lies between these codes has no code in the window. A DAC bench at corners without mismatch would not see it.
+     - high
+     - The DAC bench runs on 30 mismatch samples over all 31 steps and every gm step must stay under 1.3%. The coarse mirrors are sized for that limit.
+     - Row ``dac_gm_step`` with 30 samples (*to come*, pending while the bias and DAC cell is not built).
+   * - 13
+     - Common-mode stability is checked on one OTA, but each filter node has several loops and little common-mode load
+     - Node 1 joins four OTA outputs, each with its own common-mode loop, and its capacitor is connected plus to minus, so it carries no common-mode charge. An OTA bench that loads each side with half of a 12 pF node shows a margin the filter does not have.
+     - high
+     - The OTA bench loads each output with 1 pF per side for the common-mode loop, and the 10 pF differential capacitor carries no common-mode charge. In the filter, each node gets one common-mode loop, and its margin is measured on the extracted filter at every node, corner and end code.
+     - OTA bench rows ``ota_cm_margin_lo`` and ``ota_cm_margin_hi`` (*run*, see below), and row ``node_cm_margin`` on the filter (*to come*).
+
+Results of the covering runs
+----------------------------
+
+The results below are from ``make test`` (the ``signoff run signoff/chanfilt.toml`` stage) on the extracted OTA.

@@ -1,0 +1,101 @@
+# OTA layout
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here leaf.tcl]
+
+set table [expr {[info exists env(OTA_TABLE)] ? $env(OTA_TABLE) : "spec/ota_hand.tsv"}]
+set gds [expr {[info exists env(OTA_GDS)] ? $env(OTA_GDS) : "build/gds/ota.gds"}]
+set ports {vdd vss inp inn outp outn vcm ibias vrefn vrefp}
+set stub [expr {$::bbs::layoutplan::rule(stub) / 2.0}]
+set track [expr {$::bbs::layoutplan::rule(track) / 2.0}]
+set spine [expr {$::bbs::layoutplan::rule(spine) / 2.0}]
+
+# Report and leave Magic
+proc finish {code message} {
+    puts $message
+    flush stdout
+    exit $code
+}
+
+# Plan from the device table
+puts "ota: planning from $table"
+if {[catch {
+    set devices [::bbs::devtable::read $table]
+    set plan [::bbs::layoutplan::plan $devices $ports]
+} problem]} {
+    finish 1 "ota: $problem"
+}
+
+# Start an empty top cell
+# Clear the cell after loading it, because load reads an ota.mag if one lies in the working folder.
+drc off
+snap internal
+load ota
+box -10000um -10000um 10000um 10000um
+select area
+delete
+erase *
+
+# Draw rows, rings and wells
+set units 0
+foreach row [dict get $plan rows] {
+    set kind [dict get $row kind]
+    if {[llength [dict get $row well]]} {
+        ::leaf::rect nwell {*}[dict get $row well]
+    }
+    ::leaf::ring [expr {$kind eq "pfet" ? "nwell" : "psub"}] {*}[dict get $row ring] $::bbs::layoutplan::rule(ring)
+    foreach unit [dict get $row units] {
+        set x [dict get $unit x]
+        set y [dict get $unit y]
+        if {[dict get $unit dummy]} {
+            ::leaf::dummy $kind $x $y [dict get $unit w] [dict get $unit l]
+        } else {
+            ::leaf::mos $kind $x $y [dict get $unit w] [dict get $unit l]
+            incr units
+        }
+    }
+    puts "ota: row [dict get $row name], [llength [dict get $row units]] units"
+}
+
+# Route stubs, tracks and spines
+foreach tie [dict get $plan ties] {
+    lassign $tie net x y
+    ::leaf::via via1 $x $y
+}
+foreach item [dict get $plan stubs] {
+    lassign $item net x y0 y1
+    ::leaf::rect metal2 [expr {$x - $stub}] $y0 [expr {$x + $stub}] $y1
+}
+foreach item [dict get $plan tracks] {
+    lassign $item net x0 x1 y
+    ::leaf::rect metal3 $x0 [expr {$y - $track}] $x1 [expr {$y + $track}]
+}
+foreach item [dict get $plan spines] {
+    lassign $item net x y0 y1
+    ::leaf::rect metal4 [expr {$x - $spine}] $y0 [expr {$x + $spine}] $y1
+}
+foreach item [dict get $plan vias] {
+    ::leaf::via {*}$item
+}
+puts "ota: [llength [dict get $plan stubs]] stubs, [llength [dict get $plan tracks]] tracks, [llength [dict get $plan spines]] spines"
+
+# Label ports on their spines
+proc label_port {net x y half index} {
+    box [format %.3fum [expr {$x - $half}]] [format %.3fum [expr {$y - $half}]] \
+        [format %.3fum [expr {$x + $half}]] [format %.3fum [expr {$y + $half}]]
+    label $net c metal4
+    port make $index
+}
+foreach item [dict get $plan spines] {
+    lassign $item net x y0 y1
+    if {$net in $ports} {
+        label_port $net $x [expr {($y0 + $y1) / 2.0}] $spine [expr {[lsearch -exact $ports $net] + 1}]
+    }
+}
+
+# Write the GDS
+file mkdir [file dirname $gds]
+select top cell
+lassign [dict get $plan bbox] - - width height
+gds write $gds
+finish 0 "ota: $units units, [format {%.1f x %.1f} $width $height] um, wrote $gds"

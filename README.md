@@ -1,0 +1,63 @@
+# bluebandsizer
+
+bluebandsizer designs the baseband channel filter of a zero-IF CDMA receiver on SKY130 (sky130A) at 1.2 V. The filter is a seventh-order elliptic lowpass built as a fully differential gm-C simulation of a doubly terminated LC ladder, as in "A CDMA Dual-Band Zero-IF Receiver With Integrated LNAs and VCOs in an Advanced SiGe BiCMOS Process" (Section IV-C). It must pass 615 kHz with at most 0.5 dB of attenuation and stop 900 kHz by at least 65 dB, and a 5-bit code tunes it so that a 640 kHz calibration tone lands 3 dB to 6 dB down.
+
+Every integrator of the ladder uses one transconductor cell, the OTA, so the response is set by capacitor ratios and one bias current scales every gm together. The tool (`tclsh bin/bbs`) writes the schematics and netlists from device tables, and Magic Tcl scripts tile hand-drawn leaf cells into the layout. The command `signoff` judges DRC, LVS, extraction and every specification row on the extracted netlist.
+
+## What exists today
+
+| Part | State |
+|---|---|
+| OTA (`ota`) | hand-sized, schematic, layout, benches |
+| Leaf cells | unit nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, dummies, MIM unit, guard rings |
+| gm/ID tables, prototype, ladder, bias and DAC cell, filter | not built yet, listed in `signoff/pending` |
+
+The OTA is a fully differential telescopic cascode with an nfet_01v8_lvt input pair in weak inversion, gain-boosted cascodes and its own common-mode feedback. Its design, sizes and figures are in `doc/ota_design.rst`. The faults found in the plan and how each is covered are in `doc/design_review.rst`.
+
+## Tools you need
+
+The flow runs on Debian with these on `PATH`: `tclsh` 8.6 with tcllib, `make`, `magic`, `netgen`, `klayout`, `ngspice`, `xschem` and `signoff`. `PDK_ROOT` must hold sky130A (the default is `/opt/pdk`).
+
+`signoff` is the project's sign-off command. It checks DRC, LVS and extraction of every cell and simulates every row of `signoff/chanfilt.toml` at every corner. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, which is the state of the project while the filter is not built.
+
+## Commands
+
+Run the main job (tables, design, layout and sign-off of the default filter, as far as they exist):
+
+```
+make
+```
+
+Run the tests (the layout and netlists are rebuilt from source, then the own tests, then `signoff run signoff/chanfilt.toml` whole):
+
+```
+make test
+```
+
+Each stage prints its measured time as `stage NAME SECONDS`.
+
+| Target | What it does |
+|---|---|
+| `all` | the default: every step below in order |
+| `tables` | gm/ID, gain and fT tables per corner (not built yet) |
+| `design` | `bbs netlist`: writes `xschem/ota.sch` and `xschem/ota.sym` from `spec/ota_hand.tsv` |
+| `netlist` | xschem writes `build/netlist/ota.spice`, the schematic that LVS compares |
+| `layout` | Magic draws the leaf cells and tiles the OTA into `build/gds/ota.gds` |
+| `signoff` | `signoff run signoff/chanfilt.toml` |
+| `test` | netlist, layout, own tests, then the whole sign-off run |
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `bin/` | the `bbs` command |
+| `lib/` | Tcl packages: device table, schematic writer, layout plan |
+| `spec/` | device tables the tool reads |
+| `layout/` | Magic Tcl scripts for the leaf cells and the OTA |
+| `xschem/` | schematics and symbols written by `bbs netlist` |
+| `benches/` | ngspice testbenches |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes and the design review |
+| `tests/` | tcltest suites, `tests/cases` (own inputs), `tests/fixtures` (files from elsewhere), `tests/faults` (patches) |
+
+Generated GDS, netlists and sign-off reports go to `build/`, which is never committed.
