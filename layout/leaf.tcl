@@ -14,6 +14,33 @@ namespace eval ::leaf {
         psub  {diff psubdiff contact psc}
         nwell {diff nsubdiff contact nsc}
     }
+    variable prefixes {nfet nlvt pfet plvt nvt nvt}
+}
+
+# Spell a size for a cell name, as in 0p5 for 0.5
+proc ::leaf::tag {value} {
+    regsub {\.?0+$} [format %.3f $value] {} text
+    return [string map {. p - m} $text]
+}
+
+# Make a new cell the edit cell, or return 0 if it is drawn already
+# Clear the cell after loading it, because load reads a .mag of that name if one lies in the working folder.
+proc ::leaf::open_cell {name} {
+    if {$name in [cellname list allcells]} {
+        return 0
+    }
+    load $name -silent
+    box -10000um -10000um 10000um 10000um
+    select area
+    delete
+    erase *
+    return 1
+}
+
+# Place an instance of a cell with its origin at x y
+proc ::leaf::place {name x y} {
+    box values 0 0 0 0
+    getcell $name child 0 0 parent [format %.3fum $x] [format %.3fum $y]
 }
 
 # Paint one rectangle given in um
@@ -61,54 +88,72 @@ proc ::leaf::column {contact x y w} {
     rect metal2 [expr {$x - 0.16}] [expr {$y + $w - 0.33}] [expr {$x + 0.16}] [expr {$y + $w - 0.01}]
 }
 
-# Draw one transistor unit with its diffusion's lower left corner at x y
-proc ::leaf::mos {kind x y w l} {
+# Paint a transistor unit with the lower left corner of its diffusion at the origin
+proc ::leaf::paint_mos {kind w l} {
     variable layers
-    if {![dict exists $layers $kind]} {
-        error "no unit of kind '$kind'"
-    }
     set shape [::bbs::layoutplan::unit_geometry $w $l]
     dict with shape {}
     set diff [dict get $layers $kind diff]
-    set left [expr {$x + $sd}]
-    set right [expr {$x + $sd + $l}]
-    set middle [expr {$x + $gate}]
     set padhalf [expr {max($l / 2.0, 0.165)}]
-    set cy [expr {$y + $gatey}]
 
     # Diffusion and gate
-    rect $diff $x $y $left [expr {$y + $w}]
-    rect $diff $right $y [expr {$x + $length}] [expr {$y + $w}]
-    rect [dict get $layers $kind gate] $left $y $right [expr {$y + $w}]
-    rect poly $left [expr {$y + $bottom}] $right $y
-    rect poly $left [expr {$y + $w}] $right $cy
-    rect poly [expr {$middle - $padhalf}] [expr {$cy - 0.165}] [expr {$middle + $padhalf}] [expr {$cy + 0.165}]
+    rect $diff 0 0 $sd $w
+    rect $diff [expr {$sd + $l}] 0 $length $w
+    rect [dict get $layers $kind gate] $sd 0 [expr {$sd + $l}] $w
+    rect poly $sd $bottom [expr {$sd + $l}] 0
+    rect poly $sd $w [expr {$sd + $l}] $gatey
+    rect poly [expr {$gate - $padhalf}] [expr {$gatey - 0.165}] [expr {$gate + $padhalf}] [expr {$gatey + 0.165}]
 
     # Gate contact up to metal2
-    square locali $middle $cy 0.165
-    square metal1 $middle $cy 0.165
-    square polycont $middle $cy 0.085
-    square mcon $middle $cy 0.085
-    square via1 $middle $cy 0.13
-    square metal2 $middle $cy 0.16
+    square locali $gate $gatey 0.165
+    square metal1 $gate $gatey 0.165
+    square polycont $gate $gatey 0.085
+    square mcon $gate $gatey 0.085
+    square via1 $gate $gatey 0.13
+    square metal2 $gate $gatey 0.16
 
     # Source and drain columns
-    column [dict get $layers $kind contact] [expr {$x + $source}] $y $w
-    column [dict get $layers $kind contact] [expr {$x + $drain}] $y $w
+    column [dict get $layers $kind contact] $source 0 $w
+    column [dict get $layers $kind contact] $drain 0 $w
     return $shape
 }
 
-# Draw a dummy end unit, whose terminals the caller ties
-proc ::leaf::dummy {kind x y w l} {
-    return [mos $kind $x $y $w $l]
+# Draw the unit cell of a kind and size and return its name
+proc ::leaf::unit {kind w l} {
+    variable layers
+    variable prefixes
+    if {![dict exists $layers $kind]} {
+        error "no unit of kind '$kind'"
+    }
+    set name [dict get $prefixes $kind]_w[tag $w]_l[tag $l]
+    if {[open_cell $name]} {
+        paint_mos $kind $w $l
+    }
+    return $name
+}
+
+# Draw the dummy end cell of a kind and size, its source and drain tied to its gate on metal2
+proc ::leaf::dummy {kind w l} {
+    variable layers
+    variable prefixes
+    if {![dict exists $layers $kind]} {
+        error "no unit of kind '$kind'"
+    }
+    set name [dict get $prefixes $kind]_w[tag $w]_l[tag $l]_dummy
+    if {[open_cell $name]} {
+        set shape [paint_mos $kind $w $l]
+        dict with shape {}
+        rect metal2 [expr {$source - 0.16}] [expr {$gatey - 0.16}] [expr {$drain + 0.16}] [expr {$gatey + 0.16}]
+        foreach x [list $source $drain] {
+            rect metal2 [expr {$x - 0.16}] [expr {$w - 0.33}] [expr {$x + 0.16}] [expr {$gatey + 0.16}]
+        }
+    }
+    return $name
 }
 
 # Draw a straight tap strip with its contacts trimmed at both ends
 proc ::leaf::tap_segment {kind x0 y0 x1 y1 {trim 0.215}} {
     variable taps
-    if {![dict exists $taps $kind]} {
-        error "no tap of kind '$kind'"
-    }
     rect [dict get $taps $kind diff] $x0 $y0 $x1 $y1
     if {$x1 - $x0 >= $y1 - $y0} {
         set middle [expr {($y0 + $y1) / 2.0}]
@@ -129,29 +174,46 @@ proc ::leaf::tap_segment {kind x0 y0 x1 y1 {trim 0.215}} {
     }
 }
 
-# Draw a guard ring of the given width around a box
-proc ::leaf::ring {kind x0 y0 x1 y1 width} {
+# Draw a guard ring cell of w by h um, its origin at the outer lower left corner
+# An n-well ring carries its well, grown by the margin on every side.
+proc ::leaf::ring {kind w h width margin} {
+    variable taps
+    if {![dict exists $taps $kind]} {
+        error "no tap of kind '$kind'"
+    }
+    set name ring_${kind}_[tag $w]x[tag $h]
+    if {![open_cell $name]} {
+        return $name
+    }
+    if {$kind eq "nwell"} {
+        rect nwell [expr {-$margin}] [expr {-$margin}] [expr {$w + $margin}] [expr {$h + $margin}]
+    }
+
     # Side contacts stop short of the corners, so the cut arrays of two sides never meet.
     set side [expr {$width + 0.3}]
-    tap_segment $kind $x0 $y0 $x1 [expr {$y0 + $width}]
-    tap_segment $kind $x0 [expr {$y1 - $width}] $x1 $y1
-    tap_segment $kind $x0 $y0 [expr {$x0 + $width}] $y1 $side
-    tap_segment $kind [expr {$x1 - $width}] $y0 $x1 $y1 $side
+    tap_segment $kind 0 0 $w $width
+    tap_segment $kind 0 [expr {$h - $width}] $w $h
+    tap_segment $kind 0 0 $width $h $side
+    tap_segment $kind [expr {$w - $width}] 0 $w $h $side
+    return $name
 }
 
-# Draw a unit MIM capacitor of w by l um with its lower left corner at x y
-proc ::leaf::mim {x y w l} {
+# Draw the unit MIM capacitor cell of w by l um, its origin at the lower left of the top plate
+proc ::leaf::mim {w l} {
     if {$w < 2.0 || $l < 2.0} {
         error "MIM unit $w x $l um is under 2 um"
     }
-    set x1 [expr {$x + $w}]
-    set y1 [expr {$y + $l}]
+    set name mim_[tag $w]x[tag $l]
+    if {![open_cell $name]} {
+        return $name
+    }
 
     # Bottom plate on metal3 with a tab to the left
-    rect metal3 [expr {$x - 1.0}] [expr {$y - 0.2}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]
-    rect mimcap $x $y $x1 $y1
+    rect metal3 -1.0 -0.2 [expr {$w + 0.2}] [expr {$l + 0.2}]
+    rect mimcap 0 0 $w $l
 
     # Top plate contact and metal4
-    rect metal4 [expr {$x + 0.19}] [expr {$y + 0.19}] [expr {$x1 - 0.19}] [expr {$y1 - 0.19}]
-    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+    rect metal4 0.19 0.19 [expr {$w - 0.19}] [expr {$l - 0.19}]
+    rect mimcc 0.2 0.2 [expr {$w - 0.2}] [expr {$l - 0.2}]
+    return $name
 }

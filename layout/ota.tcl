@@ -6,6 +6,7 @@ source [file join $here leaf.tcl]
 set table [expr {[info exists env(OTA_TABLE)] ? $env(OTA_TABLE) : "spec/ota_hand.tsv"}]
 set gds [expr {[info exists env(OTA_GDS)] ? $env(OTA_GDS) : "build/gds/ota.gds"}]
 set ports {vdd vss inp inn outp outn vcm ibias vrefn vrefp}
+set twins {{xa xb} {ya yb} {gna gnb} {gpa gpb} {outp outn} {nsa nsb} {psa psb} {boa bob} {nda ndb} {pda pdb} {cs1 cs2}}
 set stub [expr {$::bbs::layoutplan::rule(stub) / 2.0}]
 set track [expr {$::bbs::layoutplan::rule(track) / 2.0}]
 set spine [expr {$::bbs::layoutplan::rule(spine) / 2.0}]
@@ -21,38 +22,49 @@ proc finish {code message} {
 puts "ota: planning from $table"
 if {[catch {
     set devices [::bbs::devtable::read $table]
-    set plan [::bbs::layoutplan::plan $devices $ports]
+    set plan [::bbs::layoutplan::plan $devices $ports $twins]
 } problem]} {
     finish 1 "ota: $problem"
 }
 
-# Start an empty top cell
-# Clear the cell after loading it, because load reads an ota.mag if one lies in the working folder.
+# Draw the leaf cells
+# Draw every leaf before the top cell is loaded, because each leaf is drawn as the edit cell.
 drc off
 snap internal
+set ring $::bbs::layoutplan::rule(ring)
+set margin $::bbs::layoutplan::rule(margin)
+set leaves [dict create]
+foreach row [dict get $plan rows] {
+    set kind [dict get $row kind]
+    lassign [dict get $row ring] x0 y0 x1 y1
+    set tap [expr {$kind eq "pfet" ? "nwell" : "psub"}]
+    dict set leaves [::leaf::ring $tap [expr {$x1 - $x0}] [expr {$y1 - $y0}] $ring $margin] 1
+    foreach unit [dict get $row units] {
+        set maker [expr {[dict get $unit dummy] ? "::leaf::dummy" : "::leaf::unit"}]
+        dict set leaves [$maker $kind [dict get $unit w] [dict get $unit l]] 1
+    }
+}
+puts "ota: [dict size $leaves] leaf cells: [lsort [dict keys $leaves]]"
+
+# Start an empty top cell
+# Clear the cell after loading it, because load reads an ota.mag if one lies in the working folder.
 load ota
 box -10000um -10000um 10000um 10000um
 select area
 delete
 erase *
 
-# Draw rows, rings and wells
+# Place rings and units
 set units 0
 foreach row [dict get $plan rows] {
     set kind [dict get $row kind]
-    if {[llength [dict get $row well]]} {
-        ::leaf::rect nwell {*}[dict get $row well]
-    }
-    ::leaf::ring [expr {$kind eq "pfet" ? "nwell" : "psub"}] {*}[dict get $row ring] $::bbs::layoutplan::rule(ring)
+    lassign [dict get $row ring] x0 y0 x1 y1
+    set tap [expr {$kind eq "pfet" ? "nwell" : "psub"}]
+    ::leaf::place [::leaf::ring $tap [expr {$x1 - $x0}] [expr {$y1 - $y0}] $ring $margin] $x0 $y0
     foreach unit [dict get $row units] {
-        set x [dict get $unit x]
-        set y [dict get $unit y]
-        if {[dict get $unit dummy]} {
-            ::leaf::dummy $kind $x $y [dict get $unit w] [dict get $unit l]
-        } else {
-            ::leaf::mos $kind $x $y [dict get $unit w] [dict get $unit l]
-            incr units
-        }
+        set maker [expr {[dict get $unit dummy] ? "::leaf::dummy" : "::leaf::unit"}]
+        ::leaf::place [$maker $kind [dict get $unit w] [dict get $unit l]] [dict get $unit x] [dict get $unit y]
+        incr units [expr {![dict get $unit dummy]}]
     }
     puts "ota: row [dict get $row name], [llength [dict get $row units]] units"
 }

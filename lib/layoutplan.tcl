@@ -125,8 +125,9 @@ proc ::bbs::layoutplan::rows {devices} {
     return $rows
 }
 
-# Order units in common centroid for two devices of equal m, else interdigitated
-proc ::bbs::layoutplan::pattern {devices} {
+# Order units in common centroid for two devices of equal m, else mirrored about the middle
+# where every device has a twin, else interdigitated
+proc ::bbs::layoutplan::pattern {devices {twins {}}} {
     set names {}
     set counts {}
     foreach device $devices {
@@ -136,7 +137,62 @@ proc ::bbs::layoutplan::pattern {devices} {
     if {[llength $names] == 2 && [lindex $counts 0] == [lindex $counts 1]} {
         return [centroid_pattern {*}$names [lindex $counts 0]]
     }
+    set mirrored [mirror_pattern $devices $twins]
+    if {[llength $mirrored]} {
+        return $mirrored
+    }
     return [interdigitate $names $counts]
+}
+
+# Pair each device with the one whose nets are its nets' twins, or return an empty list
+proc ::bbs::layoutplan::device_twins {devices twins} {
+    set left $devices
+    set pairs {}
+    while {[llength $left]} {
+        set device [lindex $left 0]
+        set left [lrange $left 1 end]
+        set wanted {}
+        foreach key {d g s b} {
+            set net [dict get $device $key]
+            set partner [twin $twins $net]
+            lappend wanted [expr {$partner eq "" ? $net : $partner}]
+        }
+        set found -1
+        foreach other $left {
+            incr found
+            set nets [lmap key {d g s b} {dict get $other $key}]
+            set same 1
+            foreach key {model w l m} {
+                if {[dict get $other $key] != [dict get $device $key]} {
+                    set same 0
+                }
+            }
+            if {$same && $nets eq $wanted} {
+                lappend pairs [list [dict get $device name] [dict get $other name] [dict get $device m]]
+                set left [lreplace $left $found $found]
+                set found -2
+                break
+            }
+        }
+        if {$found != -2} {
+            return {}
+        }
+    }
+    return $pairs
+}
+
+# Interdigitate the first device of each twin pair and mirror it with the second
+proc ::bbs::layoutplan::mirror_pattern {devices twins} {
+    set pairs [device_twins $devices $twins]
+    if {[llength $pairs] < 2} {
+        return {}
+    }
+    set partner [dict create]
+    foreach pair $pairs {
+        dict set partner [lindex $pair 0] [lindex $pair 1]
+    }
+    set half [interdigitate [lmap pair $pairs {lindex $pair 0}] [lmap pair $pairs {lindex $pair 2}]]
+    return [concat $half [lreverse [lmap name $half {dict get $partner $name}]]]
 }
 
 # Alternate ABBA and BAAB blocks, with one A B pair in the middle for an odd m
@@ -179,16 +235,22 @@ proc ::bbs::layoutplan::centroid {sequence name} {
 }
 
 # List a row's units with a dummy tied to the bulk at each end
-proc ::bbs::layoutplan::row_units {row} {
+proc ::bbs::layoutplan::row_units {row {twins {}}} {
     set byname [dict create]
     foreach device [dict get $row devices] {
         dict set byname [dict get $device name] $device
     }
+    # Swap source and drain on every second unit, so that neighbours face the same net.
+    # A unit is symmetric, so only the nets change, and LVS permutes source and drain.
     set units {}
-    foreach name [pattern [dict get $row devices]] {
+    foreach name [pattern [dict get $row devices] $twins] {
         set device [dict get $byname $name]
+        lassign [list [dict get $device s] [dict get $device d]] s d
+        if {[llength $units] % 2} {
+            lassign [list $d $s] s d
+        }
         lappend units [dict create device $name w [dict get $device w] l [dict get $device l] \
-            s [dict get $device s] g [dict get $device g] d [dict get $device d] dummy 0]
+            s $s g [dict get $device g] d $d dummy 0]
     }
     set bulk [dict get $row bulk]
     foreach end {0 end} {
@@ -213,8 +275,68 @@ proc ::bbs::layoutplan::row_length {units} {
     return [snap $length]
 }
 
-# Order nets for the spines, ports first and the rest sorted
-proc ::bbs::layoutplan::net_order {rows ports} {
+# Find a net's twin, or an empty string
+proc ::bbs::layoutplan::twin {twins net} {
+    foreach pair $twins {
+        if {[lindex $pair 0] eq $net} {
+            return [lindex $pair 1]
+        }
+        if {[lindex $pair 1] eq $net} {
+            return [lindex $pair 0]
+        }
+    }
+    return ""
+}
+
+# Check twin pairs against the nets of the table
+proc ::bbs::layoutplan::check_twins {twins nets} {
+    set seen {}
+    foreach pair $twins {
+        if {[llength $pair] != 2 || [lindex $pair 0] eq [lindex $pair 1]} {
+            error "twin pair '$pair' is not two nets"
+        }
+        foreach net $pair {
+            if {$net ni $nets} {
+                error "twin $net has no net in the device table"
+            }
+            if {$net in $seen} {
+                error "twin $net is in two pairs"
+            }
+            lappend seen $net
+        }
+    }
+}
+
+# Put the twin that has lain on top for less length on top of its pair
+# The upper track of a channel sees more of the substrate and the next ring than the lower one.
+# Balance maps a pair's first net to the length its first net has lain on top less that of its second.
+proc ::bbs::layoutplan::stack_twins {sequence twins balance weights} {
+    foreach pair $twins {
+        lassign $pair a b
+        set ia [lsearch -exact $sequence $a]
+        set ib [lsearch -exact $sequence $b]
+        if {$ia < 0 || $ib < 0} {
+            continue
+        }
+        if {abs($ia - $ib) != 1} {
+            error "twins $a and $b are not on neighbouring tracks"
+        }
+        set lead [expr {[dict exists $balance $a] ? [dict get $balance $a] : 0.0}]
+        set weight [expr {max([dict get $weights $a], [dict get $weights $b])}]
+        set low [expr {min($ia, $ib)}]
+        if {$lead < 0} {
+            set sequence [lreplace $sequence $low [expr {$low + 1}] $b $a]
+            dict set balance $a [expr {$lead + $weight}]
+        } else {
+            set sequence [lreplace $sequence $low [expr {$low + 1}] $a $b]
+            dict set balance $a [expr {$lead - $weight}]
+        }
+    }
+    return [list $sequence $balance]
+}
+
+# Order nets for the spines, ports first and the rest sorted, each twin beside its pair
+proc ::bbs::layoutplan::net_order {rows ports {twins {}}} {
     set nets {}
     foreach row $rows {
         lappend nets [dict get $row bulk]
@@ -233,21 +355,33 @@ proc ::bbs::layoutplan::net_order {rows ports} {
             lappend order $net
         }
     }
-    return $order
+    check_twins $twins $order
+    set paired {}
+    foreach net $order {
+        if {$net in $paired} {
+            continue
+        }
+        lappend paired $net
+        set partner [twin $twins $net]
+        if {$partner ne "" && $partner ni $paired} {
+            lappend paired $partner
+        }
+    }
+    return $paired
 }
 
 # Plan rows, units, rings, wells, tracks, stubs, spines and vias
-proc ::bbs::layoutplan::plan {devices ports} {
+proc ::bbs::layoutplan::plan {devices ports {twins {}}} {
     variable rule
     if {![llength $devices]} {
         error "no devices to place"
     }
     set rows {}
     foreach row [rows $devices] {
-        dict set row units [row_units $row]
+        dict set row units [row_units $row $twins]
         lappend rows $row
     }
-    set nets [net_order $rows $ports]
+    set nets [net_order $rows $ports $twins]
 
     # Right-align the rows against the spine strip to keep tracks short
     set right 0.0
@@ -257,6 +391,7 @@ proc ::bbs::layoutplan::plan {devices ports} {
 
     # Place units and rings row by row, bottom up
     set base 0.0
+    set balance [dict create]
     set placed {}
     set stubs {}
     set ties {}
@@ -299,23 +434,40 @@ proc ::bbs::layoutplan::plan {devices ports} {
             set shape [dict get $unit shape]
             set ux [dict get $unit x]
             set uy [dict get $unit y]
+            if {[dict get $unit dummy]} {
+                # Bring up only the gate, because the dummy cell ties its source and drain to it
+                lappend feet [list [dict get $unit g] [snap [expr {$ux + [dict get $shape gate]}]] [snap [expr {$uy + [dict get $shape gateanchor]}]]]
+                continue
+            }
             lappend feet [list [dict get $unit s] [snap [expr {$ux + [dict get $shape source]}]] [snap [expr {$uy + [dict get $shape anchor]}]]]
             lappend feet [list [dict get $unit g] [snap [expr {$ux + [dict get $shape gate]}]] [snap [expr {$uy + [dict get $shape gateanchor]}]]]
             lappend feet [list [dict get $unit d] [snap [expr {$ux + [dict get $shape drain]}]] [snap [expr {$uy + [dict get $shape anchor]}]]]
         }
 
-        # Give each net of the row one track above it, in spine order
-        set here {}
+        # Find where each net's feet start
+        set first [dict create]
         foreach foot $feet {
-            lappend here [lindex $foot 0]
+            lassign $foot net fx
+            if {![dict exists $first $net] || $fx < [dict get $first $net]} {
+                dict set first $net $fx
+            }
         }
+
+        # Give each net of the row one track above it, in spine order with twins swapped to balance
+        set sequence {}
+        set weights [dict create]
+        foreach net $nets {
+            if {[dict exists $first $net]} {
+                lappend sequence $net
+                dict set weights $net [expr {$right - [dict get $first $net]}]
+            }
+        }
+        lassign [stack_twins $sequence $twins $balance $weights] sequence balance
         set channel {}
         set y [snap [expr {[lindex $box 3] + $rule(channel) + $rule(track) / 2.0}]]
-        foreach net $nets {
-            if {$net in $here} {
-                dict set channel $net $y
-                set y [snap [expr {$y + $rule(trackpitch)}]]
-            }
+        foreach net $sequence {
+            dict set channel $net $y
+            set y [snap [expr {$y + $rule(trackpitch)}]]
         }
         foreach foot $feet {
             lassign $foot net fx fy
@@ -323,9 +475,14 @@ proc ::bbs::layoutplan::plan {devices ports} {
             lappend stubs [list $net $fx $fy [snap [expr {$ty + $rule(stubtop)}]]]
             lappend vias [list via2 $fx $ty]
         }
+        # Start a twin's track where the first of the pair starts in this channel
         dict for {net ty} $channel {
-            set first [::tcl::mathfunc::min {*}[lmap foot $feet {expr {[lindex $foot 0] eq $net ? [lindex $foot 1] : 1e9}}]]
-            lappend tracks [list $net [snap [expr {$first - $rule(stub) / 2.0}]] $ty]
+            set x0 [dict get $first $net]
+            set partner [twin $twins $net]
+            if {$partner ne "" && [dict exists $first $partner]} {
+                set x0 [expr {min($x0, [dict get $first $partner])}]
+            }
+            lappend tracks [list $net [snap [expr {$x0 - $rule(stub) / 2.0}]] $ty]
             dict lappend reach $net $ty
         }
         dict set row channel $channel
@@ -343,17 +500,28 @@ proc ::bbs::layoutplan::plan {devices ports} {
         }
         dict set spinex $net $column
         set ys [dict get $reach $net]
-        lappend spines [list $net $column [snap [expr {[::tcl::mathfunc::min {*}$ys] - $rule(track) / 2.0 - 0.2}]] \
-            [snap [expr {[::tcl::mathfunc::max {*}$ys] + $rule(track) / 2.0 + 0.2}]]]
+        set span $ys
+        set partner [twin $twins $net]
+        if {$partner ne "" && [dict exists $reach $partner]} {
+            lappend span {*}[dict get $reach $partner]
+        }
+        lappend spines [list $net $column [snap [expr {[::tcl::mathfunc::min {*}$span] - $rule(track) / 2.0 - 0.2}]] \
+            [snap [expr {[::tcl::mathfunc::max {*}$span] + $rule(track) / 2.0 + 0.2}]]]
         foreach ty $ys {
             lappend vias [list via3 $column $ty]
         }
         set column [snap [expr {$column + $rule(spinepitch)}]]
     }
+    # End a twin's track at the far spine of the pair
     set wired {}
     foreach track $tracks {
         lassign $track net x0 ty
-        lappend wired [list $net $x0 [snap [expr {[dict get $spinex $net] + $rule(spine) / 2.0}]] $ty]
+        set x1 [dict get $spinex $net]
+        set partner [twin $twins $net]
+        if {$partner ne "" && [dict exists $spinex $partner]} {
+            set x1 [expr {max($x1, [dict get $spinex $partner])}]
+        }
+        lappend wired [list $net $x0 [snap [expr {$x1 + $rule(spine) / 2.0}]] $ty]
     }
     foreach port $ports {
         if {![dict exists $spinex $port]} {
@@ -366,6 +534,6 @@ proc ::bbs::layoutplan::plan {devices ports} {
 }
 
 # Read a device table and plan it
-proc ::bbs::layoutplan::plan_table {path ports} {
-    return [plan [::bbs::devtable::read $path] $ports]
+proc ::bbs::layoutplan::plan_table {path ports {twins {}}} {
+    return [plan [::bbs::devtable::read $path] $ports $twins]
 }

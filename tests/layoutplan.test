@@ -252,10 +252,94 @@ test layoutplan-tracks {every via2 lies on its own net's track and stub} -body {
         }
     }
     list [llength [dict get $plan stubs]] $wrong
-} -result {74 0}
+} -result {54 0}
 
 test layoutplan-channel {a channel has one track per net of its row, in spine order} -body {
     dict get [row_named [small_plan] pair] channel
 } -result {vss 17.16 inp 18.16 inn 19.16 tail 20.16 xa 21.16 xb 22.16}
+
+test layoutplan-facing {every second unit is turned, so neighbouring units face the same net} -body {
+    set units [lrange [dict get [row_named [small_plan] pcas.pfet_01v8_lvt.ya] units] 1 end-1]
+    lmap unit $units {list [dict get $unit s] [dict get $unit d]}
+} -result {{ya xa} {xa ya}}
+
+test layoutplan-dummy-foot {a dummy brings up only its gate} -body {
+    set plan [bbs::layoutplan::plan [list [device MA nfet_01v8_lvt out in vss vss 1 1 1 x]] vss]
+    llength [dict get $plan stubs]
+} -result 6
+
+# Check twins
+test layoutplan-twin-missing {a twin with no net in the table fails} -body {
+    bbs::layoutplan::plan_table [file join $cases layout_small.tsv] {vss inp inn ibias} {{xa xc}}
+} -returnCodes error -result {twin xc has no net in the device table}
+
+test layoutplan-twin-garbled {a twin pair of one net fails} -body {
+    bbs::layoutplan::plan_table [file join $cases layout_small.tsv] {vss inp inn ibias} {{xa xa}}
+} -returnCodes error -result {twin pair 'xa xa' is not two nets}
+
+test layoutplan-twin-twice {a net in two twin pairs fails} -body {
+    bbs::layoutplan::plan_table [file join $cases layout_small.tsv] {vss inp inn ibias} {{xa xb} {ya xa}}
+} -returnCodes error -result {twin xa is in two pairs}
+
+test layoutplan-twin-order {a twin's spine follows its pair's} -body {
+    set nets [dict get [bbs::layoutplan::plan_table [file join $cases layout_small.tsv] {vss inp inn ibias} {{xb ya}}] nets]
+    expr {[lsearch -exact $nets ya] - [lsearch -exact $nets xb]}
+} -result 1
+
+test layoutplan-stack-limit {twins keep their order at an even balance and swap just past it} -body {
+    set weights {a 4.0 b 6.0}
+    list [bbs::layoutplan::stack_twins {x a b} {{a b}} {a 0.0} $weights] \
+        [bbs::layoutplan::stack_twins {x a b} {{a b}} {a -0.005} $weights]
+} -result {{{x a b} {a -6.0}} {{x b a} {a 5.995}}}
+
+test layoutplan-stack-weight {the longer twin's track sets the weight in either order} -body {
+    list [bbs::layoutplan::stack_twins {a b} {{a b}} {} {a 4.0 b 6.0}] \
+        [bbs::layoutplan::stack_twins {a b} {{a b}} {} {a 6.0 b 4.0}]
+} -result {{{a b} {a -6.0}} {{a b} {a -6.0}}}
+
+test layoutplan-stack-apart {twins on tracks that are not neighbours fail} -body {
+    bbs::layoutplan::stack_twins {a x b} {{a b}} {} {a 1.0 b 1.0 x 1.0}
+} -returnCodes error -result {twins a and b are not on neighbouring tracks}
+
+# Sum each net's track and spine lengths in a plan
+proc wiring_lengths {plan} {
+    set lengths [dict create]
+    foreach track [dict get $plan tracks] {
+        lassign $track net x0 x1
+        dict set lengths $net track [format %.3f [expr {([dict exists $lengths $net track] ? [dict get $lengths $net track] : 0) + $x1 - $x0}]]
+    }
+    foreach spine [dict get $plan spines] {
+        lassign $spine net x y0 y1
+        dict set lengths $net spine [format %.3f [expr {$y1 - $y0}]]
+    }
+    return $lengths
+}
+
+test layoutplan-twin-lengths {twins have equal track and spine lengths with the pair in either order} -body {
+    set result {}
+    foreach twins {{{xa xb} {ya yb}} {{xb xa} {yb ya}}} {
+        set lengths [wiring_lengths [bbs::layoutplan::plan_table [file join $cases layout_small.tsv] {vss inp inn ibias} $twins]]
+        lappend result [expr {[dict get $lengths xa] eq [dict get $lengths xb]}] [expr {[dict get $lengths ya] eq [dict get $lengths yb]}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test layoutplan-twin-ota {every twin pair of the ota table has equal track and spine lengths} -body {
+    set twins {{xa xb} {ya yb} {gna gnb} {gpa gpb} {outp outn} {nsa nsb} {psa psb} {boa bob} {nda ndb} {pda pdb} {cs1 cs2}}
+    set lengths [wiring_lengths [bbs::layoutplan::plan_table [file join $root spec ota_hand.tsv] $ports $twins]]
+    set unequal {}
+    foreach pair $twins {
+        lassign $pair a b
+        if {[dict get $lengths $a] ne [dict get $lengths $b]} {
+            lappend unequal [list $a [dict get $lengths $a] $b [dict get $lengths $b]]
+        }
+    }
+    set unequal
+} -result {}
+
+test layoutplan-twin-unbalanced {without twins the small table's pairs differ in length} -body {
+    set lengths [wiring_lengths [small_plan]]
+    expr {[dict get $lengths xa] eq [dict get $lengths xb]}
+} -result 0
 
 cleanupTests
