@@ -4,11 +4,11 @@
 * this is a testbench, never a signed-off cell. vcm comes from a replica of one
 * input device at the pair's current density, standing on the 0.15 V tail drop,
 * so it follows the pair VGS over corners as the bias cell's replica will.
-.subckt ota_bias vdd vss ibias vcm vrefn vrefp ib=0.8u tail_ratio=4 vrefn_v=0.42 vrefp_drop=0.30 vtail=0.15
+.subckt ota_bias vdd vss ibias vcm vrefn vrefp ib=6.8u tail_ratio=1 vrefn_v=0.44 vrefp_drop=0.30 vtail=0.15
 iib vdd ibias dc {ib}
 vrn vrefn vss dc {vrefn_v}
 vrp vdd vrefp dc {vrefp_drop}
 vts ts vss dc {vtail}
 irep vdd vcm dc {ib*tail_ratio/2}
-xrep vcm vcm ts vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=4
+xrep vcm vcm ts vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=8
 .ends
