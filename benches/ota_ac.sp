@@ -1,0 +1,112 @@
+* OTA small-signal bench
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ota_bias.sp
+.include ../build/netlist/ota.spice
+
+.param vdd=1.2
+
+* Supply
+vsup vdd 0 dc {vdd}
+
+* Transconductance and output admittance, outputs held at vcm
+xbias vdd 0 ibias_pin vcm vrefn vrefp ota_bias
+vib ibias_pin ibias dc 0
+vid vid 0 dc 0 ac 1
+eip inp vcm vid 0 0.5
+ein inn vcm vid 0 -0.5
+eop outp_hold 0 vcm 0 1
+eon outn_hold 0 vcm 0 1
+vop outp outp_hold dc 0 ac 0
+von outn outn_hold dc 0 ac 0
+xdut vdd 0 inp inn outp outn vcm ibias vrefn vrefp ota
+
+* Common-mode loop with the integrator load
+* The hold capacitors are raised to 1 F to hold the outputs, which cuts the loop's return path.
+xbiascm vdd 0 ibiascm vcmcm vrefncm vrefpcm ota_bias
+xcm vdd 0 vcmcm vcmcm outpcm outncm vcmcm ibiascm vrefncm vrefpcm ota
+cloadp outpcm 0 1p
+cloadn outncm 0 1p
+cnode outpcm outncm 10p
+choldp outpcm 0 1e-18
+choldn outncm 0 1e-18
+iinj 0 xcm.cmfb dc 0 ac 1
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* Read the nominal bias current
+op
+let ibnom = i(vib)
+set ibnom = "$&ibnom"
+
+* Set the lowest bias
+* Each bias step is written out because ngspice fails to re-parse the circuit after reset inside a foreach loop.
+let ibias = 0.8*$ibnom
+alterparam ota_bias ib = $&ibias
+reset
+op
+wrdata low_op.txt v(vdd) v(xdut.tail) v(xdut.xa) v(xdut.xb) v(xdut.ya) v(xdut.yb)
+
+* Drive the inputs
+alter @vid[acmag] = 1
+alter @vop[acmag] = 0
+alter @von[acmag] = 0
+ac lin 1 1 1
+wrdata low_gm_1.txt v(inp) v(inn) i(vop) i(von)
+ac lin 1 600k 600k
+wrdata low_gm_600k.txt v(inp) v(inn) i(vop) i(von)
+
+* Drive the outputs
+alter @vid[acmag] = 0
+alter @vop[acmag] = 0.5
+alter @von[acmag] = -0.5
+ac lin 1 1 1
+wrdata low_yout_1.txt v(outp) v(outn) i(vop) i(von) v(xdut.xa) v(xdut.xb) v(xdut.gna) v(xdut.gnb) v(xdut.ya) v(xdut.yb) v(xdut.gpa) v(xdut.gpb)
+ac lin 1 600k 600k
+wrdata low_yout_600k.txt v(outp) v(outn) i(vop) i(von)
+
+* Inject into cmfb with the loop closed, then with the outputs held
+ac dec 20 1k 1g
+wrdata low_cm_free.txt v(xcm.cmfb)
+alter @choldp[capacitance] = 1
+alter @choldn[capacitance] = 1
+ac dec 20 1k 1g
+wrdata low_cm_held.txt v(xcm.cmfb)
+
+* Set the highest bias
+let ibias = 1.22*$ibnom
+alterparam ota_bias ib = $&ibias
+reset
+op
+wrdata high_op.txt v(vdd) v(xdut.tail) v(xdut.xa) v(xdut.xb) v(xdut.ya) v(xdut.yb)
+
+* Drive the inputs
+alter @vid[acmag] = 1
+alter @vop[acmag] = 0
+alter @von[acmag] = 0
+ac lin 1 1 1
+wrdata high_gm_1.txt v(inp) v(inn) i(vop) i(von)
+ac lin 1 600k 600k
+wrdata high_gm_600k.txt v(inp) v(inn) i(vop) i(von)
+
+* Drive the outputs
+alter @vid[acmag] = 0
+alter @vop[acmag] = 0.5
+alter @von[acmag] = -0.5
+ac lin 1 1 1
+wrdata high_yout_1.txt v(outp) v(outn) i(vop) i(von) v(xdut.xa) v(xdut.xb) v(xdut.gna) v(xdut.gnb) v(xdut.ya) v(xdut.yb) v(xdut.gpa) v(xdut.gpb)
+ac lin 1 600k 600k
+wrdata high_yout_600k.txt v(outp) v(outn) i(vop) i(von)
+
+* Inject into cmfb with the loop closed, then with the outputs held
+ac dec 20 1k 1g
+wrdata high_cm_free.txt v(xcm.cmfb)
+alter @choldp[capacitance] = 1
+alter @choldn[capacitance] = 1
+ac dec 20 1k 1g
+wrdata high_cm_held.txt v(xcm.cmfb)
+.endc
+
+.end

@@ -1,0 +1,135 @@
+# OTA bench figures
+
+source [file join [file dirname [file normalize [info script]]] ota_measure.tcl]
+
+# Node capacitance of the integrator, across the differential node
+set capacitance 10e-12
+
+# Nets compared between the start-up transient and the operating point
+set settled_nets {v(outp) v(outn) v(xdut.xa) v(xdut.xb) v(xdut.ya) v(xdut.yb) v(xdut.gna) v(xdut.gnb) v(xdut.gpa) v(xdut.gpb) v(xdut.cmfb)}
+
+proc figure {name value} {
+    otabench::number $value $name
+    puts [format "%s = %.6g" $name $value]
+    flush stdout
+}
+
+proc read_run {name} {
+    global folder
+    set path [file join $folder $name]
+    return [list [otabench::read_table $path] $path]
+}
+
+# Read the single point of each named vector
+proc points {file args} {
+    lassign [read_run $file] table path
+    set result {}
+    foreach name $args {
+        lappend result [otabench::point $table $name $path]
+    }
+    return $result
+}
+
+proc frequency {file} {
+    lassign [read_run $file] table path
+    return [otabench::point $table scale $path]
+}
+
+proc bench_gm {} {
+    lassign [points gm.txt v(inp) v(inn) i(vop) i(von)] vip vin iop ion
+    set gm [expr {[lindex [otabench::transconductance $iop $ion $vip $vin] 0] * 1e6}]
+    figure gm_us $gm
+    figure gm_err_pct [otabench::error_percent $gm [otabench::predicted_gm [file join spec ota_predict.tsv]]]
+}
+
+proc bench_ac {} {
+    global capacitance
+    foreach bias {low high} {
+        puts "bias $bias"
+
+        # Transconductance and output admittance at 1 Hz and 600 kHz
+        foreach frequency {1 600k} {
+            lassign [points ${bias}_gm_$frequency.txt v(inp) v(inn) i(vop) i(von)] vip vin iop ion
+            set gm($frequency) [otabench::transconductance $iop $ion $vip $vin]
+            lassign [points ${bias}_yout_$frequency.txt v(outp) v(outn) i(vop) i(von)] vop von iop ion
+            set yout($frequency) [otabench::admittance $iop $ion $vop $von]
+        }
+        set edge [frequency ${bias}_gm_600k.txt]
+        if {$edge != [frequency ${bias}_yout_600k.txt]} {
+            error "the $bias bias gm and yout runs are at different frequencies"
+        }
+        figure gm_${bias}_us [expr {[lindex $gm(1) 0] * 1e6}]
+        figure lag_${bias}_deg [otabench::lag $gm(600k) $yout(600k) $edge $capacitance]
+        figure gain_${bias}_db [otabench::gain $gm(1) $yout(1)]
+
+        # Common-mode loop
+        lassign [read_run ${bias}_cm_free.txt] free free_path
+        lassign [read_run ${bias}_cm_held.txt] held held_path
+        set frequencies [otabench::column $free scale $free_path]
+        if {$frequencies ne [otabench::column $held scale $held_path]} {
+            error "the $bias bias common-mode runs have different frequencies"
+        }
+        set loop [otabench::loop_gain [otabench::column $free v(xcm.cmfb) $free_path] [otabench::column $held v(xcm.cmfb) $held_path]]
+        figure cm_pm_${bias}_deg [otabench::phase_margin $frequencies $loop]
+    }
+
+    # Headroom and boosters at the highest bias
+    lassign [points high_op.txt v(vdd) v(xdut.tail) v(xdut.xa) v(xdut.xb) v(xdut.ya) v(xdut.yb)] vdd tail xa xb ya yb
+    figure pair_vds_v [otabench::least [list [expr {$xa - $tail}] [expr {$xb - $tail}]] "pair VDS"]
+    figure psrc_vsd_v [otabench::least [list [expr {$vdd - $ya}] [expr {$vdd - $yb}]] "pfet source VSD"]
+    lassign [points high_yout_1.txt v(xdut.xa) v(xdut.xb) v(xdut.gna) v(xdut.gnb) v(xdut.ya) v(xdut.yb) v(xdut.gpa) v(xdut.gpb)] \
+        xa xb gna gnb ya yb gpa gpb
+    figure nboost_db [otabench::least [list [otabench::ratio_db $gna $xa] [otabench::ratio_db $gnb $xb]] "nfet booster gain"]
+    figure pboost_db [otabench::least [list [otabench::ratio_db $gpa $ya] [otabench::ratio_db $gpb $yb]] "pfet booster gain"]
+}
+
+proc bench_comp {} {
+    lassign [read_run comp.txt] table path
+    set inputs {}
+    set outputs {}
+    foreach vip [otabench::column $table v(inp) $path] vin [otabench::column $table v(inn) $path] \
+        iop [otabench::column $table i(vop) $path] ion [otabench::column $table i(von) $path] {
+        lappend inputs [expr {$vip - $vin}]
+        lappend outputs [expr {($iop - $ion) / 2.0}]
+    }
+    figure comp_gm_us [expr {[otabench::slope $inputs $outputs] * 1e6}]
+    figure comp_mv [expr {[otabench::compression $inputs $outputs] * 1e3}]
+}
+
+proc bench_start {} {
+    global settled_nets
+    lassign [read_run start_op.txt] op op_path
+    lassign [read_run start_tran.txt] tran tran_path
+    set times [otabench::column $tran scale $tran_path]
+    set start [expr {[lindex $times end] - 5e-6}]
+
+    # Common-mode error over the last 5 us
+    set errors {}
+    foreach outp [otabench::column $tran v(outp) $tran_path] outn [otabench::column $tran v(outn) $tran_path] \
+        vcm [otabench::column $tran v(vcm) $tran_path] {
+        lappend errors [expr {($outp + $outn) / 2.0 - $vcm}]
+    }
+    figure cm_error_mv [expr {[otabench::excursion $times $errors 0.0 $start] * 1e3}]
+
+    # Distance from the operating point over the last 5 us
+    set distances {}
+    foreach net $settled_nets {
+        set level [otabench::point $op $net $op_path]
+        lappend distances [otabench::excursion $times [otabench::column $tran $net $tran_path] $level $start]
+    }
+    figure settle_mv [expr {[otabench::greatest $distances "distance from the operating point"] * 1e3}]
+}
+
+# Run the named bench on the folder of its run
+lassign $argv bench folder
+if {$folder eq ""} {
+    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+}
+if {$bench ni {gm ac comp start}} {
+    puts "Error: usage: tclsh benches/ota_post.tcl gm|ac|comp|start ?folder?"
+    exit 2
+}
+if {[catch {bench_$bench} message]} {
+    puts "Error: ota $bench bench: $message"
+    exit 1
+}
