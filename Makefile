@@ -11,7 +11,7 @@ export OMP_NUM_THREADS := 1
 CELLS := ota
 TIME := scripts/stage
 
-.PHONY: all tables design netlist layout signoff test unit clean
+.PHONY: all tables design views netlist layout signoff test unit clean
 
 all: tables design netlist layout signoff
 
@@ -20,13 +20,17 @@ tables:
 	@echo "tables: bbs tables is not built yet, so nothing is swept"
 
 design:
-	@$(TIME) design $(TCLSH) bin/bbs netlist
+	@$(TIME) design $(TCLSH) bin/bbs netlist --out build/xschem
+
+# Copy the schematics just written into the committed views
+views: design
+	cp build/xschem/*.sch build/xschem/*.sym xschem/
 
 netlist: design
 	@mkdir -p build/netlist $(HOME)/.xschem
 	@for cell in $(CELLS); do \
 	  $(TIME) "netlist $$cell" xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
-	    --rcfile $(XSCHEMRC) -o build/netlist -N $$cell.spice xschem/$$cell.sch || exit 1; \
+	    --rcfile $(XSCHEMRC) -o build/netlist -N $$cell.spice build/xschem/$$cell.sch || exit 1; \
 	  test -s build/netlist/$$cell.spice || { echo "netlist: xschem wrote no build/netlist/$$cell.spice"; exit 1; }; \
 	done
 
