@@ -40,7 +40,8 @@ Each stage prints its measured time as `stage NAME SECONDS`.
 |---|---|
 | `all` | the default: every step below in order |
 | `tables` | gm/ID, gain and fT tables per corner (not built yet) |
-| `design` | `bbs netlist`: writes `xschem/ota.sch` and `xschem/ota.sym` from `spec/ota_hand.tsv` |
+| `design` | `bbs netlist`: writes `build/xschem/ota.sch` and `ota.sym` from `spec/ota_hand.tsv` |
+| `views` | copies those schematics into `xschem/`, the committed views |
 | `netlist` | xschem writes `build/netlist/ota.spice`, the schematic that LVS compares |
 | `layout` | Magic draws the leaf cells and tiles the OTA into `build/gds/ota.gds` |
 | `signoff` | `signoff run signoff/chanfilt.toml` |
@@ -60,4 +61,4 @@ Each stage prints its measured time as `stage NAME SECONDS`.
 | `doc/` | design notes and the design review |
 | `tests/` | tcltest suites, `tests/cases` (own inputs), `tests/fixtures` (files from elsewhere), `tests/faults` (patches) |
 
-Generated GDS, netlists and sign-off reports go to `build/`, which is never committed.
+Generated GDS, netlists and sign-off reports go to `build/`, which is never committed. The schematics in `xschem/` are committed, and sign-off checks that they equal the ones just written from the device table, so run `make views` after you change `spec/ota_hand.tsv`.
