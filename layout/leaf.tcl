@@ -79,55 +79,69 @@ proc ::leaf::via {layer x y} {
 }
 
 # Draw a contacted source or drain column of a unit
+# Only local interconnect runs the height of the column, and metal1 is a pad under the via at its top.
+# A full metal1 strap would couple each column to its neighbours across the whole finger width.
 proc ::leaf::column {contact x y w} {
     rect locali [expr {$x - 0.085}] [expr {$y - 0.02}] [expr {$x + 0.085}] [expr {$y + $w + 0.02}]
-    rect metal1 [expr {$x - 0.16}] $y [expr {$x + 0.16}] [expr {$y + $w}]
     rect $contact [expr {$x - 0.085}] [expr {$y + 0.06}] [expr {$x + 0.085}] [expr {$y + $w - 0.06}]
-    rect mcon [expr {$x - 0.085}] [expr {$y + 0.06}] [expr {$x + 0.085}] [expr {$y + $w - 0.06}]
+    rect metal1 [expr {$x - 0.16}] [expr {$y + $w - 0.50}] [expr {$x + 0.16}] [expr {$y + $w}]
+    rect mcon [expr {$x - 0.085}] [expr {$y + $w - 0.385}] [expr {$x + 0.085}] [expr {$y + $w - 0.215}]
     rect via1 [expr {$x - 0.13}] [expr {$y + $w - 0.30}] [expr {$x + 0.13}] [expr {$y + $w - 0.04}]
     rect metal2 [expr {$x - 0.16}] [expr {$y + $w - 0.33}] [expr {$x + 0.16}] [expr {$y + $w - 0.01}]
 }
 
-# Paint a transistor unit with the lower left corner of its diffusion at the origin
-proc ::leaf::paint_mos {kind w l} {
+# Paint a cell of fingers sharing their diffusion, its lower left diffusion corner at the origin
+proc ::leaf::paint_mos {kind w l {fingers 1}} {
     variable layers
-    set shape [::bbs::layoutplan::unit_geometry $w $l]
+    set shape [::bbs::layoutplan::cell_geometry $w $l $fingers]
     dict with shape {}
     set diff [dict get $layers $kind diff]
     set padhalf [expr {max($l / 2.0, 0.165)}]
 
-    # Diffusion and gate
-    rect $diff 0 0 $sd $w
-    rect $diff [expr {$sd + $l}] 0 $length $w
-    rect [dict get $layers $kind gate] $sd 0 [expr {$sd + $l}] $w
-    rect poly $sd $bottom [expr {$sd + $l}] 0
-    rect poly $sd $w [expr {$sd + $l}] $gatey
-    rect poly [expr {$gate - $padhalf}] [expr {$gatey - 0.165}] [expr {$gate + $padhalf}] [expr {$gatey + 0.165}]
+    # Diffusion and gates
+    set x 0
+    foreach centre $gates {
+        set x0 [expr {$centre - $l / 2.0}]
+        set x1 [expr {$centre + $l / 2.0}]
+        rect $diff $x 0 $x0 $w
+        rect [dict get $layers $kind gate] $x0 0 $x1 $w
+        rect poly $x0 $gatey $x1 0
+        rect poly $x0 $w $x1 $top
+        rect poly [expr {$centre - $padhalf}] [expr {$gatey - 0.165}] [expr {$centre + $padhalf}] [expr {$gatey + 0.165}]
+        set x $x1
+    }
+    rect $diff $x 0 $length $w
 
-    # Gate contact up to metal2
-    square locali $gate $gatey 0.165
-    square metal1 $gate $gatey 0.165
-    square polycont $gate $gatey 0.085
-    square mcon $gate $gatey 0.085
-    square via1 $gate $gatey 0.13
-    square metal2 $gate $gatey 0.16
+    # Gate contacts up to metal2
+    foreach centre $gates {
+        square locali $centre $gatey 0.165
+        square metal1 $centre $gatey 0.165
+        square polycont $centre $gatey 0.085
+        square mcon $centre $gatey 0.085
+        square via1 $centre $gatey 0.13
+        square metal2 $centre $gatey 0.16
+    }
 
     # Source and drain columns
-    column [dict get $layers $kind contact] $source 0 $w
-    column [dict get $layers $kind contact] $drain 0 $w
+    foreach centre $columns {
+        column [dict get $layers $kind contact] $centre 0 $w
+    }
     return $shape
 }
 
-# Draw the unit cell of a kind and size and return its name
-proc ::leaf::unit {kind w l} {
+# Draw the cell of a kind, size and finger count and return its name
+proc ::leaf::unit {kind w l {fingers 1}} {
     variable layers
     variable prefixes
     if {![dict exists $layers $kind]} {
         error "no unit of kind '$kind'"
     }
     set name [dict get $prefixes $kind]_w[tag $w]_l[tag $l]
+    if {$fingers > 1} {
+        append name _f$fingers
+    }
     if {[open_cell $name]} {
-        paint_mos $kind $w $l
+        paint_mos $kind $w $l $fingers
     }
     return $name
 }
@@ -145,7 +159,7 @@ proc ::leaf::dummy {kind w l} {
         dict with shape {}
         rect metal2 [expr {$source - 0.16}] [expr {$gatey - 0.16}] [expr {$drain + 0.16}] [expr {$gatey + 0.16}]
         foreach x [list $source $drain] {
-            rect metal2 [expr {$x - 0.16}] [expr {$w - 0.33}] [expr {$x + 0.16}] [expr {$gatey + 0.16}]
+            rect metal2 [expr {$x - 0.16}] [expr {$gatey - 0.16}] [expr {$x + 0.16}] [expr {$w - 0.01}]
         }
     }
     return $name

@@ -7,6 +7,8 @@ set table [expr {[info exists env(OTA_TABLE)] ? $env(OTA_TABLE) : "spec/ota_hand
 set gds [expr {[info exists env(OTA_GDS)] ? $env(OTA_GDS) : "build/gds/ota.gds"}]
 set ports {vdd vss inp inn outp outn vcm ibias vrefn vrefp}
 set twins {{xa xb} {ya yb} {gna gnb} {gpa gpb} {outp outn} {nsa nsb} {psa psb} {boa bob} {nda ndb} {pda pdb} {cs1 cs2}}
+set stack {mirror lead pair ncas native cmfb pcasa pcasb psrc pboost pload}
+set first {xa xb outp outn ya yb gna gnb gpa gpb tail}
 set stub [expr {$::bbs::layoutplan::rule(stub) / 2.0}]
 set track [expr {$::bbs::layoutplan::rule(track) / 2.0}]
 set spine [expr {$::bbs::layoutplan::rule(spine) / 2.0}]
@@ -18,11 +20,19 @@ proc finish {code message} {
     exit $code
 }
 
+# Name the leaf of a planned cell, drawing it the first time
+proc leaf_of {kind cell} {
+    if {[dict get $cell dummy]} {
+        return [::leaf::dummy $kind [dict get $cell w] [dict get $cell l]]
+    }
+    return [::leaf::unit $kind [dict get $cell w] [dict get $cell l] [llength [dict get $cell gates]]]
+}
+
 # Plan from the device table
 puts "ota: planning from $table"
 if {[catch {
     set devices [::bbs::devtable::read $table]
-    set plan [::bbs::layoutplan::plan $devices $ports $twins]
+    set plan [::bbs::layoutplan::plan $devices $ports $twins [dict create stack $stack first $first]]
 } problem]} {
     finish 1 "ota: $problem"
 }
@@ -39,9 +49,8 @@ foreach row [dict get $plan rows] {
     lassign [dict get $row ring] x0 y0 x1 y1
     set tap [expr {$kind eq "pfet" ? "nwell" : "psub"}]
     dict set leaves [::leaf::ring $tap [expr {$x1 - $x0}] [expr {$y1 - $y0}] $ring $margin] 1
-    foreach unit [dict get $row units] {
-        set maker [expr {[dict get $unit dummy] ? "::leaf::dummy" : "::leaf::unit"}]
-        dict set leaves [$maker $kind [dict get $unit w] [dict get $unit l]] 1
+    foreach cell [dict get $row cells] {
+        dict set leaves [leaf_of $kind $cell] 1
     }
 }
 puts "ota: [dict size $leaves] leaf cells: [lsort [dict keys $leaves]]"
@@ -54,19 +63,20 @@ select area
 delete
 erase *
 
-# Place rings and units
+# Place rings and cells
 set units 0
 foreach row [dict get $plan rows] {
     set kind [dict get $row kind]
     lassign [dict get $row ring] x0 y0 x1 y1
     set tap [expr {$kind eq "pfet" ? "nwell" : "psub"}]
     ::leaf::place [::leaf::ring $tap [expr {$x1 - $x0}] [expr {$y1 - $y0}] $ring $margin] $x0 $y0
-    foreach unit [dict get $row units] {
-        set maker [expr {[dict get $unit dummy] ? "::leaf::dummy" : "::leaf::unit"}]
-        ::leaf::place [$maker $kind [dict get $unit w] [dict get $unit l]] [dict get $unit x] [dict get $unit y]
-        incr units [expr {![dict get $unit dummy]}]
+    foreach cell [dict get $row cells] {
+        ::leaf::place [leaf_of $kind $cell] [dict get $cell x] [dict get $cell y]
+        if {![dict get $cell dummy]} {
+            incr units [llength [dict get $cell gates]]
+        }
     }
-    puts "ota: row [dict get $row name], [llength [dict get $row units]] units"
+    puts "ota: row [dict get $row name], [llength [dict get $row units]] units in [llength [dict get $row cells]] cells"
 }
 
 # Route stubs, tracks and spines
@@ -108,6 +118,6 @@ foreach item [dict get $plan spines] {
 # Write the GDS
 file mkdir [file dirname $gds]
 select top cell
-lassign [dict get $plan bbox] - - width height
+lassign [dict get $plan bbox] x0 y0 x1 y1
 gds write $gds
-finish 0 "ota: $units units, [format {%.1f x %.1f} $width $height] um, wrote $gds"
+finish 0 "ota: $units units, [format {%.1f x %.1f um, %.0f um2} [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {($x1 - $x0) * ($y1 - $y0)}]], wrote $gds"

@@ -14,21 +14,27 @@ namespace eval ::bbs::layoutplan {
         contact     0.28
         sdmin       0.56
         stubpitch   0.74
+        stubgap     0.46
+        inner       0.46
+        fingers     4
+        rowmax      80.0
         endcap      0.15
         gaterise    0.40
         padhalf     0.165
         unitgap     0.60
         ring        0.60
-        clearance   0.80
+        clearance   0.40
+        rowgap      1.40
         margin      0.30
         stub        0.32
         stubtop     0.20
-        channel     1.00
+        channel     0.40
         track       0.34
         trackpitch  1.00
-        strip       2.00
         spine       0.40
         spinepitch  1.40
+        spinegap    0.40
+        trackmin    1.00
     }
     variable kinds {nfet_01v8_lvt nfet pfet_01v8_lvt pfet nfet_03v3_nvt nvt}
     variable stacking {nvt nfet pfet}
@@ -79,20 +85,40 @@ proc ::bbs::layoutplan::check_device {device} {
     }
 }
 
-# Measure a unit from the lower left corner of its diffusion
-proc ::bbs::layoutplan::unit_geometry {w l} {
+# Measure a cell of shared diffusion from the lower left corner of its diffusion
+# Inner columns sit between two gates and are just wide enough to keep the stubs apart.
+# Gates are contacted below the diffusion, so that gate stubs never run beside source and drain stubs.
+proc ::bbs::layoutplan::cell_geometry {w l {fingers 1}} {
     variable rule
     set sd [expr {max($rule(sdmin), ceil(($rule(stubpitch) - $l / 2.0) * 100.0 - 1e-6) / 100.0)}]
-    set length [snap [expr {2 * $sd + $l}]]
-    set gatey [snap [expr {$w + $rule(gaterise)}]]
-    return [dict create w $w l $l sd $sd length $length \
-        source $rule(contact) gate [snap [expr {$sd + $l / 2.0}]] drain [snap [expr {$length - $rule(contact)}]] \
-        gatey $gatey top [snap [expr {$gatey + $rule(padhalf)}]] bottom [expr {-$rule(endcap)}] \
-        anchor [snap [expr {$w - 0.33}]] gateanchor [snap [expr {$gatey - 0.16}]]]
+    set inner [expr {max($rule(inner), ceil((2 * $rule(stubgap) - $l) * 100.0 - 1e-6) / 100.0)}]
+    set length [snap [expr {2 * $sd + $fingers * $l + ($fingers - 1) * $inner}]]
+    set columns [list $rule(contact)]
+    set gates {}
+    for {set index 0} {$index < $fingers} {incr index} {
+        set start [expr {$sd + $index * ($l + $inner)}]
+        lappend gates [snap [expr {$start + $l / 2.0}]]
+        if {$index > 0} {
+            lappend columns [snap [expr {$start - $inner / 2.0}]]
+        }
+    }
+    lappend columns [snap [expr {$length - $rule(contact)}]]
+    set gatey [expr {-$rule(gaterise)}]
+    return [dict create w $w l $l fingers $fingers sd $sd inner $inner length $length \
+        columns $columns gates $gates \
+        source [lindex $columns 0] gate [lindex $gates 0] drain [lindex $columns end] \
+        gatey $gatey top [snap [expr {$w + $rule(endcap)}]] bottom [snap [expr {$gatey - $rule(padhalf)}]] \
+        anchor [snap [expr {$w - 0.33}]] gateanchor [snap [expr {$gatey + 0.16}]]]
 }
 
-# Group devices into rows by group, model and bulk, stacked nvt, nfet, pfet
-proc ::bbs::layoutplan::rows {devices} {
+# Measure a single unit from the lower left corner of its diffusion
+proc ::bbs::layoutplan::unit_geometry {w l} {
+    return [cell_geometry $w $l 1]
+}
+
+# Group devices into rows by group, model and bulk
+# Rows of the groups in the stack come first, bottom up in its order, and the rest follow as nvt, nfet, pfet.
+proc ::bbs::layoutplan::rows {devices {stack {}}} {
     variable stacking
     set order {}
     set members [dict create]
@@ -108,19 +134,36 @@ proc ::bbs::layoutplan::rows {devices} {
     foreach key $order {
         lappend groups [lindex $key 0]
     }
-    set rows {}
+    foreach group $stack {
+        if {$group ni $groups} {
+            error "stack group $group has no device in the table"
+        }
+    }
+    set sorted {}
+    foreach group $stack {
+        foreach wanted $stacking {
+            foreach key $order {
+                if {[lindex $key 0] eq $group && [kind [lindex $key 1]] eq $wanted} {
+                    lappend sorted $key
+                }
+            }
+        }
+    }
     foreach wanted $stacking {
         foreach key $order {
-            lassign $key group model bulk
-            if {[kind $model] ne $wanted} {
-                continue
+            if {[lindex $key 0] ni $stack && [kind [lindex $key 1]] eq $wanted} {
+                lappend sorted $key
             }
-            set name $group
-            if {[llength [lsearch -all -exact $groups $group]] > 1} {
-                set name $group.$model.$bulk
-            }
-            lappend rows [dict create name $name kind $wanted model $model bulk $bulk devices [dict get $members $key]]
         }
+    }
+    set rows {}
+    foreach key $sorted {
+        lassign $key group model bulk
+        set name $group
+        if {[llength [lsearch -all -exact $groups $group]] > 1} {
+            set name $group.$model.$bulk
+        }
+        lappend rows [dict create name $name kind [kind $model] model $model bulk $bulk devices [dict get $members $key]]
     }
     return $rows
 }
@@ -234,25 +277,41 @@ proc ::bbs::layoutplan::centroid {sequence name} {
     return [expr {[::tcl::mathop::+ {*}$places] / double([llength $places])}]
 }
 
-# List a row's units with a dummy tied to the bulk at each end
-proc ::bbs::layoutplan::row_units {row {twins {}}} {
-    set byname [dict create]
-    foreach device [dict get $row devices] {
-        dict set byname [dict get $device name] $device
-    }
-    # Swap source and drain on every second unit, so that neighbours face the same net.
-    # A unit is symmetric, so only the nets change, and LVS permutes source and drain.
-    set units {}
-    foreach name [pattern [dict get $row devices] $twins] {
-        set device [dict get $byname $name]
-        lassign [list [dict get $device s] [dict get $device d]] s d
-        if {[llength $units] % 2} {
-            lassign [list $d $s] s d
+# List a row's units in pattern order, each turned so that neighbours face the same net where they can
+# A unit is symmetric, so turning it only swaps its source and drain nets, and LVS permutes them.
+proc ::bbs::layoutplan::orient {units} {
+    set turned {}
+    set count [llength $units]
+    for {set index 0} {$index < $count} {incr index} {
+        set unit [lindex $units $index]
+        set s [dict get $unit s]
+        set d [dict get $unit d]
+        set flip 0
+        set previous [lindex $turned end]
+        set next [lindex $units [expr {$index + 1}]]
+        if {[llength $previous] && [same_size $previous $unit]
+            && [dict get $previous d] in [list $s $d]} {
+            set flip [expr {[dict get $previous d] ne $s}]
+        } elseif {[llength $next] && [same_size $next $unit]} {
+            set ahead [list [dict get $next s] [dict get $next d]]
+            set flip [expr {$d ni $ahead && $s in $ahead}]
         }
-        lappend units [dict create device $name w [dict get $device w] l [dict get $device l] \
-            s $s g [dict get $device g] d $d dummy 0]
+        if {$flip} {
+            dict set unit s $d
+            dict set unit d $s
+        }
+        lappend turned $unit
     }
-    set bulk [dict get $row bulk]
+    return $turned
+}
+
+# Test two units for the same width and length
+proc ::bbs::layoutplan::same_size {a b} {
+    return [expr {[dict get $a w] == [dict get $b w] && [dict get $a l] == [dict get $b l]}]
+}
+
+# Add a dummy tied to the bulk at each end of a list of units
+proc ::bbs::layoutplan::add_dummies {units bulk} {
     foreach end {0 end} {
         set unit [lindex $units $end]
         dict set unit device dummy
@@ -265,14 +324,146 @@ proc ::bbs::layoutplan::row_units {row {twins {}}} {
     return $units
 }
 
-# Measure a row from its well edge to its well edge
-proc ::bbs::layoutplan::row_length {units} {
+# Turn a row's pattern into units of its devices
+proc ::bbs::layoutplan::pattern_units {row twins} {
+    set byname [dict create]
+    foreach device [dict get $row devices] {
+        dict set byname [dict get $device name] $device
+    }
+    set units {}
+    foreach name [pattern [dict get $row devices] $twins] {
+        set device [dict get $byname $name]
+        lappend units [dict create device $name w [dict get $device w] l [dict get $device l] \
+            s [dict get $device s] g [dict get $device g] d [dict get $device d] dummy 0]
+    }
+    return $units
+}
+
+# List a row's units, turned, with a dummy tied to the bulk at each end
+proc ::bbs::layoutplan::row_units {row {twins {}}} {
+    return [add_dummies [orient [pattern_units $row $twins]] [dict get $row bulk]]
+}
+
+# Merge neighbouring units of one size that face the same net into cells of shared diffusion
+# A cell lists the nets of its diffusion columns, left to right, and of its gates.
+proc ::bbs::layoutplan::merge {units} {
+    variable rule
+    set cells {}
+    set cell {}
+    foreach unit $units {
+        if {[llength $cell] && ![dict get $unit dummy] && ![dict get $cell dummy]
+            && [same_size $cell $unit] && [llength [dict get $cell gates]] < $rule(fingers)
+            && [lindex [dict get $cell columns] end] eq [dict get $unit s]} {
+            dict lappend cell columns [dict get $unit d]
+            dict lappend cell gates [dict get $unit g]
+            dict lappend cell devices [dict get $unit device]
+            continue
+        }
+        if {[llength $cell]} {
+            lappend cells $cell
+        }
+        set cell [dict create w [dict get $unit w] l [dict get $unit l] dummy [dict get $unit dummy] \
+            columns [list [dict get $unit s] [dict get $unit d]] gates [list [dict get $unit g]] \
+            devices [list [dict get $unit device]]]
+    }
+    if {[llength $cell]} {
+        lappend cells $cell
+    }
+    return $cells
+}
+
+# Measure a row of cells from its well edge to its well edge
+proc ::bbs::layoutplan::cells_length {cells} {
     variable rule
     set length [expr {2 * ($rule(margin) + $rule(ring) + $rule(clearance)) - $rule(unitgap)}]
-    foreach unit $units {
-        set length [expr {$length + [dict get [unit_geometry [dict get $unit w] [dict get $unit l]] length] + $rule(unitgap)}]
+    foreach cell $cells {
+        set shape [cell_geometry [dict get $cell w] [dict get $cell l] [llength [dict get $cell gates]]]
+        set length [expr {$length + [dict get $shape length] + $rule(unitgap)}]
     }
     return [snap $length]
+}
+
+# Test two units for twins, of one size with each terminal's nets equal or twins and one pair of twins
+proc ::bbs::layoutplan::twin_units {a b twins} {
+    if {![same_size $a $b]} {
+        return 0
+    }
+    set paired 0
+    foreach terminal {s g d} {
+        set net [dict get $a $terminal]
+        set other [dict get $b $terminal]
+        if {$net ne $other} {
+            if {[twin $twins $net] ne $other} {
+                return 0
+            }
+            set paired 1
+        }
+    }
+    return $paired
+}
+
+# Cut a list of units into parts of about equal length, never between two twin units
+proc ::bbs::layoutplan::cut {units parts {twins {}}} {
+    set lengths [lmap unit $units {dict get [unit_geometry [dict get $unit w] [dict get $unit l]] length}]
+    set total [::tcl::mathop::+ 0.0 {*}$lengths]
+    set pieces [lrepeat $parts {}]
+    set sum 0.0
+    set previous {}
+    set last -1
+    foreach unit $units length $lengths {
+        set index [expr {min($parts - 1, int(($sum + $length / 2.0) / $total * $parts))}]
+        if {$last >= 0 && $index != $last && [twin_units $previous $unit $twins]} {
+            set index $last
+        }
+        lset pieces $index [concat [lindex $pieces $index] [list $unit]]
+        set sum [expr {$sum + $length}]
+        set previous $unit
+        set last $index
+    }
+    set filled {}
+    foreach piece $pieces {
+        if {[llength $piece]} {
+            lappend filled $piece
+        }
+    }
+    return $filled
+}
+
+# Fold a row into as few rows as keep every one within the longest row allowed
+proc ::bbs::layoutplan::fold {row twins limit} {
+    set units [pattern_units $row $twins]
+    set bulk [dict get $row bulk]
+    for {set parts 1} {$parts <= [llength $units]} {incr parts} {
+        set folded {}
+        set fits 1
+        foreach piece [cut $units $parts $twins] {
+            set piece [add_dummies [orient $piece] $bulk]
+            set cells [merge $piece]
+            if {[cells_length $cells] > $limit + 1e-9} {
+                set fits 0
+                break
+            }
+            lappend folded [list $piece $cells]
+        }
+        if {$fits} {
+            break
+        }
+    }
+    if {!$fits} {
+        error "row [dict get $row name] does not fit in $limit um"
+    }
+    set rows {}
+    set index 0
+    foreach part $folded {
+        set sub $row
+        if {[llength $folded] > 1} {
+            dict set sub name [dict get $row name].[incr index]
+        }
+        dict set sub units [lindex $part 0]
+        dict set sub cells [lindex $part 1]
+        lappend rows $sub
+    }
+    return $rows
 }
 
 # Find a net's twin, or an empty string
@@ -370,170 +561,308 @@ proc ::bbs::layoutplan::net_order {rows ports {twins {}}} {
     return $paired
 }
 
-# Plan rows, units, rings, wells, tracks, stubs, spines and vias
-proc ::bbs::layoutplan::plan {devices ports {twins {}}} {
+# Find the median of a list of numbers
+proc ::bbs::layoutplan::median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    if {!$count} {
+        error "no values for a median"
+    }
+    return [expr {([lindex $sorted [expr {($count - 1) / 2}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}]
+}
+
+# Find the free column nearest to a wanted x for a spine of width columns over y0 y1
+# Placed lists x y0 y1 for every spine so far, and columns are one spine pitch apart.
+proc ::bbs::layoutplan::free_column {wanted width y0 y1 placed} {
+    variable rule
+    set pitch $rule(spinepitch)
+    set gap $rule(spinegap)
+    set blocking {}
+    foreach spine $placed {
+        lassign $spine px py0 py1
+        if {$py0 < $y1 + $gap && $y0 < $py1 + $gap} {
+            lappend blocking $px
+        }
+    }
+    set reach [expr {($width - 1) * $pitch}]
+    set candidates [list [snap $wanted]]
+    foreach px $blocking {
+        lappend candidates [snap [expr {$px + $pitch}]] [snap [expr {$px - $pitch - $reach}]]
+    }
+    set best {}
+    foreach x $candidates {
+        set free 1
+        foreach px $blocking {
+            if {$px > $x - $pitch + 1e-6 && $px < $x + $reach + $pitch - 1e-6} {
+                set free 0
+                break
+            }
+        }
+        if {$free && (![llength $best] || abs($x - $wanted) < abs($best - $wanted) - 1e-9
+                || (abs(abs($x - $wanted) - abs($best - $wanted)) < 1e-9 && $x < $best))} {
+            set best $x
+        }
+    }
+    return $best
+}
+
+# Give each net of a list of feet one track, in net order with twins swapped to balance
+# The first track lies one track gap above the cursor, and the cursor returns above the last.
+proc ::bbs::layoutplan::band {feet nets twins balance cursor {order {}}} {
+    variable rule
+    set spread [dict create]
+    foreach foot $feet {
+        dict lappend spread [lindex $foot 0] [lindex $foot 1]
+    }
+    set sequence {}
+    set weights [dict create]
+    foreach net [expr {[llength $order] ? $order : $nets}] {
+        if {[dict exists $spread $net]} {
+            lappend sequence $net
+            set xs [dict get $spread $net]
+            dict set weights $net [expr {[::tcl::mathfunc::max {*}$xs] - [::tcl::mathfunc::min {*}$xs]}]
+        }
+    }
+    lassign [stack_twins $sequence $twins $balance $weights] sequence balance
+    set channel [dict create]
+    set y [snap [expr {$cursor + $rule(trackpitch) - $rule(track) / 2.0}]]
+    foreach net $sequence {
+        dict set channel $net $y
+        set cursor [snap [expr {$y + $rule(track) / 2.0}]]
+        set y [snap [expr {$y + $rule(trackpitch)}]]
+    }
+    return [list [dict create channel $channel spread $spread feet $feet] $balance $cursor]
+}
+
+# Plan rows, cells, rings, wells, tracks, stubs, spines and vias
+# Options: stack lists groups bottom up, first lists nets whose spines are placed first.
+proc ::bbs::layoutplan::plan {devices ports {twins {}} {options {}}} {
     variable rule
     if {![llength $devices]} {
         error "no devices to place"
     }
+    foreach key [dict keys $options] {
+        if {$key ni {stack first}} {
+            error "unknown plan option '$key'"
+        }
+    }
+    set stack [expr {[dict exists $options stack] ? [dict get $options stack] : {}}]
+    set first [expr {[dict exists $options first] ? [dict get $options first] : {}}]
     set rows {}
-    foreach row [rows $devices] {
-        dict set row units [row_units $row $twins]
-        lappend rows $row
+    foreach row [rows $devices $stack] {
+        lappend rows {*}[fold $row $twins $rule(rowmax)]
     }
     set nets [net_order $rows $ports $twins]
-
-    # Right-align the rows against the spine strip to keep tracks short
-    set right 0.0
-    foreach row $rows {
-        set right [expr {max($right, [row_length [dict get $row units]])}]
+    foreach net $first {
+        if {$net ni $nets} {
+            error "first net $net has no net in the device table"
+        }
     }
 
-    # Place units and rings row by row, bottom up
-    set base 0.0
+    # Centre the rows on one axis
+    set width 0.0
+    foreach row $rows {
+        set width [expr {max($width, [cells_length [dict get $row cells]])}]
+    }
+
+    # Place each row between a band of its gate tracks below and a band of its source and drain tracks above
+    # The first nets take the tracks nearest the row, so that their stubs are the shortest.
+    set rank {}
+    foreach net [concat $first $nets] {
+        foreach member [list $net [twin $twins $net]] {
+            if {$member ne "" && $member ni $rank} {
+                lappend rank $member
+            }
+        }
+    }
+    set cursor 0.0
+    set floor [expr {-$rule(rowgap)}]
     set balance [dict create]
     set placed {}
-    set stubs {}
     set ties {}
-    set tracks {}
     set vias {}
-    set reach [dict create]
+    set bands {}
     foreach row $rows {
-        set left [snap [expr {$right - [row_length [dict get $row units]]}]]
+        set left [snap [expr {($width - [cells_length [dict get $row cells]]) / 2.0}]]
         set ringx [snap [expr {$left + $rule(margin)}]]
-        set ringy [expr {$base + $rule(margin)}]
-        set inner [expr {$ringy + $rule(ring) + $rule(clearance)}]
-        set diffy [snap [expr {$inner + $rule(endcap)}]]
         set x [snap [expr {$ringx + $rule(ring) + $rule(clearance)}]]
-        set top $diffy
-        set units {}
-        foreach unit [dict get $row units] {
-            set shape [unit_geometry [dict get $unit w] [dict get $unit l]]
-            dict set unit x $x
-            dict set unit y $diffy
-            dict set unit shape $shape
-            lappend units $unit
-            set top [expr {max($top, $diffy + [dict get $shape top])}]
+        set cells {}
+        set low 0.0
+        set high 0.0
+        foreach cell [dict get $row cells] {
+            set shape [cell_geometry [dict get $cell w] [dict get $cell l] [llength [dict get $cell gates]]]
+            dict set cell x $x
+            dict set cell shape $shape
+            lappend cells $cell
+            set low [expr {min($low, [dict get $shape bottom])}]
+            set high [expr {max($high, [dict get $shape top])}]
             set x [snap [expr {$x + [dict get $shape length] + $rule(unitgap)}]]
         }
         set ringx1 [snap [expr {$x - $rule(unitgap) + $rule(clearance) + $rule(ring)}]]
-        set ringy1 [snap [expr {$top + $rule(clearance) + $rule(ring)}]]
-        set box [list $left $base [snap [expr {$ringx1 + $rule(margin)}]] [snap [expr {$ringy1 + $rule(margin)}]]]
-        dict set row units $units
+
+        # Collect gate feet below and source, drain, tie and dummy feet above, at heights from the diffusion
+        # A dummy is brought up from its source, because the cell ties its drain and gate to it.
+        set down {}
+        set up {}
+        foreach cell $cells {
+            set shape [dict get $cell shape]
+            set cx [dict get $cell x]
+            if {[dict get $cell dummy]} {
+                lappend up [list [lindex [dict get $cell columns] 0] [snap [expr {$cx + [dict get $shape source]}]] [dict get $shape anchor]]
+                continue
+            }
+            foreach net [dict get $cell columns] offset [dict get $shape columns] {
+                lappend up [list $net [snap [expr {$cx + $offset}]] [dict get $shape anchor]]
+            }
+            foreach net [dict get $cell gates] offset [dict get $shape gates] {
+                lappend down [list $net [snap [expr {$cx + $offset}]] [dict get $shape gateanchor]]
+            }
+        }
+        set tiex [snap [expr {$ringx + $rule(ring) / 2.0}]]
+
+        # Lay the gate band, then the row, then the source and drain band
+        lassign [band $down $nets $twins $balance $cursor [lreverse $rank]] gates balance cursor
+        set ringy [snap [expr {max($cursor + $rule(channel), $floor + $rule(rowgap)) + $rule(margin)}]]
+        set diffy [snap [expr {$ringy + $rule(ring) + $rule(clearance) - $low}]]
+        set ringy1 [snap [expr {$diffy + $high + $rule(clearance) + $rule(ring)}]]
+        set tiey [snap [expr {$ringy1 - $rule(ring) / 2.0}]]
+        lappend ties [list [dict get $row bulk] $tiex $tiey]
+        set box [list $left [snap [expr {$ringy - $rule(margin)}]] [snap [expr {$ringx1 + $rule(margin)}]] [snap [expr {$ringy1 + $rule(margin)}]]]
+        lappend up [list [dict get $row bulk] $tiex [snap [expr {$tiey - 0.16 - $diffy}]]]
+        set floor [lindex $box 3]
+        lassign [band $up $nets $twins $balance [expr {$floor + $rule(channel) - ($rule(trackpitch) - $rule(track))}] $rank] sources balance cursor
+        foreach part {gates sources} direction {down up} {
+            set feet {}
+            foreach foot [dict get [set $part] feet] {
+                lassign $foot net fx fy
+                lappend feet [list $net $fx [snap [expr {$diffy + $fy}]] $direction]
+            }
+            dict set $part feet $feet
+            lappend bands [set $part]
+        }
+        set cells [lmap cell $cells {dict set cell y $diffy}]
+        dict set row cells $cells
         dict set row ring [list $ringx $ringy $ringx1 $ringy1]
         dict set row box $box
         dict set row well [expr {[dict get $row kind] eq "pfet" ? $box : {}}]
-
-        # Collect the row's terminals as stub feet
-        set feet {}
-        set tiex [snap [expr {$ringx + $rule(ring) / 2.0}]]
-        set tiey [snap [expr {$ringy1 - $rule(ring) / 2.0}]]
-        lappend ties [list [dict get $row bulk] $tiex $tiey]
-        lappend feet [list [dict get $row bulk] $tiex [snap [expr {$tiey - 0.16}]]]
-        foreach unit $units {
-            set shape [dict get $unit shape]
-            set ux [dict get $unit x]
-            set uy [dict get $unit y]
-            if {[dict get $unit dummy]} {
-                # Bring up only the gate, because the dummy cell ties its source and drain to it
-                lappend feet [list [dict get $unit g] [snap [expr {$ux + [dict get $shape gate]}]] [snap [expr {$uy + [dict get $shape gateanchor]}]]]
-                continue
-            }
-            lappend feet [list [dict get $unit s] [snap [expr {$ux + [dict get $shape source]}]] [snap [expr {$uy + [dict get $shape anchor]}]]]
-            lappend feet [list [dict get $unit g] [snap [expr {$ux + [dict get $shape gate]}]] [snap [expr {$uy + [dict get $shape gateanchor]}]]]
-            lappend feet [list [dict get $unit d] [snap [expr {$ux + [dict get $shape drain]}]] [snap [expr {$uy + [dict get $shape anchor]}]]]
-        }
-
-        # Find where each net's feet start
-        set first [dict create]
-        foreach foot $feet {
-            lassign $foot net fx
-            if {![dict exists $first $net] || $fx < [dict get $first $net]} {
-                dict set first $net $fx
-            }
-        }
-
-        # Give each net of the row one track above it, in spine order with twins swapped to balance
-        set sequence {}
-        set weights [dict create]
-        foreach net $nets {
-            if {[dict exists $first $net]} {
-                lappend sequence $net
-                dict set weights $net [expr {$right - [dict get $first $net]}]
-            }
-        }
-        lassign [stack_twins $sequence $twins $balance $weights] sequence balance
-        set channel {}
-        set y [snap [expr {[lindex $box 3] + $rule(channel) + $rule(track) / 2.0}]]
-        foreach net $sequence {
-            dict set channel $net $y
-            set y [snap [expr {$y + $rule(trackpitch)}]]
-        }
-        foreach foot $feet {
-            lassign $foot net fx fy
-            set ty [dict get $channel $net]
-            lappend stubs [list $net $fx $fy [snap [expr {$ty + $rule(stubtop)}]]]
-            lappend vias [list via2 $fx $ty]
-        }
-        # Start a twin's track where the first of the pair starts in this channel
-        dict for {net ty} $channel {
-            set x0 [dict get $first $net]
-            set partner [twin $twins $net]
-            if {$partner ne "" && [dict exists $first $partner]} {
-                set x0 [expr {min($x0, [dict get $first $partner])}]
-            }
-            lappend tracks [list $net [snap [expr {$x0 - $rule(stub) / 2.0}]] $ty]
-            dict lappend reach $net $ty
-        }
-        dict set row channel $channel
+        dict set row gates [dict get $gates channel]
+        dict set row channel [dict get $sources channel]
         lappend placed $row
-        set base [snap [expr {$y - $rule(trackpitch) + $rule(track) / 2.0 + $rule(channel)}]]
+    }
+    set base [snap [expr {$cursor + $rule(margin)}]]
+
+    # Gather each net's channels and feet
+    set reach [dict create]
+    set xs [dict create]
+    foreach band $bands {
+        dict for {net ty} [dict get $band channel] {
+            dict lappend reach $net $ty
+            dict lappend xs $net {*}[dict get $band spread $net]
+        }
     }
 
-    # Join each net's tracks with a spine beside the rows
+    # Stand each spine near the median of its net's feet, a twin pair as two neighbouring columns
+    set order {}
+    foreach net [concat $first $nets] {
+        if {$net ni $order && [dict exists $reach $net]} {
+            lappend order $net
+        }
+    }
     set spines {}
-    set column [snap [expr {$right + $rule(strip) + $rule(spine) / 2.0}]]
     set spinex [dict create]
-    foreach net $nets {
-        if {![dict exists $reach $net]} {
+    set columns {}
+    foreach net $order {
+        if {[dict exists $spinex $net]} {
             continue
         }
-        dict set spinex $net $column
-        set ys [dict get $reach $net]
-        set span $ys
         set partner [twin $twins $net]
+        set group [list $net]
         if {$partner ne "" && [dict exists $reach $partner]} {
-            lappend span {*}[dict get $reach $partner]
+            lappend group $partner
         }
-        lappend spines [list $net $column [snap [expr {[::tcl::mathfunc::min {*}$span] - $rule(track) / 2.0 - 0.2}]] \
-            [snap [expr {[::tcl::mathfunc::max {*}$span] + $rule(track) / 2.0 + 0.2}]]]
-        foreach ty $ys {
-            lappend vias [list via3 $column $ty]
+        set ys {}
+        set feetx {}
+        set needed 0
+        foreach member $group {
+            lappend ys {*}[dict get $reach $member]
+            lappend feetx {*}[dict get $xs $member]
+            if {$member in $ports || [llength [dict get $reach $member]] > 1} {
+                set needed 1
+            }
         }
-        set column [snap [expr {$column + $rule(spinepitch)}]]
-    }
-    # End a twin's track at the far spine of the pair
-    set wired {}
-    foreach track $tracks {
-        lassign $track net x0 ty
-        set x1 [dict get $spinex $net]
-        set partner [twin $twins $net]
-        if {$partner ne "" && [dict exists $spinex $partner]} {
-            set x1 [expr {max($x1, [dict get $spinex $partner])}]
+        if {!$needed && [llength [lsort -unique $ys]] < 2} {
+            continue
         }
-        lappend wired [list $net $x0 [snap [expr {$x1 + $rule(spine) / 2.0}]] $ty]
+        set y0 [snap [expr {[::tcl::mathfunc::min {*}$ys] - $rule(track) / 2.0 - 0.2}]]
+        set y1 [snap [expr {[::tcl::mathfunc::max {*}$ys] + $rule(track) / 2.0 + 0.2}]]
+        set reachx [expr {([llength $group] - 1) * $rule(spinepitch)}]
+        set x [free_column [expr {[median $feetx] - $reachx / 2.0}] [llength $group] $y0 $y1 $columns]
+        foreach member $group {
+            dict set spinex $member $x
+            lappend columns [list $x $y0 $y1]
+            lappend spines [list $member $x $y0 $y1]
+            foreach ty [dict get $reach $member] {
+                lappend vias [list via3 $x $ty]
+            }
+            set x [snap [expr {$x + $rule(spinepitch)}]]
+        }
     }
     foreach port $ports {
         if {![dict exists $spinex $port]} {
             error "port $port has no net in the device table"
         }
     }
-    set width [snap [expr {$column - $rule(spinepitch) + $rule(spine) / 2.0 + $rule(margin)}]]
-    return [dict create rows $placed nets $nets stubs $stubs ties $ties tracks $wired vias $vias \
-        spines $spines bbox [list 0.0 0.0 $width $base]]
+
+    # Run each track over its feet and spine, and over its twin's where the twin shares the channel
+    set stubs {}
+    set tracks {}
+    set pad [expr {max($rule(stub), $rule(spine)) / 2.0}]
+    foreach band $bands {
+        set channel [dict get $band channel]
+        foreach foot [dict get $band feet] {
+            lassign $foot net fx fy direction
+            set ty [dict get $channel $net]
+            if {$direction eq "up"} {
+                lappend stubs [list $net $fx $fy [snap [expr {$ty + $rule(stubtop)}]]]
+            } else {
+                lappend stubs [list $net $fx [snap [expr {$ty - $rule(stubtop)}]] $fy]
+            }
+            lappend vias [list via2 $fx $ty]
+        }
+        dict for {net ty} $channel {
+            set partner [twin $twins $net]
+            set span [dict get $band spread $net]
+            if {$partner ne "" && [dict exists $channel $partner]} {
+                lappend span {*}[dict get $band spread $partner]
+            }
+            foreach member [list $net $partner] {
+                if {[dict exists $spinex $member]} {
+                    lappend span [dict get $spinex $member]
+                }
+            }
+            set x0 [expr {[::tcl::mathfunc::min {*}$span] - $pad}]
+            set x1 [expr {[::tcl::mathfunc::max {*}$span] + $pad}]
+            set short [expr {$rule(trackmin) - ($x1 - $x0)}]
+            if {$short > 0} {
+                set x0 [expr {$x0 - $short / 2.0}]
+                set x1 [expr {$x1 + $short / 2.0}]
+            }
+            lappend tracks [list $net [snap $x0] [snap $x1] $ty]
+        }
+    }
+
+    # Bound the rows and the spines
+    set x0 0.0
+    set x1 $width
+    foreach spine $spines {
+        set x0 [expr {min($x0, [lindex $spine 1] - $rule(spine) / 2.0 - $rule(margin))}]
+        set x1 [expr {max($x1, [lindex $spine 1] + $rule(spine) / 2.0 + $rule(margin))}]
+    }
+    return [dict create rows $placed nets $nets stubs $stubs ties $ties tracks $tracks vias $vias \
+        spines $spines bbox [list [snap $x0] 0.0 [snap $x1] $base]]
 }
 
 # Read a device table and plan it
-proc ::bbs::layoutplan::plan_table {path ports {twins {}}} {
-    return [plan [::bbs::devtable::read $path] $ports $twins]
+proc ::bbs::layoutplan::plan_table {path ports {twins {}} {options {}}} {
+    return [plan [::bbs::devtable::read $path] $ports $twins $options]
 }

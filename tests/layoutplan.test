@@ -178,28 +178,148 @@ test layoutplan-height {a row is as tall as its widest unit in either order} -bo
     set narrow [device MA nfet_01v8_lvt d g s vss 1 1 1 x]
     set wide [device MB nfet_01v8_lvt d g s vss 4 1 1 x]
     list [ring_height [list $narrow $wide]] [ring_height [list $wide $narrow]] [ring_height [list $narrow]]
-} -result {7.515 7.515 4.515}
+} -result {6.715 6.715 3.715}
 
-test layoutplan-spines-right {the spines start beside the widest row in either order} -body {
+test layoutplan-centred {rows of unequal length share one centre in either order} -body {
     set short [device MA nfet_01v8_lvt d g vss vss 1 1 1 a]
     set long [device MB nfet_01v8_lvt d g vss vss 1 1 6 b]
-    set first [lindex [dict get [bbs::layoutplan::plan [list $short $long] vss] spines] 0 1]
-    set second [lindex [dict get [bbs::layoutplan::plan [list $long $short] vss] spines] 0 1]
-    set widest [::tcl::mathfunc::max {*}[lmap row [dict get [bbs::layoutplan::plan [list $short $long] vss] rows] {lindex [dict get $row box] 2}]]
-    list [expr {$first == $second}] [expr {$first > $widest + 2}]
-} -result {1 1}
-
-test layoutplan-right-aligned {rows of unequal length end at the same x in either order} -body {
-    set short [device MA nfet_01v8_lvt d g vss vss 1 1 1 a]
-    set long [device MB nfet_01v8_lvt d g vss vss 1 1 6 b]
-    set ends {}
+    set centres {}
     foreach devices [list [list $short $long] [list $long $short]] {
-        lappend ends [lsort -unique [lmap row [dict get [bbs::layoutplan::plan $devices vss] rows] {lindex [dict get $row box] 2}]]
+        lappend centres [lsort -unique [lmap row [dict get [bbs::layoutplan::plan $devices vss] rows] {
+            lassign [dict get $row box] x0 - x1
+            format %.2f [expr {($x0 + $x1) / 2.0}]
+        }]]
     }
-    list [llength [lindex $ends 0]] [expr {[lindex $ends 0] == [lindex $ends 1]}]
+    list [llength [lindex $centres 0]] [expr {[lindex $centres 0] == [lindex $centres 1]}]
 } -result {1 1}
 
-# Check geometry
+test layoutplan-stack {rows follow the stack, and unlisted groups follow as nvt, nfet, pfet} -body {
+    set plan [bbs::layoutplan::plan_table [file join $cases layout_small.tsv] {vss inp inn ibias} {} {stack {pcas mirror}}]
+    lmap row [dict get $plan rows] {dict get $row name}
+} -result {pcas.pfet_01v8_lvt.ya pcas.pfet_01v8_lvt.yb mirror native pair}
+
+test layoutplan-stack-absent {a stack group with no device fails} -body {
+    bbs::layoutplan::plan_table [file join $cases layout_small.tsv] {vss inp inn ibias} {} {stack {pair lead}}
+} -returnCodes error -result {stack group lead has no device in the table}
+
+test layoutplan-option {an unknown plan option fails} -body {
+    bbs::layoutplan::plan_table [file join $cases layout_small.tsv] {vss inp inn ibias} {} {order {pair}}
+} -returnCodes error -result {unknown plan option 'order'}
+
+test layoutplan-first-absent {a first net with no net in the table fails} -body {
+    bbs::layoutplan::plan_table [file join $cases layout_small.tsv] {vss inp inn ibias} {} {first {xq}}
+} -returnCodes error -result {first net xq has no net in the device table}
+
+test layoutplan-first-near {a first net takes the track nearest its row} -body {
+    set plan [bbs::layoutplan::plan_table [file join $cases layout_small.tsv] {vss inp inn ibias} {} {first {xb}}]
+    lindex [dict keys [dict get [row_named $plan pair] channel]] 0
+} -result xb
+
+# Check folding
+proc folded {limit} {
+    set row [dict create name x bulk vss devices [list [device M nfet_01v8_lvt d g vss vss 1 1 10 x]]]
+    lmap part [bbs::layoutplan::fold $row {} $limit] {llength [dict get $part units]}
+}
+
+test layoutplan-fold-limit {a row exactly at the limit stays whole and one just past it folds} -body {
+    list [folded 25.82] [folded 25.81]
+} -result {12 {7 7}}
+
+test layoutplan-fold-wide {a unit longer than the limit fails} -body {
+    folded 5.0
+} -returnCodes error -result {row x does not fit in 5.0 um}
+
+test layoutplan-fold-twins {a cut never falls between twin units} -body {
+    set a [dict create device A w 1 l 1 s vss g b d ca dummy 0]
+    set b [dict create device B w 1 l 1 s vss g b d cb dummy 0]
+    set c [dict create device C w 1 l 1 s vss g b d z dummy 0]
+    list [lmap piece [bbs::layoutplan::cut [list $c $a $b $c] 2 {{ca cb}}] {llength $piece}] \
+        [lmap piece [bbs::layoutplan::cut [list $c $a $b $c] 2] {llength $piece}]
+} -result {{3 1} {2 2}}
+
+# Check shared diffusion
+test layoutplan-merge-pair {the input pair merges into two four-finger cells sharing the tail} -body {
+    set pair [list [device A nfet_01v8_lvt xa inp tail vss 4 0.5 4 pair] [device B nfet_01v8_lvt xb inn tail vss 4 0.5 4 pair]]
+    set cells [bbs::layoutplan::merge [bbs::layoutplan::row_units [dict create name pair bulk vss devices $pair]]]
+    lmap cell $cells {list [dict get $cell columns] [dict get $cell gates]}
+} -result {{{vss vss} vss} {{xa tail xb tail xa} {inp inn inn inp}} {{xb tail xa tail xb} {inn inp inp inn}} {{vss vss} vss}}
+
+test layoutplan-merge-limit {four fingers share one cell and a fifth starts the next} -body {
+    set units {}
+    foreach index {1 2 3 4 5} {
+        lappend units [dict create device M w 1 l 1 s a g g d b dummy 0]
+    }
+    lmap cell [bbs::layoutplan::merge [bbs::layoutplan::orient $units]] {llength [dict get $cell gates]}
+} -result {4 1}
+
+test layoutplan-merge-size {units of unequal length never share a cell in either order} -body {
+    set short [dict create device M w 1 l 1 s a g g d b dummy 0]
+    set long [dict create device N w 1 l 2 s b g g d a dummy 0]
+    list [llength [bbs::layoutplan::merge [list $short $long]]] [llength [bbs::layoutplan::merge [list $long $short]]]
+} -result {2 2}
+
+test layoutplan-cell-stubs {a four-finger cell keeps every gate 0.46 um or more from its columns} -body {
+    set shape [bbs::layoutplan::cell_geometry 4 0.15 4]
+    set xs [lsort -real [concat [dict get $shape columns] [dict get $shape gates]]]
+    set least 99
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        set least [expr {min($least, $b - $a)}]
+    }
+    list [llength [dict get $shape columns]] [llength [dict get $shape gates]] [expr {$least >= 0.46 - 1e-9}]
+} -result {5 4 1}
+
+test layoutplan-gates-down {gate stubs run below their row and source and drain stubs above it} -body {
+    set plan [small_plan]
+    set wrong 0
+    foreach row [dict get $plan rows] {
+        lassign [dict get $row box] - y0 - y1
+        set diffy [dict get [lindex [dict get $row cells] 0] y]
+        foreach stub [dict get $plan stubs] {
+            lassign $stub net x ylow yhigh
+            if {$ylow < $y0 && $yhigh > $y0 && $yhigh > $diffy} {
+                incr wrong
+            }
+            if {$yhigh > $y1 && $ylow < $y1 && $ylow < $diffy} {
+                incr wrong
+            }
+        }
+    }
+    set wrong
+} -result 0
+
+# Check spines
+test layoutplan-column-apart {spines over the same channels stand one pitch apart in either order, a tie going left} -body {
+    set first [bbs::layoutplan::free_column 10.0 1 0 5 {{10.0 1 6}}]
+    set second [bbs::layoutplan::free_column 10.0 1 1 6 {{10.0 0 5}}]
+    set pair [bbs::layoutplan::free_column 10.0 2 0 5 {{10.0 1 6}}]
+    list $first $second $pair
+} -result {8.6 8.6 11.4}
+
+test layoutplan-column-clear {a spine over other channels keeps its wanted x, and one just inside the gap moves} -body {
+    list [bbs::layoutplan::free_column 10.0 1 0 5 {{10.0 5.4 9}}] [bbs::layoutplan::free_column 10.0 1 0 5 {{10.0 5.395 9}}]
+} -result {10.0 8.6}
+
+test layoutplan-spine-median {a first net's spine stands at the median of its feet} -body {
+    set plan [bbs::layoutplan::plan_table [file join $cases layout_small.tsv] {vss inp inn ibias} {} {first {xa}}]
+    foreach spine [dict get $plan spines] {
+        if {[lindex $spine 0] eq "xa"} {
+            set x [lindex $spine 1]
+        }
+    }
+    set feet {}
+    foreach stub [dict get $plan stubs] {
+        if {[lindex $stub 0] eq "xa"} {
+            lappend feet [lindex $stub 1]
+        }
+    }
+    expr {abs($x - [bbs::layoutplan::median $feet]) < 0.005}
+} -result 1
+
+test layoutplan-median-empty {a median of no values fails} -body {
+    bbs::layoutplan::median {}
+} -returnCodes error -result {no values for a median}
+
+# Check geometry# Check geometry
 test layoutplan-unit-short {a 0.15 um gate keeps its stub 0.46 um from the source and drain stubs} -body {
     set shape [bbs::layoutplan::unit_geometry 0.42 0.15]
     list [format %.3f [expr {[dict get $shape gate] - [dict get $shape source]}]] \
@@ -237,33 +357,38 @@ test layoutplan-stubs {no two stubs of the ota table come closer than 0.46 um} -
     set close
 } -result {}
 
-test layoutplan-tracks {every via2 lies on its own net's track and stub} -body {
+test layoutplan-tracks {every stub ends on its own net's track} -body {
     set plan [small_plan]
-    set tracks {}
-    foreach track [dict get $plan tracks] {
-        dict set tracks [format %.3f [lindex $track 3]] [lindex $track 0]
-    }
     set wrong 0
     foreach stub [dict get $plan stubs] {
-        lassign $stub net x y0 y1
-        set ty [format %.3f [expr {$y1 - $::bbs::layoutplan::rule(stubtop)}]]
-        if {![dict exists $tracks $ty] || [dict get $tracks $ty] ne $net} {
+        lassign $stub net x ylow yhigh
+        set found 0
+        foreach track [dict get $plan tracks] {
+            lassign $track other x0 x1 ty
+            set ends [list [format %.3f [expr {$yhigh - $::bbs::layoutplan::rule(stubtop)}]] [format %.3f [expr {$ylow + $::bbs::layoutplan::rule(stubtop)}]]]
+            if {[format %.3f $ty] in $ends && $x >= $x0 && $x <= $x1} {
+                set found [expr {$other eq $net ? 1 : -1}]
+                break
+            }
+        }
+        if {$found != 1} {
             incr wrong
         }
     }
     list [llength [dict get $plan stubs]] $wrong
-} -result {54 0}
+} -result {48 0}
 
-test layoutplan-channel {a channel has one track per net of its row, in spine order} -body {
-    dict get [row_named [small_plan] pair] channel
-} -result {vss 17.16 inp 18.16 inn 19.16 tail 20.16 xa 21.16 xb 22.16}
+test layoutplan-channel {a row has gate tracks below and source and drain tracks above, the first nets nearest} -body {
+    set row [row_named [small_plan] pair]
+    list [dict get $row gates] [dict get $row channel]
+} -result {{inn 8.705 inp 9.705} {vss 16.16 tail 17.16 xa 18.16 xb 19.16}}
 
 test layoutplan-facing {every second unit is turned, so neighbouring units face the same net} -body {
     set units [lrange [dict get [row_named [small_plan] pcas.pfet_01v8_lvt.ya] units] 1 end-1]
     lmap unit $units {list [dict get $unit s] [dict get $unit d]}
 } -result {{ya xa} {xa ya}}
 
-test layoutplan-dummy-foot {a dummy brings up only its gate} -body {
+test layoutplan-dummy-foot {a dummy brings up only its source} -body {
     set plan [bbs::layoutplan::plan [list [device MA nfet_01v8_lvt out in vss vss 1 1 1 x]] vss]
     llength [dict get $plan stubs]
 } -result 6
@@ -315,18 +440,24 @@ proc wiring_lengths {plan} {
     return $lengths
 }
 
-test layoutplan-twin-lengths {twins have equal track and spine lengths with the pair in either order} -body {
+test layoutplan-twin-lengths {the order of a twin pair leaves every length unchanged} -body {
     set result {}
     foreach twins {{{xa xb} {ya yb}} {{xb xa} {yb ya}}} {
-        set lengths [wiring_lengths [bbs::layoutplan::plan_table [file join $cases layout_small.tsv] {vss inp inn ibias} $twins]]
-        lappend result [expr {[dict get $lengths xa] eq [dict get $lengths xb]}] [expr {[dict get $lengths ya] eq [dict get $lengths yb]}]
+        lappend result [wiring_lengths [bbs::layoutplan::plan_table [file join $cases layout_small.tsv] {vss inp inn ibias} $twins]]
     }
-    set result
-} -result {1 1 1 1}
+    set same 1
+    foreach net {xa xb ya yb} {
+        if {[dict get [lindex $result 0] $net] ne [dict get [lindex $result 1] $net]} {
+            set same 0
+        }
+    }
+    set same
+} -result 1
 
 test layoutplan-twin-ota {every twin pair of the ota table has equal track and spine lengths} -body {
     set twins {{xa xb} {ya yb} {gna gnb} {gpa gpb} {outp outn} {nsa nsb} {psa psb} {boa bob} {nda ndb} {pda pdb} {cs1 cs2}}
-    set lengths [wiring_lengths [bbs::layoutplan::plan_table [file join $root spec ota_hand.tsv] $ports $twins]]
+    set options {stack {mirror lead pair ncas native cmfb pcasa pcasb psrc pboost pload} first {xa xb outp outn ya yb gna gnb gpa gpb tail}}
+    set lengths [wiring_lengths [bbs::layoutplan::plan_table [file join $root spec ota_hand.tsv] $ports $twins $options]]
     set unequal {}
     foreach pair $twins {
         lassign $pair a b

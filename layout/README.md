@@ -1,6 +1,6 @@
 # OTA layout
 
-The OTA layout is generated from the device table `spec/ota_hand.tsv`. Every row of the table is one device of m fingers, and every finger is drawn as one unit transistor of width w and length l. The devices are placed in rows, each row in its own guard ring, and are wired on metal 2, 3 and 4 above the rows. The top cell `ota` contains only instances of leaf cells, the routing and the port labels. Nothing is sized by hand, so a re-tuned table needs only a rebuild.
+The OTA layout is generated from the device table `spec/ota_hand.tsv`. Every row of the table is one device of m fingers, each finger of width w and length l. Neighbouring fingers of one size that face the same net share their diffusion in cells of up to four fingers. The devices are placed in rows, each row in its own guard ring, and are wired on metal 2, 3 and 4 between the rows. The top cell `ota` contains only instances of leaf cells, the routing and the port labels. Nothing is sized by hand, so a re-tuned table needs only a rebuild.
 
 ## Building
 
@@ -10,7 +10,7 @@ You build the layout from the project root:
 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl < /dev/null
 ```
 
-The build takes about 2 s and writes `build/gds/ota.gds` with the top cell `ota` and its leaf cells. Two environment variables override the defaults:
+The build takes about 2 s and writes `build/gds/ota.gds` with the top cell `ota` and its leaf cells. With the current table the OTA is 77.3 x 318.2 um. Two environment variables override the defaults:
 
 | Variable | Default | Meaning |
 |---|---|---|
@@ -23,7 +23,7 @@ A table that cannot be read, a size outside the model's bins or a port that no d
 
 | File | Contents |
 |---|---|
-| `lib/layoutplan.tcl` | planning in plain Tcl (rows, unit order, dummies, coordinates, tracks and spines) |
+| `lib/layoutplan.tcl` | planning in plain Tcl (rows, folding, unit order, shared cells, dummies, coordinates, tracks and spines) |
 | `layout/leaf.tcl` | Magic procedures that draw the leaf cells, place instances and paint vias |
 | `layout/ota.tcl` | top-level script that plans from the table, draws the leaf cells, places them, routes and writes the GDS |
 | `tests/layoutplan.test` | tcltest cases of the planning |
@@ -36,7 +36,7 @@ Every leaf cell is drawn once, as explicit geometry, the first time the plan ask
 
 | Cell | Example | Contents | Origin |
 |---|---|---|---|
-| unit | `nlvt_w4_l0p5`, `plvt_w5_l0p5`, `nvt_w2_l0p9` | one transistor of width w and length l, with source, gate and drain brought up to metal 2 pads | lower left corner of the diffusion |
+| unit | `nlvt_w4_l0p5`, `plvt_w5_l0p5_f4`, `nvt_w2_l0p9_f2` | one finger, or f fingers sharing their diffusion, with every diffusion column and gate brought to a metal 2 pad | lower left corner of the diffusion |
 | dummy | `nlvt_w4_l0p5_dummy` | the unit with source and drain tied to the gate on metal 2 | as the unit |
 | p+ ring | `ring_psub_42p16x7p515` | a p+ substrate tap ring of the given outer size | outer lower left corner |
 | n-well ring | `ring_nwell_104p32x8p515` | an n+ tap ring in its own n-well, which extends 0.3 um past the ring | outer lower left corner |
@@ -46,25 +46,40 @@ The prefixes `nlvt`, `plvt` and `nvt` stand for `nfet_01v8_lvt`, `pfet_01v8_lvt`
 
 ## Rows
 
-Devices with the same group, model and bulk net share a row. Rows are stacked from the bottom as native nfets, then thin-oxide nfets, then pfets. A group whose devices differ in model or bulk is split, and the rows are named `group.model.bulk`.
+Devices with the same group, model and bulk net share a row. `layout/ota.tcl` gives the stack of groups from the bottom up:
+
+```
+mirror lead pair ncas native cmfb pcasa pcasb psrc pboost pload
+```
+
+The nets `xa` and `xb` are confined to the lead, pair, ncas and native rows, which lie next to one another. Groups missing from the stack follow it as native nfets, thin-oxide nfets, then pfets, and a stack group with no device stops the build. A group whose devices differ in model or bulk is split, and the rows are named `group.model.bulk`.
+
+A row longer than 80 um (`rowmax`) is folded into as few rows as keep each one within it, and the parts are named `group.1`, `group.2` and so on. The unit order is cut into parts of about equal length, never between two twin units, so that `MCT1` and `MCT2` stay side by side. With the current table only the mirror row folds, into 13 rows. Every row is centred on the same vertical axis.
 
 The unit order in a row follows these rules:
 
 - Two devices of equal m are placed in common centroid, as alternating ABBA and BAAB blocks (the input pair is A B B A B A A B). An odd m places one A B pair in the middle and leaves the centroids less than one unit apart.
 - A row in which every device has a twin is mirrored about its middle. The first device of each pair is interdigitated on the left, and the twins follow in reverse order (the loads are `MNLA1 MNLA2 MPLA1 MPLA2 MPLB2 MPLB1 MNLB2 MNLB1`). Two devices are twins when they agree in model, w, l and m, and each net of one is the twin of the same terminal's net of the other.
 - Any other set of devices is interdigitated, each device's units spread evenly along the row.
-- Every second unit has its source and drain swapped, so that neighbouring units face the same net. The unit is symmetric, so only the nets change.
-- Every row ends in a dummy cell at each side, sized as its neighbour and tied to the row's bulk net through its gate stub. LVS drops these shorted dummies.
+- A unit is turned, swapping its source and drain nets, when that makes it face its left neighbour's net, or otherwise its right neighbour's. The unit is symmetric, so only the nets change.
+- Neighbouring units of one size that face the same net are merged into one cell of shared diffusion, up to four fingers (`fingers`). The input pair becomes two cells, `xa tail xb tail xa` and `xb tail xa tail xb`.
+- Every row ends in a dummy cell at each side, sized as its neighbour and tied to the row's bulk net. LVS drops these shorted dummies.
 
 Every nfet row, native ones included, lies in a p+ ring on `vss`. Every pfet row lies in its own n-well with an n+ tap ring tied to the row's bulk net, so M3A and M3B each have a well tied to their own source (`ya`, `yb`).
 
 ## Units
 
-A unit is one island of diffusion with the source on the left, one gate and the drain on the right. The source and drain regions are at least 0.56 um long and grow for gates under 0.36 um, so that the three metal 2 stubs of a unit keep a pitch of at least 0.46 um. The gate is contacted on a poly pad 0.40 um above the diffusion. Native units are drawn as `mvndiff` with the `nnfet` gate, so that Magic writes the thick-oxide marker over the whole device.
+A cell is one island of diffusion with f gates. The end columns are at least 0.56 um long and grow for gates under 0.36 um. The inner columns are at least 0.46 um long and grow for gates under 0.46 um. Both rules keep every metal 2 stub at least 0.46 um from the next. The gates are contacted on poly pads 0.40 um below the diffusion. The source and drain columns are strapped in local interconnect only, with a metal 1 pad under the via at the top. Use this rather than a full metal 1 strap, because the strap couples each column to its neighbours over the whole finger width (it added about 14 fF to each output). Native units are drawn as `mvndiff` with the `nnfet` gate, so that Magic writes the thick-oxide marker over the whole device.
 
 ## Routing
 
-Above each row there is a channel with one metal 3 track for each net that has a terminal in that row. Each source, gate and drain, and the ring tie, is brought up on its own vertical metal 2 stub to its net's track. A vertical metal 4 spine for each net, in a strip to the right of the rows, joins that net's tracks across all channels. Each port is labelled on its spine with its own name, in the order `vdd vss inp inn outp outn vcm ibias vrefn vrefp`.
+Every row has a band of metal 3 tracks below it for its gates and a band above it for its sources, drains, dummies and ring tie, with one track per net. Each terminal is brought to its net's track on its own vertical metal 2 stub. Gate stubs run down and source and drain stubs run up, so the two never run side by side. The nets listed first in `layout/ota.tcl` take the tracks nearest the row, so that their stubs are the shortest:
+
+```
+xa xb outp outn ya yb gna gnb gpa gpb tail
+```
+
+A net that has tracks in two or more bands, or is a port, gets a vertical metal 4 spine that joins its tracks. The spine stands at the median of the net's terminals, or as near to it as spines of other nets allow. Two spines whose spans come within 0.4 um of each other in y are kept at least 1.4 um apart in x, and a tie goes to the left. The first nets are placed first. Each track runs from its net's terminals in that band to its spine. Each port is labelled on its spine with its own name, in the order `vdd vss inp inn outp outn vcm ibias vrefn vrefp`.
 
 ## Twin nets
 
@@ -78,13 +93,26 @@ The two halves of the OTA are wired alike. `layout/ota.tcl` lists the twin pairs
 
 The planner treats a pair as follows:
 
-- The two spines are neighbours, and both span the union of the channels that either net reaches.
-- In a channel, the two tracks are neighbours. Both start where the first of the pair has a terminal and end at the farther of the two spines, so both twins have the same track and spine lengths.
-- The upper track of a channel lies closer to the next row's ring than the lower one. The twin that has lain on top for less track length so far is put on top, so the top position alternates between the twins.
+- The two spines stand in neighbouring columns about the median of both nets' terminals, and both span the union of the bands that either net reaches.
+- In a band, the two tracks are neighbours. Both run over the terminals of both nets in that band and to both spines, so both twins have the same track and spine lengths.
+- The twin that has lain on top for less track length so far is put on top, so the top position alternates between the twins.
 
 A twin that has no net in the table, a pair of one net or a net in two pairs stops the build with an error.
 
-The alternating unit orientation keeps the outputs off the p-side sources between units. The extracted coupling of `outp` to `yb`, and of `outn` to `ya`, fell from 61.6 fF to 37.5 fF with the current table. Most of the rest lies within each unit and between the drain metal and the n-well, which is tied to the source.
+## Wiring capacitance
+
+The extracted wiring capacitance of the critical nets, to ground and to other nets, is listed below. It was measured with the current table against the earlier layout, which had every spine in a strip at the right edge and was 583.1 x 185.5 um.
+
+| Net | Earlier (fF) | Now (fF) |
+|---|---|---|
+| `xa` / `xb` | 93.4 / 94.2 | 33.0 / 31.8 |
+| `outp` / `outn` | 98.5 / 98.8 | 50.1 / 51.0 |
+| `ya` / `yb` | 260.6 / 262.6 | 136.4 / 137.9 |
+| `gna` / `gnb` | 53.9 / 55.0 | 28.3 / 26.3 |
+| `gpa` / `gpb` | 156.4 / 156.1 | 67.1 / 66.6 |
+| `tail` | 136.3 | 69.8 |
+
+The largest single part of `xa` is its 10.6 fF coupling to `xb`, from the neighbouring twin tracks and spines and the lead row, where MXA and MXB cells alternate. About 64 fF of `ya` and `yb` is the n-well of M3A and M3B to the substrate, because each well is tied to its source.
 
 ## Checking
 
