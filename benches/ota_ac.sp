@@ -21,17 +21,6 @@ vop outp outp_hold dc 0 ac 0
 von outn outn_hold dc 0 ac 0
 xdut vdd 0 inp inn outp outn vcm ibias vrefn vrefp ota
 
-* Common-mode loop with the integrator load
-* The hold capacitors are raised to 1 F to hold the outputs, which cuts the loop's return path.
-xbiascm vdd 0 ibiascm vcmcm vrefncm vrefpcm ota_bias
-xcm vdd 0 vcmcm vcmcm outpcm outncm vcmcm ibiascm vrefncm vrefpcm ota
-cloadp outpcm 0 1p
-cloadn outncm 0 1p
-cnode outpcm outncm 10p
-choldp outpcm 0 1e-18
-choldn outncm 0 1e-18
-iinj 0 xcm.cmfb dc 0 ac 1
-
 .control
 set wr_vecnames
 set wr_singlescale
@@ -67,20 +56,12 @@ wrdata low_yout_1.txt v(outp) v(outn) i(vop) i(von) v(xdut.xa) v(xdut.xb) v(xdut
 ac lin 1 600k 600k
 wrdata low_yout_600k.txt v(outp) v(outn) i(vop) i(von)
 
-* Inject into cmfb with the loop closed, then with the outputs held
-ac dec 20 1k 1g
-wrdata low_cm_free.txt v(xcm.cmfb)
-alter @choldp[capacitance] = 1
-alter @choldn[capacitance] = 1
-ac dec 20 1k 1g
-wrdata low_cm_held.txt v(xcm.cmfb)
-
 * Set the highest bias
 let ibias = 1.22*$ibnom
 alterparam ota_bias ib = $&ibias
 reset
 op
-wrdata high_op.txt v(vdd) v(xdut.tail) v(xdut.xa) v(xdut.xb) v(xdut.ya) v(xdut.yb)
+wrdata high_op.txt v(vdd) v(xdut.tail) v(xdut.xa) v(xdut.xb) v(xdut.ya) v(xdut.yb) v(xdut.gna) v(xdut.gnb) v(xdut.nsa) v(xdut.nsb) v(xdut.boa) v(xdut.bob) v(xdut.psa) v(xdut.psb)
 
 * Drive the inputs
 alter @vid[acmag] = 1
@@ -99,14 +80,6 @@ ac lin 1 1 1
 wrdata high_yout_1.txt v(outp) v(outn) i(vop) i(von) v(xdut.xa) v(xdut.xb) v(xdut.gna) v(xdut.gnb) v(xdut.ya) v(xdut.yb) v(xdut.gpa) v(xdut.gpb)
 ac lin 1 600k 600k
 wrdata high_yout_600k.txt v(outp) v(outn) i(vop) i(von)
-
-* Inject into cmfb with the loop closed, then with the outputs held
-ac dec 20 1k 1g
-wrdata high_cm_free.txt v(xcm.cmfb)
-alter @choldp[capacitance] = 1
-alter @choldn[capacitance] = 1
-ac dec 20 1k 1g
-wrdata high_cm_held.txt v(xcm.cmfb)
 .endc
 
 .end

@@ -10,8 +10,8 @@
 vsup vdd 0 dc {vdd}
 xbias vdd 0 ibias vcm vrefn vrefp ota_bias
 
-* Differential input about vcm
-vid vid 0 dc 0
+* Differential input about vcm, a triangle from -0.3 V to 0.3 V and back over 40 us
+vid vid 0 dc 0 pwl(0 -0.3 20u 0.3 40u -0.3)
 eip inp vcm vid 0 0.5
 ein inn vcm vid 0 -0.5
 
@@ -27,10 +27,12 @@ xdut vdd 0 inp inn outp outn vcm ibias vrefn vrefp ota
 set wr_vecnames
 set wr_singlescale
 
-* Sweep the DC transfer
-* A DC sweep stands in for the 200 kHz tone because the OTA's own poles lie
-* above 100 MHz (a lag under 0.25 deg at 600 kHz), so its transfer is memoryless there.
-dc vid -0.3 0.3 0.004
+* Trace the transfer with a slow triangle
+* The triangle stands in for the 200 kHz tone because the OTA's own poles lie above 100 MHz
+* (a lag under 0.25 deg at 600 kHz), so its transfer is memoryless there. The post averages the
+* rising and falling halves, which cancels the small delay of those poles. A transient is used
+* because a DC sweep needs gmin stepping at every point in the kit's HSPICE mode, about ten times slower.
+tran 50n 40u 0 50n
 wrdata comp.txt v(inp) v(inn) i(vop) i(von)
 .endc
 

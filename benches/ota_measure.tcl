@@ -14,6 +14,18 @@ proc otabench::sub {a b} {
     return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
 }
 
+proc otabench::add {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar + $br}] [expr {$ai + $bi}]]
+}
+
+proc otabench::mul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
 proc otabench::scale {a k} {
     lassign $a ar ai
     return [list [expr {$ar * $k}] [expr {$ai * $k}]]
@@ -168,19 +180,34 @@ proc otabench::ratio_db {output input} {
     return [expr {20.0 * log10([magnitude [div $output $input]])}]
 }
 
-# Loop gain from node impedances with the loop closed and with its return path held
-# Blackman's formula with the loop dead when the node is shorted gives T = Zheld/Zfree - 1.
-# Holding the outputs also changes the cascodes' drain load, so near a lightly damped booster
-# resonance the two impedances differ by more than the loop and the figure is only approximate.
-proc otabench::loop_gain {free held} {
+# Loop gain from a Tian probe at a loop break
+# The probe is a 0 V source from the driven net x to the moved gates y and a 1 A current source into x.
+# From the voltage run Tv = -v(x)/v(y), from the current run Ti = i_x/i_y with i_y the probe current,
+# and T = (Tv Ti - 1)/(Tv + Ti + 2), which holds for a bilateral break. The form below avoids dividing by i_y.
+proc otabench::tian {vx vy current} {
+    set one {1.0 0.0}
+    set numerator [sub [scale [mul $vx [sub $one $current]] -1.0] [mul $current $vy]]
+    set denominator [sub [mul $vy [add $one $current]] [mul $vx $current]]
+    return [div $numerator $denominator]
+}
+
+# Loop gain over a sweep from the two probe runs
+proc otabench::tian_sweep {voltage_x voltage_y currents} {
+    if {[llength $voltage_x] != [llength $voltage_y] || [llength $voltage_x] != [llength $currents]} {
+        error "the probe runs have [llength $voltage_x], [llength $voltage_y] and [llength $currents] points"
+    }
     set result {}
-    foreach zfree $free zheld $held {
-        lappend result [sub [div $zheld $zfree] {1.0 0.0}]
+    foreach vx $voltage_x vy $voltage_y current $currents {
+        lappend result [tian $vx $vy $current]
     }
     return $result
 }
 
-proc otabench::phase_margin {frequencies loop} {
+# Unity crossings of a loop gain, each as {frequency margin}
+# A crossing's margin is the angle between T and -1 there. When the locus passes the negative real
+# axis beyond -1 more often clockwise than back, the loop encircles -1 and every margin is given negative.
+# A resonance can add crossings far round the phase, so the angle is taken modulo 360 deg.
+proc otabench::crossings {frequencies loop} {
     if {[llength $frequencies] < 2 || [llength $frequencies] != [llength $loop]} {
         error "the loop sweep has [llength $frequencies] frequencies and [llength $loop] points"
     }
@@ -205,31 +232,191 @@ proc otabench::phase_margin {frequencies loop} {
         lappend phases $phase
         set previous $phase
     }
+    set levels [lmap point $loop {expr {log10([magnitude $point])}}]
+
+    # Report a loop that never reaches unity plainly
+    set largest [greatest [lmap point $loop {magnitude $point}] "loop gain"]
+    if {$largest <= 1.0} {
+        error [format "the loop gain never reaches 1 from %g Hz to %g Hz (at most %.3g), so there is no crossing to take a margin at" \
+            [lindex $frequencies 0] [lindex $frequencies end] $largest]
+    }
 
     # Require negative feedback above unity at the low end
-    if {[magnitude [lindex $loop 0]] <= 1.0} {
-        error "the loop gain is below 1 at [lindex $frequencies 0] Hz"
+    if {[lindex $levels 0] <= 0.0} {
+        error [format "the loop gain is below 1 at %g Hz" [lindex $frequencies 0]]
     }
     if {[lindex $phases 0] < -135.0} {
-        error "the loop phase is [format %.1f [lindex $phases 0]] deg at [lindex $frequencies 0] Hz, so the feedback is not negative there"
+        error [format "the loop phase is %.1f deg at %g Hz, so the feedback is not negative there" [lindex $phases 0] [lindex $frequencies 0]]
     }
 
-    # Interpolate each unity crossing on log axes and keep the least margin
-    set margins {}
+    # Count passes of the negative real axis beyond -1
+    set turns 0
     for {set i 1} {$i < [llength $loop]} {incr i} {
-        set m0 [expr {log10([magnitude [lindex $loop $i-1]])}]
-        set m1 [expr {log10([magnitude [lindex $loop $i]])}]
+        set p0 [lindex $phases $i-1]
+        set p1 [lindex $phases $i]
+        set low [expr {min($p0, $p1)}]
+        set high [expr {max($p0, $p1)}]
+        for {set axis [expr {360.0 * ceil(($low - 180.0) / 360.0) + 180.0}]} {$axis <= $high} {set axis [expr {$axis + 360.0}]} {
+            if {$axis == $low} {
+                continue
+            }
+            set part [expr {($axis - $p0) / ($p1 - $p0)}]
+            set level [expr {[lindex $levels $i-1] + $part * ([lindex $levels $i] - [lindex $levels $i-1])}]
+            if {$level > 0.0} {
+                incr turns [expr {$p1 < $p0 ? 1 : -1}]
+            }
+        }
+    }
+
+    # Interpolate each unity crossing on log axes
+    set result {}
+    for {set i 1} {$i < [llength $loop]} {incr i} {
+        set m0 [lindex $levels $i-1]
+        set m1 [lindex $levels $i]
         if {($m0 > 0.0) == ($m1 > 0.0)} {
             continue
         }
         set part [expr {$m0 / ($m0 - $m1)}]
+        set f0 [expr {log10([lindex $frequencies $i-1])}]
+        set f1 [expr {log10([lindex $frequencies $i])}]
+        set frequency [expr {pow(10.0, $f0 + $part * ($f1 - $f0))}]
         set phase [expr {[lindex $phases $i-1] + $part * ([lindex $phases $i] - [lindex $phases $i-1])}]
-        lappend margins [expr {180.0 + $phase}]
+        set wrapped [expr {$phase - 360.0 * floor(($phase + 180.0) / 360.0)}]
+        set margin [expr {180.0 - abs($wrapped)}]
+        lappend result [list $frequency [expr {$turns == 0 ? $margin : -$margin}]]
     }
-    if {![llength $margins]} {
-        error "the loop gain never falls to 1 below [lindex $frequencies end] Hz"
+    if {![llength $result]} {
+        error [format "the loop gain never falls to 1 below %g Hz" [lindex $frequencies end]]
     }
-    return [least $margins "phase margin"]
+    return $result
+}
+
+# Least phase margin over every unity crossing, as {margin frequency}
+proc otabench::worst_crossing {frequencies loop} {
+    set worst {}
+    foreach crossing [crossings $frequencies $loop] {
+        lassign $crossing frequency margin
+        if {$worst eq "" || $margin < [lindex $worst 0]} {
+            set worst [list $margin $frequency]
+        }
+    }
+    return $worst
+}
+
+# Join SPICE continuation lines
+proc otabench::logical_lines {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $result]} {
+            lset result end "[lindex $result end] [string range $line 1 end]"
+        } else {
+            lappend result $line
+        }
+    }
+    return $result
+}
+
+# Whitespace-separated fields of a netlist line
+proc otabench::fields {line} {
+    return [regexp -all -inline {\S+} $line]
+}
+
+# Copy of a netlist with loops broken at chosen gates of one subcircuit
+# Each break is {net sides}: every MOS device in the subcircuit whose gate is on net and whose drain or
+# source is on one of sides has its gate moved to net_loop. The subcircuit is renamed CELL_loops and takes
+# each net and net_loop as extra ports after its own. Returns a dict of text, ports and moved devices.
+proc otabench::open_loops {text cell breaks} {
+    set lines [logical_lines $text]
+    set first -1
+    set last -1
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set words [fields [lindex $lines $i]]
+        if {$first < 0 && [string equal -nocase [lindex $words 0] .subckt] && [string equal -nocase [lindex $words 1] $cell]} {
+            set first $i
+        } elseif {$first >= 0 && [string equal -nocase [lindex $words 0] .ends]} {
+            set last $i
+            break
+        }
+    }
+    if {$first < 0} {
+        error "the netlist has no subcircuit $cell"
+    }
+    if {$last < 0} {
+        error "subcircuit $cell has no .ends"
+    }
+    set ports [lmap port [lrange [fields [lindex $lines $first]] 2 end] {string tolower $port}]
+    if {[lsearch -glob $ports *=*] >= 0} {
+        error "subcircuit $cell has parameters on its .subckt line"
+    }
+    set body [lrange $lines $first+1 $last-1]
+
+    # Collect the nets of the subcircuit
+    set nets {}
+    foreach port $ports {
+        dict set nets $port 1
+    }
+    foreach line $body {
+        set words [fields $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] in {* .}} {
+            continue
+        }
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} {
+                break
+            }
+            dict set nets [string tolower $word] 1
+        }
+    }
+
+    # Check each break before moving anything
+    set broken {}
+    foreach item $breaks {
+        lassign $item net sides
+        set net [string tolower $net]
+        if {![dict exists $nets $net]} {
+            error "subcircuit $cell has no net $net"
+        }
+        if {[dict exists $nets ${net}_loop]} {
+            error "subcircuit $cell already has a net ${net}_loop"
+        }
+        foreach name [dict keys $nets] {
+            if {[string match ${net}__* $name]} {
+                error "net $net is split into resistive pieces ($name), which the loop break does not follow"
+            }
+        }
+        dict set broken $net [lmap side $sides {string tolower $side}]
+    }
+
+    # Move the gates
+    set moved {}
+    set copy {}
+    foreach line $body {
+        set words [fields $line]
+        if {[regexp -nocase {^[xm]} [lindex $words 0]] && [llength $words] >= 6
+            && [string match -nocase *fet* [lindex $words 5]] && [string first = [lindex $words 5]] < 0} {
+            lassign [lmap word [lrange $words 1 3] {string tolower $word}] drain gate source
+            if {[dict exists $broken $gate]} {
+                set sides [dict get $broken $gate]
+                if {$drain in $sides || $source in $sides} {
+                    set line [join [lreplace $words 2 2 ${gate}_loop]]
+                    dict lappend moved $gate [lindex $words 0]
+                }
+            }
+        }
+        lappend copy $line
+    }
+    set extra {}
+    foreach net [dict keys $broken] {
+        if {![dict exists $moved $net]} {
+            error "no device in $cell has its gate on $net and its drain or source on [join [dict get $broken $net] { or }]"
+        }
+        lappend extra $net ${net}_loop
+    }
+
+    set result [lrange $lines 0 $first-1]
+    lappend result ".subckt ${cell}_loops [join [concat $ports $extra]]" {*}$copy ".ends ${cell}_loops"
+    lappend result {*}[lrange $lines $last+1 end]
+    return [dict create text [join $result \n] ports [concat $ports $extra] moved $moved]
 }
 
 # Cubic interpolation in a sweep with rising abscissa, on the four nearest points
@@ -333,6 +520,83 @@ proc otabench::compression {xs ys} {
         }
     }
     return [expr {($low + $high) / 2.0}]
+}
+
+# Resample a rising sweep onto a grid by linear interpolation
+proc otabench::resample {xs ys grid} {
+    set result {}
+    set j 0
+    set last [expr {[llength $xs] - 2}]
+    foreach x $grid {
+        while {$j < $last && [lindex $xs $j+1] < $x} {
+            incr j
+        }
+        set x0 [lindex $xs $j]
+        set x1 [lindex $xs $j+1]
+        if {$x < $x0 || $x > $x1} {
+            error "$x lies outside the sweep"
+        }
+        lappend result [expr {[lindex $ys $j] + ([lindex $ys $j+1] - [lindex $ys $j]) * ($x - $x0) / ($x1 - $x0)}]
+    }
+    return $result
+}
+
+# Transfer from a triangle that rises and then falls, as {grid outputs} on a uniform grid
+# The two halves are averaged on the grid, which cancels a delay between input and output to first order.
+# Halves that differ by more than spread of the largest output mean that the circuit did not follow
+# the input, from an oscillation or a slow node, and fail. A settled OTA leaves under 0.5%.
+proc otabench::triangle_transfer {xs ys step {spread 0.02}} {
+    set n [llength $xs]
+    if {$n < 9 || $n != [llength $ys]} {
+        error "the triangle run has [llength $xs] inputs and [llength $ys] outputs"
+    }
+    set top 0
+    for {set i 1} {$i < $n} {incr i} {
+        if {[lindex $xs $i] > [lindex $xs $top]} {
+            set top $i
+        }
+    }
+    if {$top < 4 || $top > $n - 5} {
+        error "the triangle does not both rise and fall"
+    }
+    set rising_x [lrange $xs 0 $top]
+    set rising_y [lrange $ys 0 $top]
+    set falling_x [lreverse [lrange $xs $top end]]
+    set falling_y [lreverse [lrange $ys $top end]]
+    foreach half {rising falling} {
+        set values [set ${half}_x]
+        for {set i 1} {$i < [llength $values]} {incr i} {
+            if {[lindex $values $i] <= [lindex $values $i-1]} {
+                error "the triangle's $half half is not monotonic at point $i"
+            }
+        }
+    }
+
+    # Grid over the span that both halves cover
+    set low [expr {max([lindex $rising_x 0], [lindex $falling_x 0])}]
+    set high [expr {min([lindex $rising_x end], [lindex $falling_x end])}]
+    set reach [expr {min(-$low, $high)}]
+    if {$reach <= 4.0 * $step} {
+        error "the triangle does not reach around zero"
+    }
+    set count [expr {int(floor($reach / $step))}]
+    set grid {}
+    for {set k -$count} {$k <= $count} {incr k} {
+        lappend grid [expr {$k * $step}]
+    }
+    set up [resample $rising_x $rising_y $grid]
+    set down [resample $falling_x $falling_y $grid]
+    set average [lmap a $up b $down {expr {($a + $b) / 2.0}}]
+
+    # Check that the halves agree
+    set largest [greatest [lmap value $average {expr {abs($value)}}] "triangle output"]
+    set apart [greatest [lmap a $up b $down {expr {abs($a - $b)}}] "triangle halves"]
+    if {$largest == 0.0 || $apart > $spread * $largest} {
+        error [format "the rising and falling halves differ by %.3g%% of the largest output, more than %g%%,\
+            so the circuit did not follow the triangle (an oscillation or a slow node)" \
+            [expr {$largest == 0.0 ? 100.0 : 100.0 * $apart / $largest}] [expr {100.0 * $spread}]]
+    }
+    return [list $grid $average]
 }
 
 # Largest distance of a waveform from a level over the samples from a start time on

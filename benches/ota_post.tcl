@@ -61,22 +61,22 @@ proc bench_ac {} {
         figure gm_${bias}_us [expr {[lindex $gm(1) 0] * 1e6}]
         figure lag_${bias}_deg [otabench::lag $gm(600k) $yout(600k) $edge $capacitance]
         figure gain_${bias}_db [otabench::gain $gm(1) $yout(1)]
-
-        # Common-mode loop
-        lassign [read_run ${bias}_cm_free.txt] free free_path
-        lassign [read_run ${bias}_cm_held.txt] held held_path
-        set frequencies [otabench::column $free scale $free_path]
-        if {$frequencies ne [otabench::column $held scale $held_path]} {
-            error "the $bias bias common-mode runs have different frequencies"
-        }
-        set loop [otabench::loop_gain [otabench::column $free v(xcm.cmfb) $free_path] [otabench::column $held v(xcm.cmfb) $held_path]]
-        figure cm_pm_${bias}_deg [otabench::phase_margin $frequencies $loop]
     }
 
     # Headroom and boosters at the highest bias
     lassign [points high_op.txt v(vdd) v(xdut.tail) v(xdut.xa) v(xdut.xb) v(xdut.ya) v(xdut.yb)] vdd tail xa xb ya yb
     figure pair_vds_v [otabench::least [list [expr {$xa - $tail}] [expr {$xb - $tail}]] "pair VDS"]
     figure psrc_vsd_v [otabench::least [list [expr {$vdd - $ya}] [expr {$vdd - $yb}]] "pfet source VSD"]
+
+    # Room each booster output leaves its load and its pair device
+    lassign [points high_op.txt v(xdut.gna) v(xdut.gnb) v(xdut.nsa) v(xdut.nsb) v(xdut.boa) v(xdut.bob) v(xdut.psa) v(xdut.psb)] \
+        gna gnb nsa nsb boa bob psa psb
+    set rooms [list [expr {$vdd - $gna}] [expr {$gna - $nsa}] [expr {$vdd - $gnb}] [expr {$gnb - $nsb}] \
+        [expr {$vdd - $boa}] [expr {$boa - $psa}] [expr {$vdd - $bob}] [expr {$bob - $psb}]]
+    puts [format "booster room in V: gna %.3f %.3f, gnb %.3f %.3f, boa %.3f %.3f, bob %.3f %.3f (to vdd, to the pair source)" {*}$rooms]
+    figure boost_room_v [otabench::least $rooms "booster output room"]
+
+    # Booster gains
     lassign [points high_yout_1.txt v(xdut.xa) v(xdut.xb) v(xdut.gna) v(xdut.gnb) v(xdut.ya) v(xdut.yb) v(xdut.gpa) v(xdut.gpb)] \
         xa xb gna gnb ya yb gpa gpb
     figure nboost_db [otabench::least [list [otabench::ratio_db $gna $xa] [otabench::ratio_db $gnb $xb]] "nfet booster gain"]
@@ -92,8 +92,9 @@ proc bench_comp {} {
         lappend inputs [expr {$vip - $vin}]
         lappend outputs [expr {($iop - $ion) / 2.0}]
     }
-    figure comp_gm_us [expr {[otabench::slope $inputs $outputs] * 1e6}]
-    figure comp_mv [expr {[otabench::compression $inputs $outputs] * 1e3}]
+    lassign [otabench::triangle_transfer $inputs $outputs 2e-3] grid transfer
+    figure comp_gm_us [expr {[otabench::slope $grid $transfer] * 1e6}]
+    figure comp_mv [expr {[otabench::compression $grid $transfer] * 1e3}]
 }
 
 proc bench_start {} {

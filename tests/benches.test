@@ -22,6 +22,12 @@ file delete -force $scratch
 file mkdir $scratch
 set serial 0
 
+# Run ngspice in the kit's HSPICE mode, as sign-off does
+set fh [open [file join $scratch .spiceinit] w]
+puts $fh "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+close $fh
+set env(SPICE_USERINIT_DIR) $scratch
+
 set pi [expr {acos(-1.0)}]
 set omega [expr {2.0 * $pi * 600e3}]
 set node 10e-12
@@ -124,6 +130,7 @@ set standin {
     detector_gm 10e-6 cmfb_r 100e3 cmfb_c 1e-12 drive_gm 10e-6
     pair_vds_a 0.27 pair_vds_b 0.28 source_drop_a 0.31 source_drop_b 0.33
     gate_tau 1e-15 nboost_a 15 nboost_b 20 pboost_a 12 pboost_b 30
+    pair_source_n 0.5 pair_source_p 0.35 boa_room 0.2 bob_room 0.15
 }
 
 # Write a copy of a bench deck with its includes made whole and the OTA replaced
@@ -164,17 +171,6 @@ proc time_constant {degrees} {
 # Lead in degrees from an output conductance on the node
 proc conductance_lead {gout} {
     return [expr {$gout / ($::omega * $::node) * 180.0 / $::pi}]
-}
-
-# Loop parameters for a margin at a crossing frequency
-# T(s) = K / (s (1 + s tau)) with K = detector_gm drive_gm cmfb_r / 1 pF and tau = cmfb_r cmfb_c.
-proc loop_for {margin crossing} {
-    set w [expr {2.0 * $::pi * $crossing}]
-    set tau [expr {tan((90.0 - $margin) * $::pi / 180.0) / $w}]
-    set gain [expr {$w * sqrt(1.0 + pow($w * $tau, 2))}]
-    set resistance 100e3
-    return [list cmfb_r $resistance cmfb_c [expr {$tau / $resistance}] detector_gm 10e-6 \
-        drive_gm [expr {$gain * 1e-12 / (10e-6 * $resistance)}]]
 }
 
 # Cubic coefficient for a compression amplitude
@@ -276,6 +272,10 @@ test benches-gain {gain is gm over Yout in dB} -body {
 } -result 80.000
 
 # Phase margin on synthetic loops
+proc least_margin {frequencies loop} {
+    return [lindex [otabench::worst_crossing $frequencies $loop] 0]
+}
+
 proc synthetic_loop {gain poles} {
     set frequencies {}
     set loop {}
@@ -306,7 +306,7 @@ test benches-margin-two-poles {two poles give the hand margin} -body {
         }
     }
     set hand [expr {180.0 - (atan($f / 1e3) + atan($f / 2e6)) * 180.0 / $pi}]
-    set margin [otabench::phase_margin $frequencies $loop]
+    set margin [least_margin $frequencies $loop]
     expr {abs($margin - $hand) < 0.05 ? "ok" : "$margin against $hand"}
 } -result ok
 
@@ -319,20 +319,101 @@ test benches-margin-orders {the least margin of three crossings is kept in both 
     set frequencies {1e3 2e3 3e3 4e3}
     set last [list [polar 2 -20] [polar 0.5 -40] [polar 2 -100] [polar 0.5 -140]]
     set first [list [polar 2 -100] [polar 0.5 -140] [polar 2 -40] [polar 0.5 -20]]
-    list [format %.1f [otabench::phase_margin $frequencies $last]] [format %.1f [otabench::phase_margin $frequencies $first]]
+    list [format %.1f [least_margin $frequencies $last]] [format %.1f [least_margin $frequencies $first]]
 } -result {60.0 60.0}
 
 test benches-margin-positive {positive feedback at the low end fails} -body {
-    otabench::phase_margin {1e3 1e4 1e5} {{-100 0} {-10 -1} {-0.1 -0.1}}
+    least_margin {1e3 1e4 1e5} {{-100 0} {-10 -1} {-0.1 -0.1}}
 } -returnCodes error -match glob -result {*not negative*}
 
 test benches-margin-never {a loop that stays above 1 fails} -body {
-    otabench::phase_margin {1e3 1e4} {{100 0} {10 -1}}
+    least_margin {1e3 1e4} {{100 0} {10 -1}}
 } -returnCodes error -match glob -result {*never falls to 1*}
 
-test benches-margin-weak {a loop below 1 at the low end fails} -body {
-    otabench::phase_margin {1e3 1e4} {{0.5 0} {0.1 -1}}
-} -returnCodes error -match glob -result {*below 1*}
+test benches-margin-weak {a loop below 1 at the low end that rises past 1 later fails} -body {
+    least_margin {1e3 1e4 1e5} {{0.5 0} {2 -0.3} {0.1 -1}}
+} -returnCodes error -match glob -result {*below 1 at 1000 Hz}
+
+test benches-margin-no-crossing {a loop that never reaches 1 fails and says so} -body {
+    least_margin {1e3 1e4 1e5} {{0.9 0} {0.5 -0.5} {0.05 -0.5}}
+} -returnCodes error -match glob -result {the loop gain never reaches 1*}
+
+test benches-margin-encircled {a crossing past -180 deg after the phase passed -180 deg above unity is negative} -body {
+    format %.1f [least_margin {1e5 1e6 2e6} [list [polar 100 -20] [polar 2 -150] [polar 0.5 -270]]]
+} -result -30.0
+
+# The locus passes -180 deg inside the unit circle, then swings out to 2 at -250 deg and back in.
+# Its crossings lie 63.9 deg, 20.5 deg and 100 deg from -1, and it does not encircle -1.
+test benches-margin-resonance {a resonance far round the phase gives the angle from -1 at each crossing} -body {
+    set frequencies {1e5 1e6 2e6 3e6 4e6 5e6}
+    set loop [list [polar 100 -90] [polar 0.5 -120] [polar 0.7 -175] [polar 2 -250] [polar 0.5 -310] [polar 0.1 -330]]
+    lmap crossing [otabench::crossings $frequencies $loop] {format %.1f [lindex $crossing 1]}
+} -result {63.9 20.5 100.0}
+
+# Tian probe on a unilateral break
+# The driving side is a source -T0 v(y) behind Zs and the gate side is ZL, so the loop gain is T0 ZL / (Zs + ZL).
+proc unilateral_probe {gain source load} {
+    set one {1.0 0.0}
+    set ratio [otabench::div $source $load]
+    set vy [otabench::div {-1.0 0.0} [otabench::add [otabench::add $one $gain] $ratio]]
+    set vx [otabench::add $one $vy]
+    set admittance [otabench::add [otabench::div $one $load] [otabench::div [otabench::add $one $gain] $source]]
+    set current [otabench::div [otabench::div $one $admittance] $load]
+    return [list $vx $vy $current]
+}
+
+test benches-tian-unilateral {the probe gives T0 ZL / (Zs + ZL) for a loaded break} -body {
+    set gain [polar 50 -30]
+    set source {1e4 2e3}
+    set load {0 -5e4}
+    set hand [otabench::mul $gain [otabench::div $load [otabench::add $source $load]]]
+    set tian [otabench::tian {*}[unilateral_probe $gain $source $load]]
+    set flipped [otabench::tian {*}[unilateral_probe [otabench::scale $gain -1] $source $load]]
+    list [expr {[otabench::magnitude [otabench::sub $tian $hand]] < 1e-9 * [otabench::magnitude $hand]}] \
+        [format %.3f [expr {[otabench::degrees $flipped] - [otabench::degrees $tian]}]]
+} -result {1 180.000}
+
+test benches-tian-unequal {probe runs of different lengths fail} -body {
+    otabench::tian_sweep {{1 0} {1 0}} {{1 0}} {{1 0} {1 0}}
+} -returnCodes error -match glob -result {*points}
+
+# Loop breaks in a netlist
+set small_netlist {* small
+.subckt ota vdd vss ya yb
+x1 ya cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt
++ w=1 l=1
+x2 vdd cmfb yb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+x3 vdd cmfb cmfb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+x4 outn gpa ya ya sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5
+c1 cmfb vss 1f
+.ends
+}
+
+test benches-break-moves {the gates on ya or yb move, drains and sources either way, and the diode stays} -body {
+    set opened [otabench::open_loops $small_netlist ota {{cmfb {ya yb}} {gpa ya}}]
+    set lines [split [dict get $opened text] \n]
+    list [dict get $opened moved] [dict get $opened ports] [lindex $lines 1] [lindex $lines 2] [lindex $lines 4] [lindex $lines 6]
+} -result {{cmfb {x1 x2} gpa x4} {vdd vss ya yb cmfb cmfb_loop gpa gpa_loop} {.subckt ota_loops vdd vss ya yb cmfb cmfb_loop gpa gpa_loop} {x1 ya cmfb_loop vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1} {x3 vdd cmfb cmfb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1} {c1 cmfb vss 1f}}
+
+test benches-break-no-device {a break that finds no gate fails} -body {
+    otabench::open_loops $small_netlist ota {{cmfb {xa}}}
+} -returnCodes error -match glob -result {no device in ota has its gate on cmfb*}
+
+test benches-break-no-net {a break on a missing net fails} -body {
+    otabench::open_loops $small_netlist ota {{gna xa}}
+} -returnCodes error -match glob -result {*has no net gna}
+
+test benches-break-no-cell {a netlist without the OTA fails} -body {
+    otabench::open_loops [string map {".subckt ota " ".subckt amp "} $small_netlist] ota {{cmfb ya}}
+} -returnCodes error -match glob -result {*no subcircuit ota}
+
+test benches-break-pieces {a net in resistive pieces fails} -body {
+    otabench::open_loops [string map {"c1 cmfb vss" "r1 cmfb cmfb__1 10\nc1 cmfb__1 vss"} $small_netlist] ota {{cmfb ya}}
+} -returnCodes error -match glob -result {*resistive pieces*}
+
+test benches-break-taken {a net that already has a _loop twin fails} -body {
+    otabench::open_loops [string map {"c1 cmfb vss" "c1 cmfb_loop vss"} $small_netlist] ota {{cmfb ya}}
+} -returnCodes error -match glob -result {*already has a net cmfb_loop}
 
 # Compression on a synthetic cubic
 proc cubic_sweep {cubic {reach 0.3}} {
@@ -360,6 +441,53 @@ test benches-compression-unsorted {a sweep that does not rise fails} -body {
     lassign [cubic_sweep [cubic_for 0.042]] xs ys
     otabench::compression [lreverse $xs] $ys
 } -returnCodes error -match glob -result {*does not rise*}
+
+# Transfer from a triangle
+# An output that trails the input by 0.01 of a time unit moves each half by 0.3 mV of input, and
+# the averaged transfer by only the second order of that.
+proc triangle {delay {ripple 0.0}} {
+    set xs {}
+    set ys {}
+    for {set k 0} {$k <= 800} {incr k} {
+        set t [expr {$k * 0.05}]
+        foreach name {x lagged} time [list $t [expr {$t - $delay}]] {
+            set $name [expr {$time <= 20.0 ? -0.3 + 0.03 * $time : 0.3 - 0.03 * ($time - 20.0)}]
+        }
+        lappend xs $x
+        lappend ys [expr {20e-6 * ($lagged - 2.0 * $lagged * $lagged * $lagged) + ($t > 20.0 ? $ripple * sin(7.0 * $t) : 0.0)}]
+    }
+    return [list $xs $ys]
+}
+
+test benches-triangle-delay {the averaged halves cancel a delay} -body {
+    lassign [triangle 0.01] xs ys
+    lassign [otabench::triangle_transfer $xs $ys 2e-3] grid transfer
+    set index [expr {([llength $grid] - 1) / 2 + 50}]
+    set x [lindex $grid $index]
+    set error [expr {[lindex $transfer $index] - 20e-6 * ($x - 2.0 * $x * $x * $x)}]
+    set gm [expr {[otabench::slope $grid $transfer] * 1e6}]
+    list [format %.3f $x] [expr {abs($error) < 3e-10 ? "ok" : $error}] [expr {abs($gm - 20.0) < 0.005 ? "ok" : $gm}]
+} -result {0.100 ok ok}
+
+test benches-triangle-slow {halves 15 mV apart fail} -body {
+    lassign [triangle 0.5] xs ys
+    otabench::triangle_transfer $xs $ys 2e-3
+} -returnCodes error -match glob -result {the rising and falling halves differ by*}
+
+test benches-triangle-ripple {a ripple of 0.2 uA on the falling half fails} -body {
+    lassign [triangle 0.0 0.2e-6] xs ys
+    otabench::triangle_transfer $xs $ys 2e-3
+} -returnCodes error -match glob -result {*an oscillation or a slow node*}
+
+test benches-triangle-rising {a run that only rises fails} -body {
+    lassign [triangle 0.0] xs ys
+    otabench::triangle_transfer [lrange $xs 0 400] [lrange $ys 0 400] 2e-3
+} -returnCodes error -match glob -result {*does not both rise and fall}
+
+test benches-triangle-kinked {a half that turns back fails} -body {
+    lassign [triangle 0.0] xs ys
+    otabench::triangle_transfer [lreplace $xs 100 100 -0.3] $ys 2e-3
+} -returnCodes error -match glob -result {*rising half is not monotonic*}
 
 # Prediction file
 proc predict_home {text} {
@@ -408,10 +536,11 @@ set lead_lag [expr {-$gm_degrees - [conductance_lead $gout_inside]}]
 set gout_past [expr {20e-6 / pow(10.0, 69.9 / 20.0)}]
 set past_lag 0.26
 
-set ac_inside [dict merge [list pole_tau [time_constant $gm_degrees] gout $gout_inside] [loop_for 65.0 2e6]]
-set ac_past [dict merge [list pole_tau [time_constant [expr {$past_lag + [conductance_lead $gout_past]}]] gout $gout_past \
+set ac_inside [list pole_tau [time_constant $gm_degrees] gout $gout_inside]
+set ac_past [list pole_tau [time_constant [expr {$past_lag + [conductance_lead $gout_past]}]] gout $gout_past \
     pair_vds_a 0.26 pair_vds_b 0.249 source_drop_a 0.31 source_drop_b 0.299 \
-    nboost_a 12 nboost_b [expr {pow(10.0, 19.9 / 20.0)}] pboost_a 12 pboost_b [expr {pow(10.0, 19.9 / 20.0)}]] [loop_for 59.0 2e6]]
+    nboost_a 12 nboost_b [expr {pow(10.0, 19.9 / 20.0)}] pboost_a 12 pboost_b [expr {pow(10.0, 19.9 / 20.0)}] \
+    boa_room 0.099 bob_room 0.2]
 set ac_lead [dict merge $ac_inside [list pole_tau 0 zero_tau [time_constant $gm_degrees]]]
 
 check benches-ac-inside {the inside stand-in prints its hand figures} {
@@ -419,7 +548,7 @@ check benches-ac-inside {the inside stand-in prints its hand figures} {
     set f $::ac_inside_figures
     foreach {name expected tolerance} [list \
         lag_low_deg $::inside_lag 2e-4 lag_high_deg $::inside_lag 2e-4 gm_low_us 20 1e-3 \
-        gain_low_db 80 0.01 gain_high_db 80 0.01 cm_pm_low_deg 65 0.1 cm_pm_high_deg 65 0.1 \
+        gain_low_db 80 0.01 gain_high_db 80 0.01 boost_room_v 0.15 1e-6 \
         pair_vds_v 0.27 1e-6 psrc_vsd_v 0.31 1e-6 nboost_db [expr {20 * log10(15)}] 0.01 pboost_db [expr {20 * log10(12)}] 0.01] {
         set result [near $f $name $expected $tolerance]
         if {$result ne "ok"} {
@@ -434,7 +563,7 @@ check benches-ac-past {the stand-in just past each limit prints figures that cro
     foreach {row name expected tolerance} [list \
         ota_lag_low lag_low_deg $::past_lag 2e-4 ota_lag_high lag_high_deg $::past_lag 2e-4 \
         ota_gain_low gain_low_db 69.9 0.01 ota_gain_high gain_high_db 69.9 0.01 \
-        ota_cm_pm_low cm_pm_low_deg 59 0.1 ota_cm_pm_high cm_pm_high_deg 59 0.1 \
+        ota_boost_room boost_room_v 0.099 1e-6 \
         ota_pair_vds pair_vds_v 0.249 1e-6 ota_psrc_vsd psrc_vsd_v 0.299 1e-6 \
         ota_nboost nboost_db 19.9 0.01 ota_pboost pboost_db 19.9 0.01] {
         set result [near $f $name $expected $tolerance]
@@ -555,6 +684,186 @@ check benches-start-past {the slow stand-in prints figures past both limits} {
     return ok
 }
 
+# Loop bench on stand-ins
+# Each ring's return transconductance is gd times v(ibias), the bias current through 100k, so the
+# loop gain K = gd v(ibias) n 10 uS 1M 100k grows from the lowest bias to the highest.
+proc spice_value {text} {
+    if {![regexp -nocase {^([-+0-9.e]+)(meg|[fpnumkg])?$} $text -> number suffix]} {
+        error "not a SPICE value: $text"
+    }
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    return [expr {$number * ($suffix eq "" ? 1.0 : [dict get $scales [string tolower $suffix]])}]
+}
+
+proc nominal_bias {} {
+    set text [slurp [file join $::root benches ota_bias.sp]]
+    if {![regexp -line {^\.subckt ota_bias .*\mib=(\S+)} $text -> value]} {
+        error "ota_bias.sp gives no ib"
+    }
+    return [spice_value $value]
+}
+
+# Poles of a ring in rad/s, at the ring node and at the driving net with all its gates
+proc ring_poles {gates} {
+    return [list [expr {1.0 / (1e6 * 10e-12)}] [expr {1.0 / (100e3 * $gates * 1e-12)}]]
+}
+
+# Margin of K / ((1 + s/p1)(1 + s/p2)) by hand
+proc two_pole_margin {gain poles} {
+    lassign $poles p1 p2
+    set a [expr {1.0 / ($p1 * $p1 * $p2 * $p2)}]
+    set b [expr {1.0 / ($p1 * $p1) + 1.0 / ($p2 * $p2)}]
+    set c [expr {1.0 - $gain * $gain}]
+    set w [expr {sqrt((-$b + sqrt($b * $b - 4.0 * $a * $c)) / (2.0 * $a))}]
+    return [expr {180.0 - (atan($w / $p1) + atan($w / $p2)) * 180.0 / $::pi}]
+}
+
+# Loop gain that gives a margin, by bisection on the crossing
+proc gain_for {margin poles} {
+    lassign $poles p1 p2
+    set low $p1
+    set high [expr {1e3 * $p2}]
+    for {set k 0} {$k < 100} {incr k} {
+        set w [expr {sqrt($low * $high)}]
+        if {180.0 - (atan($w / $p1) + atan($w / $p2)) * 180.0 / $::pi > $margin} {
+            set low $w
+        } else {
+            set high $w
+        }
+    }
+    return [expr {sqrt((1.0 + pow($w / $p1, 2)) * (1.0 + pow($w / $p2, 2)))}]
+}
+
+# Rings by name: gates moved, all gates on the driving net, row group
+set rings {cm {2 3} gna {1 1} gnb {1 1} gpa {1 1} gpb {1 1}}
+set fractions {low 0.8 high 1.22}
+
+# Stand-in parameters and hand margins for margins set at one bias
+proc ring_case {bias margins} {
+    set parameters {}
+    set hand {}
+    foreach {ring counts} $::rings {
+        lassign $counts moved gates
+        set poles [ring_poles $gates]
+        set gain [gain_for [dict get $margins $ring] $poles]
+        set volts [expr {[dict get $::fractions $bias] * [nominal_bias] * 100e3}]
+        dict set parameters ${ring}_gd [expr {$gain / ($volts * $moved * 1e6)}]
+        foreach {other fraction} $::fractions {
+            set scaled [expr {$gain * $fraction / [dict get $::fractions $bias]}]
+            dict set hand $other $ring [expr {$scaled > 1.0 ? [two_pole_margin $scaled $poles] : "none"}]
+        }
+    }
+    return [list $parameters $hand]
+}
+
+# Run the loop bench on a netlist in a folder, as {status output figures}
+proc loops_bench {folder netlist} {
+    set path [spill [file join $folder cells.spice] $netlist]
+    set header [spill [file join $folder header.spice] \
+        ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt\n.param vdd=1.2\n"]
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env [list SIGNOFF_NETLIST $path SIGNOFF_HEADER $header SIGNOFF_DIR $folder]
+    puts "  ota_loops.tcl in [file tail $folder]"
+    flush stdout
+    set here [pwd]
+    cd $::root
+    set status [catch {exec [info nameofexecutable] [file join $::root benches ota_loops.tcl] 2>@1} output]
+    cd $here
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    set result {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    return [list $status $output $result]
+}
+
+proc standin_loops {name parameters} {
+    set text ""
+    dict for {key value} $parameters {
+        append text [format ".param %s=%.12g\n" $key $value]
+    }
+    append text [slurp [file join $::cases bench_loops.sp]]
+    return [loops_bench [folder $name] $text]
+}
+
+# Compare the printed margins with the hand ones, least over the boosters
+proc loop_figures {figures hand rows} {
+    foreach {bias fraction} $::fractions {
+        set boost {}
+        foreach ring {gna gnb gpa gpb} {
+            lappend boost [dict get $hand $bias $ring]
+        }
+        foreach {name expected} [list cm_pm_${bias}_deg [dict get $hand $bias cm] boost_pm_${bias}_deg [otabench::least $boost boost]] {
+            set result [near $figures $name $expected 0.1]
+            if {$result ne "ok"} {
+                return $result
+            }
+            set row [dict get $rows $name]
+            if {[outside $row [dict get $figures $name]] != [outside $row $expected]} {
+                return "$name = [dict get $figures $name] is on the other side of $row from the hand $expected"
+            }
+        }
+    }
+    return ok
+}
+
+set loop_rows {cm_pm_low_deg ota_cm_pm_low cm_pm_high_deg ota_cm_pm_high boost_pm_low_deg ota_boost_pm_low boost_pm_high_deg ota_boost_pm_high}
+
+check benches-loops-inside {the stand-in just inside at the highest bias prints its hand margins} {
+    lassign [ring_case high {cm 60.5 gna 45.5 gnb 50 gpa 55 gpb 60}] parameters hand
+    lassign [standin_loops loops_inside $parameters] status output figures
+    if {$status} {
+        return "the bench failed: $output"
+    }
+    if {[outside ota_cm_pm_high [dict get $hand high cm]] || [outside ota_boost_pm_high [dict get $hand high gna]]} {
+        return "the hand margins are not inside the rows"
+    }
+    loop_figures $figures $hand $::loop_rows
+}
+
+check benches-loops-past {the stand-in just past at the lowest bias prints its hand margins} {
+    lassign [ring_case low {cm 59.5 gna 60 gnb 55 gpa 50 gpb 44.5}] parameters hand
+    lassign [standin_loops loops_past $parameters] status output figures
+    if {$status} {
+        return "the bench failed: $output"
+    }
+    if {![outside ota_cm_pm_low [dict get $hand low cm]] || ![outside ota_boost_pm_low [dict get $hand low gpb]]} {
+        return "the hand margins are not past the rows"
+    }
+    loop_figures $figures $hand $::loop_rows
+}
+
+test benches-loops-no-crossing {a common-mode loop that never reaches 1 fails the bench and prints no margin} -body {
+    lassign [ring_case high {cm 60.5 gna 45.5 gnb 50 gpa 55 gpb 60}] parameters hand
+    set gain [gain_for 60.5 [ring_poles 3]]
+    dict set parameters cm_gd [expr {[dict get $parameters cm_gd] * 0.9 / $gain}]
+    lassign [standin_loops loops_none $parameters] status output figures
+    list $status [regexp {loop cmfb at the low bias: the loop gain never reaches 1} $output] \
+        [dict exists $figures cm_pm_low_deg] [dict exists $figures cm_pm_high_deg] [dict exists $figures boost_pm_high_deg]
+} -result {1 1 0 0 1}
+
+test benches-loops-no-netlist {the loop bench fails without a netlist} -body {
+    set folder [folder loops_missing]
+    set saved [array get env SIGNOFF_*]
+    array set env [list SIGNOFF_NETLIST [file join $folder none.spice] SIGNOFF_HEADER [file join $folder none.spice] SIGNOFF_DIR $folder]
+    set status [catch {exec [info nameofexecutable] [file join $root benches ota_loops.tcl] 2>@1} output]
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
+        unset env($name)
+    }
+    array set env $saved
+    list $status [string match "*cannot read*none.spice*" $output]
+} -result {1 1}
+
+test benches-loops-no-ota {the loop bench fails on a netlist without the OTA} -body {
+    lassign [loops_bench [folder loops_no_ota] "* empty\n.subckt amp a b\nr1 a b 1k\n.ends\n"] status output figures
+    list $status [string match "*no subcircuit ota*" $output]
+} -result {1 1}
+
 # Second calculations on the OTA at tt
 test benches-ota-netlist {the OTA netlist is built} -body {
     file exists $netlist
@@ -622,6 +931,39 @@ check benches-ota-lag-integrator {the lag agrees with the phase of an integrator
         puts "  OTA lag at the $bias bias: bench $lag deg, integrator [expr {-$excess}] deg"
         if {$lag * -$excess <= 0 || abs($lag + $excess) > 0.005 + 0.02 * abs($lag)} {
             return "$bias bias: bench lag $lag deg, integrator excess phase $excess deg"
+        }
+    }
+    return ok
+}
+
+# Blackman's formula with the outputs held gives T = Zheld/Zfree - 1 at cmfb. Holding the outputs also
+# changes the cascodes' drain load, which on the schematic moves the crossing by far less than a degree.
+check benches-ota-cm-blackman {the common-mode margin agrees with Blackman's impedances on the schematic} {
+    if {![file exists $::netlist]} {
+        return "no netlist $::netlist"
+    }
+    set folder [folder ota_loops]
+    lassign [loops_bench $folder [slurp $::netlist]] status output figures
+    if {$status} {
+        return "the loop bench failed: $output"
+    }
+    if {[catch {simulate [file join $::cases bench_cm_held.sp] $folder} log]} {
+        return $log
+    }
+    foreach bias {low high} {
+        set free [otabench::read_table [file join $folder ${bias}_cm_free.txt]]
+        set held [otabench::read_table [file join $folder ${bias}_cm_held.txt]]
+        set loop {}
+        foreach zfree [dict get $free v(xdut.cmfb)] zheld [dict get $held v(xdut.cmfb)] {
+            lappend loop [otabench::sub [otabench::div $zheld $zfree] {1.0 0.0}]
+        }
+        lassign [otabench::worst_crossing [dict get $free scale] $loop] margin crossing
+        set bench [dict get $figures cm_pm_${bias}_deg]
+        set frequency [expr {[dict get $figures cm_fc_${bias}_mhz] * 1e6}]
+        puts [format "  CM loop at the %s bias: Tian %.2f deg at %.3f MHz, Blackman %.2f deg at %.3f MHz" \
+            $bias $bench [expr {$frequency / 1e6}] $margin [expr {$crossing / 1e6}]]
+        if {abs($bench - $margin) > 1.0 || abs($frequency / $crossing - 1.0) > 0.03} {
+            return "$bias bias: Tian $bench deg at $frequency Hz, Blackman $margin deg at $crossing Hz"
         }
     }
     return ok

@@ -50,4 +50,12 @@ vgp gp_rest vss dc 0.5
 egpa gpa gp_rest ya ya_rest {-pboost_a}
 egpb gpb gp_rest yb yb_rest {-pboost_b}
 
+* Booster pair sources and pfet-side booster outputs
+vnsa nsa vss dc {pair_source_n}
+vnsb nsb vss dc {pair_source_n}
+vpsa psa vss dc {pair_source_p}
+vpsb psb vss dc {pair_source_p}
+vboa boa psa dc {boa_room}
+vbob bob psb dc {bob_room}
+
 .ends

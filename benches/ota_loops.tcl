@@ -1,0 +1,263 @@
+# OTA loop-stability bench
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here ota_measure.tcl]
+
+# Breaks: the net, the drain or source nets that pick the devices, the row group
+set breaks {
+    cmfb {ya yb} cm
+    gna xa boost
+    gnb xb boost
+    gpa ya boost
+    gpb yb boost
+}
+
+# Nets of the top level for the OTA's own ports
+set top_nets {vdd vdd vss 0 inp vcm inn vcm outp outp outn outn vcm vcm ibias ibias vrefn vrefn vrefp vrefp}
+
+# Bias steps, as fractions of the nominal bias current
+set biases {low 0.8 high 1.22}
+
+# Sweep of every probe run
+set sweep "dec 50 10k 3g"
+
+proc slurp {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+proc spill {path text} {
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+}
+
+proc figure {name value} {
+    otabench::number $value $name
+    puts [format "%s = %.6g" $name $value]
+    flush stdout
+}
+
+proc say {text} {
+    puts $text
+    flush stdout
+}
+
+# Write a deck, with the runs and any node sets
+proc write_deck {path header ports nodesets runs} {
+    global breaks top_nets here
+
+    set probed {}
+    foreach {net sides group} $breaks {
+        lappend probed $net ${net}_loop
+    }
+    set instance "xdut"
+    foreach port $ports {
+        if {[dict exists $top_nets $port]} {
+            append instance " " [dict get $top_nets $port]
+        } elseif {$port in $probed} {
+            append instance " " $port
+        } else {
+            error "the OTA has a port $port that the bench does not know"
+        }
+    }
+    append instance " ota_loops"
+
+    set probes ""
+    foreach {net sides group} $breaks {
+        append probes "vprobe_$net $net ${net}_loop dc 0 ac 0\n"
+        append probes "iprobe_$net 0 $net dc 0 ac 0\n"
+    }
+
+    set deck [string map [list @HEADER@ $header @BIAS@ [file join $here ota_bias.sp] @INSTANCE@ $instance \
+        @PROBES@ $probes @NODESETS@ $nodesets @RUNS@ $runs] {* OTA loop-gain runs
+
+.include @HEADER@
+.include @BIAS@
+.include loops_cells.spice
+
+* Supply and bias
+vsup vdd 0 dc {vdd}
+xbias vdd 0 ibias_pin vcm vrefn vrefp ota_bias
+vib ibias_pin ibias dc 0
+
+* Integrator load, inputs at vcm
+@INSTANCE@
+cloadp outp 0 1p
+cloadn outn 0 1p
+cnode outp outn 10p
+
+* Tian probes, each a 0 V source from the driving net to the moved gates and a current into the driving net
+@PROBES@
+@NODESETS@
+.control
+set wr_vecnames
+set wr_singlescale
+
+* Read the nominal bias current
+* Each bias step is written out because ngspice fails to re-parse the circuit after reset inside a foreach loop.
+op
+let ibnom = i(vib)
+set ibnom = "$&ibnom"
+@RUNS@.endc
+
+.end
+}]
+    spill $path $deck
+    return $path
+}
+
+# Runs that find the operating point at the lowest bias and list every node
+proc op_runs {} {
+    global biases
+    return "let ibias = [lindex $biases 1]*\$ibnom\nalterparam ota_bias ib = \$&ibias\nreset\nop\nprint all > loops_nodes.txt\n"
+}
+
+# Node sets from the listed operating point
+# Each ac run solves its own operating point, which takes gmin stepping from a cold start on the
+# extracted netlist. Starting every one from the listed point avoids that and makes the bench
+# about four times faster.
+proc nodesets {path} {
+    set result ""
+    foreach line [split [slurp $path] \n] {
+        if {![regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            continue
+        }
+        if {[regexp {[#(\[]} $name]} {
+            continue
+        }
+        otabench::number $value "node $name in $path"
+        append result ".nodeset v($name)=$value\n"
+    }
+    if {$result eq ""} {
+        error "$path lists no nodes"
+    }
+    return $result
+}
+
+# Runs of every probe at both biases
+proc probe_runs {} {
+    global breaks biases sweep
+    set runs ""
+    foreach {bias fraction} $biases {
+        append runs "\n* Set the $bias bias\n"
+        append runs "let ibias = $fraction*\$ibnom\n"
+        append runs "alterparam ota_bias ib = \$&ibias\nreset\n"
+        foreach {net sides group} $breaks {
+            append runs "\n* Probe $net at the $bias bias, voltage then current\n"
+            append runs "alter @vprobe_$net\[acmag\] = 1\nac $sweep\n"
+            append runs "wrdata ${bias}_${net}_v.txt v($net) v(${net}_loop)\n"
+            append runs "alter @vprobe_$net\[acmag\] = 0\nalter @iprobe_$net\[acmag\] = 1\nac $sweep\n"
+            append runs "wrdata ${bias}_${net}_i.txt i(vprobe_$net)\n"
+            append runs "alter @iprobe_$net\[acmag\] = 0\n"
+        }
+    }
+    return $runs
+}
+
+# Run ngspice and fail on any error line
+proc simulate {deck folder} {
+    set log [file rootname $deck].log
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    foreach line [split [slurp $log] \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|singular matrix} $line]} {
+            error "ngspice: [string trim $line] (see $log)"
+        }
+    }
+    if {$status} {
+        error "ngspice failed: $message (see $log)"
+    }
+}
+
+# Loop gain of one break from its two probe runs
+proc loop_gain {folder bias net} {
+    set vpath [file join $folder ${bias}_${net}_v.txt]
+    set ipath [file join $folder ${bias}_${net}_i.txt]
+    set voltage [otabench::read_table $vpath]
+    set current [otabench::read_table $ipath]
+    set frequencies [otabench::column $voltage scale $vpath]
+    if {$frequencies ne [otabench::column $current scale $ipath]} {
+        error "the $net probe runs at the $bias bias have different frequencies"
+    }
+    set loop [otabench::tian_sweep [otabench::column $voltage v($net) $vpath] \
+        [otabench::column $voltage v(${net}_loop) $vpath] [otabench::column $current i(vprobe_$net) $ipath]]
+    return [list $frequencies $loop]
+}
+
+proc main {} {
+    global env breaks biases
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    set folder [file normalize $env(SIGNOFF_DIR)]
+
+    # Break the loops in a copy of the OTA
+    set pairs {}
+    foreach {net sides group} $breaks {
+        lappend pairs [list $net $sides]
+    }
+    set opened [otabench::open_loops [slurp $env(SIGNOFF_NETLIST)] ota $pairs]
+    dict for {net devices} [dict get $opened moved] {
+        say "break $net at [llength $devices] gates: [join $devices { }]"
+    }
+    spill [file join $folder loops_cells.spice] [dict get $opened text]
+
+    # Find the operating point, then run the probes from it
+    set header [file normalize $env(SIGNOFF_HEADER)]
+    set ports [dict get $opened ports]
+    file delete [file join $folder loops_nodes.txt]
+    set deck [write_deck [file join $folder loops_op.sp] $header $ports "" [op_runs]]
+    say "ngspice [file tail $deck] in $folder"
+    simulate $deck $folder
+    set deck [write_deck [file join $folder loops.sp] $header $ports [nodesets [file join $folder loops_nodes.txt]] [probe_runs]]
+    say "ngspice [file tail $deck] in $folder"
+    simulate $deck $folder
+
+    # Margins
+    set failed 0
+    foreach {bias fraction} $biases {
+        set boost {}
+        foreach {net sides group} $breaks {
+            if {[catch {
+                lassign [loop_gain $folder $bias $net] frequencies loop
+                set low [otabench::magnitude [lindex $loop 0]]
+                set crossings [lmap crossing [otabench::crossings $frequencies $loop] {
+                    format "%.2f deg at %.4g MHz" [lindex $crossing 1] [expr {[lindex $crossing 0] / 1e6}]
+                }]
+                say [format "loop %s at the %s bias: %.1f dB at %g Hz, crossings %s" \
+                    $net $bias [expr {20.0 * log10($low)}] [lindex $frequencies 0] [join $crossings {, }]]
+                lassign [otabench::worst_crossing $frequencies $loop] margin crossing
+                if {$group eq "cm"} {
+                    figure cm_pm_${bias}_deg $margin
+                    figure cm_fc_${bias}_mhz [expr {$crossing / 1e6}]
+                } else {
+                    lappend boost $margin
+                }
+            } message]} {
+                incr failed
+                say "Error: loop $net at the $bias bias: $message"
+            }
+        }
+        if {[llength $boost] == 4} {
+            figure boost_pm_${bias}_deg [otabench::least $boost "booster margin"]
+        }
+    }
+    if {$failed} {
+        error "$failed loops have no margin"
+    }
+}
+
+if {[catch main message]} {
+    puts "Error: ota loops bench: $message"
+    exit 1
+}
