@@ -10,5 +10,5 @@ vrn vrefn vss dc {vrefn_v}
 vrp vdd vrefp dc {vrefp_drop}
 vts ts vss dc {vtail}
 irep vdd vcm dc {ib*tail_ratio/2}
-xrep vcm vcm ts vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=8
+xrep vcm vcm ts vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 mult=8 m=8
 .ends

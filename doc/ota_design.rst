@@ -43,12 +43,37 @@ A plain nfet_01v8_lvt pair (M1A, M1B) in weak inversion stands on the tail MT. I
 
 The nfet cascode gate is driven by a booster that holds the cascode source (xa, xb) at vrefn. The pfet cascode gate is driven by a booster that holds ya and yb at vrefp, through a native source follower. A pair of native MOS capacitors (MXA, MXB) couples each input to the opposite cascode source and gives the phase lead that cancels most of the cascode lag.
 
+Runs
+----
+
+Every figure below comes from one of these ngspice-45 runs of the table as committed. Drain and source diffusion areas are estimated at 0.29 um per finger, and every instance passes mult equal to m.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What it does
+   * - k1-ac
+     - AC and operating point at every corner and at 0.8 and 1.22 times the nominal bias. Each output is tied to the opposite input through 1e12 H and held at AC ground through 1 F, so the operating point is the balanced point the CMFB sets. gm and the lag are at 600 kHz, the DC gain is gm/Yout at 10 Hz, and the booster gains are v(gna)/v(xa) and v(gpa)/v(ya) at 10 Hz with the outputs driven.
+   * - k1-loops
+     - Part of k1-ac. Each loop is broken at a gate through 1e12 H and driven through 1 F (boosters at the cascode gates, the CM loop at the sense gates).
+   * - k1-start
+     - Transient to 40 us from a supply ramp over 10 us, with 10 pF across the outputs and 1 pF per side, with a 1 ns step limit. It is run with the inputs on vcm (as in the ota_start bench) and with each output tied to the opposite input.
+   * - k1-force
+     - As k1-start with each output tied to the opposite input, but at full supply, with boa, bob, gna and gnb pulled to opposite rails through 1 kOhm for the first 2 us.
+   * - k1-mc
+     - gm at 1 kHz at tt and the nominal bias, mismatch on, seeds 1 to 30.
+   * - k0-ac, k0-start
+     - The same benches on the previous table (208 fingers), for the figures of the faults it had.
+
+Note that a transient with the default step control and the gear method at a 20 ns step damps the booster limit cycle numerically. You must limit the step to about 1 ns to see it.
+
 Headroom
 --------
 
-The tail drop is set by the vcm replica, which stands one pair device on 0.15 V at the pair current density. The input common mode is the tail drop plus the pair VGS, and the outputs sit at the same level. At ss_cold and the highest bias the stack splits as follows: tail 0.14 V, pair 0.26 V, nfet cascode 0.29 V to the output, pfet cascode 0.15 V, pfet source 0.30 V. The output swing of +-0.06 V per side comes out of the two cascodes.
+The tail drop is set by the vcm replica, which stands one pair device on 0.15 V at the pair current density. The input common mode is the tail drop plus the pair VGS, and the outputs sit at the same level. At ss_cold and the highest bias the stack splits as follows: tail 0.15 V, pair 0.26 V, nfet cascode 0.29 V to the output, pfet cascode 0.15 V, pfet source 0.30 V. The output swing of +-0.06 V per side comes out of the two cascodes.
 
-The node voltages below are from an ngspice operating point of the OTA with each output tied to the opposite input, at the highest bias (1.22 times nominal). The lowest bias moves every node by less than 35 mV.
+The node voltages below are from run k1-ac at the highest bias (1.22 times nominal). The lowest bias moves every node by less than 55 mV (cmfb at ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -64,67 +89,61 @@ The node voltages below are from an ngspice operating point of the OTA with each
      - boa
      - cmfb
      - cs1
-     - ibias
    * - tt
      - 0.627
-     - 0.627
-     - 0.150
-     - 0.420
-     - 0.900
-     - 0.970
-     - 0.624
-     - 0.690
-     - 0.678
-     - 0.127
-     - 0.517
+     - 0.625
+     - 0.148
+     - 0.425
+     - 0.899
+     - 0.975
+     - 0.587
+     - 0.722
+     - 0.563
+     - 0.144
    * - ss_cold
      - 0.697
-     - 0.689
-     - 0.141
-     - 0.399
-     - 0.840
-     - 1.011
-     - 0.329
-     - 0.426
-     - 0.427
-     - 0.128
-     - 0.567
+     - 0.694
+     - 0.145
+     - 0.405
+     - 0.839
+     - 1.019
+     - 0.294
+     - 0.467
+     - 0.332
+     - 0.138
    * - ss_hot
      - 0.609
-     - 0.608
-     - 0.149
-     - 0.415
-     - 0.840
-     - 0.951
-     - 0.589
-     - 0.628
-     - 0.624
-     - 0.124
-     - 0.508
+     - 0.606
+     - 0.148
+     - 0.422
+     - 0.839
+     - 0.959
+     - 0.549
+     - 0.681
+     - 0.502
+     - 0.142
    * - ff_cold
      - 0.646
-     - 0.646
+     - 0.645
      - 0.148
-     - 0.424
+     - 0.427
      - 0.959
-     - 0.990
-     - 0.655
-     - 0.749
-     - 0.731
-     - 0.130
-     - 0.528
+     - 0.993
+     - 0.621
+     - 0.760
+     - 0.624
+     - 0.147
    * - ff_hot
      - 0.557
-     - 0.566
-     - 0.158
-     - 0.439
-     - 0.959
-     - 0.928
-     - 0.912
-     - 0.947
-     - 0.930
-     - 0.126
-     - 0.469
+     - 0.557
+     - 0.151
+     - 0.442
+     - 0.958
+     - 0.933
+     - 0.873
+     - 0.967
+     - 0.795
+     - 0.150
 
 Input stage
 -----------
@@ -134,7 +153,7 @@ The input stage is a plain pair in weak inversion, not a bias-offset doublet. Th
 Devices
 -------
 
-Sizes are per finger (w, l in um) with m fingers. The table holds 208 fingers.
+Sizes are per finger (w, l in um) with m fingers. The table holds 170 fingers.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +165,7 @@ Sizes are per finger (w, l in um) with m fingers. The table holds 208 fingers.
    * - MB0, MT
      - nfet_01v8_lvt
      - 5 / 12 x 15
-     - Tail mirror at 1:1. MT must stay saturated at 0.14 V, which keeps gm/Id near 16, so sigma(gm)/gm is set by area alone (900 um2 each, see Mismatch).
+     - Tail mirror at 1:1. MT must stay saturated at 0.15 V, which keeps gm/Id near 16, so sigma(gm)/gm is set by area alone (900 um2 each, see Mismatch).
    * - M1A, M1B
      - nfet_01v8_lvt
      - 4 / 0.5 x 8
@@ -161,36 +180,36 @@ Sizes are per finger (w, l in um) with m fingers. The table holds 208 fingers.
      - Lead capacitor from each input to the opposite cascode source. The native device is inverted at the 0.2 V between input and xa, so it acts as a gate capacitor.
    * - M3A, M3B
      - pfet_01v8_lvt
-     - 5 / 0.5 x 44
-     - 0.019 uA/um at the highest bias, so VSD stays near 4 Ut with the 0.15 V left at ss_cold.
+     - 5 / 0.5 x 22
+     - 0.036 uA/um at the highest bias. VSD at ss_cold is 0.15 V, which still holds the device in saturation, and the DC gain keeps 8 dB of margin. Half the previous fingers also halve the gate load on gpa.
    * - M4A, M4B
      - pfet_01v8_lvt
-     - 1 / 1 x 9
-     - Current source at 0.30 V VSD. Narrow fingers keep the cmfb node capacitance low for the CM loop.
-   * - MCD
+     - 0.97 / 2 x 8
+     - Current source at 0.30 V VSD. L = 2 um holds the ratio to MCD within 2% while the VSD of MCD moves from 0.4 V to 0.8 V over the corners.
+   * - MCD, MCE
      - pfet_01v8_lvt
-     - 1 / 1 x 4
-     - CMFB diode, 2.25:1 to M4.
-   * - MC1, MC3
+     - 1 / 2 x 2
+     - CMFB diodes, 3.88:1 to M4. MCD takes the reference drains, MCE the sense drains, so every CMFB device works at the same VDS.
+   * - MC1 to MC4
      - nfet_01v8_lvt
-     - 1 / 1 x 1
-     - CMFB sense devices (gates on the outputs).
-   * - MC2, MC4
+     - 2 / 0.5 x 1
+     - Equal CMFB pairs (sense MC1, MC3 on the outputs, reference MC2, MC4 on vcm), at the density of the input pair.
+   * - MC5, MC6
      - nfet_01v8_lvt
-     - 2 / 1 x 2
-     - CMFB reference devices, four times the sense devices (see CMFB).
-   * - MCT1, MCT2
+     - 4 / 0.5 x 1
+     - Balanced dummy pair with both gates on vcm. It adds a fixed current to MCD and MCE that tracks the CMFB pairs (see CMFB).
+   * - MCT1, MCT2, MCT3
      - nfet_01v8_lvt
-     - 5 / 10.5 x 2
-     - CMFB tails, 1.1 uA each. A long unit close to MB0's keeps the tail current, and so the CM balance point, steady over the corners.
+     - 5 / 12 x 1, x1, x2
+     - CMFB tails, the same unit as MT so that the ratio to the pair current holds within 0.1% over the corners.
    * - MNA1, MNA2 (and B)
      - nfet_03v3_nvt
      - 2 / 0.9 x 1
      - Native booster pair, longest allowed L for gain.
    * - MNLA1, MNLA2 (and B)
      - pfet_01v8_lvt
-     - 1 / 2 x 1
-     - Booster mirror load.
+     - 5 / 3 x 1
+     - Booster mirror load in weak inversion, so it stays saturated on the 0.12 V that gna leaves it at ss_cold.
    * - MPA1, MPA2 (and B)
      - nfet_01v8_lvt
      - 2 / 1 x 1
@@ -201,66 +220,124 @@ Sizes are per finger (w, l in um) with m fingers. The table holds 208 fingers.
      - Booster mirror load.
    * - MPFA, MPFB
      - nfet_03v3_nvt
-     - 2 / 0.9 x 1
-     - Native source follower from boa to gpa. An lvt follower put boa within 35 mV of vdd at tt.
+     - 0.6 / 0.9 x 1
+     - Native source follower from boa to gpa. The narrow device lifts boa towards the diode side of the booster load, which trims the booster offset so that the pfet source VSD stays at or above 0.30 V.
+   * - MCA, MCB
+     - nfet_03v3_nvt
+     - 5 / 0.9 x 4
+     - Compensation capacitor from boa to vss, 44 fF of gate at the operating point (see Boosters).
    * - MNTA, MPTA, MPKA (and B)
      - nfet_01v8_lvt
      - 2 / 6 x 1
      - Booster tails and follower sinks, about 0.3 uA each.
 
-Note that the short aux mirrors do not carry the ratio of their W/L to MB0: a 1 / 3 unit carries 35% less than the ratio predicts. The 2 / 6 unit is within 15% over the corners, and the CMFB tails use a long unit close to MB0's for that reason.
+Note that the short aux mirrors do not carry the ratio of their W/L to MB0: a 1 / 3 unit carries 35% less than the ratio predicts. The 2 / 6 unit is within 15% over the corners, which is enough for the booster tails. The CMFB tails use the MT unit itself because the CM balance depends on their ratio to MT. The finger widths of M4, MCD and MCE must stay equal as well, because the narrow-width shift of the pfet threshold differs between corners.
 
 Boosters
 --------
 
-The nfet-side booster is a native nfet_03v3_nvt pair at L = 0.9 um with its tail from ibias and a pfet mirror load. MNA1 takes vrefn, MNA2 senses xa, and the load output gna drives the gate of M2A. Its DC gain is limited by the native device's output conductance (gm/gds near 20). The pfet-side booster is an nlvt pair (MPA1 on vrefp, MPA2 on ya) with a pfet mirror load whose output boa drives the native follower MPFA into gpa, the gate of M3A.
+The nfet-side booster is a native nfet_03v3_nvt pair at L = 0.9 um with its tail from ibias and a pfet mirror load. MNA1 takes vrefn, MNA2 senses xa, and the load output gna drives the gate of M2A. The pfet-side booster is an nlvt pair (MPA1 on vrefp, MPA2 on ya) with a pfet mirror load whose output boa drives the native follower MPFA into gpa, the gate of M3A.
 
-The booster loop gains below are from an ngspice AC run with the loop broken at the cascode gate through a 1e12 H inductor and a 1 F capacitor, with the outputs held at AC ground.
+On the previous table the pfet booster settled into a limit cycle near 16 MHz after start-up (run k0-start at tt: ya from 0.82 V to 1.05 V), although its small-signal margin was 46 deg at 61 MHz with 12 dB of gain margin (run k0-ac). The cause is slewing. In each cycle boa swung from 0.39 V to 0.90 V, and gpa could only fall at about 7 V/us, which is the 0.3 uA of the follower sink MPKA into the M3A gate. The loop then overshot on each fall. In run k0-ac the pfet loop margins with the outputs loaded by 1 pF per side and 10 pF across are within 1.2 deg of those with the outputs held, for both differential and common-mode excitation, so the loaded drain node did not set the cycle.
+
+The fix is a dominant pole on boa. The native capacitors MCA and MCB bring the pfet loop unity down to 4.8 MHz to 9.8 MHz with a margin of 76 deg or more. By hand, boa can now slew at about 5 V/us, and gpa, with half the M3A gate load, can follow it in both directions. The booster keeps a closed-loop bandwidth well above the 0.6 MHz band, and the lag at 600 kHz is unchanged.
+
+The nfet booster gain was limited at ss_cold by its mirror load, not by the native pair. In run k0-ac the 1 / 2 load at that corner needs 0.72 V VSG and sits on 0.13 V VSD, which puts it near the linear region (gds 0.31 uS against 0.18 uS for the native device). The 5 / 3 load runs in weak inversion and stays saturated, which lifts the worst gain from 18.9 dB (run k0-ac) to 21.4 dB and moves the loop unity at that corner from 125 MHz to 65 MHz with a better margin (run k1-ac). Halving the booster tail current also raises the gain, but it slows the booster and adds lag, so the load was changed instead.
+
+The loop figures below are from run k1-loops. The nfet loop is broken at the M2A and M2B gates and the pfet loop at the M3A and M3B gates, with both sides driven (equal drive for common mode, opposite drive for differential). Held means the outputs at AC ground, loaded means 1 pF per side and 10 pF across. The differential and common-mode figures with the outputs held are within 0.4 deg of the loaded ones and are not listed.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner and bias
-     - nfet loop gain
-     - nfet unity, margin
-     - pfet loop gain
-     - pfet unity, margin
-   * - ss_cold, 1.22
-     - 17.5 dB
-     - 125 MHz, 55 deg
-     - 27.9 dB
-     - 67 MHz, 44 deg
-   * - ff_hot, 1.22
-     - 21.9 dB
-     - 118 MHz, 44 deg
-     - 29.2 dB
-     - 70 MHz, 49 deg
-   * - ff_hot, 0.8
-     - 21.9 dB
-     - 82 MHz, 43 deg
-     - 29.3 dB
-     - 49 MHz, 48 deg
+   * - Corner
+     - Bias
+     - nfet gain (dB)
+     - pfet gain (dB)
+     - nfet unity (MHz), held / loaded diff / loaded CM margin (deg)
+     - pfet unity (MHz), held / loaded diff / loaded CM margin (deg)
+   * - tt
+     - 0.8
+     - 25.0
+     - 31.2
+     - 45.5, 64.0 / 64.3 / 63.9
+     - 5.76, 78.3 / 78.3 / 78.2
+   * - tt
+     - 1.22
+     - 24.6
+     - 31.5
+     - 65.5, 65.0 / 65.2 / 64.9
+     - 8.49, 76.8 / 76.9 / 76.9
+   * - ss_cold
+     - 0.8
+     - 23.3
+     - 29.7
+     - 46.2, 67.7 / 68.1 / 67.6
+     - 5.93, 79.5 / 79.5 / 79.5
+   * - ss_cold
+     - 1.22
+     - 21.4
+     - 30.0
+     - 65.1, 70.8 / 71.2 / 70.7
+     - 8.63, 78.3 / 78.3 / 78.4
+   * - ss_hot
+     - 0.8
+     - 23.3
+     - 30.8
+     - 35.0, 67.7 / 68.0 / 67.6
+     - 4.85, 78.7 / 78.7 / 78.6
+   * - ss_hot
+     - 1.22
+     - 22.3
+     - 31.2
+     - 50.2, 69.5 / 69.7 / 69.4
+     - 7.20, 77.3 / 77.4 / 77.5
+   * - ff_cold
+     - 0.8
+     - 26.2
+     - 31.2
+     - 58.9, 60.5 / 60.7 / 60.3
+     - 6.76, 78.3 / 78.3 / 78.2
+   * - ff_cold
+     - 1.22
+     - 26.0
+     - 31.4
+     - 84.0, 61.3 / 61.6 / 61.2
+     - 9.82, 76.8 / 76.8 / 76.9
+   * - ff_hot
+     - 0.8
+     - 23.9
+     - 29.5
+     - 42.9, 65.0 / 65.2 / 65.0
+     - 5.26, 78.7 / 78.8 / 78.7
+   * - ff_hot
+     - 1.22
+     - 24.0
+     - 29.3
+     - 63.0, 64.6 / 64.8 / 64.6
+     - 7.74, 77.5 / 77.5 / 77.6
 
-Over all ten points the nfet loop gain is 17.5 dB to 24.4 dB and the pfet loop gain 27.8 dB to 30.7 dB. The booster outputs stay in range at ss_cold: gna is 1.011 V, which leaves 0.13 V on the mirror load, and boa is 0.43 V, which leaves 0.14 V on MPA2 above psa.
+The gains are the boosters' own, v(gna)/v(xa) and v(gpa)/v(ya). The booster outputs stay in range at ss_cold: gna is 1.019 V, which leaves 0.12 V on the weak-inversion load, and boa is 0.47 V.
 
 CMFB
 ----
 
-Each output drives the gate of a sense device (MC1, MC3) whose drain goes to vdd, against a reference device on vcm (MC2, MC4) whose drain goes into the pfet diode MCD. MCD sets cmfb, which drives M4A and M4B. The reference devices are four times the sense devices, so that at balance they carry four fifths of each tail. This lowers the loop transconductance to about 0.4 of an equal-size detector, and the loop settles near 2 MHz instead of 6 MHz with 1 pF per side. No resistive detector and no negative-conductance compensation are used.
+Each output drives the gate of a sense device (MC1, MC3) against an equal reference device on vcm (MC2, MC4). The reference drains go into the pfet diode MCD, which sets cmfb and drives M4A and M4B. The sense drains go into an equal diode MCE, so that at balance the sense and reference devices see the same VDS and split their tail exactly in half. A third pair (MC5, MC6) with both gates on vcm and its own tail MCT3 sends half its current into each diode.
 
-The CM loop is broken at the sense gates in the same way as the boosters, with 1 pF per side and the inputs held at AC ground.
+The output common mode is at vcm when M4 delivers exactly the pair current. With equal pairs in weak inversion, a current ratio error e moves the common mode by about 2nUt times e (73 mV per unit of e). The earlier design had three sources of offset. The unequal 4:1 pairs raised this factor 2.5 times, the sense drains at vdd and the reference drains at cmfb split the tails unequally through DIBL, and the CMFB tails (5 / 10.5) did not track MT. The offset was 8 mV low at ss_cold and up to 16 mV high at ff_hot (run k0-ac). The equal pairs, the second diode and the MT-unit tails remove them. What remains is the VSD of MCD against the 0.30 V of M4, which the L = 2 um mirror holds to about 2%.
+
+The dummy pair sets the loop transconductance. It supplies half the MCD current at every corner, so the CMFB pairs control only half of it. This halves the loop transconductance of equal pairs, and the CM unity is 1.8 MHz to 3.6 MHz with a margin of 61 deg or more (run k1-ac). Because the dummy current comes from the same devices at the same bias as the reference current, it tracks it, and it adds no offset of its own. No resistive detector and no negative-conductance compensation are used.
 
 Mismatch
 --------
 
-The kit's threshold mismatch is enabled with ``.param mc_mm_switch=1`` after the ``.lib`` line of the combined library. Its delvto term is divided by sqrt(l*w*mult), where mult is a parameter of the device subcircuit, not the instance multiplier m. An instance written with m=15 and no mult therefore gets the mismatch of one finger, which overstates sigma by sqrt(m). Every mismatch bench must pass mult equal to m on each device.
+The kit's threshold mismatch is enabled with ``.param mc_mm_switch=1`` after the ``.lib`` line of the combined library. Its delvto term is divided by sqrt(l*w*mult), where mult is a parameter of the device subcircuit, not the instance multiplier m. An instance written with m=15 and no mult therefore gets the mismatch of one finger, which overstates sigma by sqrt(m). Every mismatch bench must pass mult equal to m on each device, and the vcm replica in ``benches/ota_bias.sp`` now does the same.
 
-With mult set, 40 fixed-seed samples (seeds 1 to 40) of gm at 1 kHz at tt and the nominal bias gave sigma(gm)/gm of 0.47%. The hand figure is gm/Id of MT (16.3) times the mirror's threshold sigma (5.456 mV um times sqrt(2/900 um2)), which is 0.42%.
+Run k1-mc gives sigma(gm)/gm of 0.466% (mean gm 39.33 uS). The hand figure is gm/Id of MT (16.3) times the mirror's threshold sigma (5.456 mV um times sqrt(2/900 um2)), which is 0.42%.
 
 Results
 -------
 
-Each figure is from an ngspice AC run of the OTA with each output tied to the opposite input through 1e12 H and held at AC ground through 1 F, so the operating point is the balanced point the CMFB sets, with drain and source diffusion areas estimated at 0.29 um per finger. gm and the lag are at 600 kHz, the gain is gm/Yout at 10 Hz, and the CM margin is from the broken CM loop with 1 pF per side.
+The figures below are from run k1-ac, except the start-up column, which is the largest output common-mode error from vcm from 35 us to 40 us of run k1-start with the inputs on vcm.
 
 .. list-table::
    :header-rows: 1
@@ -272,94 +349,123 @@ Each figure is from an ngspice AC run of the OTA with each output tied to the op
      - DC gain (dB)
      - CM unity (MHz)
      - CM margin (deg)
+     - CM offset (mV)
+     - Start-up CM error (mV)
    * - tt
      - 0.8
      - 31.9
      - 0.083
-     - 84.5
-     - 1.78
-     - 79
+     - 87.4
+     - 2.17
+     - 65.9
+     - -0.1
+     - 0.1
    * - tt
      - 1.22
      - 47.5
-     - 0.059
-     - 84.0
-     - 2.45
-     - 78
+     - 0.058
+     - 86.3
+     - 3.09
+     - 62.1
+     - -1.4
+     - 1.5
    * - ss_cold
      - 0.8
      - 36.7
-     - 0.083
-     - 81.4
-     - 1.68
-     - 82
+     - 0.081
+     - 86.3
+     - 2.47
+     - 67.4
+     - -3.1
+     - 3.2
    * - ss_cold
      - 1.22
-     - 54.4
-     - 0.062
-     - 80.0
-     - 2.42
-     - 81
+     - 54.5
+     - 0.059
+     - 84.4
+     - 3.53
+     - 63.6
+     - -3.4
+     - 3.6
    * - ss_hot
      - 0.8
      - 27.4
-     - 0.109
-     - 81.5
-     - 1.50
-     - 79
+     - 0.107
+     - 84.1
+     - 1.84
+     - 66.2
+     - -0.3
+     - 0.3
    * - ss_hot
      - 1.22
      - 40.7
-     - 0.078
-     - 80.6
-     - 1.97
-     - 79
+     - 0.075
+     - 82.6
+     - 2.58
+     - 63.1
+     - -2.4
+     - 2.8
    * - ff_cold
      - 0.8
-     - 37.2
-     - 0.070
-     - 86.3
-     - 2.04
-     - 80
+     - 37.1
+     - 0.069
+     - 89.5
+     - 2.55
+     - 65.5
+     - -0.1
+     - 0.1
    * - ff_cold
      - 1.22
      - 55.1
      - 0.049
-     - 85.9
-     - 2.86
-     - 78
+     - 88.6
+     - 3.63
+     - 61.4
+     - -0.9
+     - 0.9
    * - ff_hot
      - 0.8
-     - 27.8
-     - 0.107
-     - 79.3
-     - 1.80
-     - 77
+     - 27.6
+     - 0.113
+     - 78.5
+     - 1.86
+     - 65.4
+     - 3.4
+     - 3.7
    * - ff_hot
      - 1.22
-     - 41.3
-     - 0.071
-     - 79.9
-     - 2.34
-     - 77
+     - 41.1
+     - 0.074
+     - 79.7
+     - 2.62
+     - 62.1
+     - 0.7
+     - 0.8
 
-At tt and the nominal bias of 6.8 uA, gm is 39.4 uS. The hand prediction is half the gm of one pair device, 78.9 uS from ngspice's ``@m...[gm]`` of M1A at the operating point, which gives 39.45 uS (the cascode loss is below 0.2%). The gm ratio from the lowest to the highest bias is 1.49 at every corner.
+At tt and the nominal bias of 6.8 uA, gm is 39.36 uS (run k1-ac at 1.0). The hand prediction is half the gm of one pair device, 78.8 uS from ngspice's ``@m...[gm]`` of M1A at the operating point, which gives 39.40 uS. At the highest bias, the least pair VDS is 0.260 V and the least pfet source VSD is 0.301 V (both at ss_cold).
+
+Start-up
+--------
+
+In run k1-start every corner at both bias extremes settles, with either input connection, and every net listed in the ota_start bench is within 0.1 mV of its operating point from 35 us on. A 30 us run at four of the points gives the same from 25 us on, the window the ota_start bench uses. In run k1-force the circuit is started with gna and boa at vdd and gnb and bob at 0 V, and also the other way round, at tt, ss_cold, ss_hot, ff_cold and ff_hot. Every case reaches the same ya and the same common-mode error as the plain start, to 0.1 mV.
+
+With the inputs on vcm and no path from the outputs back to the inputs, the OTA is an open integrator in differential mode. After a forced start its differential output drifts with a time constant of about C/Gout (some milliseconds), so you must check forced starts with each output tied to the opposite input.
 
 Phase error
 -----------
 
-Without the lead capacitors, the lag at the lowest bias was 0.21 deg to 0.27 deg over the corners, and it is proportional to 1/gm. Most of it is the gate current of the regulated cascode: the booster moves the M2A gate by about i/gm2, and the current through Cgs and Cgd of M2A is taken from the signal. The lead capacitor adds a lead of wCx/gm1, which scales with 1/gm in the same way, so the compensation holds over the tuning range. Three attempts were recorded:
+Without the lead capacitors, the lag at the lowest bias was 0.21 deg to 0.27 deg over the corners, and it is proportional to 1/gm. Most of it is the gate current of the regulated cascode: the booster moves the M2A gate by about i/gm2, and the current through Cgs and Cgd of M2A is taken from the signal. The lead capacitor adds a lead of wCx/gm1, which scales with 1/gm in the same way, so the compensation holds over the tuning range. Three options were tried:
 
 1. A pfet_01v8_lvt capacitor (1 / 1 x 2) from each input to the opposite cascode source added only 0.025 deg, because the p+ gate on the n-well is depleted, not accumulated, at 0.2 V.
 2. A native capacitor of 2 / 0.9 x 2 added 0.03 deg, because it is only weakly inverted at that size and bias.
-3. The native capacitor at 5 / 0.9 x 5 brings the worst lag to 0.109 deg at ss_hot and the lowest bias, and the least to 0.049 deg at ff_cold and the highest bias.
+3. The native capacitor at 5 / 0.9 x 5 brings the worst lag to 0.113 deg at ff_hot and the lowest bias, and the least to 0.049 deg at ff_cold and the highest bias (run k1-ac).
 
 The extracted layout will add lag from wiring on xa, gna and the outputs, which the 0.14 deg of margin to the 0.25 deg limit is meant to cover.
 
 Unmet and open
 --------------
 
-- Start-up is not met. In a transient with a 10 us supply ramp, each output tied to the opposite input, 10 pF across the outputs and 1 pF per side, the pfet booster loop settles into a limit cycle near 15 MHz at tt: ya swings from 0.82 V to 1.05 V and the outputs by about 15 mV. The AC loop analysis with the outputs held does not show it, because the CM output impedance at 1 pF is not a short at 15 MHz. Halving the pfet booster tail current made it slower but did not remove it. The pfet booster needs a dominant pole on boa (or a lower follower impedance) and its stability must be checked with the outputs loaded by 1 pF per side.
-- The output common mode sits 8 mV below vcm at ss_cold and 9 mV to 16 mV above it at ff_hot, from the drain asymmetry of the CMFB pairs. The start-up row allows 5 mV.
-- The nfet booster loop gain is 17.5 dB at ss_cold and 18.8 dB at ss_hot at the highest bias. The native pair's gm/gds at L = 0.9 um limits it. DC gain still meets 70 dB with 9 dB of margin.
-- sigma(gm)/gm is 0.47% over 40 samples, within the 0.5% limit but close to it.
+- Every OTA row is met on the schematic at every corner and both bias extremes, as listed above.
+- The CM offset is held to 3.4 mV (3.7 mV at start-up) against the 5 mV limit by the 2% ratio of the pfet CMFB mirror. It is a systematic figure. The CMFB devices (2 / 0.5) have a threshold sigma near 5 mV each, so random mismatch can add a CM offset of a few mV, which no bench checks yet.
+- sigma(gm)/gm has little margin to 0.5%. Raising it needs a larger MB0 and MT, and then every mirror unit that copies them, including the CMFB tails, must change with them, because the CM balance depends on the MCT to MT ratio.
+- The extracted layout must be rerun for the lag, the CM offset and the booster margins.
