@@ -34,9 +34,12 @@ netlist: design
 	  test -s build/netlist/$$cell.spice || { echo "netlist: xschem wrote no build/netlist/$$cell.spice"; exit 1; }; \
 	done
 
+# Keep Magic's own chatter in build/layout.log and show the script's lines
 layout:
 	@mkdir -p build/gds
-	@$(TIME) layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null
+	@$(TIME) layout bash -c 'magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > build/layout.log 2>&1; \
+	  status=$$?; grep -E "^(ota|leaf):" build/layout.log; \
+	  if [ $$status -ne 0 ]; then tail -20 build/layout.log; fi; exit $$status'
 	@test -s build/gds/ota.gds || { echo "layout: magic wrote no build/gds/ota.gds"; exit 1; }
 
 signoff: netlist layout
