@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 export PDK_ROOT
 export OMP_NUM_THREADS := 1
 
-CELLS := ota
+CELLS := ota capunit
 TIME := scripts/stage
 
 .PHONY: all tables design views netlist layout signoff test unit clean
@@ -29,8 +29,9 @@ views: design
 netlist: design
 	@mkdir -p build/netlist $(HOME)/.xschem
 	@for cell in $(CELLS); do \
+	  source=build/xschem/$$cell.sch; test -f $$source || source=xschem/$$cell.sch; \
 	  $(TIME) "netlist $$cell" xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
-	    --rcfile $(XSCHEMRC) -o build/netlist -N $$cell.spice build/xschem/$$cell.sch || exit 1; \
+	    --rcfile $(XSCHEMRC) -o build/netlist -N $$cell.spice $$source || exit 1; \
 	  test -s build/netlist/$$cell.spice || { echo "netlist: xschem wrote no build/netlist/$$cell.spice"; exit 1; }; \
 	done
 
@@ -40,7 +41,9 @@ layout:
 	@$(TIME) layout bash -c 'magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > build/layout.log 2>&1; \
 	  status=$$?; grep -E "^(ota|leaf):" build/layout.log; \
 	  if [ $$status -ne 0 ]; then tail -20 build/layout.log; fi; exit $$status'
-	@test -s build/gds/ota.gds || { echo "layout: magic wrote no build/gds/ota.gds"; exit 1; }
+	@$(TIME) "layout capunit" bash -c 'magic -dnull -noconsole -rcfile $(MAGICRC) layout/capunit.tcl < /dev/null > build/layout_capunit.log 2>&1; \
+	  status=$$?; grep -E "^capunit:" build/layout_capunit.log; exit $$status'
+	@for cell in $(CELLS); do test -s build/gds/$$cell.gds || { echo "layout: magic wrote no build/gds/$$cell.gds"; exit 1; }; done
 
 signoff: netlist layout
 	@$(TIME) signoff signoff run signoff/chanfilt.toml

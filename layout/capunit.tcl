@@ -1,0 +1,27 @@
+# MIM unit capacitor cell
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here leaf.tcl]
+
+set gds [expr {[info exists env(CAPUNIT_GDS)] ? $env(CAPUNIT_GDS) : "build/gds/capunit.gds"}]
+
+# Draw the unit and place it in the top cell
+drc off
+snap internal
+set unit [::leaf::mim 10 10]
+::leaf::open_cell capunit
+::leaf::place $unit 0 0
+
+# Label the plates: top on metal4, bottom on the metal3 tab
+box 1.0um 1.0um 1.4um 1.4um
+label top c metal4
+port make 1
+box -0.9um 4.8um -0.5um 5.2um
+label bot c metal3
+port make 2
+
+file mkdir [file dirname $gds]
+select top cell
+gds write $gds
+puts "capunit: 10 x 10 um MIM unit, wrote $gds"
+exit 0
