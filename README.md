@@ -9,7 +9,8 @@ Every integrator of the ladder uses one transconductor cell, the OTA, so the res
 | Part | State |
 |---|---|
 | OTA (`ota`) | hand-sized, schematic, layout, benches |
-| Leaf cells | unit nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, dummies, MIM unit, guard rings |
+| Leaf cells | unit nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, dummies and guard rings, signed off inside the OTA |
+| MIM unit (`capunit`) | a 10 um by 10 um sky130_fd_pr__cap_mim_m3_1, signed off on its own |
 | gm/ID tables, prototype, ladder, bias and DAC cell, filter | not built yet, listed in `signoff/pending` |
 
 The OTA is a fully differential telescopic cascode with an nfet_01v8_lvt input pair in weak inversion, gain-boosted cascodes and its own common-mode feedback. Its design, sizes and figures are in `doc/ota_design.rst`. The faults found in the plan and how each is covered are in `doc/design_review.rst`.
@@ -43,7 +44,7 @@ Each stage prints its measured time as `stage NAME SECONDS`.
 | `design` | `bbs netlist`: writes `build/xschem/ota.sch` and `ota.sym` from `spec/ota_hand.tsv` |
 | `views` | copies those schematics into `xschem/`, the committed views |
 | `netlist` | xschem writes `build/netlist/ota.spice`, the schematic that LVS compares |
-| `layout` | Magic draws the leaf cells and tiles the OTA into `build/gds/ota.gds` |
+| `layout` | Magic draws the leaf cells, tiles the OTA into `build/gds/ota.gds` and writes `build/gds/capunit.gds` |
 | `signoff` | `signoff run signoff/chanfilt.toml` |
 | `test` | netlist, layout, own tests, then the whole sign-off run |
 
