@@ -46,7 +46,7 @@ The nfet cascode gate is driven by a booster that holds the cascode source (xa, 
 Runs
 ----
 
-Every figure below comes from one of these ngspice-45 runs of the table as committed. Drain and source diffusion areas are estimated at 0.29 um per finger, and every instance passes mult equal to m.
+Every figure below comes from one of these ngspice-45 runs. The k1 runs were made on the round-2 table, which differs from the committed one only in the CMFB branch (three times the fingers) and the M4 width (0.975 um against 0.97 um). That change moves cmfb by less than 1 mV and leaves every other node, the boosters and gm as they were, so the k1 figures outside the CM loop still hold. In the k1 runs drain and source diffusion areas are estimated at 0.29 um per finger, and every instance passes mult equal to m.
 
 .. list-table::
    :header-rows: 1
@@ -65,6 +65,16 @@ Every figure below comes from one of these ngspice-45 runs of the table as commi
      - gm at 1 kHz at tt and the nominal bias, mismatch on, seeds 1 to 30.
    * - k0-ac, k0-start
      - The same benches on the previous table (208 fingers), for the figures of the faults it had.
+   * - k1-spec
+     - ``signoff run signoff/chanfilt.toml --only spec`` on the extracted layout of the round-2 table. Every OTA row at the five corners, with sigma(gm)/gm over 30 mismatch samples.
+   * - k1-probe
+     - The ota_loops CM probe of k1-spec at ff_cold and 1.22 times the nominal bias, with its operating point solved afresh and v(outp) recorded against the drive at the M4 gates, once as extracted and once each with the wiring capacitors of cmfb, or of ya and yb, removed.
+   * - k2-spec
+     - As k1-spec, on the extracted layout of the committed table.
+   * - k2-probe
+     - As k1-probe, on the extracted layout of the committed table.
+   * - k2-sch
+     - ``signoff sim signoff/chanfilt.toml ota_ac ota_loops ota_start ota_gm --schematic --samples 0`` on the committed table.
 
 Note that a transient with the default step control and the gear method at a 20 ns step damps the booster limit cycle numerically. You must limit the step to about 1 ns to see it.
 
@@ -153,7 +163,7 @@ The input stage is a plain pair in weak inversion, not a bias-offset doublet. Th
 Devices
 -------
 
-Sizes are per finger (w, l in um) with m fingers. The table holds 170 fingers.
+Sizes are per finger (w, l in um) with m fingers. The table holds 198 fingers.
 
 .. list-table::
    :header-rows: 1
@@ -184,24 +194,24 @@ Sizes are per finger (w, l in um) with m fingers. The table holds 170 fingers.
      - 0.036 uA/um at the highest bias. VSD at ss_cold is 0.15 V, which still holds the device in saturation, and the DC gain keeps 8 dB of margin. Half the previous fingers also halve the gate load on gpa.
    * - M4A, M4B
      - pfet_01v8_lvt
-     - 0.97 / 2 x 8
-     - Current source at 0.30 V VSD. L = 2 um holds the ratio to MCD within 2% while the VSD of MCD moves from 0.4 V to 0.8 V over the corners.
+     - 0.975 / 2 x 8
+     - Current source at 0.30 V VSD. L = 2 um holds the ratio to MCD within 2% while the VSD of MCD moves from 0.4 V to 0.8 V over the corners. The width centres the CM offset over the corners (see CMFB).
    * - MCD, MCE
      - pfet_01v8_lvt
-     - 1 / 2 x 2
-     - CMFB diodes, 3.88:1 to M4. MCD takes the reference drains, MCE the sense drains, so every CMFB device works at the same VDS.
+     - 1 / 2 x 6
+     - CMFB diodes, 1.30:1 to M4. MCD takes the reference drains, MCE the sense drains, so every CMFB device works at the same VDS. The low ratio keeps the pole on cmfb well above the CM crossover (see CMFB).
    * - MC1 to MC4
      - nfet_01v8_lvt
-     - 2 / 0.5 x 1
+     - 2 / 0.5 x 3
      - Equal CMFB pairs (sense MC1, MC3 on the outputs, reference MC2, MC4 on vcm), at the density of the input pair.
    * - MC5, MC6
      - nfet_01v8_lvt
-     - 4 / 0.5 x 1
+     - 4 / 0.5 x 3
      - Balanced dummy pair with both gates on vcm. It adds a fixed current to MCD and MCE that tracks the CMFB pairs (see CMFB).
    * - MCT1, MCT2, MCT3
      - nfet_01v8_lvt
-     - 5 / 12 x 1, x1, x2
-     - CMFB tails, the same unit as MT so that the ratio to the pair current holds within 0.1% over the corners.
+     - 5 / 12 x 3, x3, x6
+     - CMFB tails, the same unit as MT so that the ratio to the pair current holds within 0.1% over the corners. Together they carry 12 units against the 15 of MT.
    * - MNA1, MNA2 (and B)
      - nfet_03v3_nvt
      - 2 / 0.9 x 1
@@ -245,6 +255,8 @@ The fix is a dominant pole on boa. The native capacitors MCA and MCB bring the p
 The nfet booster gain was limited at ss_cold by its mirror load, not by the native pair. In run k0-ac the 1 / 2 load at that corner needs 0.72 V VSG and sits on 0.13 V VSD, which puts it near the linear region (gds 0.31 uS against 0.18 uS for the native device). The 5 / 3 load runs in weak inversion and stays saturated, which lifts the worst gain from 18.9 dB (run k0-ac) to 21.4 dB and moves the loop unity at that corner from 125 MHz to 65 MHz with a better margin (run k1-ac). Halving the booster tail current also raises the gain, but it slows the booster and adds lag, so the load was changed instead.
 
 The loop figures below are from run k1-loops. The nfet loop is broken at the M2A and M2B gates and the pfet loop at the M3A and M3B gates, with both sides driven (equal drive for common mode, opposite drive for differential). Held means the outputs at AC ground, loaded means 1 pF per side and 10 pF across. The differential and common-mode figures with the outputs held are within 0.4 deg of the loaded ones and are not listed.
+
+Note that the ota_loops bench of sign-off, which inserts a Tian probe at the cascode gates, reads lower pfet booster margins than this inductor break: 57 deg to 64 deg on the schematic and 57 deg to 60 deg on the extracted layout (run k2-spec). The two breaks leave the M3A gate load on different sides, and the difference is not explained yet. The rows judge the sign-off figure, which is above its 45 deg limit at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -323,21 +335,61 @@ CMFB
 
 Each output drives the gate of a sense device (MC1, MC3) against an equal reference device on vcm (MC2, MC4). The reference drains go into the pfet diode MCD, which sets cmfb and drives M4A and M4B. The sense drains go into an equal diode MCE, so that at balance the sense and reference devices see the same VDS and split their tail exactly in half. A third pair (MC5, MC6) with both gates on vcm and its own tail MCT3 sends half its current into each diode.
 
-The output common mode is at vcm when M4 delivers exactly the pair current. With equal pairs in weak inversion, a current ratio error e moves the common mode by about 2nUt times e (73 mV per unit of e). The earlier design had three sources of offset. The unequal 4:1 pairs raised this factor 2.5 times, the sense drains at vdd and the reference drains at cmfb split the tails unequally through DIBL, and the CMFB tails (5 / 10.5) did not track MT. The offset was 8 mV low at ss_cold and up to 16 mV high at ff_hot (run k0-ac). The equal pairs, the second diode and the MT-unit tails remove them. What remains is the VSD of MCD against the 0.30 V of M4, which the L = 2 um mirror holds to about 2%.
+The output common mode is at vcm when M4 delivers exactly the pair current. With equal pairs in weak inversion, a current ratio error e moves the common mode by about 2nUt times e (73 mV per unit of e). The earlier design had three sources of offset. The unequal 4:1 pairs raised this factor 2.5 times, the sense drains at vdd and the reference drains at cmfb split the tails unequally through DIBL, and the CMFB tails (5 / 10.5) did not track MT. The offset was 8 mV low at ss_cold and up to 16 mV high at ff_hot (run k0-ac). The equal pairs, the second diode and the MT-unit tails remove them. What remains is the VSD of MCD against the 0.30 V of M4, which the L = 2 um mirror holds to about 2%. Note that the dummy pair doubles the factor above. The M4 width of 0.975 um centres the residue over the corners. Between runs k1-spec (0.97 um) and k2-spec it raised the extracted common mode by 0.7 mV to 1.0 mV at every corner, and the start-up CM error now runs from 3.3 mV low at ss_cold to 3.7 mV high at ff_hot, against 4.1 mV low and 2.8 mV high before.
 
-The dummy pair sets the loop transconductance. It supplies half the MCD current at every corner, so the CMFB pairs control only half of it. This halves the loop transconductance of equal pairs, and the CM unity is 1.8 MHz to 3.6 MHz with a margin of 61 deg or more (run k1-ac). Because the dummy current comes from the same devices at the same bias as the reference current, it tracks it, and it adds no offset of its own. No resistive detector and no negative-conductance compensation are used.
+The dummy pair sets the loop transconductance. It supplies half the MCD current at every corner, so the CMFB pairs control only half of it. This halves the loop transconductance of equal pairs, and the CM unity is 1.8 MHz to 3.7 MHz (run k2-spec). Because the dummy current comes from the same devices at the same bias as the reference current, it tracks it, and it adds no offset of its own. No resistive detector and no negative-conductance compensation are used.
+
+The CM loop has its dominant pole on the outputs and its first non-dominant pole on cmfb, where the gates of M4A and M4B and the wiring load the 1/gm of MCD. On the round-2 table MCD carried a quarter of the M4 current (3.88:1), so this pole lay just above the crossover. The margin at ff_cold and the highest bias was 61.4 deg on the schematic (run k1-ac) and 54.5 deg on the extracted layout (run k1-spec). In run k1-probe the output voltage stays within 3.3 deg of an integrator at the 3.46 MHz crossover, so M4, ya and the pfet cascode with its booster add little, and the remaining 32 deg of lag arise between the outputs and cmfb. Removing the 45 fF of wiring on cmfb raises that margin by 5.1 deg, and removing the wiring on ya and yb by 1.2 deg.
+
+The CMFB branch therefore carries three times its former current at the same density. The sense, reference and dummy pairs, their tails and both diodes have three times the fingers, and the ratio of M4 to MCD falls from 3.88:1 to 1.30:1. The gm of MCD triples, while the capacitance on cmfb grows only by the added MCD gate and wiring (71 fF of wiring in run k2-spec). The pair gm and the MCD gm scale together, so the loop gain, the crossover and the CM offset stay where they were. A shorter M4 and MCD would also cut the gate capacitance, but the ratio error from the VSD of MCD grows as L falls, and the start-up CM error has no room for that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CM unity (MHz), bias 0.8 / 1.22
+     - CM margin (deg), bias 0.8 / 1.22, extracted
+     - CM margin (deg), bias 0.8 / 1.22, schematic
+     - CM margin (deg), bias 0.8 / 1.22, round-2 table extracted
+   * - tt
+     - 2.15 / 3.09
+     - 71.7 / 69.3
+     - 76.3 / 74.1
+     - 59.6 / 55.9
+   * - ss_cold
+     - 2.42 / 3.49
+     - 72.5 / 70.2
+     - 77.1 / 75.0
+     - 61.2 / 57.5
+   * - ss_hot
+     - 1.79 / 2.54
+     - 72.1 / 70.2
+     - 76.4 / 74.7
+     - 60.5 / 57.5
+   * - ff_cold
+     - 2.56 / 3.71
+     - 71.1 / 68.5
+     - 76.0 / 73.7
+     - 58.5 / 54.5
+   * - ff_hot
+     - 1.84 / 2.63
+     - 71.4 / 69.3
+     - 76.0 / 74.0
+     - 59.1 / 55.8
+
+The unity frequencies and the extracted margins are from run k2-spec, the schematic margins from run k2-sch and the last column from run k1-spec. In run k2-probe the output stays within 2.7 deg of an integrator at ff_cold and the highest bias, and the cmfb wiring costs 3.6 deg. The extra current is 8 MT units, 3.6 uA at the nominal bias, and the layout grows by about 3400 um2 (26560 um2 as reported by ``make layout``).
 
 Mismatch
 --------
 
 The kit's threshold mismatch is enabled with ``.param mc_mm_switch=1`` after the ``.lib`` line of the combined library. Its delvto term is divided by sqrt(l*w*mult), where mult is a parameter of the device subcircuit, not the instance multiplier m. An instance written with m=15 and no mult therefore gets the mismatch of one finger, which overstates sigma by sqrt(m). Every mismatch bench must pass mult equal to m on each device, and the vcm replica in ``benches/ota_bias.sp`` now does the same.
 
-Run k1-mc gives sigma(gm)/gm of 0.466% (mean gm 39.33 uS). The hand figure is gm/Id of MT (16.3) times the mirror's threshold sigma (5.456 mV um times sqrt(2/900 um2)), which is 0.42%.
+Run k1-mc gives sigma(gm)/gm of 0.466% (mean gm 39.33 uS). The hand figure is gm/Id of MT (16.3) times the mirror's threshold sigma (5.456 mV um times sqrt(2/900 um2)), which is 0.42%. On the extracted layout the sign-off draw gives 0.390% (run k2-spec). With 30 samples the estimate itself spreads by about 13%, so you should not read a change of a few hundredths of a percent between tables as a change of the design.
 
 Results
 -------
 
-The figures below are from run k1-ac, except the start-up column, which is the largest output common-mode error from vcm from 35 us to 40 us of run k1-start with the inputs on vcm.
+The figures below are from run k2-spec, on the extracted layout. The booster margin is the least of the four booster loops.
 
 .. list-table::
    :header-rows: 1
@@ -347,102 +399,125 @@ The figures below are from run k1-ac, except the start-up column, which is the l
      - gm (uS)
      - Lag (deg)
      - DC gain (dB)
-     - CM unity (MHz)
-     - CM margin (deg)
-     - CM offset (mV)
-     - Start-up CM error (mV)
+     - Booster margin (deg)
    * - tt
      - 0.8
      - 31.9
-     - 0.083
+     - 0.153
      - 87.4
-     - 2.17
-     - 65.9
-     - -0.1
-     - 0.1
+     - 58.7
    * - tt
      - 1.22
      - 47.5
-     - 0.058
+     - 0.106
      - 86.3
-     - 3.09
-     - 62.1
-     - -1.4
-     - 1.5
+     - 57.0
    * - ss_cold
      - 0.8
-     - 36.7
-     - 0.081
-     - 86.3
-     - 2.47
-     - 67.4
-     - -3.1
-     - 3.2
+     - 36.8
+     - 0.153
+     - 86.2
+     - 59.8
    * - ss_cold
      - 1.22
-     - 54.5
-     - 0.059
-     - 84.4
-     - 3.53
-     - 63.6
-     - -3.4
-     - 3.6
+     - 54.6
+     - 0.110
+     - 84.3
+     - 58.6
    * - ss_hot
      - 0.8
      - 27.4
-     - 0.107
-     - 84.1
-     - 1.84
-     - 66.2
-     - -0.3
-     - 0.3
+     - 0.198
+     - 83.9
+     - 59.5
    * - ss_hot
      - 1.22
-     - 40.7
-     - 0.075
-     - 82.6
-     - 2.58
-     - 63.1
-     - -2.4
-     - 2.8
+     - 40.8
+     - 0.136
+     - 82.5
+     - 57.6
    * - ff_cold
      - 0.8
      - 37.1
-     - 0.069
-     - 89.5
-     - 2.55
-     - 65.5
-     - -0.1
-     - 0.1
+     - 0.125
+     - 89.6
+     - 58.3
    * - ff_cold
      - 1.22
      - 55.1
-     - 0.049
-     - 88.6
-     - 3.63
-     - 61.4
-     - -0.9
-     - 0.9
+     - 0.088
+     - 88.8
+     - 57.0
    * - ff_hot
      - 0.8
-     - 27.6
-     - 0.113
-     - 78.5
-     - 1.86
-     - 65.4
-     - 3.4
-     - 3.7
+     - 27.5
+     - 0.194
+     - 78.1
+     - 59.6
    * - ff_hot
      - 1.22
-     - 41.1
-     - 0.074
-     - 79.7
-     - 2.62
-     - 62.1
-     - 0.7
-     - 0.8
+     - 41.0
+     - 0.126
+     - 79.8
+     - 58.0
 
-At tt and the nominal bias of 6.8 uA, gm is 39.36 uS (run k1-ac at 1.0). The hand prediction is half the gm of one pair device, 78.8 uS from ngspice's ``@m...[gm]`` of M1A at the operating point, which gives 39.40 uS. At the highest bias, the least pair VDS is 0.260 V and the least pfet source VSD is 0.301 V (both at ss_cold).
+The headroom and booster rows are taken at 1.22 times the nominal bias, and the start-up rows at the nominal bias. The start-up CM error is the largest output common-mode error from vcm from 25 us to 30 us, and the settle figure the largest distance of the listed nets from their operating point in that window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pair VDS (V)
+     - pfet source VSD (V)
+     - nfet booster gain (dB)
+     - pfet booster gain (dB)
+     - Booster room (V)
+     - Start-up CM error (mV)
+     - Start-up settle (mV)
+   * - tt
+     - 0.276
+     - 0.301
+     - 24.6
+     - 31.5
+     - 0.225
+     - 0.06
+     - 0.014
+   * - ss_cold
+     - 0.257
+     - 0.301
+     - 21.4
+     - 30.1
+     - 0.122
+     - 3.30
+     - 0.004
+   * - ss_hot
+     - 0.272
+     - 0.301
+     - 22.4
+     - 31.2
+     - 0.182
+     - 0.45
+     - 0.012
+   * - ff_cold
+     - 0.278
+     - 0.301
+     - 26.0
+     - 31.4
+     - 0.267
+     - 1.36
+     - 0.013
+   * - ff_hot
+     - 0.292
+     - 0.302
+     - 24.0
+     - 29.2
+     - 0.295
+     - 3.72
+     - 0.071
+
+The least pfet source VSD is 0.3009 V at ff_cold, on the limit. It is set by vrefp and the pfet booster offset, not by the CMFB.
+
+At tt and the nominal bias of 6.8 uA, gm is 0.22% from the predicted 39.45 uS (run k2-spec). The hand prediction is half the gm of one pair device, 78.8 uS from ngspice's ``@m...[gm]`` of M1A at the operating point, which gives 39.40 uS (run k1-ac). The 1 dB compression point is 52.7 mV or more (ff_cold).
 
 Start-up
 --------
@@ -460,12 +535,13 @@ Without the lead capacitors, the lag at the lowest bias was 0.21 deg to 0.27 deg
 2. A native capacitor of 2 / 0.9 x 2 added 0.03 deg, because it is only weakly inverted at that size and bias.
 3. The native capacitor at 5 / 0.9 x 5 brings the worst lag to 0.113 deg at ff_hot and the lowest bias, and the least to 0.049 deg at ff_cold and the highest bias (run k1-ac).
 
-The extracted layout will add lag from wiring on xa, gna and the outputs, which the 0.14 deg of margin to the 0.25 deg limit is meant to cover.
+The wiring of the extracted layout on xa, gna and the outputs raises the worst lag to 0.198 deg at ss_hot and the lowest bias (run k2-spec), 0.05 deg below the 0.25 deg limit.
 
 Unmet and open
 --------------
 
-- Every OTA row is met on the schematic at every corner and both bias extremes, as listed above.
-- The CM offset is held to 3.4 mV (3.7 mV at start-up) against the 5 mV limit by the 2% ratio of the pfet CMFB mirror. It is a systematic figure. The CMFB devices (2 / 0.5) have a threshold sigma near 5 mV each, so random mismatch can add a CM offset of a few mV, which no bench checks yet.
+- Every OTA row is met on the extracted layout at every corner and both bias extremes (run k2-spec), and the OTA is clean in DRC, LVS and extraction.
+- The pfet source VSD is 0.3009 V at ff_cold against the 0.30 V limit. A change that moves the pfet booster offset or vrefp will break it.
+- The start-up CM error is 3.7 mV against the 5 mV limit. It is a systematic figure. The CMFB devices (2 / 0.5 x 3) have a threshold sigma near 3 mV each, so random mismatch can add a CM offset of a few mV, which no bench checks yet.
 - sigma(gm)/gm has little margin to 0.5%. Raising it needs a larger MB0 and MT, and then every mirror unit that copies them, including the CMFB tails, must change with them, because the CM balance depends on the MCT to MT ratio.
-- The extracted layout must be rerun for the lag, the CM offset and the booster margins.
+- The CMFB now takes 12 MT units of current (5.4 uA at the nominal bias), which the filter's supply budget must allow for.
