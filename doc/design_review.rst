@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel filter plan was reviewed twice before design work started, and a later reading of the plan and the specification added two more cases. This page keeps every finding with the case that fails, how it was fixed, and the test or run that covers it. A covering run is marked *run* with its result, or *to come* where the block it needs is not built yet. Every row that is not met stands in ``signoff/pending`` with its figure.
+The channel filter plan was reviewed twice before design work started, and a later reading of the plan and the specification added two more cases. This page keeps every finding with the case that fails, how it was fixed, and the test or run that covers it. A covering run is marked *run* with its result, or *to come* where the block it needs is not built yet. Every row that is not met or not built stands in ``signoff/pending`` with its reason.
 
 Severity is *high* where the finding would fail a binding row of the specification or sign-off itself, and *medium* where it fails a stretch row or a budget.
 
@@ -23,7 +23,7 @@ Findings of the plan
      - With 0.10 V on the input pair and 0.15 V on the pfet source at ss_cold, nlvt gm/gds is 29 and plvt gm/gds 18 (8 to 10 at 85 C). The gain is about 58 dB and the worst atten_615 in the window about 0.75 dB.
      - high
      - Headroom goes to gain (pair VDS at least 0.25 V, pfet source at least 0.30 V) and both cascodes are regulated, with a native nfet pair as the nfet-side booster. Predistortion of the element values recovers only 0.07 dB to 0.1 dB, so it stays a trim.
-     - OTA bench rows ``ota_gain``, ``ota_pair_vds`` and ``ota_psrc_vsd`` at every corner (*run*, see below). The study's table of atten_615 against OTA gain is *to come*.
+     - OTA bench rows ``ota_gain_low``, ``ota_gain_high``, ``ota_pair_vds`` and ``ota_psrc_vsd`` at every corner (*run*, met, see below). The study's table of atten_615 against OTA gain is *to come*.
    * - 2
      - A linear DAC cannot cover the spread
      - Iu x (77 + code) spans 1.40 in current and 1.35 in gm, because gm grows as current to the power 0.89. With the code-31 reference and the MIM edge term, no centring passed both ss and ff.
@@ -35,7 +35,7 @@ Findings of the plan
      - The doublet's gm moves about 0.6% per mV of pair offset. With the kit's threshold mismatch at the planned sizes, sigma(gm)/gm is about 1.2%, and 2 of 10 ladder samples failed atten_615.
      - high
      - The input stage is a plain pair in weak inversion, whose gm depends on the pair offset only to second order, so sigma(gm) is set by the tail mirror, which is sized for it.
-     - OTA bench row ``ota_gm_sigma`` over 30 fixed-seed mismatch samples (*run*, see below). The 10-sample filter rows are *to come*.
+     - OTA bench row ``ota_gm_sigma`` over 30 fixed-seed mismatch samples (*run*, met, see below). The 10-sample filter rows are *to come*.
    * - 4
      - The planted fault was not caught
      - With the notch nearest 900 kHz in the L2 branch and the fault in the L4 gyrator, the faulted copy still passed atten_900 after calibration.
@@ -53,13 +53,13 @@ Findings of the plan
      - The doublet is compressed by 1.5 dB to 2.4 dB at plus and minus 150 mV at every corner.
      - medium
      - The swing is restated from measurement, and C_u is set from the chosen stage's measured compression and noise.
-     - OTA bench stretch row ``ota_compression`` (*run*, see below) and the ``dynamic_range`` row (*to come*).
+     - OTA bench stretch row ``ota_compression`` (*run*, 52.7 mV at worst, see below) and the ``dynamic_range`` row (*to come*).
    * - 7
      - CI would take about 140 CPU minutes
      - A 32-code search at 5 corners and 10 samples, compression by transient bisection and the fault rerun add up to about 140 CPU minutes.
      - high
      - The tune bench bisects, compression comes from 2 or 3 short transients, and CI prints a measured time for every stage.
-     - The ``stage NAME SECONDS`` lines of ``make test`` (*run*, see below).
+     - The ``stage NAME SECONDS`` lines of ``make test`` (*run*, see below). The filter benches, which hold most of the budget, are *to come*.
    * - 8
      - Temperature drift above 5 kHz with a fixed reference mix
      - The PTAT fraction that equalises gm at -30 C and 85 C leaves gm 1.08% low at both ends, which moves the 3 dB frequency by 6.6 kHz to 6.9 kHz.
@@ -70,20 +70,20 @@ Findings of the plan
      - Excess phase, not DC gain, sets the band edge
      - With L = 2 um cascodes and booster doublets in the band, arg(gm) at 600 kHz is -1.15 to -1.55 degrees, atten_615 shows 3.5 dB of peaking and the calibration curve is no longer monotonic. A bench of DC gain and booster stability alone passes this OTA.
      - high
-     - The OTA's first target is its integrator phase error at 600 kHz, between 0.03 degrees of lead and 0.25 degrees of lag at the lowest and highest bias, with L = 0.5 um cascodes and booster doublets above the band. The tune bench checks monotonicity and falls back to a full search.
-     - OTA bench rows ``ota_phase_lo`` and ``ota_phase_hi`` (*run*, see below), and ``cal_full_search`` of the tune bench (*to come*).
+     - The OTA's first target is its integrator phase error at 600 kHz, between 0.03 degrees of lead and 0.25 degrees of lag at the lowest and highest bias, with L = 0.5 um cascodes, booster doublets above the band, and a native MOS capacitor from each input to the opposite cascode source, whose lead scales with 1/gm as the lag does. The tune bench will check monotonicity and fall back to a full search.
+     - OTA bench rows ``ota_lag_low`` and ``ota_lag_high`` (*run*, met, see below), and ``cal_full_search`` of the tune bench (*to come*).
    * - 10
      - The pfet-side booster has no room at ss_cold
      - With its well at vdd the pfet cascode gate must sit near 0.05 V at ss_cold. A booster built like the nfet side stops at 0.33 V, the pfet source is left with 0.08 V and the gain falls to 54 dB.
      - high
      - The pfet-side booster is level-shifted (an nlvt pair with a source follower), and each pfet cascode sits in its own n-well tied to its source.
-     - OTA bench rows on the booster levels and loop gains at the highest bias (*run*, see below).
+     - OTA bench rows ``ota_psrc_vsd``, ``ota_pboost``, ``ota_boost_room`` and ``ota_boost_pm_high`` at the highest bias and every corner (*run*, met, see below).
    * - 11
      - The native booster works only as a reference-driven pair at L = 0.9 um
      - As a common-source stage the native device holds the cascode source at its own VGS (0.11 V or less). As a pair at L = 0.5 um its loop gain falls to 10.6 dB at ff_hot, and the load's systematic offset leaves the input pair 0.19 V to 0.22 V.
      - medium
      - The nfet-side booster is a reference-driven native pair at L = 0.9 um with a mirror load.
-     - OTA bench rows ``ota_pair_vds`` and the nfet booster loop gain at every corner (*run*, see below). The native tables are *to come* with the table step.
+     - OTA bench rows ``ota_pair_vds`` and ``ota_nboost`` at every corner (*run*, met, see below). The native tables are *to come* with the table step.
 
 Cases from a reading of the plan and the specification
 ------------------------------------------------------
@@ -108,10 +108,72 @@ Cases from a reading of the plan and the specification
      - Common-mode stability is checked on one OTA, but each filter node has several loops and little common-mode load
      - Node 1 joins four OTA outputs, each with its own common-mode loop, and its capacitor is connected plus to minus, so it carries no common-mode charge. An OTA bench that loads each side with half of a 12 pF node shows a margin the filter does not have.
      - high
-     - The OTA bench loads each output with 1 pF per side for the common-mode loop, and the 10 pF differential capacitor carries no common-mode charge. In the filter, each node gets one common-mode loop, and its margin is measured on the extracted filter at every node, corner and end code.
-     - OTA bench rows ``ota_cm_margin_lo`` and ``ota_cm_margin_hi`` (*run*, see below), and row ``node_cm_margin`` on the filter (*to come*).
+     - The OTA bench loads each output with 1 pF per side for the common-mode loop, and the 10 pF differential capacitor carries no common-mode charge. In the filter, each node will get one common-mode loop, and its margin will be measured on the extracted filter at every node, corner and end code.
+     - OTA bench rows ``ota_cm_pm_low`` and ``ota_cm_pm_high`` (*run*, met, see below), and row ``node_cm_margin`` on the filter (*to come*).
 
 Results of the covering runs
 ----------------------------
 
-The results below are from ``make test`` (the ``signoff run signoff/chanfilt.toml`` stage) on the extracted OTA.
+The results below are from ``bash .ci/run`` on a fresh clone of commit 5734b15 (``make test``, whose last stage is ``signoff run signoff/chanfilt.toml``). Every OTA row is judged on the extracted layout at the five corners of the specification, at 0.8 and 1.22 times the nominal bias where the row says so, and ``ota_gm_sigma`` over 30 fixed-seed mismatch samples at tt. The run ended ``SIGNOFF OPEN``, with every open item on the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner
+   * - ``ota_lag_low``, ``ota_lag_high``
+     - -0.03 deg to 0.25 deg of lag
+     - 0.198 deg, 0.136 deg
+     - ss_hot
+   * - ``ota_gain_low``, ``ota_gain_high``
+     - at least 70 dB
+     - 78.1 dB, 79.8 dB
+     - ff_hot
+   * - ``ota_pair_vds``
+     - at least 0.25 V
+     - 0.257 V
+     - ss_cold
+   * - ``ota_psrc_vsd``
+     - at least 0.30 V
+     - 0.3009 V
+     - ff_cold
+   * - ``ota_nboost``, ``ota_pboost``
+     - at least 20 dB
+     - 21.4 dB, 29.2 dB
+     - ss_cold, ff_hot
+   * - ``ota_boost_room``
+     - at least 0.1 V
+     - 0.122 V
+     - ss_cold
+   * - ``ota_boost_pm_low``, ``ota_boost_pm_high``
+     - at least 45 deg
+     - 58.3 deg, 57.0 deg
+     - ff_cold
+   * - ``ota_gm_predict``
+     - at most 1%
+     - 0.22%
+     - tt
+   * - ``ota_gm_sigma``
+     - at most 0.5%
+     - 0.39%
+     - tt, 30 samples
+   * - ``ota_cm_pm_low``, ``ota_cm_pm_high``
+     - at least 60 deg
+     - 71.1 deg, 68.5 deg
+     - ff_cold
+   * - ``ota_start_cm``
+     - at most 5 mV
+     - 3.7 mV
+     - ff_hot
+   * - ``ota_start_settle``
+     - at most 2 mV
+     - 0.07 mV
+     - ff_hot
+   * - ``ota_compression`` (stretch)
+     - at least 40 mV
+     - 52.7 mV
+     - ff_cold
+
+The OTA is clean in DRC (the kit's KLayout deck and Magic's full rules), LVS (49 devices and 10 ports match) and extraction (1223 fF of wiring) in the same run. The stages of that run took 0.1 s (netlists), 2.7 s (layout), 222 s (own tests) and 47 s (sign-off) on an 8-core machine.
