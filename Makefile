@@ -2,7 +2,9 @@
 
 SHELL := /bin/bash
 TCLSH ?= tclsh
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: point it at the folder that holds sky130A)
+endif
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 export PDK_ROOT

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel filter plan was reviewed twice before design work started, and a later reading of the plan and the specification added two more cases. This page keeps every finding with the case that fails, how it was fixed, and the test or run that covers it. A covering run is marked *run* with its result, or *to come* where the block it needs is not built yet. Every row that is not met or not built stands in ``signoff/pending`` with its reason.
+The channel filter plan went through two design reviews before design work started, and a later reading of the plan and the specification added two more cases. This page keeps every finding with the case that fails, how it was fixed, and the test or run that covers it. A covering run is marked *run* with its result, or *to come* where the block it needs is not built yet. Every row that is not met or not built stands in ``signoff/pending`` with its reason.
 
 Severity is *high* where the finding would fail a binding row of the specification or sign-off itself, and *medium* where it fails a stretch row or a budget.
 

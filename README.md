@@ -17,7 +17,7 @@ The OTA is a fully differential telescopic cascode with an nfet_01v8_lvt input p
 
 ## Tools you need
 
-The flow runs on Debian with these on `PATH`: `tclsh` 8.6 with tcllib, `make`, `magic`, `netgen`, `klayout`, `ngspice`, `xschem` and `signoff`. `PDK_ROOT` must hold sky130A (the default is `/opt/pdk`).
+The flow runs on Debian with these on `PATH`: `tclsh` 8.6 with tcllib, `make`, `magic`, `netgen`, `klayout`, `ngspice`, `xschem` and `signoff`. The environment variable `PDK_ROOT` must point at the folder that holds sky130A.
 
 `signoff` is the project's sign-off command. It checks DRC, LVS and extraction of every cell and simulates every row of `signoff/chanfilt.toml` at every corner. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, which is the state of the project while the filter is not built.
 
