@@ -10,7 +10,7 @@ You build the layout from the project root:
 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl < /dev/null
 ```
 
-The build takes about 2 s and writes `build/gds/ota.gds` with the top cell `ota` and its leaf cells. With the current table the OTA is 77.3 x 318.2 um. Two environment variables override the defaults:
+The build takes about 2 s and writes `build/gds/ota.gds` with the top cell `ota` and its leaf cells. With the committed table of 198 fingers the OTA is 69.3 x 383.0 um. Two environment variables override the defaults:
 
 | Variable | Default | Meaning |
 |---|---|---|
@@ -42,7 +42,7 @@ Every leaf cell is drawn once, as explicit geometry, the first time the plan ask
 | n-well ring | `ring_nwell_104p32x8p515` | an n+ tap ring in its own n-well, which extends 0.3 um past the ring | outer lower left corner |
 | MIM unit | `mim_10x10` | one `sky130_fd_pr__cap_mim_m3_1` of w by l um, bottom plate on metal 3 with a tab to the left, top plate on metal 4 | lower left corner of the capacitor |
 
-The prefixes `nlvt`, `plvt` and `nvt` stand for `nfet_01v8_lvt`, `pfet_01v8_lvt` and `nfet_03v3_nvt`. Native units are drawn as `mvndiff` with the `nnfet` gate, so Magic writes the thick-oxide marker over the whole unit cell. The OTA places no MIM unit. It is kept for the filter's capacitor arrays and can be drawn with `::leaf::mim`.
+The prefixes `nlvt`, `plvt` and `nvt` stand for `nfet_01v8_lvt`, `pfet_01v8_lvt` and `nfet_03v3_nvt`. Native units are drawn as `mvndiff` with the `nnfet` gate, so Magic writes the thick-oxide marker over the whole unit cell. The OTA places no MIM unit. `layout/capunit.tcl` places one 10 um by 10 um unit in the cell `capunit`, which is signed off on its own until the filter's capacitor arrays use it.
 
 ## Rows
 
@@ -101,7 +101,7 @@ A twin that has no net in the table, a pair of one net or a net in two pairs sto
 
 ## Wiring capacitance
 
-The extracted wiring capacitance of the critical nets, to ground and to other nets, is listed below. It was measured with the current table against the earlier layout, which had every spine in a strip at the right edge and was 583.1 x 185.5 um.
+The extracted wiring capacitance of the critical nets, to ground and to other nets, is listed below. It was measured on a table of 170 fingers, against the earlier layout of the same table, which had every spine in a strip at the right edge and was 583.1 x 185.5 um. The committed table adds fingers only to the CMFB rows, and the sign-off run on it reports 1223 fF of wiring in all.
 
 | Net | Earlier (fF) | Now (fF) |
 |---|---|---|
