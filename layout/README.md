@@ -101,7 +101,7 @@ A twin that has no net in the table, a pair of one net or a net in two pairs sto
 
 ## Wiring capacitance
 
-The extracted wiring capacitance of the critical nets, to ground and to other nets, is listed below. It was measured on a table of 170 fingers, against the earlier layout of the same table, which had every spine in a strip at the right edge and was 583.1 x 185.5 um. The committed table adds fingers only to the CMFB rows, and the sign-off run on it reports 1223 fF of wiring in all.
+The extracted wiring capacitance of the critical nets, to ground and to other nets, is listed below. It was measured on an earlier table of 208 fingers, against the earlier layout of that table, which had every spine in a strip at the right edge and was 583.1 x 185.5 um. The committed table differs from it, and the sign-off run on it reports 1223 fF of wiring in all.
 
 | Net | Earlier (fF) | Now (fF) |
 |---|---|---|
