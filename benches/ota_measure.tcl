@@ -616,6 +616,26 @@ proc otabench::excursion {times values level start} {
     return $worst
 }
 
+# Output common mode from vcm
+proc otabench::common_offset {outp outn vcm} {
+    return [expr {([number $outp "v(outp)"] + [number $outn "v(outn)"]) / 2.0 - [number $vcm "v(vcm)"]}]
+}
+
+# Signed offset of largest magnitude in a dict of offsets, as {name offset}
+proc otabench::largest_offset {offsets} {
+    if {![dict size $offsets]} {
+        error "no offsets"
+    }
+    set worst {}
+    dict for {name offset} $offsets {
+        number $offset "offset at $name"
+        if {$worst eq "" || abs($offset) > abs([lindex $worst 1])} {
+            set worst [list $name $offset]
+        }
+    }
+    return $worst
+}
+
 # Predicted gm at tt from the designer's table
 proc otabench::predicted_gm {path} {
     if {![file readable $path]} {

@@ -121,13 +121,31 @@ proc bench_start {} {
     figure settle_mv [expr {[otabench::greatest $distances "distance from the operating point"] * 1e3}]
 }
 
+proc bench_offset {} {
+    # Read the offsets at each bias
+    set offsets {}
+    foreach bias {low nominal high} {
+        lassign [points $bias.txt v(outp) v(outn) v(vcm)] outp outn vcm
+        set common [expr {[otabench::common_offset $outp $outn $vcm] * 1e3}]
+        set differential($bias) [expr {($outp - $outn) * 1e3}]
+        puts [format "bias %s: common-mode offset %+.4f mV, differential offset %+.4f mV" $bias $common $differential($bias)]
+        dict set offsets $bias $common
+    }
+
+    # Take the worst common mode over the biases
+    lassign [otabench::largest_offset $offsets] bias worst
+    puts "largest common-mode offset at the $bias bias"
+    figure cm_offset_mv [expr {abs($worst)}]
+    figure dm_offset_mv $differential(nominal)
+}
+
 # Run the named bench on the folder of its run
 lassign $argv bench folder
 if {$folder eq ""} {
     set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 }
-if {$bench ni {gm ac comp start}} {
-    puts "Error: usage: tclsh benches/ota_post.tcl gm|ac|comp|start ?folder?"
+if {$bench ni {gm ac comp start offset}} {
+    puts "Error: usage: tclsh benches/ota_post.tcl gm|ac|comp|start|offset ?folder?"
     exit 2
 }
 if {[catch {bench_$bench} message]} {

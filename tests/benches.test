@@ -864,6 +864,127 @@ test benches-loops-no-ota {the loop bench fails on a netlist without the OTA} -b
     list $status [string match "*no subcircuit ota*" $output]
 } -result {1 1}
 
+# Offset picks
+test benches-offset-largest-orders {the largest offset keeps its sign and bias in both orders} -body {
+    list [otabench::largest_offset {low -4.9 nominal 1.0 high 4.8}] [otabench::largest_offset {low 4.8 nominal 1.0 high -4.9}]
+} -result {{low -4.9} {high -4.9}}
+
+test benches-offset-largest-empty {no offsets fail} -body {
+    otabench::largest_offset {}
+} -returnCodes error -match glob -result {no offsets}
+
+test benches-offset-largest-garbled {a garbled offset fails} -body {
+    otabench::largest_offset {low 1.0 nominal 2,5 high 0.1}
+} -returnCodes error -match glob -result {offset at nominal is not a number*}
+
+test benches-offset-common-sign {the common-mode offset is positive above vcm} -body {
+    list [format %.4f [otabench::common_offset 0.6043 0.5997 0.6]] [format %.4f [otabench::common_offset 0.5957 0.6003 0.6]]
+} -result {0.0020 -0.0020}
+
+# Offset bench on stand-ins
+# The stand-in holds its output common mode at vcm plus the offset set for each bias. Its differential gain
+# A = 2 gm0 rout is 1e4, so with each output on the opposite input vod is the input offset times A/(1 + A).
+set offset_standin {gm0 1e-3 rout 5e6 input_offset 0 cm_low 0 cm_nominal 0 cm_high 0}
+
+proc offset_run {name changes} {
+    set folder [folder $name]
+    set params ".param"
+    dict for {key value} [dict merge $::offset_standin $changes [list bias_nominal [expr {[nominal_bias] * 100e3}]]] {
+        append params [format " %s=%.12g" $key $value]
+    }
+    simulate [bench_deck offset $folder ".include [file join $::cases bench_offset.sp]\n$params\n"] $folder
+    return $folder
+}
+
+# Run the offset post, keeping the signed offsets that it prints for each bias
+proc offset_figures {folder} {
+    set status [catch {exec [info nameofexecutable] $::post offset $folder 2>@1} output]
+    if {$status} {
+        error "post failed: $output"
+    }
+    set result {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set result $name $value
+        } elseif {[regexp {^bias (\w+): common-mode offset (\S+) mV, differential offset (\S+) mV$} $line -> bias common differential]} {
+            dict set result cm_$bias $common
+            dict set result dm_$bias $differential
+        }
+    }
+    return $result
+}
+
+# Run a stand-in with offsets in mV and compare the printed figures with the hand ones
+proc offset_case {name offsets input worst past} {
+    lassign $offsets low nominal high
+    set folder [offset_run $name [list cm_low [expr {$low * 1e-3}] cm_nominal [expr {$nominal * 1e-3}] \
+        cm_high [expr {$high * 1e-3}] input_offset [expr {$input * 1e-3}]]]
+    set ::offset_folder $folder
+    set f [offset_figures $folder]
+    set gain 1e4
+    set differential [expr {$input * $gain / (1.0 + $gain)}]
+    foreach {key expected} [list cm_low $low cm_nominal $nominal cm_high $high cm_offset_mv $worst \
+        dm_low $differential dm_nominal $differential dm_high $differential dm_offset_mv $differential] {
+        set result [near $f $key $expected 1e-3]
+        if {$result ne "ok"} {
+            return $result
+        }
+    }
+    foreach row {ota_cm_offset ota_cm_offset_corners} {
+        if {[outside $row [dict get $f cm_offset_mv]] != $past} {
+            return "cm_offset_mv = [dict get $f cm_offset_mv] is on the wrong side of $row"
+        }
+    }
+    return ok
+}
+
+check benches-offset-inside-negative {the stand-in at -4.9 mV at the lowest bias prints 4.9 mV, inside} {
+    offset_case offset_inside_negative {-4.9 1.0 4.8} 2.0 4.9 0
+}
+
+check benches-offset-inside-positive {the stand-in at +4.9 mV at the nominal bias prints 4.9 mV, inside} {
+    offset_case offset_inside_positive {1.0 4.9 -4.8} -3.0 4.9 0
+}
+
+check benches-offset-past-positive {the stand-in at +5.1 mV at the lowest bias prints 5.1 mV, past} {
+    offset_case offset_past_positive {5.1 2.0 -4.9} 0.5 5.1 1
+}
+
+check benches-offset-past-negative {the stand-in at -5.1 mV at the highest bias prints 5.1 mV, past} {
+    offset_case offset_past_negative {4.9 -2.0 -5.1} -0.5 5.1 1
+}
+
+# Copy the tables of the last stand-in run, changing one
+proc offset_copy {name table text} {
+    set copy [folder $name]
+    foreach bias {low nominal high} {
+        file copy [file join $::offset_folder $bias.txt] $copy
+    }
+    if {$text eq ""} {
+        file delete [file join $copy $table]
+    } else {
+        spill [file join $copy $table] $text
+    }
+    return $copy
+}
+
+test benches-offset-missing {the offset post fails without the nominal table} -body {
+    offset_figures [offset_copy offset_missing nominal.txt ""]
+} -returnCodes error -match glob -result {*cannot read*nominal.txt*}
+
+test benches-offset-garbled {the offset post fails on a garbled table} -body {
+    set text [slurp [file join $offset_folder high.txt]]
+    offset_figures [offset_copy offset_garbled high.txt [regsub {(\d)e-0(\d)} $text {\1x-0\2}]]
+} -returnCodes error -match glob -result {*high.txt*not a number*}
+
+test benches-offset-no-vcm {the offset post fails on a table without v(vcm)} -body {
+    offset_figures [offset_copy offset_no_vcm low.txt " vdd v(outp) v(outn)\n 1.2 0.6 0.6\n"]
+} -returnCodes error -match glob -result {*low.txt has no vector v(vcm)*}
+
+test benches-offset-two-points {the offset post fails on a table of two points} -body {
+    offset_figures [offset_copy offset_two_points low.txt " vdd v(outp) v(outn) v(vcm)\n 1.2 0.6 0.6 0.6\n 1.2 0.61 0.61 0.6\n"]
+} -returnCodes error -match glob -result {*holds 2 points of v(outp), 1 expected*}
+
 # Second calculations on the OTA at tt
 test benches-ota-netlist {the OTA netlist is built} -body {
     file exists $netlist
@@ -967,6 +1088,59 @@ check benches-ota-cm-blackman {the common-mode margin agrees with Blackman's imp
         }
     }
     return ok
+}
+
+# Write a bench deck on the OTA netlist with one line changed
+proc changed_deck {bench folder from to} {
+    set deck [bench_deck $bench $folder ".include $::netlist\n"]
+    set text [slurp $deck]
+    if {[string first $from $text] < 0} {
+        error "ota_$bench.sp has no '$from'"
+    }
+    return [spill $deck [string map [list $from $to] $text]]
+}
+
+# The OTA's vcm pin and the start-up inputs are moved 3 mV above vcm, so that the figure is large enough
+# to show a factor of 2 or a sign, because at tt the outputs sit within 0.1 mV of vcm. The two benches
+# then differ only in the last 60 uV of input common mode and in what is left of the start-up, and agree within 0.02 mV.
+check benches-ota-cm-offset-start {the common-mode offset agrees with the settled start-up error at tt} {
+    if {![file exists $::netlist]} {
+        return "no netlist $::netlist"
+    }
+    set shift "vshift vcm_dut vcm dc 3m\n"
+    set folder [folder ota_offset]
+    if {[catch {simulate [changed_deck offset $folder "xdut vdd 0 outn outp outp outn vcm " "${shift}xdut vdd 0 outn outp outp outn vcm_dut "] $folder} log]} {
+        return $log
+    }
+    set common [dict get [offset_figures $folder] cm_nominal]
+    set folder [folder ota_start]
+    if {[catch {simulate [changed_deck start $folder "xdut vdd 0 vcm vcm outp outn vcm " "${shift}xdut vdd 0 vcm_dut vcm_dut outp outn vcm_dut "] $folder} log]} {
+        return $log
+    }
+    set settled [dict get [figures start $folder] cm_error_mv]
+    set table [otabench::read_table [file join $folder start_tran.txt]]
+    set last [expr {([lindex [dict get $table v(outp)] end] + [lindex [dict get $table v(outn)] end]) / 2.0 - [lindex [dict get $table v(vcm)] end]}]
+    set last [expr {$last * 1e3}]
+    puts [format "  CM offset with vcm shifted 3 mV: offset bench %+.4f mV, start-up %+.4f mV at 30 us, %.4f mV largest" $common $last $settled]
+    if {$common < 2.0 || abs($common - $last) > 0.02 || abs(abs($common) - $settled) > 0.02} {
+        return "offset bench $common mV, start-up $last mV at 30 us and $settled mV largest"
+    }
+    return ok
+}
+
+# Each output on the opposite input closes the differential loop with a feedback factor of 1, so vod
+# follows an input offset by A/(1 + A), above 0.999 for the 70 dB of ota_gain_low.
+check benches-ota-dm-offset-input {a 1 mV source in series with inp moves the differential offset by 1 mV} {
+    if {![file exists $::netlist]} {
+        return "no netlist $::netlist"
+    }
+    set folder [folder ota_offset_input]
+    if {[catch {simulate [changed_deck offset $folder "xdut vdd 0 outn " "vinput inp_shifted outn dc 1m\nxdut vdd 0 inp_shifted "] $folder} log]} {
+        return $log
+    }
+    set f [offset_figures $folder]
+    puts [format "  differential offset with 1 mV at inp: %+.4f mV" [dict get $f dm_offset_mv]]
+    near $f dm_offset_mv 1.0 0.002
 }
 
 # Report the listed misses and clean up
