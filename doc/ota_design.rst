@@ -46,7 +46,7 @@ The nfet cascode gate is driven by a booster that holds the cascode source (xa, 
 Runs
 ----
 
-Every figure below comes from one of these ngspice-45 runs. The k1 runs were made on the round-2 table, which differs from the committed one only in the CMFB branch (three times the fingers) and the M4 width (0.975 um against 0.97 um). That change moves cmfb by less than 1 mV and leaves every other node, the boosters and gm as they were, so the k1 figures outside the CM loop still hold. In the k1 runs drain and source diffusion areas are estimated at 0.29 um per finger, and every instance passes mult equal to m.
+Every figure below comes from one of these ngspice-45 runs. The committed table is the round-4 table. The k2 runs were made on the round-3 table, which differs from it only in the CMFB detector, the dummy branch and the M4 width (see CMFB). The k1 runs were made on the round-2 table, which differs from the round-3 table only in the CMFB branch (three times the fingers) and the M4 width (0.975 um against 0.97 um). That change moves cmfb by less than 1 mV and leaves every other node, the boosters and gm as they were, so the k1 figures outside the CM loop still hold. In the k1 runs drain and source diffusion areas are estimated at 0.29 um per finger, and every instance passes mult equal to m.
 
 .. list-table::
    :header-rows: 1
@@ -70,11 +70,19 @@ Every figure below comes from one of these ngspice-45 runs. The k1 runs were mad
    * - k1-probe
      - The ota_loops CM probe of k1-spec at ff_cold and 1.22 times the nominal bias, with its operating point solved afresh and v(outp) recorded against the drive at the M4 gates, once as extracted and once each with the wiring capacitors of cmfb, or of ya and yb, removed.
    * - k2-spec
-     - As k1-spec, on the extracted layout of the committed table.
+     - As k1-spec, on the extracted layout of the round-3 table.
    * - k2-probe
-     - As k1-probe, on the extracted layout of the committed table.
+     - As k1-probe, on the extracted layout of the round-3 table.
    * - k2-sch
-     - ``signoff sim signoff/chanfilt.toml ota_ac ota_loops ota_start ota_gm --schematic --samples 0`` on the committed table.
+     - ``signoff sim signoff/chanfilt.toml ota_ac ota_loops ota_start ota_gm --schematic --samples 0`` on the round-3 table.
+   * - k3-sens
+     - Operating point at tt and the nominal bias on the schematic, with a 0 V source in series with the gate of every mirror, pair and CMFB device. Each source is stepped by 1 mV in turn, and the shift of the output common mode from vcm is its sensitivity. The threshold sigma of each device is taken as 5.0 mV um (nfet) or 10.8 mV um (pfet) over the root of its gate area, fitted to the mismatch draw of the kit.
+   * - k3-spec
+     - As k2-spec, on the extracted layout of the committed table.
+   * - k3-alt
+     - As k3-spec, on two variants of the committed table (see CMFB).
+   * - k3-nodummy
+     - ``signoff sim signoff/chanfilt.toml ota_loops --schematic`` on a variant without the dummy branch (see CMFB).
 
 Note that a transient with the default step control and the gear method at a 20 ns step damps the booster limit cycle numerically. You must limit the step to about 1 ns to see it.
 
@@ -163,7 +171,7 @@ The input stage is a plain pair in weak inversion, not a bias-offset doublet. Th
 Devices
 -------
 
-Sizes are per finger (w, l in um) with m fingers. The table holds 198 fingers.
+Sizes are per finger (w, l in um) with m fingers. The table holds 204 fingers.
 
 .. list-table::
    :header-rows: 1
@@ -194,24 +202,28 @@ Sizes are per finger (w, l in um) with m fingers. The table holds 198 fingers.
      - 0.036 uA/um at the highest bias. VSD at ss_cold is 0.15 V, which still holds the device in saturation, and the DC gain keeps 8 dB of margin. Half the previous fingers also halve the gate load on gpa.
    * - M4A, M4B
      - pfet_01v8_lvt
-     - 0.975 / 2 x 8
+     - 0.965 / 2 x 8
      - Current source at 0.30 V VSD. L = 2 um holds the ratio to MCD within 2% while the VSD of MCD moves from 0.4 V to 0.8 V over the corners. The width centres the CM offset over the corners (see CMFB).
-   * - MCD, MCE
+   * - MCD
      - pfet_01v8_lvt
      - 1 / 2 x 6
-     - CMFB diodes, 1.30:1 to M4. MCD takes the reference drains, MCE the sense drains, so every CMFB device works at the same VDS. The low ratio keeps the pole on cmfb well above the CM crossover (see CMFB).
+     - CMFB diode on the reference drains and the dummy branch, 1.29:1 to M4. The low ratio keeps the pole on cmfb well above the CM crossover (see CMFB).
+   * - MCE
+     - pfet_01v8_lvt
+     - 1 / 2 x 3
+     - Diode on the sense drains, at the density of MCD, so every CMFB device works at the same VDS.
    * - MC1 to MC4
      - nfet_01v8_lvt
-     - 2 / 0.5 x 3
-     - Equal CMFB pairs (sense MC1, MC3 on the outputs, reference MC2, MC4 on vcm), at the density of the input pair.
-   * - MC5, MC6
+     - 2 / 1 x 6
+     - Equal CMFB pairs (sense MC1, MC3 on the outputs, reference MC2, MC4 on vcm). 12 um2 each keeps their share of the CM offset near 1.4 mV (see CMFB).
+   * - MC6
      - nfet_01v8_lvt
-     - 4 / 0.5 x 3
-     - Balanced dummy pair with both gates on vcm. It adds a fixed current to MCD and MCE that tracks the CMFB pairs (see CMFB).
+     - 2 / 1 x 6
+     - Cascode of the dummy tail MCT3 into cmfb, gate on vcm, at the density of the CMFB pairs.
    * - MCT1, MCT2, MCT3
      - nfet_01v8_lvt
-     - 5 / 12 x 3, x3, x6
-     - CMFB tails, the same unit as MT so that the ratio to the pair current holds within 0.1% over the corners. Together they carry 12 units against the 15 of MT.
+     - 5 / 12 x 3 each
+     - CMFB tails, the same unit as MT so that the ratio to the pair current holds within 0.1% over the corners. Together they carry 9 units against the 15 of MT.
    * - MNA1, MNA2 (and B)
      - nfet_03v3_nvt
      - 2 / 0.9 x 1
@@ -333,11 +345,11 @@ The gains are the boosters' own, v(gna)/v(xa) and v(gpa)/v(ya). The booster outp
 CMFB
 ----
 
-Each output drives the gate of a sense device (MC1, MC3) against an equal reference device on vcm (MC2, MC4). The reference drains go into the pfet diode MCD, which sets cmfb and drives M4A and M4B. The sense drains go into an equal diode MCE, so that at balance the sense and reference devices see the same VDS and split their tail exactly in half. A third pair (MC5, MC6) with both gates on vcm and its own tail MCT3 sends half its current into each diode.
+Each output drives the gate of a sense device (MC1, MC3) against an equal reference device on vcm (MC2, MC4). The reference drains go into the pfet diode MCD, which sets cmfb and drives M4A and M4B. The sense drains go into an equal diode MCE, so that at balance the sense and reference devices see the same VDS and split their tail exactly in half. A dummy branch, the tail MCT3 under the cascode MC6 with its gate on vcm, adds a fixed current to MCD.
 
-The output common mode is at vcm when M4 delivers exactly the pair current. With equal pairs in weak inversion, a current ratio error e moves the common mode by about 2nUt times e (73 mV per unit of e). The earlier design had three sources of offset. The unequal 4:1 pairs raised this factor 2.5 times, the sense drains at vdd and the reference drains at cmfb split the tails unequally through DIBL, and the CMFB tails (5 / 10.5) did not track MT. The offset was 8 mV low at ss_cold and up to 16 mV high at ff_hot (run k0-ac). The equal pairs, the second diode and the MT-unit tails remove them. What remains is the VSD of MCD against the 0.30 V of M4, which the L = 2 um mirror holds to about 2%. Note that the dummy pair doubles the factor above. The M4 width of 0.975 um centres the residue over the corners. Between runs k1-spec (0.97 um) and k2-spec it raised the extracted common mode by 0.7 mV to 1.0 mV at every corner, and the start-up CM error now runs from 3.3 mV low at ss_cold to 3.7 mV high at ff_hot, against 4.1 mV low and 2.8 mV high before.
+The output common mode is at vcm when M4 delivers exactly the pair current. With equal pairs in weak inversion, a current ratio error e moves the common mode by about 2nUt times e (73 mV per unit of e). The earlier design had three sources of offset. The unequal 4:1 pairs raised this factor 2.5 times, the sense drains at vdd and the reference drains at cmfb split the tails unequally through DIBL, and the CMFB tails (5 / 10.5) did not track MT. The offset was 8 mV low at ss_cold and up to 16 mV high at ff_hot (run k0-ac). The equal pairs, the second diode and the MT-unit tails remove them. What remains is the VSD of MCD against the 0.30 V of M4, which the L = 2 um mirror holds to about 2%. Note that the dummy branch doubles the factor above. The M4 width centres the residue over the corners. Between runs k1-spec (0.97 um) and k2-spec, 0.975 um raised the extracted common mode by 0.7 mV to 1.0 mV at every corner. The longer CMFB pairs of the round-4 table stand their tails on 0.17 V instead of 0.15 V, which raises the MCT current against MT and the common mode with it, so the width is now 0.965 um.
 
-The dummy pair sets the loop transconductance. It supplies half the MCD current at every corner, so the CMFB pairs control only half of it. This halves the loop transconductance of equal pairs, and the CM unity is 1.8 MHz to 3.7 MHz (run k2-spec). Because the dummy current comes from the same devices at the same bias as the reference current, it tracks it, and it adds no offset of its own. No resistive detector and no negative-conductance compensation are used.
+The dummy branch sets the loop transconductance. It supplies half the MCD current at every corner, so the CMFB pairs control only half of it. This halves the loop transconductance of equal pairs and keeps the CM crossover below the pole on cmfb. Because the dummy current comes from the MT unit at the bias of the reference current, it tracks it. No resistive detector and no negative-conductance compensation are used.
 
 The CM loop has its dominant pole on the outputs and its first non-dominant pole on cmfb, where the gates of M4A and M4B and the wiring load the 1/gm of MCD. On the round-2 table MCD carried a quarter of the M4 current (3.88:1), so this pole lay just above the crossover. The margin at ff_cold and the highest bias was 61.4 deg on the schematic (run k1-ac) and 54.5 deg on the extracted layout (run k1-spec). In run k1-probe the output voltage stays within 3.3 deg of an integrator at the 3.46 MHz crossover, so M4, ya and the pfet cascode with its booster add little, and the remaining 32 deg of lag arise between the outputs and cmfb. Removing the 45 fF of wiring on cmfb raises that margin by 5.1 deg, and removing the wiring on ya and yb by 1.2 deg.
 
@@ -377,7 +389,60 @@ The CMFB branch therefore carries three times its former current at the same den
      - 76.0 / 74.0
      - 59.1 / 55.8
 
-The unity frequencies and the extracted margins are from run k2-spec, the schematic margins from run k2-sch and the last column from run k1-spec. In run k2-probe the output stays within 2.7 deg of an integrator at ff_cold and the highest bias, and the cmfb wiring costs 3.6 deg. The extra current is 8 MT units, 3.6 uA at the nominal bias, and the layout grows by about 3400 um2 (26560 um2 as reported by ``make layout``).
+The unity frequencies and the extracted margins are from run k2-spec, the schematic margins from run k2-sch and the last column from run k1-spec. In run k2-probe the output stays within 2.7 deg of an integrator at ff_cold and the highest bias, and the cmfb wiring costs 3.6 deg. The extra current is 8 MT units, 3.6 uA at the nominal bias, and the layout grows by about 3400 um2 (26560 um2 as reported by ``make layout``). On the round-4 table the extracted CM margin is 69.9 deg or more at the lowest bias and 67.6 deg or more at the highest (both at ff_cold and ff_hot, run k3-spec), and the layout is 69.3 um x 359.6 um (24934 um2 as reported by ``make layout``).
+
+Offset over mismatch
+^^^^^^^^^^^^^^^^^^^^
+
+The CM loop gain is high at DC, so the output common mode settles where the CMFB chain balances, and every threshold error in the chain, referred to the detector input, appears at the output. A sense or reference device passes half of its error to the output. An error after the detector is referred by the ratio of the gm of the device that carries it to the detector gm, so the pfet mirror (MCD against M4A and M4B, gm/Id near 9) is referred about 1.4 times. The dummy branch doubles that referral, because the detector controls only half of the MCD current.
+
+On the round-3 table the dummy was a balanced pair (MC5, MC6, 4 / 0.5 x 3) whose drains went one into each diode. Its tail was fixed, but the split between the two drains followed the threshold difference of the two devices, so each referred about 1 mV per mV of its own threshold. The round-4 table replaces the pair with the cascoded tail MC6 on its own 3-unit MCT3, with the whole current into MCD. The current is then set by MCT3 alone, and the dummy share of MCE is dropped, which saves 3 MT units (1.4 uA at the nominal bias). The CMFB pairs are four times their former gate area at the same W/L.
+
+The per-device budget at tt and the nominal bias (run k3-sens) is given below, as 1-sigma contributions to the output common mode. MT adds 0.45 mV and MCT1 and MCT2 0.25 mV each on both tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Sensitivity (mV per mV), round 3 / round 4
+     - Threshold sigma (mV), round 3 / round 4
+     - Contribution (mV each), round 3 / round 4
+   * - MCD
+     - 1.45 / 1.39
+     - 3.1 / 3.1
+     - 4.5 / 4.3
+   * - M4A, M4B
+     - 0.75 / 0.71
+     - 2.7 / 2.8
+     - 2.0 / 2.0
+   * - MC1 to MC4
+     - 0.47 / 0.47
+     - 2.9 / 1.4
+     - 1.4 / 0.7
+   * - MC5, MC6
+     - 0.96 / 0.03
+     - 2.0 / 1.4
+     - 2.0 / 0.04
+   * - MCT3
+     - 1.34 / 1.25
+     - 0.26 / 0.37
+     - 0.35 / 0.47
+   * - Total
+     -
+     -
+     - 6.7 / 5.4
+
+The ota_cm_offset row reads the largest offset over the three biases in each of 30 samples. On the extracted layout it falls from 13.1 mV to 10.2 mV (run k3-spec), with 5 samples above 5 mV against the former 16. The corner offset without mismatch runs from 3.9 mV low at ss_cold to 3.5 mV high at ff_hot (run k3-spec).
+
+What remains is the pfet mirror. It is not a matter of sizing. The CM crossover is set by the detector gm over the MCD gm times the M4 gm, and the margin is set by the pole on cmfb, the MCD gm against the gates of M4 and MCD and about 70 fF of wiring. A mirror error of sigma_p moves the output by about (gm/Id of the mirror) times sigma_p times the pair current over the loop transconductance. With the crossover held to the pole, gm/Id cancels, and the offset scales with sigma_p times the cmfb capacitance over the MCD current. A larger mirror adds gate capacitance faster than it removes mismatch, and the present M4 and MCD areas are already near the best balance against the wiring. Halving the mirror share therefore takes about twice the MCD current together with four times the detector gm.
+
+Three variants were tried on the extracted layout:
+
+1. The round-4 branch with a 4:4:2 split of the 10 CMFB tail units and 2 / 1 x 8 pairs reached 9.0 mV, but the CM margin fell to 60.1 deg at ff_cold and the highest bias (run k3-alt).
+2. The committed sizes with M4 at 0.975 um reached 8.7 mV, but the corner offset rose to 4.9 mV at ff_hot and the start-up CM error to 4.3 mV (run k3-alt).
+3. Without the dummy branch, with 6-unit detector tails, the sigma at tt falls to 3.4 mV by hand (run k3-sens), but the schematic CM margin is 58.2 deg at ff_cold and the highest bias (run k3-nodummy), and the extracted layout loses about 5 deg more.
+
+The limit needs a CMFB in which the mirror that carries the pair current does not load the node that sets the loop pole. One such form splits M4 into a large, fixed, long-L source and a small part on cmfb.
 
 Mismatch
 --------
@@ -389,7 +454,7 @@ Run k1-mc gives sigma(gm)/gm of 0.466% (mean gm 39.33 uS). The hand figure is gm
 Results
 -------
 
-The figures below are from run k2-spec, on the extracted layout. The booster margin is the least of the four booster loops.
+The figures below are from run k2-spec, on the extracted layout of the round-3 table. The round-4 table changes only the CMFB branch and M4, and its worst figures are listed after these tables. The booster margin is the least of the four booster loops.
 
 .. list-table::
    :header-rows: 1
@@ -517,6 +582,57 @@ The headroom and booster rows are taken at 1.22 times the nominal bias, and the 
 
 The least pfet source VSD is 0.3009 V at ff_cold, on the limit. It is set by vrefp and the pfet booster offset, not by the CMFB.
 
+The worst figures of the round-4 table over the corners and both bias extremes are from run k3-spec, on the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Corner
+   * - ota_lag_low, ota_lag_high
+     - 0.197 deg, 0.135 deg
+     - ss_hot
+   * - ota_gain_low, ota_gain_high
+     - 78.1 dB, 79.7 dB
+     - ff_hot
+   * - ota_pair_vds
+     - 0.257 V
+     - ss_cold
+   * - ota_psrc_vsd
+     - 0.3009 V
+     - ff_cold
+   * - ota_nboost, ota_pboost
+     - 21.4 dB, 29.2 dB
+     - ss_cold, ff_hot
+   * - ota_boost_room
+     - 0.122 V
+     - ss_cold
+   * - ota_gm_predict
+     - 0.22%
+     - tt
+   * - ota_gm_sigma
+     - 0.444%
+     - tt, 30 samples
+   * - ota_cm_pm_low, ota_cm_pm_high
+     - 69.9 deg, 67.6 deg
+     - ff_hot, ff_cold
+   * - ota_boost_pm_low, ota_boost_pm_high
+     - 58.3 deg, 57.0 deg
+     - ff_cold
+   * - ota_start_cm
+     - 3.96 mV
+     - ss_cold
+   * - ota_start_settle
+     - 0.57 mV
+     - ss_hot
+   * - ota_cm_offset
+     - 10.2 mV (not met)
+     - tt, sample 4
+   * - ota_cm_offset_corners
+     - 3.92 mV
+     - ss_cold
+
 At tt and the nominal bias of 6.8 uA, gm is 0.22% from the predicted 39.45 uS (run k2-spec). The hand prediction is half the gm of one pair device, 78.8 uS from ngspice's ``@m...[gm]`` of M1A at the operating point, which gives 39.40 uS (run k1-ac). The 1 dB compression point is 52.7 mV or more (ff_cold).
 
 Start-up
@@ -540,8 +656,9 @@ The wiring of the extracted layout on xa, gna and the outputs raises the worst l
 Unmet and open
 --------------
 
-- Every OTA row is met on the extracted layout at every corner and both bias extremes (run k2-spec), and the OTA is clean in DRC, LVS and extraction.
+- Every OTA row except ota_cm_offset is met on the extracted layout at every corner and both bias extremes (run k3-spec), and the OTA is clean in DRC, LVS and extraction.
 - The pfet source VSD is 0.3009 V at ff_cold against the 0.30 V limit. A change that moves the pfet booster offset or vrefp will break it.
-- The start-up CM error is 3.7 mV against the 5 mV limit. It is a systematic figure. The CMFB devices (2 / 0.5 x 3) have a threshold sigma near 3 mV each, so random mismatch can add a CM offset of a few mV, which no bench checks yet.
+- ota_cm_offset is not met. The worst of 30 mismatch samples is 10.2 mV against 5 mV on the extracted layout (run k3-spec), set by the pfet mirror MCD, M4A and M4B (see CMFB).
+- The start-up CM error is 4.0 mV at ss_cold and the corner offset 3.9 mV against the 5 mV limit (run k3-spec). Both are systematic figures.
 - sigma(gm)/gm has little margin to 0.5%. Raising it needs a larger MB0 and MT, and then every mirror unit that copies them, including the CMFB tails, must change with them, because the CM balance depends on the MCT to MT ratio.
-- The CMFB now takes 12 MT units of current (5.4 uA at the nominal bias), which the filter's supply budget must allow for.
+- The CMFB takes 9 MT units of current (4.1 uA at the nominal bias), which the filter's supply budget must allow for.
