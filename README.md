@@ -53,6 +53,7 @@ Each stage prints its measured time as `stage NAME SECONDS`.
 | Folder | Contents |
 |---|---|
 | `bin/` | the `bbs` command |
+| `scripts/` | `stage`, which runs a flow stage and prints its time |
 | `lib/` | Tcl packages: device table, schematic writer, layout plan |
 | `spec/` | device tables the tool reads |
 | `layout/` | Magic Tcl scripts for the leaf cells and the OTA |
