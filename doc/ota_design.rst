@@ -46,7 +46,7 @@ The nfet cascode gate is driven by a booster that holds the cascode source (xa, 
 Runs
 ----
 
-Every figure below comes from one of these ngspice-45 runs. The committed table is the round-4 table. The k2 runs were made on the round-3 table, which differs from it only in the CMFB detector, the dummy branch and the M4 width (see CMFB). The k1 runs were made on the round-2 table, which differs from the round-3 table only in the CMFB branch (three times the fingers) and the M4 width (0.975 um against 0.97 um). That change moves cmfb by less than 1 mV and leaves every other node, the boosters and gm as they were, so the k1 figures outside the CM loop still hold. In the k1 runs drain and source diffusion areas are estimated at 0.29 um per finger, and every instance passes mult equal to m.
+Every figure below comes from one of these ngspice-45 runs. The committed table is the round-5 table, which adds the trim path of the CMFB to the round-4 table (see CMFB). The k3 runs were made on the round-4 table. The k2 runs were made on the round-3 table, which differs from it only in the CMFB detector, the dummy branch and the M4 width (see CMFB). The k1 runs were made on the round-2 table, which differs from the round-3 table only in the CMFB branch (three times the fingers) and the M4 width (0.975 um against 0.97 um). That change moves cmfb by less than 1 mV and leaves every other node, the boosters and gm as they were, so the k1 figures outside the CM loop still hold. In the k1 runs drain and source diffusion areas are estimated at 0.29 um per finger, and every instance passes mult equal to m.
 
 .. list-table::
    :header-rows: 1
@@ -83,6 +83,14 @@ Every figure below comes from one of these ngspice-45 runs. The committed table 
      - As k3-spec, on two variants of the committed table (see CMFB).
    * - k3-nodummy
      - ``signoff sim signoff/chanfilt.toml ota_loops --schematic`` on a variant without the dummy branch (see CMFB).
+   * - k4-first
+     - As k3-spec, on the first form of the trim path, which drove its own pfet sources on ya and yb (see CMFB).
+   * - k4-break
+     - AC on the schematic of the k4-first table at tt, ss_cold and ff_cold and at both bias extremes, with the CM loop broken at the gates of the four sense devices through 1e12 H and driven through 1 F.
+   * - k4-spec
+     - As k3-spec, on the extracted layout of the committed table.
+   * - k4-drc
+     - ``signoff run signoff/chanfilt.toml --only drc,lvs,pex`` on the committed table.
 
 Note that a transient with the default step control and the gear method at a 20 ns step damps the booster limit cycle numerically. You must limit the step to about 1 ns to see it.
 
@@ -171,7 +179,7 @@ The input stage is a plain pair in weak inversion, not a bias-offset doublet. Th
 Devices
 -------
 
-Sizes are per finger (w, l in um) with m fingers. The table holds 204 fingers.
+Sizes are per finger (w, l in um) with m fingers. The table holds 223 fingers.
 
 .. list-table::
    :header-rows: 1
@@ -220,10 +228,34 @@ Sizes are per finger (w, l in um) with m fingers. The table holds 204 fingers.
      - nfet_01v8_lvt
      - 2 / 1 x 6
      - Cascode of the dummy tail MCT3 into cmfb, gate on vcm, at the density of the CMFB pairs.
-   * - MCT1, MCT2, MCT3
+   * - MCT1, MCT2
      - nfet_01v8_lvt
      - 5 / 12 x 3 each
-     - CMFB tails, the same unit as MT so that the ratio to the pair current holds within 0.1% over the corners. Together they carry 9 units against the 15 of MT.
+     - CMFB tails, the same unit as MT so that the ratio to the pair current holds within 0.1% over the corners.
+   * - MCT3
+     - nfet_01v8_lvt
+     - 5 / 12 x 4
+     - Dummy tail. The fourth unit is the nominal current of MSX, so MCD keeps its round-4 current.
+   * - MS1 to MS4
+     - nfet_01v8_lvt
+     - 4 / 2 x 3
+     - Trim detector pairs (MS1, MS3 on the outputs, MS2, MS4 on vcm), 24 um2 each. They set most of the CM offset (see CMFB).
+   * - MST1, MST2
+     - nfet_01v8_lvt
+     - 1.25 / 12 x 1 each
+     - Trim tails, about 0.11 uA each at the nominal bias by hand. Their ratio to MT does not matter, because a tail error moves both halves of its pair alike.
+   * - MSL, MSO
+     - pfet_01v8_lvt
+     - 2 / 13 x 1 each
+     - Mirror load of the trim detector. The long device runs near the current density of MCD, which keeps its gm/Id, and so its share of the offset, low.
+   * - MSX
+     - pfet_01v8_lvt
+     - 1 / 2 x 1
+     - Trim source into cmfb, gate on cms.
+   * - MSC
+     - pfet_01v8_lvt
+     - 5 / 8 x 1
+     - Gate capacitor from cms to vdd, about 0.3 pF. It sets the trim path's zero well below the CM crossover.
    * - MNA1, MNA2 (and B)
      - nfet_03v3_nvt
      - 2 / 0.9 x 1
@@ -345,7 +377,7 @@ The gains are the boosters' own, v(gna)/v(xa) and v(gpa)/v(ya). The booster outp
 CMFB
 ----
 
-Each output drives the gate of a sense device (MC1, MC3) against an equal reference device on vcm (MC2, MC4). The reference drains go into the pfet diode MCD, which sets cmfb and drives M4A and M4B. The sense drains go into an equal diode MCE, so that at balance the sense and reference devices see the same VDS and split their tail exactly in half. A dummy branch, the tail MCT3 under the cascode MC6 with its gate on vcm, adds a fixed current to MCD.
+Each output drives the gate of a sense device (MC1, MC3) against an equal reference device on vcm (MC2, MC4). The reference drains go into the pfet diode MCD, which sets cmfb and drives M4A and M4B. The sense drains go into an equal diode MCE, so that at balance the sense and reference devices see the same VDS and split their tail exactly in half. A dummy branch, the tail MCT3 under the cascode MC6 with its gate on vcm, adds a fixed current to MCD. A slow trim path with gain sets the DC balance (see Trim path).
 
 The output common mode is at vcm when M4 delivers exactly the pair current. With equal pairs in weak inversion, a current ratio error e moves the common mode by about 2nUt times e (73 mV per unit of e). The earlier design had three sources of offset. The unequal 4:1 pairs raised this factor 2.5 times, the sense drains at vdd and the reference drains at cmfb split the tails unequally through DIBL, and the CMFB tails (5 / 10.5) did not track MT. The offset was 8 mV low at ss_cold and up to 16 mV high at ff_hot (run k0-ac). The equal pairs, the second diode and the MT-unit tails remove them. What remains is the VSD of MCD against the 0.30 V of M4, which the L = 2 um mirror holds to about 2%. Note that the dummy branch doubles the factor above. The M4 width centres the residue over the corners. Between runs k1-spec (0.97 um) and k2-spec, 0.975 um raised the extracted common mode by 0.7 mV to 1.0 mV at every corner. The longer CMFB pairs of the round-4 table stand their tails on 0.17 V instead of 0.15 V, which raises the MCT current against MT and the common mode with it, so the width is now 0.965 um.
 
@@ -442,7 +474,53 @@ Three variants were tried on the extracted layout:
 2. The committed sizes with M4 at 0.975 um reached 8.7 mV, but the corner offset rose to 4.9 mV at ff_hot and the start-up CM error to 4.3 mV (run k3-alt).
 3. Without the dummy branch, with 6-unit detector tails, the sigma at tt falls to 3.4 mV by hand (run k3-sens), but the schematic CM margin is 58.2 deg at ff_cold and the highest bias (run k3-nodummy), and the extracted layout loses about 5 deg more.
 
-The limit needs a CMFB in which the mirror that carries the pair current does not load the node that sets the loop pole. One such form splits M4 into a large, fixed, long-L source and a small part on cmfb.
+Round 5 changed the topology. Two forms were judged by hand against a sigma of 1.7 mV, which keeps 30 samples within 5 mV.
+
+The first form splits M4 into a large fixed source, biased from its own pfet diode fed by an nfet mirror of ibias, and a small part on cmfb that carries a share k of the pair current. It was not built, because the hand estimate does not reach 1.7 mV. The CM crossover must stay where it is, so the loop transconductance from the detector input to the source current keeps its round-4 value, and every current error after the detector still moves the output by 148 mV per unit (1.39 mV per mV on a pfet diode at gm/Id near 9). The estimate is as follows:
+
+- The fixed part refers its diode at 1.39(1 - k) mV per mV, each fixed source at 0.71(1 - k) mV per mV and its nfet feed (MT unit, gm/Id near 16) at 2.4(1 - k) mV per mV. At k = 0.25, holding the fixed part to 1.0 mV takes about 730 um2 of added gate.
+- Holding the crossover with a small k needs a detector gm of 6.8/k per V of MCD current. A detector pair gives at most about 13.5 per V without the dummy, so k cannot fall below 0.5 unless a fixed source shares the MCD current, and that source adds its own error in the same way.
+- At k = 0.5, with the pole on cmfb held and MCD and the controlled sources sized for the least offset, those two give 2.8 mV at the present detector current and 1.8 mV at twice that current.
+- With the fixed part at 1.0 mV and the detector pairs at 1.0 mV (twice their area), the total is about 2.4 mV.
+
+The split moves gate area off cmfb, but the sources that set the DC balance still carry the pair current, and their error is still referred through the same small loop transconductance.
+
+The second form is committed. It keeps the round-4 CMFB as the fast path and adds a slow trim path with gain, so that the DC balance no longer depends on MCD, M4 or the fast detector. By hand the offset is set by the trim detector alone. The load referral is the gm/Id of MSL over that of the trim pairs, and the fast path's round-4 budget is divided by the trim gain, about 60 by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Referral (mV per mV)
+     - Threshold sigma (mV)
+     - Contribution (mV each)
+   * - MS1 to MS4
+     - 0.5
+     - 1.02
+     - 0.51
+   * - MSL, MSO
+     - 0.3
+     - 2.1
+     - 0.63
+   * - Fast path
+     -
+     -
+     - 0.1
+   * - Total
+     -
+     -
+     - 1.36
+
+In run k4-spec the worst of 30 samples is 2.48 mV (sample 12), the rms of the 30 per-sample figures is 1.12 mV, and no sample is above 5 mV. The corner offset without mismatch is 0.21 mV at most (ss_hot).
+
+Trim path
+^^^^^^^^^
+
+The trim detector is a copy of the CMFB detector at low current with a mirror load. The sense devices MS1 and MS3 on the outputs and the reference devices MS2 and MS4 on vcm stand on the tails MST1 and MST2. The reference drains go into the diode MSL, and the sense drains and MSO meet on cms, a high-impedance node. cms drives MSX, a pfet source into cmfb. When the output common mode rises, cms falls and MSX delivers more current into cmfb, so MCD carries less, cmfb rises and M4A and M4B deliver less. The fast path through MCD sets the loop near the crossover, and the trim path integrates on MSC and takes over below its zero.
+
+Note that the trim path must act through cmfb. The first form drove its own pfet sources on ya and yb. The ota_loops bench breaks the CM loop at the M4A and M4B gates only, so it saw the trim loop closed around its probe, the loop gain at 10 kHz was below 1, and the CM and booster margin rows gave no value (run k4-first). Broken at the sense gates, the loop of that form had 70.7 deg or more on the schematic (run k4-break). With MSX on cmfb every path passes the M4 gates, and the bench measures the whole loop.
+
+At the nominal bias cms sits within 20 mV of the diode node sd at every corner, which leaves the trim pairs 0.13 V or more of VDS (ss_cold, run k4-spec). The trim path lowers the worst CM margin by 5.4 deg at the lowest bias and 4.3 deg at the highest, to 63.3 deg at ff_cold and the highest bias. The trim path also settles slowly after start-up, and the settle figure is 1.07 mV at ss_hot against 2 mV. The trim gates and their wiring on the outputs raise the worst lag from 0.197 deg to 0.219 deg (ss_hot, lowest bias). The CMFB takes 10 MT units and the two trim tails, about 4.8 uA at the nominal bias. The layout is 69.3 um x 415.9 um (28842 um2 as reported by ``make layout``), 3908 um2 more than the round-4 table, in three more device rows.
 
 Mismatch
 --------
@@ -454,7 +532,7 @@ Run k1-mc gives sigma(gm)/gm of 0.466% (mean gm 39.33 uS). The hand figure is gm
 Results
 -------
 
-The figures below are from run k2-spec, on the extracted layout of the round-3 table. The round-4 table changes only the CMFB branch and M4, and its worst figures are listed after these tables. The booster margin is the least of the four booster loops.
+The figures below are from run k2-spec, on the extracted layout of the round-3 table. The round-4 and round-5 tables change only the CMFB, and the following tables are from run k4-spec on the committed table. The booster margin is the least of the four booster loops.
 
 .. list-table::
    :header-rows: 1
@@ -541,48 +619,48 @@ The headroom and booster rows are taken at 1.22 times the nominal bias, and the 
      - Start-up settle (mV)
    * - tt
      - 0.276
-     - 0.301
+     - 0.3012
      - 24.6
      - 31.5
      - 0.225
-     - 0.06
-     - 0.014
+     - 0.02
+     - 0.328
    * - ss_cold
      - 0.257
-     - 0.301
+     - 0.3011
      - 21.4
-     - 30.1
+     - 30.0
      - 0.122
-     - 3.30
-     - 0.004
+     - 0.12
+     - 0.013
    * - ss_hot
      - 0.272
-     - 0.301
+     - 0.3014
      - 22.4
      - 31.2
      - 0.182
-     - 0.45
-     - 0.012
+     - 0.17
+     - 1.070
    * - ff_cold
      - 0.278
-     - 0.301
+     - 0.3009
      - 26.0
      - 31.4
      - 0.267
-     - 1.36
-     - 0.013
+     - 0.08
+     - 0.009
    * - ff_hot
      - 0.292
-     - 0.302
+     - 0.3015
      - 24.0
      - 29.2
-     - 0.295
-     - 3.72
-     - 0.071
+     - 0.294
+     - 0.07
+     - 0.106
 
 The least pfet source VSD is 0.3009 V at ff_cold, on the limit. It is set by vrefp and the pfet booster offset, not by the CMFB.
 
-The worst figures of the round-4 table over the corners and both bias extremes are from run k3-spec, on the extracted layout.
+The worst figures of the committed table over the corners and both bias extremes are from run k4-spec, on the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -591,10 +669,10 @@ The worst figures of the round-4 table over the corners and both bias extremes a
      - Worst
      - Corner
    * - ota_lag_low, ota_lag_high
-     - 0.197 deg, 0.135 deg
+     - 0.219 deg, 0.150 deg
      - ss_hot
    * - ota_gain_low, ota_gain_high
-     - 78.1 dB, 79.7 dB
+     - 78.1 dB, 79.8 dB
      - ff_hot
    * - ota_pair_vds
      - 0.257 V
@@ -612,26 +690,26 @@ The worst figures of the round-4 table over the corners and both bias extremes a
      - 0.22%
      - tt
    * - ota_gm_sigma
-     - 0.444%
+     - 0.396%
      - tt, 30 samples
    * - ota_cm_pm_low, ota_cm_pm_high
-     - 69.9 deg, 67.6 deg
+     - 64.5 deg, 63.3 deg
      - ff_hot, ff_cold
    * - ota_boost_pm_low, ota_boost_pm_high
-     - 58.3 deg, 57.0 deg
+     - 57.0 deg, 55.8 deg
      - ff_cold
    * - ota_start_cm
-     - 3.96 mV
-     - ss_cold
+     - 0.17 mV
+     - ss_hot
    * - ota_start_settle
-     - 0.57 mV
+     - 1.07 mV
      - ss_hot
    * - ota_cm_offset
-     - 10.2 mV (not met)
-     - tt, sample 4
+     - 2.48 mV
+     - tt, sample 12
    * - ota_cm_offset_corners
-     - 3.92 mV
-     - ss_cold
+     - 0.21 mV
+     - ss_hot
 
 At tt and the nominal bias of 6.8 uA, gm is 0.22% from the predicted 39.45 uS (run k2-spec). The hand prediction is half the gm of one pair device, 78.8 uS from ngspice's ``@m...[gm]`` of M1A at the operating point, which gives 39.40 uS (run k1-ac). The 1 dB compression point is 52.7 mV or more (ff_cold).
 
@@ -651,14 +729,14 @@ Without the lead capacitors, the lag at the lowest bias was 0.21 deg to 0.27 deg
 2. A native capacitor of 2 / 0.9 x 2 added 0.03 deg, because it is only weakly inverted at that size and bias.
 3. The native capacitor at 5 / 0.9 x 5 brings the worst lag to 0.113 deg at ff_hot and the lowest bias, and the least to 0.049 deg at ff_cold and the highest bias (run k1-ac).
 
-The wiring of the extracted layout on xa, gna and the outputs raises the worst lag to 0.198 deg at ss_hot and the lowest bias (run k2-spec), 0.05 deg below the 0.25 deg limit.
+The wiring of the extracted layout on xa, gna and the outputs raises the worst lag to 0.198 deg at ss_hot and the lowest bias (run k2-spec). The trim detector on the outputs raises it to 0.219 deg (run k4-spec), 0.031 deg below the 0.25 deg limit.
 
 Unmet and open
 --------------
 
-- Every OTA row except ota_cm_offset is met on the extracted layout at every corner and both bias extremes (run k3-spec), and the OTA is clean in DRC, LVS and extraction.
+- Every OTA row is met on the extracted layout at every corner and both bias extremes (run k4-spec), and the OTA is clean in DRC, LVS and extraction (run k4-drc).
 - The pfet source VSD is 0.3009 V at ff_cold against the 0.30 V limit. A change that moves the pfet booster offset or vrefp will break it.
-- ota_cm_offset is not met. The worst of 30 mismatch samples is 10.2 mV against 5 mV on the extracted layout (run k3-spec), set by the pfet mirror MCD, M4A and M4B (see CMFB).
-- The start-up CM error is 4.0 mV at ss_cold and the corner offset 3.9 mV against the 5 mV limit (run k3-spec). Both are systematic figures.
+- The lag is 0.219 deg at ss_hot against 0.25 deg, and the start-up settle figure 1.07 mV against 2 mV (run k4-spec). Any added load on the outputs or a later trim zero eats into them.
+- The layout grew by 3908 um2 for the trim path (see Trim path), which the filter's area budget must allow for.
 - sigma(gm)/gm has little margin to 0.5%. Raising it needs a larger MB0 and MT, and then every mirror unit that copies them, including the CMFB tails, must change with them, because the CM balance depends on the MCT to MT ratio.
-- The CMFB takes 9 MT units of current (4.1 uA at the nominal bias), which the filter's supply budget must allow for.
+- The CMFB takes 10 MT units and the two trim tails (about 4.8 uA at the nominal bias), which the filter's supply budget must allow for.
