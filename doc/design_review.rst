@@ -114,7 +114,7 @@ Cases from a reading of the plan and the specification
 Results of the covering runs
 ----------------------------
 
-The results below are from ``bash .ci/run`` on a fresh clone of commit 5734b15 (``make test``, whose last stage is ``signoff run signoff/chanfilt.toml``). Every OTA row is judged on the extracted layout at the five corners of the specification, at 0.8 and 1.22 times the nominal bias where the row says so, and ``ota_gm_sigma`` over 30 fixed-seed mismatch samples at tt. The run ended ``SIGNOFF OPEN``, with every open item on the pending list.
+The results below are from ``bash .ci/run`` on a fresh clone of commit 48845fb (``make test``, whose last stage is ``signoff run signoff/chanfilt.toml``). Every OTA row is judged on the extracted layout at the five corners of the specification, at 0.8 and 1.22 times the nominal bias where the row says so, and the rows with samples over 30 fixed-seed mismatch samples at tt. The run ended ``SIGNOFF OPEN``, with every open item on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +125,7 @@ The results below are from ``bash .ci/run`` on a fresh clone of commit 5734b15 (
      - Corner
    * - ``ota_lag_low``, ``ota_lag_high``
      - -0.03 deg to 0.25 deg of lag
-     - 0.198 deg, 0.136 deg
+     - 0.219 deg, 0.150 deg
      - ss_hot
    * - ``ota_gain_low``, ``ota_gain_high``
      - at least 70 dB
@@ -149,7 +149,7 @@ The results below are from ``bash .ci/run`` on a fresh clone of commit 5734b15 (
      - ss_cold
    * - ``ota_boost_pm_low``, ``ota_boost_pm_high``
      - at least 45 deg
-     - 58.3 deg, 57.0 deg
+     - 57.0 deg, 55.8 deg
      - ff_cold
    * - ``ota_gm_predict``
      - at most 1%
@@ -157,23 +157,31 @@ The results below are from ``bash .ci/run`` on a fresh clone of commit 5734b15 (
      - tt
    * - ``ota_gm_sigma``
      - at most 0.5%
-     - 0.39%
+     - 0.40%
      - tt, 30 samples
    * - ``ota_cm_pm_low``, ``ota_cm_pm_high``
      - at least 60 deg
-     - 71.1 deg, 68.5 deg
-     - ff_cold
+     - 64.5 deg, 63.3 deg
+     - ff_hot, ff_cold
+   * - ``ota_cm_offset``
+     - at most 5 mV in every sample
+     - 2.48 mV
+     - tt, 30 samples
+   * - ``ota_cm_offset_corners``
+     - at most 5 mV
+     - 0.21 mV
+     - ss_hot
    * - ``ota_start_cm``
      - at most 5 mV
-     - 3.7 mV
-     - ff_hot
+     - 0.17 mV
+     - ss_hot
    * - ``ota_start_settle``
      - at most 2 mV
-     - 0.07 mV
-     - ff_hot
+     - 1.07 mV
+     - ss_hot
    * - ``ota_compression`` (stretch)
      - at least 40 mV
      - 52.7 mV
      - ff_cold
 
-The OTA is clean in DRC (the kit's KLayout deck and Magic's full rules), LVS (49 devices and 10 ports match) and extraction (1223 fF of wiring) in the same run. The stages of that run took 0.1 s (netlists), 2.7 s (layout), 222 s (own tests) and 47 s (sign-off) on an 8-core machine.
+The OTA is clean in DRC (the kit's KLayout deck and Magic's full rules), LVS (58 devices and 10 ports match) and extraction (1538 fF of wiring, 28658 um2) in the same run, and so is the MIM unit cell ``capunit``. The stages of that run took 0.2 s (netlists), 3.2 s (layout), 224 s (own tests) and 55 s (sign-off) on an 8-core machine.
