@@ -53,8 +53,7 @@ signoff: netlist layout
 unit:
 	@$(TIME) "own tests" $(TCLSH) tests/all.tcl
 
-test: netlist layout unit
-	@$(TIME) signoff signoff run signoff/chanfilt.toml
+test: netlist layout unit signoff
 
 clean:
 	rm -rf build

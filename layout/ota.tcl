@@ -5,10 +5,11 @@ source [file join $here leaf.tcl]
 
 set table [expr {[info exists env(OTA_TABLE)] ? $env(OTA_TABLE) : "spec/ota_hand.tsv"}]
 set gds [expr {[info exists env(OTA_GDS)] ? $env(OTA_GDS) : "build/gds/ota.gds"}]
-set ports {vdd vss inp inn outp outn vcm ibias vrefn vrefp}
-set twins {{xa xb} {ya yb} {gna gnb} {gpa gpb} {outp outn} {nsa nsb} {psa psb} {boa bob} {nda ndb} {pda pdb} {cs1 cs2}}
-set stack {mirror lead pair ncas native cmfb pcasa pcasb psrc pboost pload}
-set first {xa xb outp outn ya yb gna gnb gpa gpb tail}
+source [file join $here ota_plan.tcl]
+set ports $::otaplan::ports
+set twins $::otaplan::twins
+set stack $::otaplan::stack
+set first $::otaplan::first
 set stub [expr {$::bbs::layoutplan::rule(stub) / 2.0}]
 set track [expr {$::bbs::layoutplan::rule(track) / 2.0}]
 set spine [expr {$::bbs::layoutplan::rule(spine) / 2.0}]

@@ -8,7 +8,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib layoutplan.tcl]
 set cases [file join $root tests cases]
 set scratch [makeDirectory layoutplan_scratch]
-set ports {vdd vss inp inn outp outn vcm ibias vrefn vrefp}
+source [file join $root layout ota_plan.tcl]
+set ports $::otaplan::ports
 set serial 0
 
 # Write a table of the given device lines
@@ -455,11 +456,10 @@ test layoutplan-twin-lengths {the order of a twin pair leaves every length uncha
 } -result 1
 
 test layoutplan-twin-ota {every twin pair of the ota table has equal track and spine lengths} -body {
-    set twins {{xa xb} {ya yb} {gna gnb} {gpa gpb} {outp outn} {nsa nsb} {psa psb} {boa bob} {nda ndb} {pda pdb} {cs1 cs2}}
-    set options {stack {mirror lead pair ncas native cmfb pcasa pcasb psrc pboost pload} first {xa xb outp outn ya yb gna gnb gpa gpb tail}}
-    set lengths [wiring_lengths [bbs::layoutplan::plan_table [file join $root spec ota_hand.tsv] $ports $twins $options]]
+    set options [dict create stack $::otaplan::stack first $::otaplan::first]
+    set lengths [wiring_lengths [bbs::layoutplan::plan_table [file join $root spec ota_hand.tsv] $ports $::otaplan::twins $options]]
     set unequal {}
-    foreach pair $twins {
+    foreach pair $::otaplan::twins {
         lassign $pair a b
         if {[dict get $lengths $a] ne [dict get $lengths $b]} {
             lappend unequal [list $a [dict get $lengths $a] $b [dict get $lengths $b]]

@@ -26,6 +26,7 @@ A table that cannot be read, a size outside the model's bins or a port that no d
 | `lib/layoutplan.tcl` | planning in plain Tcl (rows, folding, unit order, shared cells, dummies, coordinates, tracks and spines) |
 | `layout/leaf.tcl` | Magic procedures that draw the leaf cells, place instances and paint vias |
 | `layout/ota.tcl` | top-level script that plans from the table, draws the leaf cells, places them, routes and writes the GDS |
+| `layout/ota_plan.tcl` | the OTA's ports, twin nets, row stack and first nets, read by `layout/ota.tcl` and the tests |
 | `tests/layoutplan.test` | tcltest cases of the planning |
 
 The planning loads in `tclsh` without Magic, so you can run its tests with `tclsh tests/all.tcl layoutplan.test`.
@@ -46,7 +47,7 @@ The prefixes `nlvt`, `plvt` and `nvt` stand for `nfet_01v8_lvt`, `pfet_01v8_lvt`
 
 ## Rows
 
-Devices with the same group, model and bulk net share a row. `layout/ota.tcl` gives the stack of groups from the bottom up:
+Devices with the same group, model and bulk net share a row. `layout/ota_plan.tcl` gives the stack of groups from the bottom up:
 
 ```
 mirror lead pair ncas native cmfb pcasa pcasb psrc pboost pload
@@ -73,7 +74,7 @@ A cell is one island of diffusion with f gates. The end columns are at least 0.5
 
 ## Routing
 
-Every row has a band of metal 3 tracks below it for its gates and a band above it for its sources, drains, dummies and ring tie, with one track per net. Each terminal is brought to its net's track on its own vertical metal 2 stub. Gate stubs run down and source and drain stubs run up, so the two never run side by side. The nets listed first in `layout/ota.tcl` take the tracks nearest the row, so that their stubs are the shortest:
+Every row has a band of metal 3 tracks below it for its gates and a band above it for its sources, drains, dummies and ring tie, with one track per net. Each terminal is brought to its net's track on its own vertical metal 2 stub. Gate stubs run down and source and drain stubs run up, so the two never run side by side. The nets listed first in `layout/ota_plan.tcl` take the tracks nearest the row, so that their stubs are the shortest:
 
 ```
 xa xb outp outn ya yb gna gnb gpa gpb tail
@@ -83,7 +84,7 @@ A net that has tracks in two or more bands, or is a port, gets a vertical metal 
 
 ## Twin nets
 
-The two halves of the OTA are wired alike. `layout/ota.tcl` lists the twin pairs:
+The two halves of the OTA are wired alike. `layout/ota_plan.tcl` lists the twin pairs:
 
 | Pair | Pair | Pair | Pair |
 |---|---|---|---|
