@@ -8,12 +8,12 @@ namespace eval ::bbs::devtable {
     variable models {nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt}
 }
 
-# Size limits per model: W and L in um, taken from the kit's model bins
+# Size limits per model: W and L in um, the outer edges of the bins in the kit's continuous models
 proc ::bbs::devtable::limits {model} {
     switch -- $model {
-        nfet_01v8_lvt {return {wmin 0.42 wmax 100 lmin 0.15 lmax 100}}
-        pfet_01v8_lvt {return {wmin 0.42 wmax 100 lmin 0.35 lmax 100}}
-        nfet_03v3_nvt {return {wmin 0.42 wmax 100 lmin 0.5 lmax 0.9}}
+        nfet_01v8_lvt {return {wmin 0.42 wmax 1010 lmin 0.15 lmax 20.2}}
+        pfet_01v8_lvt {return {wmin 0.42 wmax 1010 lmin 0.35 lmax 20.2}}
+        nfet_03v3_nvt {return {wmin 0.42 wmax 101 lmin 0.5 lmax 0.9}}
     }
     error "unknown model '$model'"
 }
