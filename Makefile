@@ -13,13 +13,17 @@ export OMP_NUM_THREADS := 1
 CELLS := ota capunit
 TIME := scripts/stage
 
-.PHONY: all tables design views netlist layout signoff test unit clean
+.PHONY: all tables size design views netlist layout signoff test unit pending clean
 
-all: tables design netlist layout signoff
+all: tables size design netlist layout signoff
 
-# Tables are not built yet; the step stands in signoff/pending
+# Sweep every device at every corner; finished tables are kept
 tables:
-	@echo "tables: bbs tables is not built yet, so nothing is swept"
+	@$(TIME) tables $(TCLSH) bin/bbs tables
+
+# Size the OTA from the tables, beside the hand-sized one that is signed off
+size: tables
+	@$(TIME) size $(TCLSH) bin/bbs size --cell ota
 
 design:
 	@$(TIME) design $(TCLSH) bin/bbs netlist --out build/xschem
@@ -50,10 +54,16 @@ layout:
 signoff: netlist layout
 	@$(TIME) signoff signoff run signoff/chanfilt.toml
 
-unit:
+unit: tables
 	@$(TIME) "own tests" $(TCLSH) tests/all.tcl
 
-test: netlist layout unit signoff
+# Show what is still open, last in every log
+pending:
+	@echo "== signoff/pending: what is not built or not met yet"
+	@grep -v '^[[:space:]]*$$' signoff/pending
+
+test: tables netlist layout unit signoff
+	@$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf build

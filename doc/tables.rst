@@ -19,7 +19,7 @@ The build prints a line for each table as it starts and ends, with the wall time
 Grid
 ----
 
-Voltages are magnitudes, so a pfet row at vgs 0.5 was simulated with its gate 0.5 V below its source. Every device is swept at every finger width in the grid, each finger drawn as one device with ``nf=1``.
+Voltages are magnitudes, so a pfet row at vgs 0.5 was simulated with its gate 0.5 V below its source. The body bias reaches 0.9 V (1.0 V for the native device) because the source followers and pairs of the boosters sit that far above vss at the fast corners. Every device is swept at every finger width in the grid, each finger drawn as one device with ``nf=1``.
 
 .. list-table::
    :header-rows: 1
@@ -32,20 +32,82 @@ Voltages are magnitudes, so a pfet row at vgs 0.5 was simulated with its gate 0.
    * - nfet_01v8_lvt
      - 0.35, 0.5, 0.7, 1, 1.5, 2, 3, 4, 6, 8, 12, 20
      - 5 and every width of that model in ``spec/ota_hand.tsv``
-     - 0 to 0.5 in 0.1 steps
+     - 0 to 0.5 in 0.1 steps, 0.7, 0.9
      - 0 to 1.3 in 25 mV steps
    * - pfet_01v8_lvt
      - as nfet_01v8_lvt
      - as nfet_01v8_lvt
-     - 0 to 0.5 in 0.1 steps
+     - 0 to 0.5 in 0.1 steps, 0.7, 0.9
      - 0 to 1.3 in 25 mV steps
    * - nfet_03v3_nvt
      - 0.5, 0.6, 0.7, 0.8, 0.9
      - as nfet_01v8_lvt
-     - 0 to 0.6 in 0.1 steps
+     - 0 to 0.6 in 0.1 steps, 0.8, 1.0
      - -0.4 to 1.3 in 25 mV steps
 
 VDS takes the values 0.025 V to 0.15 V in 25 mV steps, then 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0 and 1.3 V, so that the steep part of gm/gds below 0.2 V is resolved. Each finger is drawn with 0.29 um of diffusion on either side (ad and as of 0.29 w, pd and ps of w + 0.58), the shared-diffusion estimate of the leaf cells.
+
+Finger width
+------------
+
+The kit's models depend on the finger width well beyond W/L, so a table of 5 um fingers cannot stand in for the narrow units of the layout. At L = 1 um, VDS 0.3 V, VSB 0 and VGS 0.45 V at tt (``tclsh bin/bbs lookup DEVICE --corner tt --l 1 --w W --vds 0.3 --vsb 0 --vgs 0.45``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Finger width (um)
+     - id/W (nA/um)
+     - gm/ID (1/V)
+   * - nfet_01v8_lvt
+     - 1.25
+     - 106.7
+     - 23.38
+   * - nfet_01v8_lvt
+     - 5
+     - 142.8
+     - 23.26
+   * - pfet_01v8_lvt
+     - 1
+     - 181.4
+     - 13.75
+   * - pfet_01v8_lvt
+     - 5
+     - 85.5
+     - 16.31
+
+You must therefore look up every device at its own finger width.
+
+Intrinsic gain at low VDS
+-------------------------
+
+The headroom split of the OTA rests on how fast gm/gds collapses at low VDS. The tables give it directly, here at 0.1 uA/um, L = 2 um, 5 um fingers and VSB 0 (``tclsh bin/bbs lookup DEVICE --corner C --l 2 --w 5 --vds V --vsb 0 --id_w 1e-7``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device, corner
+     - gm/gds at VDS 0.10 V
+     - 0.15 V
+     - 0.30 V
+   * - nfet_01v8_lvt, ss_cold
+     - 30.6
+     - 63.2
+     - 93.0
+   * - nfet_01v8_lvt, ss_hot
+     - 16.5
+     - 50.3
+     - 98.5
+   * - pfet_01v8_lvt, ss_cold
+     - 4.5
+     - 14.3
+     - 75.4
+   * - pfet_01v8_lvt, ss_hot
+     - 2.4
+     - 7.8
+     - 57.6
+
+These agree with the figures behind the headroom split in Channel filter and gm/ID sizing tool, section OTA (nlvt 29, 58 and 87, plvt 18 at 0.15 V, 8 to 10 at 85 C, and 88 at 0.30 V at ss_cold) to within about 20%, and show the same collapse below 0.15 V.
 
 Format
 ------

@@ -93,7 +93,7 @@ test sweep-rows {the header counts every grid point} -body {
     set header [bbs::sweep::header $root $corner nfet_03v3_nvt ngspice-45]
     list [dict get $header rows] [lindex [dict get $header vgs] 0] [lindex [dict get $header vgs] end] \
         [dict get $header process] [dict get $header temp]
-} -result {108675 -0.4 1.3 ss -30}
+} -result {139725 -0.4 1.3 ss -30}
 
 test sweep-deck-pfet {a pfet is swept with its drain and gate below its source} -body {
     set home [project pdeck "MA\tpfet_01v8_lvt\tout\tin\tvdd\tvdd\t1\t2\t1\tload"]

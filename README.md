@@ -11,7 +11,9 @@ Every integrator of the ladder uses one transconductor cell, the OTA, so the res
 | OTA (`ota`) | hand-sized, schematic, layout, benches |
 | Leaf cells | unit nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, dummies and guard rings, signed off inside the OTA |
 | MIM unit (`capunit`) | a 10 um by 10 um sky130_fd_pr__cap_mim_m3_1, signed off on its own |
-| gm/ID tables, prototype, ladder, bias and DAC cell, filter | not built yet, listed in `signoff/pending` |
+| gm/ID tables (`bbs tables`, `bbs lookup`) | nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at every corner, checked against ngspice, described in `doc/tables.rst` |
+| OTA sized from the tables (`bbs size`) | compared with the hand-sized OTA in `doc/ota_sizing.rst`; the signed-off OTA is still the hand-sized one |
+| prototype, ladder, bias and DAC cell, filter | not built yet, listed in `signoff/pending` |
 
 The OTA is a fully differential telescopic cascode with an nfet_01v8_lvt input pair in weak inversion, gain-boosted cascodes and its own common-mode feedback. Its design, sizes and figures are in `doc/ota_design.rst`. The faults found in the plan and how each is covered are in `doc/design_review.rst`.
 
@@ -29,24 +31,32 @@ Run the main job (tables, design, layout and sign-off of the default filter, as 
 make
 ```
 
-Run the tests (the layout and netlists are rebuilt from source, then the own tests, then `signoff run signoff/chanfilt.toml` whole):
+Run the tests (the tables are swept, the layout and netlists are rebuilt from source, then the own tests run, then `signoff run signoff/chanfilt.toml` whole, and the pending list is printed last):
 
 ```
 make test
 ```
 
-Each stage prints its measured time as `stage NAME SECONDS`.
+Each stage prints its measured time as `stage NAME SECONDS`. The tables take about 70 s of processor time per corner, and `make tables` runs one ngspice process per device and corner, as many at once as `nproc` gives.
+
+You can ask the tables a design question directly, for example the gate voltage and current density of an input pair device at a gm/ID of 20:
+
+```
+tclsh bin/bbs lookup nfet_01v8_lvt --corner tt --l 0.5 --w 4 --vds 0.26 --vsb 0.15 --gmid 20
+```
 
 | Target | What it does |
 |---|---|
 | `all` | the default: every step below in order |
-| `tables` | gm/ID, gain and fT tables per corner (not built yet) |
+| `tables` | `bbs tables`: gm/ID, gain and fT tables of every device at every corner in `build/tables/CORNER/DEVICE.tsv`; finished tables are kept |
+| `size` | `bbs size --cell ota`: the OTA sized from the tables, in `build/size/ota.tsv` |
 | `design` | `bbs netlist`: writes `build/xschem/ota.sch` and `ota.sym` from `spec/ota_hand.tsv` |
 | `views` | copies those schematics into `xschem/`, the committed views |
 | `netlist` | xschem writes `build/netlist/ota.spice`, the schematic that LVS compares |
 | `layout` | Magic draws the leaf cells, tiles the OTA into `build/gds/ota.gds` and writes `build/gds/capunit.gds` |
 | `signoff` | `signoff run signoff/chanfilt.toml` |
-| `test` | netlist, layout, own tests, then the whole sign-off run |
+| `test` | tables, netlist, layout, own tests, then the whole sign-off run, and last the pending list |
+| `pending` | prints `signoff/pending` |
 
 ## Files
 
@@ -54,8 +64,8 @@ Each stage prints its measured time as `stage NAME SECONDS`.
 |---|---|
 | `bin/` | the `bbs` command |
 | `scripts/` | `stage`, which runs a flow stage and prints its time |
-| `lib/` | Tcl packages: device table, schematic writer, layout plan |
-| `spec/` | device tables the tool reads |
+| `lib/` | Tcl packages: corners, table sweep, table parser and lookup, OTA sizing, device table, schematic writer, layout plan |
+| `spec/` | device tables and sizing targets the tool reads |
 | `layout/` | Magic Tcl scripts for the leaf cells and the OTA |
 | `xschem/` | schematics and symbols written by `bbs netlist` |
 | `benches/` | ngspice testbenches |
