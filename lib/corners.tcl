@@ -9,7 +9,6 @@ namespace eval ::bbs::corners {
 
 # Read every [[corner]] table of a limits file into a list of dicts, in file order
 proc ::bbs::corners::read {path} {
-    variable keys
     if {![file readable $path]} {
         error "limits file $path: cannot read"
     }
