@@ -14,7 +14,7 @@ You build every table from the project root:
 
 One ngspice process runs for each device and corner, in its own folder under ``build/tables/run/CORNER/DEVICE``, with ``OMP_NUM_THREADS=1``. Up to ``--jobs`` processes run at once, ``nproc`` by default. Each table is written to ``build/tables/CORNER/DEVICE.tsv`` under a temporary name and renamed when it is complete. A table whose header equals the one this build would write (grid, finger widths, library and ngspice version) and which ends in its end line is kept, so an interrupted build resumes where it stopped. ``--force`` rebuilds every table. The deck and the ngspice log of each table stay in its run folder.
 
-The build prints a line for each table as it starts and ends, with the wall time and the processor time of the worker and its ngspice run, and then the processor time of each corner. One corner of all three devices takes about 70 s of processor time when it runs alone (``tclsh bin/bbs tables --corner tt --force`` on an 8-core machine). Tables that run side by side on one machine take longer each.
+The build prints a line for each table as it starts and ends, with the wall time and the processor time of the worker and its ngspice run, and then the processor time of each corner. Built one at a time, a corner of all three devices took 77 s (ff_hot) to 104 s (tt) of processor time (``make test`` in a fresh clone, whose run found one core because nproc counted the flow's OMP_NUM_THREADS=1; the count now ignores it). Tables that run side by side on one machine take longer each.
 
 Grid
 ----

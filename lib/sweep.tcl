@@ -365,8 +365,9 @@ proc ::bbs::sweep::cpu_seconds {} {
     return [expr {$ticks / 100.0}]
 }
 
+# Ask nproc without the thread limits, which it would otherwise report as the core count
 proc ::bbs::sweep::cores {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict [string trim $count]]} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] || ![string is integer -strict [string trim $count]]} {
         return 1
     }
     return [string trim $count]

@@ -185,6 +185,18 @@ test sweep-pdk {a missing PDK_ROOT fails} -body {
     set message
 } -result {PDK_ROOT must point at the folder that holds sky130A}
 
+test sweep-cores {the core count ignores the one-thread setting of the flow} -body {
+    set saved [expr {[info exists ::env(OMP_NUM_THREADS)] ? $::env(OMP_NUM_THREADS) : ""}]
+    set ::env(OMP_NUM_THREADS) 1
+    set limited [bbs::sweep::cores]
+    unset ::env(OMP_NUM_THREADS)
+    set free [bbs::sweep::cores]
+    if {$saved ne ""} {
+        set ::env(OMP_NUM_THREADS) $saved
+    }
+    list [expr {$limited == $free}] [expr {$free >= 2}]
+} -result {1 1}
+
 test sweep-cpu {the processor time reads as a number} -body {
     expr {[bbs::sweep::cpu_seconds] >= 0}
 } -result 1
