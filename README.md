@@ -70,7 +70,8 @@ tclsh bin/bbs lookup nfet_01v8_lvt --corner tt --l 0.5 --w 4 --vds 0.26 --vsb 0.
 | `xschem/` | schematics and symbols written by `bbs netlist` |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes and the design review |
+| `doc/` | design notes, the table and sizing guides, and the design review |
+| `study/` | scripts of study runs that the reports in `doc/` name |
 | `tests/` | tcltest suites, `tests/cases` (own inputs), `tests/fixtures` (files from elsewhere), `tests/faults` (patches) |
 
 Generated GDS, netlists and sign-off reports go to `build/`, which is never committed. The schematics in `xschem/` are committed, and sign-off checks that they equal the ones just written from the device table, so run `make views` after you change `spec/ota_hand.tsv`.
