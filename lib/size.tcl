@@ -52,6 +52,7 @@ namespace eval ::bbs::size {
 
 source [file join $::bbs::size::here devtable.tcl]
 source [file join $::bbs::size::here corners.tcl]
+source [file join $::bbs::size::here lookup.tcl]
 
 proc ::bbs::size::say {text} {
     puts "bbs size: $text"
@@ -167,15 +168,8 @@ proc ::bbs::size::fewest {limit test} {
 
 # Load every table before sizing, so a missing one stops the step
 proc ::bbs::size::load_tables {corners} {
-    variable here
     variable root
     variable models
-    foreach file {tables.tcl lookup.tcl} {
-        if {![file exists [file join $here $file]]} {
-            error "lib/$file is missing, the table lookup is not built"
-        }
-    }
-    source [file join $here lookup.tcl]
     foreach corner $corners {
         foreach model $models {
             ::bbs::tables::load $root $model $corner
