@@ -21,22 +21,6 @@ set biases {low 0.8 high 1.22}
 # Sweep of every probe run
 set sweep "dec 50 10k 3g"
 
-proc slurp {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
-
-proc spill {path text} {
-    set fh [open $path w]
-    puts -nonewline $fh $text
-    close $fh
-}
-
 proc figure {name value} {
     otabench::number $value $name
     puts [format "%s = %.6g" $name $value]
@@ -108,7 +92,7 @@ set ibnom = "$&ibnom"
 
 .end
 }]
-    spill $path $deck
+    otabench::spill $path $deck
     return $path
 }
 
@@ -124,7 +108,7 @@ proc op_runs {} {
 # about four times faster.
 proc nodesets {path} {
     set result ""
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [otabench::slurp $path] \n] {
         if {![regexp {^(\S+) = (\S+)$} $line -> name value]} {
             continue
         }
@@ -160,23 +144,6 @@ proc probe_runs {} {
     return $runs
 }
 
-# Run ngspice and fail on any error line
-proc simulate {deck folder} {
-    set log [file rootname $deck].log
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $deck >& $log} message]
-    cd $here
-    foreach line [split [slurp $log] \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|singular matrix} $line]} {
-            error "ngspice: [string trim $line] (see $log)"
-        }
-    }
-    if {$status} {
-        error "ngspice failed: $message (see $log)"
-    }
-}
-
 # Loop gain of one break from its two probe runs
 proc loop_gain {folder bias net} {
     set vpath [file join $folder ${bias}_${net}_v.txt]
@@ -206,11 +173,11 @@ proc main {} {
     foreach {net sides group} $breaks {
         lappend pairs [list $net $sides]
     }
-    set opened [otabench::open_loops [slurp $env(SIGNOFF_NETLIST)] ota $pairs]
+    set opened [otabench::open_loops [otabench::slurp $env(SIGNOFF_NETLIST)] ota $pairs]
     dict for {net devices} [dict get $opened moved] {
         say "break $net at [llength $devices] gates: [join $devices { }]"
     }
-    spill [file join $folder loops_cells.spice] [dict get $opened text]
+    otabench::spill [file join $folder loops_cells.spice] [dict get $opened text]
 
     # Find the operating point, then run the probes from it
     set header [file normalize $env(SIGNOFF_HEADER)]
@@ -218,10 +185,10 @@ proc main {} {
     file delete [file join $folder loops_nodes.txt]
     set deck [write_deck [file join $folder loops_op.sp] $header $ports "" [op_runs]]
     say "ngspice [file tail $deck] in $folder"
-    simulate $deck $folder
+    otabench::simulate $deck $folder
     set deck [write_deck [file join $folder loops.sp] $header $ports [nodesets [file join $folder loops_nodes.txt]] [probe_runs]]
     say "ngspice [file tail $deck] in $folder"
-    simulate $deck $folder
+    otabench::simulate $deck $folder
 
     # Margins
     set failed 0

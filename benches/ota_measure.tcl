@@ -7,49 +7,29 @@ namespace eval otabench {
     variable compressed [expr {pow(10.0, -1.0 / 20.0)}]
 }
 
-# Complex arithmetic on {re im} pairs
-proc otabench::sub {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
-}
+# Take complex arithmetic on {re im} pairs from tcllib
+package require math::complexnumbers
 
-proc otabench::add {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar + $br}] [expr {$ai + $bi}]]
-}
-
-proc otabench::mul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
+interp alias {} otabench::add {} ::math::complexnumbers::+
+interp alias {} otabench::sub {} ::math::complexnumbers::-
+interp alias {} otabench::mul {} ::math::complexnumbers::*
+interp alias {} otabench::magnitude {} ::math::complexnumbers::mod
 
 proc otabench::scale {a k} {
-    lassign $a ar ai
-    return [list [expr {$ar * $k}] [expr {$ai * $k}]]
+    return [::math::complexnumbers::* $a [list $k 0.0]]
 }
 
+# Refuse a zero divisor, which tcllib would turn into an expr error or a NaN
 proc otabench::div {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
-    if {$d == 0.0} {
+    if {[::math::complexnumbers::mod $b] == 0.0} {
         error "division by a complex zero"
     }
-    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
-}
-
-proc otabench::magnitude {a} {
-    lassign $a ar ai
-    return [expr {hypot($ar, $ai)}]
+    return [::math::complexnumbers::/ $a $b]
 }
 
 proc otabench::degrees {a} {
     variable pi
-    lassign $a ar ai
-    return [expr {atan2($ai, $ar) * 180.0 / $pi}]
+    return [expr {[::math::complexnumbers::arg $a] * 180.0 / $pi}]
 }
 
 # Check that a value is one finite real number
@@ -58,6 +38,40 @@ proc otabench::number {value what} {
         error "$what is not a number: '$value'"
     }
     return $value
+}
+
+# Read and write whole files
+proc otabench::slurp {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+proc otabench::spill {path text} {
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+}
+
+# Run ngspice on a deck in its folder and fail on any error line
+proc otabench::simulate {deck folder} {
+    set log [file rootname $deck].log
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    foreach line [split [slurp $log] \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|singular matrix} $line]} {
+            error "ngspice: [string trim $line] (see $log)"
+        }
+    }
+    if {$status} {
+        error "ngspice failed: $message (see $log)"
+    }
 }
 
 # Read a table written by ngspice wrdata with wr_vecnames and wr_singlescale
@@ -638,12 +652,9 @@ proc otabench::largest_offset {offsets} {
 
 # Predicted gm at tt from the designer's table
 proc otabench::predicted_gm {path} {
-    if {![file readable $path]} {
+    if {[catch {slurp $path} text]} {
         error "cannot read the gm prediction $path"
     }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
     set found {}
     foreach line [split $text \n] {
         if {[string trim $line] eq "" || [string match #* [string trim $line]]} {

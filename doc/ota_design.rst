@@ -56,7 +56,7 @@ Every figure below comes from one of these ngspice-45 runs. The committed table 
    * - k1-ac
      - AC and operating point at every corner and at 0.8 and 1.22 times the nominal bias. Each output is tied to the opposite input through 1e12 H and held at AC ground through 1 F, so the operating point is the balanced point the CMFB sets. gm and the lag are at 600 kHz, the DC gain is gm/Yout at 10 Hz, and the booster gains are v(gna)/v(xa) and v(gpa)/v(ya) at 10 Hz with the outputs driven.
    * - k1-loops
-     - Part of k1-ac. Each loop is broken at a gate through 1e12 H and driven through 1 F (boosters at the cascode gates, the CM loop at the sense gates).
+     - Part of k1-ac. Each loop is broken at a gate through 1e12 H and driven through 1 F (boosters at the cascode gates, the CM loop at the sense gates), with no copy of the gate load on the driving net (see Loop margins by two methods).
    * - k1-start
      - Transient to 40 us from a supply ramp over 10 us, with 10 pF across the outputs and 1 pF per side, with a 1 ns step limit. It is run with the inputs on vcm (as in the ota_start bench) and with each output tied to the opposite input.
    * - k1-force
@@ -91,6 +91,14 @@ Every figure below comes from one of these ngspice-45 runs. The committed table 
      - As k3-spec, on the extracted layout of the committed table.
    * - k4-drc
      - ``signoff run signoff/chanfilt.toml --only drc,lvs,pex`` on the committed table.
+   * - k5-spec
+     - ``make netlist layout signoff`` on the committed table: the layout as reported by ``make layout``, and every OTA row and the wiring capacitance from ``signoff run signoff/chanfilt.toml`` on the extracted layout.
+   * - k5-sch
+     - ``signoff sim signoff/chanfilt.toml ota_loops --schematic`` on the committed table, at every corner.
+   * - k5-break
+     - ``signoff sim signoff/study.toml ota_break --corner tt`` and ``--corner ff_cold``, each on the extracted layout and with ``--schematic``, on the committed table.
+   * - k5-wiring
+     - ``tclsh study/ota_loops/wiring.tcl`` on the extracted netlist of k5-spec at tt, which runs ota_loops once as extracted and once each with every capacitor on gpa and gpb, on ya and yb, on boa and bob, or on gpa, gpb, ya and yb removed.
 
 Note that a transient with the default step control and the gear method at a 20 ns step damps the booster limit cycle numerically. You must limit the step to about 1 ns to see it.
 
@@ -294,85 +302,180 @@ The nfet-side booster is a native nfet_03v3_nvt pair at L = 0.9 um with its tail
 
 On the previous table the pfet booster settled into a limit cycle near 16 MHz after start-up (run k0-start at tt: ya from 0.82 V to 1.05 V), although its small-signal margin was 46 deg at 61 MHz with 12 dB of gain margin (run k0-ac). The cause is slewing. In each cycle boa swung from 0.39 V to 0.90 V, and gpa could only fall at about 7 V/us, which is the 0.3 uA of the follower sink MPKA into the M3A gate. The loop then overshot on each fall. In run k0-ac the pfet loop margins with the outputs loaded by 1 pF per side and 10 pF across are within 1.2 deg of those with the outputs held, for both differential and common-mode excitation, so the loaded drain node did not set the cycle.
 
-The fix is a dominant pole on boa. The native capacitors MCA and MCB bring the pfet loop unity down to 4.8 MHz to 9.8 MHz with a margin of 76 deg or more. By hand, boa can now slew at about 5 V/us, and gpa, with half the M3A gate load, can follow it in both directions. The booster keeps a closed-loop bandwidth well above the 0.6 MHz band, and the lag at 600 kHz is unchanged.
+The fix is a dominant pole on boa. The native capacitors MCA and MCB bring the pfet loop unity down to 4.9 MHz to 10.0 MHz on the schematic of the committed table, with a margin of 71 deg or more (run k5-sch). By hand, boa can now slew at about 5 V/us, and gpa, with half the M3A gate load, can follow it in both directions. The booster keeps a closed-loop bandwidth well above the 0.6 MHz band, and the lag at 600 kHz is unchanged.
 
-The nfet booster gain was limited at ss_cold by its mirror load, not by the native pair. In run k0-ac the 1 / 2 load at that corner needs 0.72 V VSG and sits on 0.13 V VSD, which puts it near the linear region (gds 0.31 uS against 0.18 uS for the native device). The 5 / 3 load runs in weak inversion and stays saturated, which lifts the worst gain from 18.9 dB (run k0-ac) to 21.4 dB and moves the loop unity at that corner from 125 MHz to 65 MHz with a better margin (run k1-ac). Halving the booster tail current also raises the gain, but it slows the booster and adds lag, so the load was changed instead.
+The nfet booster gain was limited at ss_cold by its mirror load, not by the native pair. In run k0-ac the 1 / 2 load at that corner needs 0.72 V VSG and sits on 0.13 V VSD, which puts it near the linear region (gds 0.31 uS against 0.18 uS for the native device). The 5 / 3 load runs in weak inversion and stays saturated, which lifts the worst gain from 18.9 dB (run k0-ac) to 21.4 dB and moves the loop unity at that corner from 125 MHz to 65 MHz with a better margin (run k1-ac, both by the plain break of Loop margins by two methods). Halving the booster tail current also raises the gain, but it slows the booster and adds lag, so the load was changed instead.
 
-The loop figures below are from run k1-loops. The nfet loop is broken at the M2A and M2B gates and the pfet loop at the M3A and M3B gates, with both sides driven (equal drive for common mode, opposite drive for differential). Held means the outputs at AC ground, loaded means 1 pF per side and 10 pF across. The differential and common-mode figures with the outputs held are within 0.4 deg of the loaded ones and are not listed.
-
-Note that the ota_loops bench of sign-off, which inserts a Tian probe at the cascode gates, reads lower pfet booster margins than this inductor break: 57 deg to 64 deg on the schematic and 57 deg to 60 deg on the extracted layout (run k2-spec). The two breaks leave the M3A gate load on different sides, and the difference is not explained yet. The rows judge the sign-off figure, which is above its 45 deg limit at every corner.
+The ota_loops bench measures each booster loop with a Tian probe between the booster output (gna, gnb, gpa or gpb) and the cascode gates it drives, with the integrator load of 1 pF per side and 10 pF across. The table below gives the least margin of the two sides of each booster with its unity-gain frequency, on the schematic (run k5-sch) and on the extracted layout (run k5-spec) of the committed table.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Bias
-     - nfet gain (dB)
-     - pfet gain (dB)
-     - nfet unity (MHz), held / loaded diff / loaded CM margin (deg)
-     - pfet unity (MHz), held / loaded diff / loaded CM margin (deg)
+     - nfet loop, schematic: unity (MHz), margin (deg)
+     - nfet loop, extracted
+     - pfet loop, schematic
+     - pfet loop, extracted
    * - tt
      - 0.8
-     - 25.0
-     - 31.2
-     - 45.5, 64.0 / 64.3 / 63.9
-     - 5.76, 78.3 / 78.3 / 78.2
+     - 11.9, 59.4
+     - 4.7, 75.5
+     - 5.9, 73.3
+     - 3.9, 57.4
    * - tt
      - 1.22
-     - 24.6
-     - 31.5
-     - 65.5, 65.0 / 65.2 / 64.9
-     - 8.49, 76.8 / 76.9 / 76.9
+     - 17.3, 59.3
+     - 6.9, 75.6
+     - 8.6, 71.2
+     - 5.8, 55.8
    * - ss_cold
      - 0.8
-     - 23.3
-     - 29.7
-     - 46.2, 67.7 / 68.1 / 67.6
-     - 5.93, 79.5 / 79.5 / 79.5
+     - 13.2, 61.0
+     - 5.1, 78.0
+     - 6.0, 73.6
+     - 4.0, 58.6
    * - ss_cold
      - 1.22
-     - 21.4
-     - 30.0
-     - 65.1, 70.8 / 71.2 / 70.7
-     - 8.63, 78.3 / 78.3 / 78.4
+     - 19.0, 62.7
+     - 7.4, 79.4
+     - 8.7, 71.7
+     - 5.8, 57.5
    * - ss_hot
      - 0.8
-     - 23.3
-     - 30.8
-     - 35.0, 67.7 / 68.0 / 67.6
-     - 4.85, 78.7 / 78.7 / 78.6
+     - 9.8, 61.5
+     - 4.0, 76.2
+     - 4.9, 73.4
+     - 3.3, 58.2
    * - ss_hot
      - 1.22
-     - 22.3
-     - 31.2
-     - 50.2, 69.5 / 69.7 / 69.4
-     - 7.20, 77.3 / 77.4 / 77.5
+     - 14.4, 61.9
+     - 5.9, 76.9
+     - 7.3, 71.1
+     - 4.9, 56.5
    * - ff_cold
      - 0.8
-     - 26.2
-     - 31.2
-     - 58.9, 60.5 / 60.7 / 60.3
-     - 6.76, 78.3 / 78.3 / 78.2
+     - 14.3, 57.7
+     - 5.7, 75.1
+     - 6.9, 73.5
+     - 4.6, 57.0
    * - ff_cold
      - 1.22
-     - 26.0
-     - 31.4
-     - 84.0, 61.3 / 61.6 / 61.2
-     - 9.82, 76.8 / 76.8 / 76.9
+     - 20.4, 57.6
+     - 8.1, 75.0
+     - 10.0, 71.6
+     - 6.7, 55.8
    * - ff_hot
      - 0.8
-     - 23.9
-     - 29.5
-     - 42.9, 65.0 / 65.2 / 65.0
-     - 5.26, 78.7 / 78.8 / 78.7
+     - 8.4, 64.5
+     - 3.8, 75.0
+     - 5.3, 74.0
+     - 3.6, 58.4
    * - ff_hot
      - 1.22
-     - 24.0
-     - 29.3
-     - 63.0, 64.6 / 64.8 / 64.6
-     - 7.74, 77.5 / 77.5 / 77.6
+     - 13.2, 63.0
+     - 5.9, 74.8
+     - 7.9, 72.0
+     - 5.3, 56.9
 
-The gains are the boosters' own, v(gna)/v(xa) and v(gpa)/v(ya). The booster outputs stay in range at ss_cold: gna is 1.019 V, which leaves 0.12 V on the weak-inversion load, and boa is 0.47 V.
+The layout moves the two loops in opposite directions. The nfet loop crosses unity at 3.8 MHz to 8.1 MHz instead of 8.4 MHz to 20.4 MHz, and its margin rises from 57.6 deg or more to 74.8 deg or more. The pfet loop loses about 15 deg, because the wiring on gpa (70.8 fF) loads the source of the native follower MPFA and puts a pole near the crossover. In run k5-wiring at tt and the highest bias, the pfet margin is 56.0 deg as extracted, 71.5 deg with every extracted capacitor on gpa and gpb removed, and 61.6 deg with those on ya and yb removed. Removing the wiring on boa and bob lowers it to 48.0 deg, because boa carries the dominant pole. A larger follower current would move the pole on gpa out, but this was not tried, because the worst margin (55.8 deg at tt and the highest bias) is above its 45 deg limit.
+
+The booster gains, v(gna)/v(xa) and v(gpa)/v(ya), are listed under Results. In run k1-ac the booster outputs stay in range at ss_cold: gna is 1.019 V, which leaves 0.12 V on the weak-inversion load, and boa is 0.47 V.
+
+Loop margins by two methods
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The second method is the classic break at a gate. The ota_break bench breaks a loop at the same gates as ota_loops, through 1e12 H for the operating point, drives the moved gates through 1 F and reads T = -v(net)/v(net_loop). A plain break leaves the moved gates off their driving net, which then loses their load. The bench therefore places a second OTA, broken in the same way and on its own bias, whose moved gates hang on the driving net. That net then carries the same load as in the closed loop, including the part of Cgs that the cascode source follows. You run it with ``signoff sim signoff/study.toml ota_break --corner tt``, and with ``--schematic`` for the schematic.
+
+The table below compares the two methods at the highest bias (runs k5-break, k5-sch and k5-spec). Each figure is the margin in degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Corner
+     - View
+     - Tian probe
+     - Break, load copied
+     - Break, plain
+   * - pfet booster (gpa)
+     - tt
+     - schematic
+     - 71.20
+     - 71.24
+     - 76.79
+   * - pfet booster (gpa)
+     - tt
+     - extracted
+     - 56.03
+     - 55.98
+     - 59.82
+   * - pfet booster (gpa)
+     - ff_cold
+     - schematic
+     - 71.63
+     - 71.66
+     - 76.71
+   * - pfet booster (gpa)
+     - ff_cold
+     - extracted
+     - 56.01
+     - 55.95
+     - 59.60
+   * - nfet booster (gna)
+     - tt
+     - schematic
+     - 59.30
+     - 59.32
+     - 65.30
+   * - nfet booster (gna)
+     - tt
+     - extracted
+     - 76.65
+     - 76.69
+     - 80.74
+   * - nfet booster (gna)
+     - ff_cold
+     - schematic
+     - 57.63
+     - 57.70
+     - 62.09
+   * - nfet booster (gna)
+     - ff_cold
+     - extracted
+     - 76.14
+     - 76.16
+     - 80.30
+   * - CM loop (cmfb)
+     - tt
+     - schematic
+     - 69.19
+     - 69.20
+     - 74.66
+   * - CM loop (cmfb)
+     - tt
+     - extracted
+     - 63.96
+     - 63.99
+     - 69.08
+   * - CM loop (cmfb)
+     - ff_cold
+     - schematic
+     - 68.74
+     - 68.76
+     - 74.63
+   * - CM loop (cmfb)
+     - ff_cold
+     - extracted
+     - 63.31
+     - 63.33
+     - 68.80
+
+With the load copied, the two methods agree within 0.11 deg, and their crossings within 0.6%, for all five loops at both biases in every run of k5-break. The plain break reads 3.4 deg to 6.0 deg high, and it also moves the nfet crossing from about 17 MHz to 63 MHz at tt on the schematic, because the M2A gates are most of the load on gna.
+
+The margins of 76 deg to 79 deg that this guide gave for the pfet booster were taken in run k1-loops with the plain break, on the schematic. The Tian figure that the rows judge, 55.8 deg at worst (run k5-spec), is on the extracted layout. Of the difference of about 20 deg, about 5.6 deg is the missing gate load and about 15 deg is the gpa wiring above. The Tian figure was right, so the rows do not change, and the k1-loops margins are no longer quoted. The other margins of runs k0-ac, k1-ac, k1-loops and k4-break were taken with the plain break as well and are likely to read high by a similar amount. They were not repeated, and they are kept only where they compare two designs measured alike.
+
+The test benches-ota-break-tian of the project's tests repeats the comparison on the schematic at tt and the highest bias for gpa, gna and cmfb and fails at a difference above 3 deg.
 
 CMFB
 ----
@@ -466,7 +569,7 @@ The per-device budget at tt and the nominal bias (run k3-sens) is given below, a
 
 The ota_cm_offset row reads the largest offset over the three biases in each of 30 samples. On the extracted layout it falls from 13.1 mV to 10.2 mV (run k3-spec), with 5 samples above 5 mV against the former 16. The corner offset without mismatch runs from 3.9 mV low at ss_cold to 3.5 mV high at ff_hot (run k3-spec).
 
-What remains is the pfet mirror. It is not a matter of sizing. The CM crossover is set by the detector gm over the MCD gm times the M4 gm, and the margin is set by the pole on cmfb, the MCD gm against the gates of M4 and MCD and about 70 fF of wiring. A mirror error of sigma_p moves the output by about (gm/Id of the mirror) times sigma_p times the pair current over the loop transconductance. With the crossover held to the pole, gm/Id cancels, and the offset scales with sigma_p times the cmfb capacitance over the MCD current. A larger mirror adds gate capacitance faster than it removes mismatch, and the present M4 and MCD areas are already near the best balance against the wiring. Halving the mirror share therefore takes about twice the MCD current together with four times the detector gm.
+What remains is the pfet mirror. It is not a matter of sizing. The CM crossover is set by the detector gm over the MCD gm times the M4 gm, and the margin is set by the pole on cmfb, the MCD gm against the gates of M4 and MCD and the wiring on cmfb (71 fF on the round-3 table in run k2-spec, 91.4 fF on the committed table in run k5-spec). A mirror error of sigma_p moves the output by about (gm/Id of the mirror) times sigma_p times the pair current over the loop transconductance. With the crossover held to the pole, gm/Id cancels, and the offset scales with sigma_p times the cmfb capacitance over the MCD current. A larger mirror adds gate capacitance faster than it removes mismatch, and the present M4 and MCD areas are already near the best balance against the wiring. Halving the mirror share therefore takes about twice the MCD current together with four times the detector gm.
 
 Three variants were tried on the extracted layout:
 
@@ -532,7 +635,7 @@ Run k1-mc gives sigma(gm)/gm of 0.466% (mean gm 39.33 uS). The hand figure is gm
 Results
 -------
 
-The figures below are from run k2-spec, on the extracted layout of the round-3 table. The round-4 and round-5 tables change only the CMFB, and the following tables are from run k4-spec on the committed table. The booster margin is the least of the four booster loops.
+The figures below are from run k5-spec, on the extracted layout of the committed table, and the following tables are from run k4-spec on the same table. The booster margin is the least of the four booster loops.
 
 .. list-table::
    :header-rows: 1
@@ -546,63 +649,63 @@ The figures below are from run k2-spec, on the extracted layout of the round-3 t
    * - tt
      - 0.8
      - 31.9
-     - 0.153
-     - 87.4
-     - 58.7
+     - 0.170
+     - 87.3
+     - 57.4
    * - tt
      - 1.22
      - 47.5
-     - 0.106
+     - 0.118
      - 86.3
-     - 57.0
+     - 55.8
    * - ss_cold
      - 0.8
      - 36.8
-     - 0.153
-     - 86.2
-     - 59.8
+     - 0.169
+     - 86.1
+     - 58.6
    * - ss_cold
      - 1.22
      - 54.6
-     - 0.110
-     - 84.3
-     - 58.6
+     - 0.121
+     - 84.2
+     - 57.5
    * - ss_hot
      - 0.8
      - 27.4
-     - 0.198
-     - 83.9
-     - 59.5
+     - 0.219
+     - 83.7
+     - 58.2
    * - ss_hot
      - 1.22
      - 40.8
-     - 0.136
-     - 82.5
-     - 57.6
+     - 0.150
+     - 82.3
+     - 56.5
    * - ff_cold
      - 0.8
      - 37.1
-     - 0.125
-     - 89.6
-     - 58.3
+     - 0.140
+     - 89.8
+     - 57.0
    * - ff_cold
      - 1.22
      - 55.1
-     - 0.088
-     - 88.8
-     - 57.0
+     - 0.098
+     - 88.9
+     - 55.8
    * - ff_hot
      - 0.8
      - 27.5
-     - 0.194
+     - 0.212
      - 78.1
-     - 59.6
+     - 58.4
    * - ff_hot
      - 1.22
      - 41.0
-     - 0.126
+     - 0.138
      - 79.8
-     - 58.0
+     - 56.9
 
 The headroom and booster rows are taken at 1.22 times the nominal bias, and the start-up rows at the nominal bias. The start-up CM error is the largest output common-mode error from vcm from 25 us to 30 us, and the settle figure the largest distance of the listed nets from their operating point in that window.
 

@@ -11,11 +11,11 @@ Every integrator of the ladder uses one transconductor cell, the OTA, so the res
 | OTA (`ota`) | hand-sized, schematic, layout, benches |
 | Leaf cells | unit nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, dummies and guard rings, signed off inside the OTA |
 | MIM unit (`capunit`) | a 10 um by 10 um sky130_fd_pr__cap_mim_m3_1, signed off on its own |
-| gm/ID tables (`bbs tables`, `bbs lookup`) | nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at every corner, checked against ngspice, described in `doc/tables.rst` |
-| OTA sized from the tables (`bbs size`) | compared with the hand-sized OTA in `doc/ota_sizing.rst`; the signed-off OTA is still the hand-sized one |
+| gm/ID tables (`bbs tables`, `bbs lookup`) | nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at every corner, checked against ngspice, described in the Device tables guide |
+| OTA sized from the tables (`bbs size`) | compared with the hand-sized OTA in the guide OTA sizing from the device tables; the signed-off OTA is still the hand-sized one |
 | prototype, ladder, bias and DAC cell, filter | not built yet, listed in `signoff/pending` |
 
-The OTA is a fully differential telescopic cascode with an nfet_01v8_lvt input pair in weak inversion, gain-boosted cascodes and its own common-mode feedback. Its design, sizes and figures are in `doc/ota_design.rst`. The faults found in the plan and how each is covered are in `doc/design_review.rst`.
+The OTA is a fully differential telescopic cascode with an nfet_01v8_lvt input pair in weak inversion, gain-boosted cascodes and its own common-mode feedback. Its design, sizes and figures are in the OTA design guide, and the faults found in the plan and how each is covered are in the Design review, both in `doc/`.
 
 ## Tools you need
 
@@ -37,7 +37,7 @@ Run the tests (the tables are swept, the layout and netlists are rebuilt from so
 make test
 ```
 
-Each stage prints its measured time as `stage NAME SECONDS`. The tables take about 70 s of processor time per corner, and `make tables` runs one ngspice process per device and corner, as many at once as `nproc` gives.
+Each stage prints its measured time as `stage NAME SECONDS`. Built one at a time, the tables of a corner take 77 s to 104 s of processor time (Device tables, Building), and `make tables` runs one ngspice process per device and corner, as many at once as `nproc` gives.
 
 You can ask the tables a design question directly, for example the gate voltage and current density of an input pair device at a gm/ID of 20:
 
@@ -69,7 +69,7 @@ tclsh bin/bbs lookup nfet_01v8_lvt --corner tt --l 0.5 --w 4 --vds 0.26 --vsb 0.
 | `layout/` | Magic Tcl scripts for the leaf cells and the OTA |
 | `xschem/` | schematics and symbols written by `bbs netlist` |
 | `benches/` | ngspice testbenches |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configuration, the locked limits and the pending list, and `study.toml`, which adds benches that no row judges for `signoff sim` |
 | `doc/` | design notes, the table and sizing guides, and the design review |
 | `study/` | scripts of study runs that the reports in `doc/` name |
 | `tests/` | tcltest suites, `tests/cases` (own inputs), `tests/fixtures` (files from elsewhere), `tests/faults` (patches) |

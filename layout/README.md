@@ -10,7 +10,7 @@ You build the layout from the project root:
 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl < /dev/null
 ```
 
-The build takes about 2 s and writes `build/gds/ota.gds` with the top cell `ota` and its leaf cells. With the committed table of 198 fingers the OTA is 69.3 x 383.0 um. Two environment variables override the defaults:
+The build takes about 2 s and writes `build/gds/ota.gds` with the top cell `ota` and its leaf cells. With the committed table of 223 fingers the OTA is 69.3 x 415.9 um (28842 um2), as `make layout` reports it in run k5-spec in the OTA design guide's Runs table. Two environment variables override the defaults:
 
 | Variable | Default | Meaning |
 |---|---|---|
@@ -39,11 +39,11 @@ Every leaf cell is drawn once, as explicit geometry, the first time the plan ask
 |---|---|---|---|
 | unit | `nlvt_w4_l0p5`, `plvt_w5_l0p5_f4`, `nvt_w2_l0p9_f2` | one finger, or f fingers sharing their diffusion, with every diffusion column and gate brought to a metal 2 pad | lower left corner of the diffusion |
 | dummy | `nlvt_w4_l0p5_dummy` | the unit with source and drain tied to the gate on metal 2 | as the unit |
-| p+ ring | `ring_psub_42p16x7p515` | a p+ substrate tap ring of the given outer size | outer lower left corner |
-| n-well ring | `ring_nwell_104p32x8p515` | an n+ tap ring in its own n-well, which extends 0.3 um past the ring | outer lower left corner |
+| p+ ring | `ring_psub_68p74x7p715` | a p+ substrate tap ring of the given outer size | outer lower left corner |
+| n-well ring | `ring_nwell_34p52x7p715` | an n+ tap ring in its own n-well, which extends 0.3 um past the ring | outer lower left corner |
 | MIM unit | `mim_10x10` | one `sky130_fd_pr__cap_mim_m3_1` of w by l um, bottom plate on metal 3 with a tab to the left, top plate on metal 4 | lower left corner of the capacitor |
 
-The prefixes `nlvt`, `plvt` and `nvt` stand for `nfet_01v8_lvt`, `pfet_01v8_lvt` and `nfet_03v3_nvt`. Native units are drawn as `mvndiff` with the `nnfet` gate, so Magic writes the thick-oxide marker over the whole unit cell. The OTA places no MIM unit. `layout/capunit.tcl` places one 10 um by 10 um unit in the cell `capunit`, which is signed off on its own until the filter's capacitor arrays use it.
+Every example is a cell drawn in run k5-spec in the OTA design guide's Runs table. The prefixes `nlvt`, `plvt` and `nvt` stand for `nfet_01v8_lvt`, `pfet_01v8_lvt` and `nfet_03v3_nvt`. Native units are drawn as `mvndiff` with the `nnfet` gate, so Magic writes the thick-oxide marker over the whole unit cell. The OTA places no MIM unit. `layout/capunit.tcl` places one 10 um by 10 um unit in the cell `capunit`, which is signed off on its own until the filter's capacitor arrays use it.
 
 ## Rows
 
@@ -55,15 +55,15 @@ mirror lead pair ncas native cmfb pcasa pcasb psrc pboost pload
 
 The nets `xa` and `xb` are confined to the lead, pair, ncas and native rows, which lie next to one another. Groups missing from the stack follow it as native nfets, thin-oxide nfets, then pfets, and a stack group with no device stops the build. A group whose devices differ in model or bulk is split, and the rows are named `group.model.bulk`.
 
-A row longer than 80 um (`rowmax`) is folded into as few rows as keep each one within it, and the parts are named `group.1`, `group.2` and so on. The unit order is cut into parts of about equal length, never between two twin units, so that `MCT1` and `MCT2` stay side by side. With the current table only the mirror row folds, into 13 rows. Every row is centred on the same vertical axis.
+A row longer than 80 um (`rowmax`) is folded into as few rows as keep each one within it, and the parts are named `group.1`, `group.2` and so on. The unit order is cut into parts of about equal length, never between two twin units, so that `MCT1` and `MCT2` stay side by side. With the committed table the mirror row folds into 16 rows, the cmfb row into 2 and the psrc row into 3 (run k5-spec in the OTA design guide's Runs table). Every row is centred on the same vertical axis.
 
 The unit order in a row follows these rules:
 
-- Two devices of equal m are placed in common centroid, as alternating ABBA and BAAB blocks (the input pair is A B B A B A A B). An odd m places one A B pair in the middle and leaves the centroids less than one unit apart.
+- Two devices of equal m are placed in common centroid, as alternating ABBA and BAAB blocks (the input pair, 8 units a side, is A B B A B A A B A B B A B A A B). An odd m places one A B pair in the middle and leaves the centroids less than one unit apart.
 - A row in which every device has a twin is mirrored about its middle. The first device of each pair is interdigitated on the left, and the twins follow in reverse order (the loads are `MNLA1 MNLA2 MPLA1 MPLA2 MPLB2 MPLB1 MNLB2 MNLB1`). Two devices are twins when they agree in model, w, l and m, and each net of one is the twin of the same terminal's net of the other.
 - Any other set of devices is interdigitated, each device's units spread evenly along the row.
 - A unit is turned, swapping its source and drain nets, when that makes it face its left neighbour's net, or otherwise its right neighbour's. The unit is symmetric, so only the nets change.
-- Neighbouring units of one size that face the same net are merged into one cell of shared diffusion, up to four fingers (`fingers`). The input pair becomes two cells, `xa tail xb tail xa` and `xb tail xa tail xb`.
+- Neighbouring units of one size that face the same net are merged into one cell of shared diffusion, up to four fingers (`fingers`). The input pair becomes four cells, alternately `xa tail xb tail xa` and `xb tail xa tail xb` (run k5-spec).
 - Every row ends in a dummy cell at each side, sized as its neighbour and tied to the row's bulk net. LVS drops these shorted dummies.
 
 Every nfet row, native ones included, lies in a p+ ring on `vss`. Every pfet row lies in its own n-well with an n+ tap ring tied to the row's bulk net, so M3A and M3B each have a well tied to their own source (`ya`, `yb`).
@@ -102,18 +102,18 @@ A twin that has no net in the table, a pair of one net or a net in two pairs sto
 
 ## Wiring capacitance
 
-The extracted wiring capacitance of the critical nets, to ground and to other nets, is listed below. It was measured on an earlier table of 208 fingers, against the earlier layout of that table, which had every spine in a strip at the right edge and was 583.1 x 185.5 um. The committed table differs from it, and the sign-off run on it reports 1223 fF of wiring in all.
+The extracted wiring capacitance of the critical nets, to ground and to other nets, is listed below. The earlier figures were measured on an earlier table of 208 fingers, against the earlier layout of that table, which had every spine in a strip at the right edge and was 583.1 x 185.5 um. The figures of the committed table are from the extracted layout of run k5-spec in the OTA design guide's Runs table, whose sign-off run reports 1537.5 fF of wiring in all.
 
-| Net | Earlier (fF) | Now (fF) |
+| Net | Earlier (fF) | Committed (fF) |
 |---|---|---|
-| `xa` / `xb` | 93.4 / 94.2 | 33.0 / 31.8 |
-| `outp` / `outn` | 98.5 / 98.8 | 50.1 / 51.0 |
-| `ya` / `yb` | 260.6 / 262.6 | 136.4 / 137.9 |
-| `gna` / `gnb` | 53.9 / 55.0 | 28.3 / 26.3 |
-| `gpa` / `gpb` | 156.4 / 156.1 | 67.1 / 66.6 |
-| `tail` | 136.3 | 69.8 |
+| `xa` / `xb` | 93.4 / 94.2 | 33.2 / 32.0 |
+| `outp` / `outn` | 98.5 / 98.8 | 63.6 / 62.4 |
+| `ya` / `yb` | 260.6 / 262.6 | 95.1 / 95.4 |
+| `gna` / `gnb` | 53.9 / 55.0 | 39.2 / 38.0 |
+| `gpa` / `gpb` | 156.4 / 156.1 | 70.8 / 68.1 |
+| `tail` | 136.3 | 93.7 |
 
-The largest single part of `xa` is its 10.6 fF coupling to `xb`, from the neighbouring twin tracks and spines and the lead row, where MXA and MXB cells alternate. About 64 fF of `ya` and `yb` is the n-well of M3A and M3B to the substrate, because each well is tied to its source.
+The largest single part of `xa` is its 10.6 fF coupling to `xb`, from the neighbouring twin tracks and spines and the lead row, where MXA and MXB cells alternate. About 35 fF of each of `ya` and `yb` is the n-well of M3A or M3B to the substrate, because each well is tied to its source (run k5-spec).
 
 ## Checking
 
