@@ -3,18 +3,15 @@
 package require Tcl 8.6
 package provide bbs::corners 1.0
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval ::bbs::corners {
     variable keys {name process vdd temp}
 }
 
 # Read every [[corner]] table of a limits file into a list of dicts, in file order
 proc ::bbs::corners::read {path} {
-    if {![file readable $path]} {
-        error "limits file $path: cannot read"
-    }
-    set fh [open $path r]
-    set text [::read $fh]
-    close $fh
+    set text [::bbs::files::slurp $path "limits file"]
 
     set corners {}
     set current ""

@@ -3,6 +3,8 @@
 package require Tcl 8.6
 package provide bbs::devtable 1.0
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval ::bbs::devtable {
     variable columns {name model d g s b w l m group}
     variable models {nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt}
@@ -32,12 +34,7 @@ proc ::bbs::devtable::check_size {model w l} {
 proc ::bbs::devtable::read {path} {
     variable columns
     variable models
-    if {![file readable $path]} {
-        error "device table $path: cannot read"
-    }
-    set fh [open $path r]
-    set text [::read $fh]
-    close $fh
+    set text [::bbs::files::slurp $path "device table"]
 
     set devices {}
     set names {}

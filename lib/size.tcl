@@ -84,12 +84,7 @@ proc ::bbs::size::options {arguments} {
 proc ::bbs::size::read_targets {path} {
     variable numbers
     variable words
-    if {![file readable $path]} {
-        error "targets $path: cannot read"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
+    set text [::bbs::files::slurp $path targets]
 
     set targets [dict create]
     set lineno 0
@@ -534,6 +529,18 @@ proc ::bbs::size::nfet_balance {sizes corner bias vdd vcm each} {
     return [balance nfet [list $sizes $corner $bias $vdd $vcm $each] $guess]
 }
 
+# Error of a booster balance whose reference device takes nearly all or none of the tail, or empty
+# Near either end the other pair device has no operating point in the tables, so a full-tail error of the right sign is returned.
+proc ::bbs::size::clamp {share total} {
+    if {$share > 0.99 * $total} {
+        return $total
+    }
+    if {$share < 0.01 * $total} {
+        return [expr {-$total}]
+    }
+    return ""
+}
+
 # Load output current less the MNA2 current, at a pair source voltage nsa
 proc ::bbs::size::nfet_error {sizes corner bias vdd vcm each nsa} {
     variable vrefn
@@ -542,11 +549,9 @@ proc ::bbs::size::nfet_error {sizes corner bias vdd vcm each nsa} {
     set total [dict get $tail id_t]
     set first [gate [dict get $sizes MNA1] $corner [expr {$vrefn - $nsa}] [expr {[dict get $hint nda] - $nsa}] $nsa MNA1]
     set share [dict get $first id_t]
-    if {$share > 0.99 * $total} {
-        return $total
-    }
-    if {$share < 0.01 * $total} {
-        return [expr {-$total}]
+    set clamped [clamp $share $total]
+    if {$clamped ne ""} {
+        return $clamped
     }
     set rest [expr {$total - $share}]
     set second [operate [dict get $sizes MNA2] $corner $rest [expr {[dict get $hint gna] - $nsa}] $nsa MNA2]
@@ -592,11 +597,9 @@ proc ::bbs::size::pfet_error {sizes corner bias vdd vcm each psa} {
     set total [dict get $tail id_t]
     set first [gate [dict get $sizes MPA1] $corner [expr {$vrefp - $psa}] [expr {[dict get $hint pda] - $psa}] $psa MPA1]
     set share [dict get $first id_t]
-    if {$share > 0.99 * $total} {
-        return $total
-    }
-    if {$share < 0.01 * $total} {
-        return [expr {-$total}]
+    set clamped [clamp $share $total]
+    if {$clamped ne ""} {
+        return $clamped
     }
     set rest [expr {$total - $share}]
     set second [operate [dict get $sizes MPA2] $corner $rest [expr {[dict get $hint boa] - $psa}] $psa MPA2]

@@ -3,6 +3,8 @@
 package require Tcl 8.6
 package provide bbs::tables 1.0
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 # A table value is a dict:
 #   path    the file it was read from
 #   serial  a number unique to this read, for caches keyed on the table
@@ -39,12 +41,7 @@ proc ::bbs::tables::read {path {expect {}}} {
     if {![file exists $path]} {
         error "table $path: no such file"
     }
-    if {![file readable $path] || [catch {open $path r} fh]} {
-        error "table $path: cannot read"
-    }
-    fconfigure $fh -translation lf
-    set text [::read $fh]
-    close $fh
+    set text [::bbs::files::slurp $path table]
     set lines [split $text \n]
     if {[lindex $lines end] eq ""} {
         set lines [lrange $lines 0 end-1]
