@@ -28,7 +28,7 @@ You run the step from the project root once the tables of all five corners are b
      - ``spec/ota_size.tsv``
      - the sizing targets and fixed choices
 
-The step also writes ``ota_predict.tsv`` beside the table, in the format of ``spec/ota_predict.tsv``, with the gm it predicts at tt. A missing table, a missing or unknown key in the targets or a value that is not a number stops the step with a message. In run s1 the fifteen tables loaded in 27.4 s and sizing with both predictions took 13.0 s after that.
+The step also writes ``ota_predict.tsv`` beside the table, in the format of ``spec/ota_predict.tsv``, with the gm it predicts at tt. A missing table, a missing or unknown key in the targets or a value that is not a number stops the step with a message. In run s1 the fifteen tables loaded in 27.4 s and sizing with both predictions took 13.0 s after that. The tables now load from their parsed forms (Device tables, Parsed form), and a lookup blends every quantity only at the two grid gates around its answer, so in run s2 loading took 0.6 s and sizing 2.1 s, with the same sizes written. On that machine the code of run s1 took 12.0 s and 6.2 s.
 
 Every target is read from ``spec/ota_size.tsv``, one key and value a line, with a comment line above each group. The file holds gm_u, the nominal and extreme bias, the headroom split at ss_cold, vrefn and the drop of vrefp below vdd, the least booster room and nfet booster gain, the band edge and the largest lag M2 may leave, the sigma(gm)/gm target, the kit's threshold mismatch, the pfet cascode density limit and the finger width and length of each group. Corners are read from the locked limits file.
 
@@ -434,6 +434,8 @@ Every command is run from the project root, with ``OMP_NUM_THREADS=1`` for every
      - Command
    * - s1
      - ``tclsh bin/bbs size --cell ota``, output kept in ``build/size/size.log`` (40.6 s)
+   * - s2
+     - ``tclsh bin/bbs size --cell ota`` twice after ``rm build/tables/*/*.cache``, the first run parsing the tables and writing their parsed forms (15.4 s), the second loading the parsed forms (2.8 s); its table equals that of the code of run s1, run on the same machine
    * - s-room
      - ``tclsh bin/bbs size --cell ota --targets build/size/room_only/ota_size.tsv --out build/size/room_only/ota.tsv``, where the targets copy sets ``nboost_min_db`` to 0.1, output in ``build/size/room_only/size.log``
    * - n-table
@@ -455,7 +457,7 @@ Every command is run from the project root, with ``OMP_NUM_THREADS=1`` for every
    * - probe
      - a copy of the ota_ac deck of sim-hand at tt, cut to the lowest bias and 600 kHz, with 0 V sources in series with the drain of M1A, the drain, gate and source of M2A and the joined drain and source of MXA, printing the capacitances of those devices. The deck was a one-off diagnostic and is not kept.
 
-The tests of the step run with ``tclsh tests/all.tcl size.test`` (41 s, 40 cases).
+The tests of the step run with ``tclsh tests/all.tcl size.test`` (40 cases, 2.5 s in a whole run of the tests beside the other files).
 
 Not run and open
 ----------------

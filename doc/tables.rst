@@ -166,16 +166,23 @@ The capacitances are the totals a circuit sees, not the intrinsic values that BS
 
 Note that pfet_01v8_lvt has a much smaller overlap than nfet_01v8_lvt in the kit's models (cgdo of 2e-11 F/m against 2.4e-10 F/m), so its cgd is small.
 
+Parsed form
+-----------
+
+Parsing and checking a table of 305,280 rows takes about a second, so every step would spend most of its time reading the fifteen tables. The tool therefore keeps the parsed rows beside each table in ``build/tables/CORNER/DEVICE.cache``, as little-endian doubles in file order, with the header, the grid and the size and CRC-32 of the table they were made from. The table step writes it when a table is complete, and any step that loads a table writes it again when it is missing or refused.
+
+A step takes the parsed form only when its own length and checksum are whole and the table it was made from has the same size and CRC-32 as the table on disk. Otherwise it prints a line naming the reason (stale, truncated, garbled or made for another device, corner or kit), reads the table with every check of the parser and writes a new parsed form. The table stays the only source, so you can delete the ``.cache`` files at any time. In run s2 of OTA sizing from the device tables, the fifteen tables loaded in 0.6 s from their parsed forms, and in 13.5 s from the text, which includes writing the parsed forms.
+
 Lookup
 ------
 
 .. code-block:: sh
 
-   tclsh bin/bbs lookup DEVICE --corner C --l L --vds V --vsb V [--w FINGER] (--gmid X | --vgs V | --id_w X)
+   tclsh bin/bbs lookup DEVICE --corner C --l L --vds V --vsb V [--w FINGER] (--gmid X | --vgs V | --id_w X) [--limits FILE]
 
 The lookup answers one design question at a fixed length, finger width and bias. It prints ``vgs``, ``id_w`` (A/um), ``gm_id`` (1/V), ``gm_gds``, ``ft`` (Hz, gm/(2 pi cgg)) and ``cgg_w`` (F/um), one per line. The finger width is 5 um unless ``--w`` gives one of the table's widths. Between grid points L is interpolated in log L, and VDS and VSB linearly. id, gm, gds and gmb are interpolated in their logarithm, the capacitances and vth linearly, and then the same is done along VGS. A gm/ID is searched on the branch above the VGS of the largest gm/ID, where gm/ID falls with VGS.
 
-A size with no model bin fails first, then any value outside the table, with a message that names the value and the table's range. A table that is cut short, garbled, or written for another device, corner or kit is refused by the parser, which every step uses.
+The corner must be one of ``signoff/chanfilt.limits.toml``, or of the file that ``--limits`` names (``spec/study_corners.toml`` for the drift study's corners), and a corner that is not there fails with the list of those that are. A size with no model bin fails first, then any value outside the table, with a message that names the value and the table's range. A table that is cut short, garbled, or written for another device, corner or kit is refused by the parser, which every step uses.
 
 Checks
 ------

@@ -5,12 +5,14 @@ package provide bbs::lookup 1.0
 
 source [file join [file dirname [file normalize [info script]]] devtable.tcl]
 source [file join [file dirname [file normalize [info script]]] tables.tcl]
+source [file join [file dirname [file normalize [info script]]] corners.tcl]
 
 namespace eval ::bbs::lookup {
     variable quantities {id gm gds gmb cgg cgs cgd cdd vth}
     variable logarithmic {1 1 1 1 0 0 0 0 0}
     variable pi 3.14159265358979
     variable printed {vgs id_w gm_id gm_gds ft cgg_w}
+    variable limits signoff/chanfilt.limits.toml
 }
 
 # Find the grid interval holding a value: {index weight}, weight 0 at index, 1 at index + 1
@@ -132,13 +134,22 @@ proc ::bbs::lookup::point {table args} {
             }
         }
 
-        # Blend the VGS sweep at the point
-        set sweep {}
+        # Blend id and gm along VGS, which is all the solve for the gate needs
         set count [llength [dict get $grid vgs]]
-        for {set k 0} {$k < $count} {incr k} {
-            lappend sweep [blend [lmap curve $curves {lrange [lindex $curve $k] 1 end}] $weights]
-        }
         set gates [dict get $grid vgs]
+        set sweep {}
+        if {$bias ne "-vgs"} {
+            for {set k 0} {$k < $count} {incr k} {
+                set id 0.0
+                set gm 0.0
+                foreach curve $curves weight $weights {
+                    lassign [lindex $curve $k] - current transconductance
+                    set id [expr {$id + $weight * log($current)}]
+                    set gm [expr {$gm + $weight * log($transconductance)}]
+                }
+                lappend sweep [list [expr {exp($id)}] [expr {exp($gm)}]]
+            }
+        }
 
         # Solve for the gate voltage along VGS
         switch -- $bias {
@@ -152,15 +163,21 @@ proc ::bbs::lookup::point {table args} {
                 lassign [solve_current $sweep $gates $target $w] k t
             }
         }
+
+        # Blend every quantity at the grid gates on either side
         if {$count == 1} {
-            set values [lindex $sweep 0]
+            set values [blend [lmap curve $curves {lrange [lindex $curve 0] 1 end}] $weights]
             set vgs [lindex $gates 0]
         } else {
             if {$k == $count - 1} {
                 set k [expr {$count - 2}]
                 set t 1.0
             }
-            set values [blend [lrange $sweep $k $k+1] [list [expr {1 - $t}] $t]]
+            set pair {}
+            foreach index [list $k [expr {$k + 1}]] {
+                lappend pair [blend [lmap curve $curves {lrange [lindex $curve $index] 1 end}] $weights]
+            }
+            set values [blend $pair [list [expr {1 - $t}] $t]]
             set vgs [expr {(1 - $t) * [lindex $gates $k] + $t * [lindex $gates $k+1]}]
         }
     } message]} {
@@ -240,12 +257,13 @@ proc ::bbs::lookup::solve_current {sweep gates target w} {
 }
 
 proc ::bbs::lookup::usage {} {
-    return "usage: bbs lookup DEVICE --corner C --l L --vds V --vsb V \[--w FINGER\] (--gmid X | --vgs V | --id_w X)"
+    return "usage: bbs lookup DEVICE --corner C --l L --vds V --vsb V \[--w FINGER\] (--gmid X | --vgs V | --id_w X) \[--limits FILE\]"
 }
 
 # Command line: look up one point and print its figures
 proc ::bbs::lookup::main {root arguments} {
     variable printed
+    variable limits
     if {![llength $arguments]} {
         error "no device given. [usage]"
     }
@@ -262,7 +280,7 @@ proc ::bbs::lookup::main {root arguments} {
     set rest [lrange $arguments 1 end]
     for {set index 0} {$index < [llength $rest]} {incr index} {
         set option [lindex $rest $index]
-        if {$option ni {--corner --l --w --vds --vsb --gmid --vgs --id_w}} {
+        if {$option ni {--corner --l --w --vds --vsb --gmid --vgs --id_w --limits}} {
             error "unknown argument '$option'. [usage]"
         }
         if {[dict exists $values $option]} {
@@ -277,6 +295,7 @@ proc ::bbs::lookup::main {root arguments} {
             if {![regexp {^[A-Za-z0-9_]+$} $value]} {
                 error "bad corner name '$value'"
             }
+        } elseif {$option eq "--limits"} {
         } elseif {![string is double -strict $value]} {
             error "$option needs a number, not '$value'"
         }
@@ -294,8 +313,19 @@ proc ::bbs::lookup::main {root arguments} {
         error "exactly one of --gmid, --vgs and --id_w is needed, [llength $biases] given"
     }
 
+    # Take only a corner of the limits file, whose tables bbs tables builds
+    set file [expr {[dict exists $values --limits] ? [dict get $values --limits] : $limits}]
+    set names [::bbs::corners::names [::bbs::corners::read [file join $root $file]]]
+    set corner [dict get $values --corner]
+    if {$corner ni $names} {
+        error "corner '$corner' is not in $file, whose corners are [join $names {, }]"
+    }
+    if {$file ne $limits && ![file exists [file join $root build tables $corner $device.tsv]]} {
+        error "no table for $device at corner $corner, run 'tclsh bin/bbs tables --limits $file --corner $corner --device $device' first"
+    }
+
     # Look up and print
-    set table [::bbs::tables::load $root $device [dict get $values --corner]]
+    set table [::bbs::tables::load $root $device $corner]
     set request [list -l [dict get $values --l] -vds [dict get $values --vds] -vsb [dict get $values --vsb]]
     if {[dict exists $values --w]} {
         lappend request -w [dict get $values --w]

@@ -5,6 +5,7 @@ package provide bbs::sweep 1.0
 
 source [file join [file dirname [file normalize [info script]]] devtable.tcl]
 source [file join [file dirname [file normalize [info script]]] corners.tcl]
+source [file join [file dirname [file normalize [info script]]] tables.tcl]
 
 namespace eval ::bbs::sweep {
     variable limits signoff/chanfilt.limits.toml
@@ -313,6 +314,9 @@ proc ::bbs::sweep::job {root corner device} {
     puts $fh "# end\t[llength $rows]"
     close $fh
     file rename -force $target.part $target
+
+    # Check the table as the tools read it, which also writes its parsed form
+    ::bbs::tables::load $root $device $name
 
     # Drop the raw sweeps, keeping the deck and log
     file delete {*}[glob -nocomplain -directory $folder run*.txt]

@@ -10,14 +10,16 @@ source [file join [file dirname [file normalize [info script]]] files.tcl]
 #   serial  a number unique to this read, for caches keyed on the table
 #   header  dict of the header keys, values as written
 #   grid    dict with l, w, vsb, vds and vgs, each a list of numbers (w is the finger width)
-#   rows    the data lines in file order, unsplit
-# Rows stay as text until a sweep is asked for (see curve), because 230,000 split rows
+#   count   the number of data rows
+#   payload the rows in file order as little-endian doubles, one record of every column a row
+# Rows are kept packed until a sweep is asked for (see curve), because 230,000 split rows
 # would take several hundred MB of Tcl objects.
 namespace eval ::bbs::tables {
     variable keys {device corner process temp vdd kit library ngspice finger_width l vsb vds vgs diffusion rows}
     variable columns {l w vsb vds vgs id gm gds gmb cgg cgs cgd cdd vth}
     variable axes {l finger_width vsb vds vgs}
     variable kit sky130A
+    variable magic "bbs table cache 1"
 
     # Keep the caches when this file is sourced again
     variable serial
@@ -154,8 +156,9 @@ proc ::bbs::tables::read {path {expect {}}} {
         }
     }
 
-    # Check numbers and signs a block of rows at a time
+    # Check numbers and signs a block of rows at a time, and pack them
     set block 1000
+    set payload ""
     for {set start $first} {$start < $index} {incr start $block} {
         set stop [expr {min($start + $block, $index) - 1}]
         set fields [split [join [lrange $lines $start $stop] \t] \t]
@@ -168,6 +171,7 @@ proc ::bbs::tables::read {path {expect {}}} {
                 check_block $path $lines $start $stop
             }
         }
+        append payload [binary format q* $fields]
     }
 
     # Check the end line against the row count
@@ -190,7 +194,7 @@ proc ::bbs::tables::read {path {expect {}}} {
     }
 
     return [dict create path $path serial [incr serial] header $header grid $grid \
-        rows [lrange $lines $first [expr {$first + $rows - 1}]]]
+        count $rows payload $payload]
 }
 
 # Explain a header line that is not the key expected there
@@ -260,6 +264,7 @@ proc ::bbs::tables::check_block {path lines start stop} {
 }
 
 # Load the table of a device and corner from the build folder, once per process
+# The parsed form is kept beside the table (DEVICE.cache) and used while it matches the table.
 proc ::bbs::tables::load {root device corner} {
     variable loaded
     variable kit
@@ -270,13 +275,123 @@ proc ::bbs::tables::load {root device corner} {
     if {![file exists $path]} {
         error "no table for $device at corner $corner ($path), run 'tclsh bin/bbs tables --corner $corner' first"
     }
-    set loaded($path) [read $path [dict create device $device corner $corner kit $kit]]
-    return $loaded($path)
+    set expect [dict create device $device corner $corner kit $kit]
+    set source [fingerprint $path]
+    set cache [cache_path $path]
+    if {[file exists $cache] && ![catch {cached $cache $source $expect} table]} {
+        set loaded($path) $table
+        return $table
+    }
+    if {[file exists $cache]} {
+        puts stderr "tables: [file tail $cache] refused ($table), reading [file tail $path]"
+    }
+    set table [read $path $expect]
+    store $cache $source $table
+    set loaded($path) $table
+    return $table
+}
+
+proc ::bbs::tables::cache_path {path} {
+    return [file rootname $path].cache
+}
+
+# Size and CRC-32 of a table file, which a cache must match
+proc ::bbs::tables::fingerprint {path} {
+    if {[catch {open $path rb} fh]} {
+        error "table $path: cannot read"
+    }
+    set bytes [::read $fh]
+    close $fh
+    return [list [string length $bytes] [zlib crc32 $bytes]]
+}
+
+# Write the parsed form of a table, renamed into place only when complete
+# Two processes may store the same table at once; each writes its own part file.
+proc ::bbs::tables::store {cache source table} {
+    variable magic
+    set meta [list source $source header [dict get $table header] grid [dict get $table grid] \
+        count [dict get $table count]]
+    set payload [dict get $table payload]
+    set meta [encoding convertto utf-8 $meta]
+    set crc [zlib crc32 $payload [zlib crc32 $meta]]
+    set part $cache.[pid].part
+    if {[catch {
+        set fh [open $part wb]
+        puts -nonewline $fh "$magic [string length $meta] [string length $payload] $crc\n"
+        puts -nonewline $fh $meta
+        puts -nonewline $fh $payload
+        close $fh
+        file rename -force $part $cache
+    } message]} {
+        catch {file delete $part}
+        puts stderr "tables: cannot write [file tail $cache] ($message), the table will be read again next time"
+    }
+}
+
+# Read a parsed form, or fail saying why it cannot stand for the table
+proc ::bbs::tables::cached {cache source expect} {
+    variable magic
+    variable columns
+    variable serial
+    if {[catch {open $cache rb} fh]} {
+        error "cannot read"
+    }
+    set first [gets $fh]
+
+    # Check the lengths and checksum before trusting any field
+    if {![regexp "^$magic (\\d+) (\\d+) (\\d+)\$" $first -> length bytes crc]} {
+        close $fh
+        error "not a table cache"
+    }
+    set meta [::read $fh $length]
+    set payload [::read $fh]
+    close $fh
+    if {[string length $meta] < $length || [string length $payload] < $bytes} {
+        error "truncated, [expr {[string length $meta] + [string length $payload]}] of [expr {$length + $bytes}] bytes"
+    }
+    if {[string length $payload] > $bytes} {
+        error "garbled, [expr {[string length $payload] - $bytes}] bytes after the end"
+    }
+    if {[zlib crc32 $payload [zlib crc32 $meta]] != $crc} {
+        error "garbled, checksum differs"
+    }
+    set meta [encoding convertfrom utf-8 $meta]
+    if {[catch {dict size $meta}] || ![dict exists $meta source] || ![dict exists $meta header]
+        || ![dict exists $meta grid] || ![dict exists $meta count]} {
+        error "garbled, no header"
+    }
+
+    # Compare with the table it was made from
+    if {[dict get $meta source] ne $source} {
+        error "stale, the table has changed"
+    }
+    foreach key [dict keys $expect] {
+        if {![dict exists $meta header $key] || [dict get $meta header $key] ne [dict get $expect $key]} {
+            error "made for another $key"
+        }
+    }
+
+    # Check the packed rows against the grid
+    set count [dict get $meta count]
+    if {[catch {
+        set size 1
+        foreach axis {l w vsb vds vgs} {
+            set size [expr {$size * [llength [dict get $meta grid $axis]]}]
+        }
+    }] || ![string is entier -strict $count] || $count != $size} {
+        error "garbled, the row count does not fit the grid"
+    }
+    if {[string length $payload] != $count * [llength $columns] * 8} {
+        error "garbled, [string length $payload] bytes of rows for $count rows"
+    }
+    return [dict create path [file rootname $cache].tsv serial [incr serial] header [dict get $meta header] \
+        grid [dict get $meta grid] count $count payload $payload]
 }
 
 # Return one VGS sweep as a list of rows {vgs id gm gds gmb cgg cgs cgd cdd vth}, by axis indices
 proc ::bbs::tables::curve {table il iw ivsb ivds} {
     variable curves
+    variable columns
     set key [dict get $table serial],$il,$iw,$ivsb,$ivds
     if {[info exists curves($key)]} {
         return $curves($key)
@@ -285,10 +400,11 @@ proc ::bbs::tables::curve {table il iw ivsb ivds} {
     set nvgs [llength [dict get $grid vgs]]
     set block [expr {(($il * [llength [dict get $grid w]] + $iw) * [llength [dict get $grid vsb]] + $ivsb) \
         * [llength [dict get $grid vds]] + $ivds}]
-    set start [expr {$block * $nvgs}]
+    set width [llength $columns]
+    binary scan [dict get $table payload] @[expr {$block * $nvgs * $width * 8}]q[expr {$nvgs * $width}] values
     set curve {}
-    foreach line [lrange [dict get $table rows] $start [expr {$start + $nvgs - 1}]] {
-        lappend curve [lrange [split $line \t] 4 end]
+    for {set start 4} {$start < [llength $values]} {incr start $width} {
+        lappend curve [lrange $values $start [expr {$start + $width - 5}]]
     }
     set curves($key) $curve
     return $curve

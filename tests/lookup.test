@@ -131,6 +131,9 @@ foreach file [glob -directory [file join $root lib] *.tcl] {
     file copy -force $file [file join $copy lib]
 }
 file copy -force $small [file join $copy build tables tt nfet_01v8_lvt.tsv]
+file mkdir [file join $copy signoff] [file join $copy spec]
+file copy -force [file join $root signoff chanfilt.limits.toml] [file join $copy signoff]
+file copy -force [file join $root spec study_corners.toml] [file join $copy spec]
 
 test lookup-command {bbs lookup prints its six figures} -body {
     set output [exec [info nameofexecutable] [file join $copy bin bbs] lookup nfet_01v8_lvt \
@@ -161,6 +164,12 @@ foreach {name arguments message} {
     not-number {nfet_01v8_lvt --corner tt --l 0.5u --vds 0.3 --vsb 0 --vgs 0.5} {bbs lookup: --l needs a number, not '0.5u'}
     no-table {nfet_01v8_lvt --corner ss_cold --l 0.5 --vds 0.3 --vsb 0 --vgs 0.5} {bbs lookup: no table for nfet_01v8_lvt at corner ss_cold (*), run 'tclsh bin/bbs tables --corner ss_cold' first}
     outside {nfet_01v8_lvt --corner tt --l 0.5 --w 2 --vds 0.7 --vsb 0 --vgs 0.5} {bbs lookup: nfet_01v8_lvt tt: vds = 0.7 V is outside the table (0.1 V to 0.6 V)}
+    wrong-kit-corner {nfet_01v8_lvt --corner nokit --l 0.5 --vds 0.3 --vsb 0 --vgs 0.5} {bbs lookup: corner 'nokit' is not in signoff/chanfilt.limits.toml, whose corners are tt, ss_cold, ss_hot, ff_cold, ff_hot}
+    study-corner {nfet_01v8_lvt --corner tt_85c --l 0.5 --vds 0.3 --vsb 0 --vgs 0.5} {bbs lookup: corner 'tt_85c' is not in signoff/chanfilt.limits.toml, whose corners are tt, ss_cold, ss_hot, ff_cold, ff_hot}
+    study-no-table {nfet_01v8_lvt --corner tt_85c --limits spec/study_corners.toml --l 0.5 --vds 0.3 --vsb 0 --vgs 0.5} {bbs lookup: no table for nfet_01v8_lvt at corner tt_85c, run 'tclsh bin/bbs tables --limits spec/study_corners.toml --corner tt_85c --device nfet_01v8_lvt' first}
+    study-not-corner {nfet_01v8_lvt --corner ss_cold --limits spec/study_corners.toml --l 0.5 --vds 0.3 --vsb 0 --vgs 0.5} {bbs lookup: corner 'ss_cold' is not in spec/study_corners.toml, whose corners are tt_m30c, tt_0c, tt_55c, tt_85c}
+    no-limits {nfet_01v8_lvt --corner tt --limits spec/nokit.toml --l 0.5 --vds 0.3 --vsb 0 --vgs 0.5} {bbs lookup: limits file */spec/nokit.toml: cannot read}
+    limits-no-value {nfet_01v8_lvt --corner tt --l 0.5 --vds 0.3 --vsb 0 --vgs 0.5 --limits} {bbs lookup: --limits needs a value}
 } {
     test lookup-command-$name "bbs lookup $name exits 1" -body {
         lassign [command $copy {*}$arguments] status output
@@ -196,7 +205,7 @@ foreach device [dict keys $points] {
         set start [clock milliseconds]
         set table [bbs::tables::load $root $device tt]
         set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-        puts "$device: [llength [dict get $table rows]] rows read in $seconds s"
+        puts "$device: [dict get $table count] rows read in $seconds s"
         set result [bbs::lookup::point $table {*}[dict get $points $device]]
         dict set real $device $result
         puts "$device: lookup at [dict get $points $device] gives vgs [format %.5f [dict get $result vgs]] V"

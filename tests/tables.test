@@ -51,7 +51,7 @@ proc set_key {lines key value} {
 test tables-read {the small table reads with its header and grid} -body {
     set table [bbs::tables::read $small {device nfet_01v8_lvt corner tt kit sky130A}]
     set grid [dict get $table grid]
-    list [dict get $table header device] [dict get $table header rows] [llength [dict get $table rows]] \
+    list [dict get $table header device] [dict get $table header rows] [dict get $table count] \
         [dict get $grid l] [dict get $grid w] [dict get $grid vds] [llength [dict get $grid vgs]]
 } -result {nfet_01v8_lvt 264 264 {0.5 2.0} {2.0 5.0} {0.1 0.3 0.6} 11}
 
@@ -74,7 +74,7 @@ test tables-spelling {grid fields spelt unlike the header still read} -body {
             set lines [set_field $lines $row 0 [format %.2f [lindex [split [lindex $lines [expr {$firstRow + $row}]] \t] 0]]]
         }
     }]
-    llength [dict get [bbs::tables::read $path] rows]
+    dict get [bbs::tables::read $path] count
 } -result 264
 
 # Missing and truncated files
@@ -215,5 +215,152 @@ test tables-source-again {sourcing the parser again keeps its caches} -body {
     list [expr {[dict get $before serial] == [dict get $after serial]}] \
         [expr {[dict get $other serial] > [dict get $before serial]}]
 } -result {1 1}
+
+# Parsed form kept beside the table
+
+# Load the small table into a fresh build folder, as a new process would
+proc fresh_load {name {edit {}}} {
+    global scratch small
+    set top [file join $scratch $name]
+    set folder [file join $top build tables tt]
+    file delete -force $top
+    file mkdir $folder
+    file copy -force $small [file join $folder nfet_01v8_lvt.tsv]
+    bbs::tables::load $top nfet_01v8_lvt tt
+    array unset ::bbs::tables::loaded
+    return $folder
+}
+
+# Rewrite a file after a script edits its bytes in the variable bytes
+proc edit_bytes {path script} {
+    set fh [open $path rb]
+    set bytes [read $fh]
+    close $fh
+    eval $script
+    set fh [open $path wb]
+    puts -nonewline $fh $bytes
+    close $fh
+}
+
+proc refusal {folder} {
+    set table [file join $folder nfet_01v8_lvt.tsv]
+    catch {bbs::tables::cached [file join $folder nfet_01v8_lvt.cache] [bbs::tables::fingerprint $table] \
+        {device nfet_01v8_lvt corner tt kit sky130A}} message
+    return $message
+}
+
+test tables-cache-written {loading a table writes its parsed form, which reads back the same rows} -body {
+    set folder [fresh_load written]
+    set parsed [bbs::tables::read [file join $folder nfet_01v8_lvt.tsv]]
+    set cached [bbs::tables::load [file dirname [file dirname [file dirname $folder]]] nfet_01v8_lvt tt]
+    puts "cache of the small table: [file size [file join $folder nfet_01v8_lvt.cache]] bytes"
+    list [expr {[dict get $parsed payload] eq [dict get $cached payload]}] \
+        [expr {[dict get $parsed header] eq [dict get $cached header]}] \
+        [expr {[dict get $parsed grid] eq [dict get $cached grid]}] [dict get $cached count] \
+        [expr {[bbs::tables::curve $parsed 1 1 1 2] eq [bbs::tables::curve $cached 1 1 1 2]}]
+} -result {1 1 1 264 1}
+
+test tables-cache-accepted {a cache that matches its table is taken} -body {
+    refusal [fresh_load accepted]
+} -match glob -result {path *nfet_01v8_lvt.tsv serial *}
+
+test tables-cache-stale {a cache is refused once its table changes, even at the same size} -body {
+    set folder [fresh_load stale]
+    set table [file join $folder nfet_01v8_lvt.tsv]
+    set size [file size $table]
+    edit_bytes $table {
+        set at [string first "\n0.5\t2\t0\t0.1\t0.7\t" $bytes]
+        set at [expr {[string first \t $bytes [expr {$at + 18}]] + 1}]
+        set digit [string index $bytes $at]
+        set bytes [string replace $bytes $at $at [expr {$digit == 9 ? 1 : $digit + 1}]]
+    }
+    list [expr {[file size $table] == $size}] [refusal $folder]
+} -result {1 {stale, the table has changed}}
+
+test tables-cache-stale-reload {load reads a changed table again and writes a new cache} -body {
+    set folder [fresh_load reload]
+    set table [file join $folder nfet_01v8_lvt.tsv]
+    set before [lindex [bbs::tables::curve [bbs::tables::read $table] 0 0 0 0] 2 1]
+    edit_bytes $table {
+        set bytes [string map [list "\n0.5\t2\t0\t0.1\t0.2\t" "\n0.5\t2\t0\t0.1\t0.2\t9"] $bytes]
+    }
+    set top [file dirname [file dirname [file dirname $folder]]]
+    set reloaded [bbs::tables::load $top nfet_01v8_lvt tt]
+    set after [lindex [bbs::tables::curve $reloaded 0 0 0 0] 2 1]
+    set new [lindex [bbs::tables::curve [bbs::tables::read $table] 0 0 0 0] 2 1]
+    list [expr {$after == $new}] [expr {$after != $before}] [string match "path *" [refusal $folder]]
+} -result {1 1 1}
+
+test tables-cache-truncated {a cut cache is refused} -body {
+    set folder [fresh_load truncated]
+    edit_bytes [file join $folder nfet_01v8_lvt.cache] {set bytes [string range $bytes 0 end-100]}
+    refusal $folder
+} -match glob -result {truncated, * of * bytes}
+
+test tables-cache-header-cut {a cache cut inside its header is refused} -body {
+    set folder [fresh_load header_cut]
+    edit_bytes [file join $folder nfet_01v8_lvt.cache] {set bytes [string range $bytes 0 60]}
+    refusal $folder
+} -match glob -result {truncated, * of * bytes}
+
+test tables-cache-garbled {a cache with one byte changed is refused} -body {
+    set folder [fresh_load garbled]
+    edit_bytes [file join $folder nfet_01v8_lvt.cache] {
+        set at [expr {[string length $bytes] - 500}]
+        set bytes [string replace $bytes $at $at [binary format c [expr {([scan [string index $bytes $at] %c] + 1) % 256}]]]
+    }
+    refusal $folder
+} -result {garbled, checksum differs}
+
+test tables-cache-longer {a cache with bytes after its end is refused} -body {
+    set folder [fresh_load longer]
+    edit_bytes [file join $folder nfet_01v8_lvt.cache] {append bytes "0000"}
+    refusal $folder
+} -result {garbled, 4 bytes after the end}
+
+test tables-cache-not-cache {a file that is not a cache is refused} -body {
+    set folder [fresh_load not_cache]
+    file copy -force $small [file join $folder nfet_01v8_lvt.cache]
+    refusal $folder
+} -result {not a table cache}
+
+test tables-cache-empty {an empty cache file is refused} -body {
+    set folder [fresh_load empty_cache]
+    close [open [file join $folder nfet_01v8_lvt.cache] w]
+    refusal $folder
+} -result {not a table cache}
+
+test tables-cache-other-device {a cache copied with its table under another device's name is refused} -body {
+    set folder [fresh_load other_device]
+    file copy -force [file join $folder nfet_01v8_lvt.tsv] [file join $folder pfet_01v8_lvt.tsv]
+    file copy -force [file join $folder nfet_01v8_lvt.cache] [file join $folder pfet_01v8_lvt.cache]
+    set table [file join $folder pfet_01v8_lvt.tsv]
+    catch {bbs::tables::cached [file join $folder pfet_01v8_lvt.cache] [bbs::tables::fingerprint $table] \
+        {device pfet_01v8_lvt corner tt kit sky130A}} message
+    set top [file dirname [file dirname [file dirname $folder]]]
+    list $message [catch {bbs::tables::load $top pfet_01v8_lvt tt} loaded] [string match {*device is 'nfet_01v8_lvt', 'pfet_01v8_lvt' expected} $loaded]
+} -result {{made for another device} 1 1}
+
+test tables-cache-refused-note {load says when it refuses a cache, and reads the table} -body {
+    set folder [fresh_load note]
+    edit_bytes [file join $folder nfet_01v8_lvt.cache] {set bytes [string range $bytes 0 end-8]}
+    set top [file dirname [file dirname [file dirname $folder]]]
+    set script [file join $scratch note.tcl]
+    set fh [open $script w]
+    puts $fh [list source [file join $::root lib tables.tcl]]
+    puts $fh "puts \[dict get \[bbs::tables::load [list $top] nfet_01v8_lvt tt\] count\]"
+    close $fh
+    set output [exec [info nameofexecutable] $script 2>@1]
+    puts "load in a new process:\n$output"
+    list [string match "tables: nfet_01v8_lvt.cache refused (truncated, *), reading nfet_01v8_lvt.tsv\n264" $output] \
+        [string match "path *" [refusal $folder]]
+} -result {1 1}
+
+test tables-cache-missing-table {a cache without its table does not stand in for it} -body {
+    set folder [fresh_load no_table]
+    file delete [file join $folder nfet_01v8_lvt.tsv]
+    set top [file dirname [file dirname [file dirname $folder]]]
+    bbs::tables::load $top nfet_01v8_lvt tt
+} -returnCodes error -match glob -result {no table for nfet_01v8_lvt at corner tt *}
 
 cleanupTests

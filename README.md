@@ -50,16 +50,17 @@ tclsh bin/bbs lookup nfet_01v8_lvt --corner tt --l 0.5 --w 4 --vds 0.26 --vsb 0.
 | Target | What it does |
 |---|---|
 | `all` | the default: every step below in order |
-| `tables` | `bbs tables`: gm/ID, gain and fT tables of every device at every corner in `build/tables/CORNER/DEVICE.tsv`; finished tables are kept |
+| `tables` | `bbs tables`: gm/ID, gain and fT tables of every device at every corner in `build/tables/CORNER/DEVICE.tsv`, each with its parsed form beside it (`DEVICE.cache`); finished tables are kept |
 | `size` | `bbs size --cell ota`: the OTA sized from the tables, in `build/size/ota.tsv` |
 | `prototype` | `bbs prototype`: prints the zeros, poles, ladder elements and window figures of the prototype in `spec/prototype.tsv` |
 | `study-tables` | tables of the input pair device at tt from -30 C to 85 C, which only the drift part of the study reads |
-| `study` | `bbs study`: every part of the filter study (about 40 s); `bbs study --write` records the chosen prototype, and `bbs study PART` runs one part |
+| `study` | `bbs study`: every part of the filter study (about 10 s once the tables are built); `bbs study --write` records the chosen prototype, and `bbs study PART` runs one part |
 | `design` | `bbs netlist`: writes `build/xschem/ota.sch` and `ota.sym` from `spec/ota_hand.tsv` |
 | `views` | copies those schematics into `xschem/`, the committed views |
 | `netlist` | xschem writes `build/netlist/ota.spice`, the schematic that LVS compares |
 | `layout` | Magic draws the leaf cells, tiles the OTA into `build/gds/ota.gds` and writes `build/gds/capunit.gds` |
 | `signoff` | `signoff run signoff/chanfilt.toml` |
+| `unit` | the own tests, `tclsh tests/all.tcl`: one process a test file, as many at once as `nproc` gives (`--jobs N` to change it), each file's time printed, then the listed misses of `tests/misses.txt` and the line `N passed, N failed` |
 | `test` | tables, netlist, layout, own tests, then the whole sign-off run, and last the pending list |
 | `pending` | prints `signoff/pending` |
 
