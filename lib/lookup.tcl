@@ -295,8 +295,7 @@ proc ::bbs::lookup::main {root arguments} {
             if {![regexp {^[A-Za-z0-9_]+$} $value]} {
                 error "bad corner name '$value'"
             }
-        } elseif {$option eq "--limits"} {
-        } elseif {![string is double -strict $value]} {
+        } elseif {$option ne "--limits" && ![string is double -strict $value]} {
             error "$option needs a number, not '$value'"
         }
         dict set values $option $value

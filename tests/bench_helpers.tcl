@@ -95,8 +95,8 @@ proc simulate {deck folder} {
     return $text
 }
 
-# Run a bench's post in a folder and return its figures as a dict
-proc figures {bench folder {home {}}} {
+# Run a bench's post in a folder and return what it prints
+proc post_output {bench folder {home {}}} {
     if {$home eq ""} {
         set home $::root
     }
@@ -107,6 +107,11 @@ proc figures {bench folder {home {}}} {
     if {$status} {
         error "post failed: $output"
     }
+    return $output
+}
+
+# Take the name = value lines of a post's output as a dict
+proc printed {output} {
     set result {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
@@ -114,6 +119,11 @@ proc figures {bench folder {home {}}} {
         }
     }
     return $result
+}
+
+# Run a bench's post in a folder and return its figures as a dict
+proc figures {bench folder {home {}}} {
+    return [printed [post_output $bench $folder $home]]
 }
 
 # Parameters of the behavioural stand-in
@@ -260,15 +270,10 @@ proc break_bench {folder netlist arguments} {
 
 # Run the offset post, keeping the signed offsets that it prints for each bias
 proc offset_figures {folder} {
-    set status [catch {exec [info nameofexecutable] $::post offset $folder 2>@1} output]
-    if {$status} {
-        error "post failed: $output"
-    }
-    set result {}
+    set output [post_output offset $folder]
+    set result [printed $output]
     foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set result $name $value
-        } elseif {[regexp {^bias (\w+): common-mode offset (\S+) mV, differential offset (\S+) mV$} $line -> bias common differential]} {
+        if {[regexp {^bias (\w+): common-mode offset (\S+) mV, differential offset (\S+) mV$} $line -> bias common differential]} {
             dict set result cm_$bias $common
             dict set result dm_$bias $differential
         }
