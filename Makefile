@@ -10,10 +10,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 export PDK_ROOT
 export OMP_NUM_THREADS := 1
 
-CELLS := ota capunit
+SCHEMATICS := ota capunit ladder
+LAYOUTS := ota capunit
 TIME := scripts/stage
 
-.PHONY: all tables size design views netlist layout signoff test unit pending clean prototype study study-tables
+.PHONY: all tables size design views netlist netlist-only layout signoff test unit pending clean prototype study study-tables
 
 all: tables size design netlist layout signoff
 
@@ -37,18 +38,26 @@ study-tables:
 study: tables study-tables
 	@$(TIME) study $(TCLSH) bin/bbs study
 
-design:
+# Map the prototype onto OTA units and MIM capacitors, write the schematics, and check the map against the passive ladder
+design: tables
+	@$(TIME) map $(TCLSH) bin/bbs map
 	@$(TIME) design $(TCLSH) bin/bbs netlist --out build/xschem
+	@$(MAKE) --no-print-directory netlist-only
+	@$(TIME) "ladder check" $(TCLSH) benches/ladder_ideal.tcl build/netlist/ladder.spice build/map/ladder.tsv
 
 # Copy the schematics just written into the committed views
 views: design
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 
 netlist: design
+
+# Netlist every schematic, each with its own folder on the symbol path so the ladder finds ota.sym
+netlist-only:
 	@mkdir -p build/netlist $(HOME)/.xschem
-	@for cell in $(CELLS); do \
+	@for cell in $(SCHEMATICS); do \
 	  source=build/xschem/$$cell.sch; test -f $$source || source=xschem/$$cell.sch; \
-	  $(TIME) "netlist $$cell" xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  $(TIME) "netlist $$cell" xschem -n -s -q -x \
+	    --tcl "set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/$$(dirname $$source)" \
 	    --rcfile $(XSCHEMRC) -o build/netlist -N $$cell.spice $$source || exit 1; \
 	  test -s build/netlist/$$cell.spice || { echo "netlist: xschem wrote no build/netlist/$$cell.spice"; exit 1; }; \
 	done
@@ -61,7 +70,7 @@ layout:
 	  if [ $$status -ne 0 ]; then tail -20 build/layout.log; fi; exit $$status'
 	@$(TIME) "layout capunit" bash -c 'magic -dnull -noconsole -rcfile $(MAGICRC) layout/capunit.tcl < /dev/null > build/layout_capunit.log 2>&1; \
 	  status=$$?; grep -E "^capunit:" build/layout_capunit.log; exit $$status'
-	@for cell in $(CELLS); do test -s build/gds/$$cell.gds || { echo "layout: magic wrote no build/gds/$$cell.gds"; exit 1; }; done
+	@for cell in $(LAYOUTS); do test -s build/gds/$$cell.gds || { echo "layout: magic wrote no build/gds/$$cell.gds"; exit 1; }; done
 
 signoff: netlist layout
 	@$(TIME) signoff signoff run signoff/chanfilt.toml

@@ -10,12 +10,13 @@ Every integrator of the ladder uses one transconductor cell, the OTA, so the res
 |---|---|
 | OTA (`ota`) | hand-sized, schematic, layout, benches |
 | Leaf cells | unit nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, dummies and guard rings, signed off inside the OTA |
-| MIM unit (`capunit`) | a 10 um by 10 um sky130_fd_pr__cap_mim_m3_1, signed off on its own |
+| MIM unit (`capunit`) | a 20 um by 20 um sky130_fd_pr__cap_mim_m3_1, the unit of the filter's capacitor arrays, signed off on its own |
 | gm/ID tables (`bbs tables`, `bbs lookup`) | nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at every corner, checked against ngspice, described in the Device tables guide |
 | OTA sized from the tables (`bbs size`) | compared with the hand-sized OTA in the guide OTA sizing from the device tables; the signed-off OTA is still the hand-sized one |
 | Elliptic prototype and ladder (`bbs prototype`) | poles and zeros from Jacobi elliptic functions, ladder by zero shifting, checked against a published example and an ngspice run of the passive ladder |
 | Filter study (`bbs study`) | tuning window, integrator error with the OTA's measured figures, mismatch, DAC, planted fault, drift and dynamic range on the ideal gm-C ladder; the chosen prototype is in `spec/prototype.tsv` |
-| map step, bias and DAC cell, filter | not built yet, listed in `signoff/pending` |
+| gm-C map and ladder (`bbs map`, `ladder`) | 16 OTA units and the MIM capacitors of every node from the prototype and the tables, schematic and netlist, checked against the passive ladder with ideal transconductors; not drawn yet |
+| bias and DAC cell, filter | not built yet, listed in `signoff/pending` |
 
 The OTA is a fully differential telescopic cascode with an nfet_01v8_lvt input pair in weak inversion, gain-boosted cascodes and its own common-mode feedback. Its design, sizes and figures are in the OTA design guide, the choice of the prototype and its predicted rows in the Filter study, and the faults found in the plan and how each is covered in the Design review, all in `doc/`.
 
@@ -55,9 +56,9 @@ tclsh bin/bbs lookup nfet_01v8_lvt --corner tt --l 0.5 --w 4 --vds 0.26 --vsb 0.
 | `prototype` | `bbs prototype`: prints the zeros, poles, ladder elements and window figures of the prototype in `spec/prototype.tsv` |
 | `study-tables` | tables of the input pair device at tt from -30 C to 85 C, which only the drift part of the study reads |
 | `study` | `bbs study`: every part of the filter study (about 10 s once the tables are built); `bbs study --write` records the chosen prototype, and `bbs study PART` runs one part |
-| `design` | `bbs netlist`: writes `build/xschem/ota.sch` and `ota.sym` from `spec/ota_hand.tsv` |
+| `design` | `bbs map` writes the gm-C map `build/map/ladder.tsv`, `bbs netlist` writes `build/xschem/ota.sch`, `ota.sym`, `ladder.sch` and `ladder.sym`, xschem writes their netlists, and `benches/ladder_ideal.tcl` checks the ladder with ideal transconductors against the passive ladder to 0.05 dB |
 | `views` | copies those schematics into `xschem/`, the committed views |
-| `netlist` | xschem writes `build/netlist/ota.spice`, the schematic that LVS compares |
+| `netlist` | the same as `design`: xschem writes `build/netlist/ota.spice`, `capunit.spice` and `ladder.spice`, the schematics that LVS compares |
 | `layout` | Magic draws the leaf cells, tiles the OTA into `build/gds/ota.gds` and writes `build/gds/capunit.gds` |
 | `signoff` | `signoff run signoff/chanfilt.toml` |
 | `unit` | the own tests, `tclsh tests/all.tcl`: one process a test file, as many at once as `nproc` gives (`--jobs N` to change it), each file's time printed, then the listed misses of `tests/misses.txt` and the line `N passed, N failed` |
@@ -70,7 +71,7 @@ tclsh bin/bbs lookup nfet_01v8_lvt --corner tt --l 0.5 --w 4 --vds 0.26 --vsb 0.
 |---|---|
 | `bin/` | the `bbs` command |
 | `scripts/` | `stage`, which runs a flow stage and prints its time |
-| `lib/` | Tcl packages: corners, table sweep, table parser and lookup, worst-corner pick, OTA sizing, device table, schematic writer, layout plan, prototype, tuning window, gm-C ladder model, calibration search, DAC and the filter study |
+| `lib/` | Tcl packages: corners, table sweep, table parser and lookup, worst-corner pick, OTA sizing, device table, schematic writer, layout plan, prototype, tuning window, gm-C ladder model, gm-C map, calibration search, DAC and the filter study |
 | `spec/` | what the tool reads: OTA device tables and sizing targets, the chosen prototype, the DAC and reference mix, the OTA's measured figures for the study, and the study's corners |
 | `layout/` | Magic Tcl scripts for the leaf cells and the OTA |
 | `xschem/` | schematics and symbols written by `bbs netlist` |
@@ -80,4 +81,4 @@ tclsh bin/bbs lookup nfet_01v8_lvt --corner tt --l 0.5 --w 4 --vds 0.26 --vsb 0.
 | `study/` | scripts of study runs that the reports in `doc/` name |
 | `tests/` | tcltest suites, `tests/cases` (own inputs), `tests/fixtures` (files from elsewhere), `tests/faults` (patches) |
 
-Generated GDS, netlists and sign-off reports go to `build/`, which is never committed. The schematics in `xschem/` are committed, and sign-off checks that they equal the ones just written from the device table, so run `make views` after you change `spec/ota_hand.tsv`.
+Generated GDS, netlists and sign-off reports go to `build/`, which is never committed. The schematics in `xschem/` are committed, and sign-off checks that they equal the ones just written from the device table, so run `make views` after you change `spec/ota_hand.tsv`, `spec/prototype.tsv` or anything the map reads.

@@ -43,7 +43,7 @@ Every leaf cell is drawn once, as explicit geometry, the first time the plan ask
 | n-well ring | `ring_nwell_34p52x7p715` | an n+ tap ring in its own n-well, which extends 0.3 um past the ring | outer lower left corner |
 | MIM unit | `mim_10x10` | one `sky130_fd_pr__cap_mim_m3_1` of w by l um, bottom plate on metal 3 with a tab to the left, top plate on metal 4 | lower left corner of the capacitor |
 
-Every example is a cell drawn in run k5-spec in the OTA design guide's Runs table. The prefixes `nlvt`, `plvt` and `nvt` stand for `nfet_01v8_lvt`, `pfet_01v8_lvt` and `nfet_03v3_nvt`. Native units are drawn as `mvndiff` with the `nnfet` gate, so Magic writes the thick-oxide marker over the whole unit cell. The OTA places no MIM unit. `layout/capunit.tcl` places one 10 um by 10 um unit in the cell `capunit`, which is signed off on its own until the filter's capacitor arrays use it.
+Every example is a cell drawn in run k5-spec in the OTA design guide's Runs table. The prefixes `nlvt`, `plvt` and `nvt` stand for `nfet_01v8_lvt`, `pfet_01v8_lvt` and `nfet_03v3_nvt`. Native units are drawn as `mvndiff` with the `nnfet` gate, so Magic writes the thick-oxide marker over the whole unit cell. The OTA places no MIM unit. `layout/capunit.tcl` places one 20 um by 20 um unit in the cell `capunit`, the unit of the filter's capacitor arrays, which is signed off on its own until the arrays are drawn.
 
 ## Rows
 
