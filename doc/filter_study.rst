@@ -228,48 +228,153 @@ The rows stand up to more lag than the plan feared, because the calibration take
 Mismatch
 --------
 
-Each sample draws an error on every OTA unit's gm with sigma(gm)/gm of 0.396% (run s1-ota, 30 samples of the ota_gm bench), on the input OTA's two units together with 0.396%/sqrt(2), and on every capacitor with 0.02% for 1 pF scaled by one over the root of its capacitance. Seeds are 1 to N. The filter is calibrated after each draw (run s1-study).
+Every OTA unit's gm error has two parts. The first (s_ota) comes from the OTA's tail mirror MB0:MT, and is taken from the tables as sigma(gm)/gm = (gm/ID of MT) A_VT sqrt(2/(m W L)), the estimate of the OTA sizing guide, with MT of 15 fingers of 5 um x 12 um and A_VT of 5.456 mV um. MT is looked up on the 0.15 V tail drop at the gate voltage that the diode MB0 settles to at the OTA's bias. The second is the distribution mirror. Each OTA unit takes its current from its own pfet output, with a relative current sigma s_d drawn independently for every unit (the input OTA has two). gm follows the current to the power n = d ln gm / d ln I, which the study takes from the tables at each corner and bias with the tail through MB0:MT. The sigma of one unit is therefore sqrt(s_ota^2 + (n s_d)^2). Every capacitor draws 0.02% for 1 pF, scaled by one over the root of its capacitance.
+
+The bias of each code end is the DAC ratio at code 0 or code 31 times the reference mix of the corner and the nominal 6.8 uA. The calibration still picks its own code, so a code end means that the OTA's measured figures and its sigma are both taken at that end's bias (the ``end low`` or ``end high`` option of ``calibrate``). Each case is calibrated on seeds 1 to 30, and each binding row is judged by its worst margin over those samples. The present margin of a case is that worst margin with s_d = 0.
+
+You can run the part alone with ``tclsh bin/bbs study mismatch``. It takes 9.4 s, and the whole study 12.7 s (run s2-study).
+
+Table and bench
+~~~~~~~~~~~~~~~
+
+At tt and the nominal bias the table gives 0.422%, against 0.396% from 30 samples of the ota_gm bench on the extracted OTA (run s1-ota), a ratio of 1.064. The table figure is a sigma of the tail current, while the bench measures gm, whose relative change is n = 0.945 times that of the current at this point. The two agree to 0.6% once n is applied, well inside the sampling error of a sigma taken from 30 samples (about 13%). The study keeps the table figure without the factor n, which overstates the OTA term by 5% to 9%.
+
+The exponent with the tail mirror is 0.92 to 0.95. That is below the 0.96 of the pair alone at the hot corners, because MT on its 0.15 V drop copies a little less of the bias as the current rises.
+
+Distribution budget
+~~~~~~~~~~~~~~~~~~~
+
+The distribution sigma is allowed as far as every case keeps at least half of its present margin on atten_615 and atten_900. The calibration tone is judged only by staying inside 3 dB to 6 dB. Its margin is set by where the tone lands within half a code step of 4.5 dB, and with fixed seeds it shows no trend in s_d (run s2-study):
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Samples
-     - Worst atten_615 (dB)
-     - Worst atten_900 (dB)
-     - cal_tone (dB)
-   * - tt
-     - 10
-     - -0.330
-     - 80.56
-     - 3.36 to 5.52
-   * - tt
-     - 100
-     - -0.330
-     - 79.37
-     - 3.36 to 5.62
-   * - ss_cold
-     - 100
-     - -0.379
-     - 80.80
-     - 3.27 to 5.75
-   * - ss_hot
-     - 100
-     - -0.341
-     - 80.43
-     - 3.27 to 5.74
-   * - ff_cold
-     - 100
-     - -0.242
-     - 78.89
-     - 3.26 to 5.58
-   * - ff_hot
-     - 100
-     - -0.343
-     - 77.90
-     - 3.28 to 5.78
+   * - s_d
+     - Least share kept, atten_615
+     - Least share kept, atten_900
+     - Least cal_tone margin (dB)
+   * - 0%
+     - 1.00
+     - 1.00
+     - 0.156
+   * - 0.5%
+     - 0.90
+     - 0.80
+     - 0.184
+   * - 1.0%
+     - 0.69
+     - 0.63
+     - 0.185
+   * - 1.5%
+     - 0.58
+     - 0.47
+     - 0.118
+   * - 2.0%
+     - 0.61
+     - 0.26
+     - 0.136
 
-No sample fails a row, and none needed the full search. The calibration tone is the closest row, 0.22 dB inside the window at ff_hot. It is set by the gm step at the tone (about 2.4 dB per code), not by mismatch, since the tone lands within half a step of 4.5 dB.
+The worst margin of 30 fixed samples is not smooth in s_d either, because a sample's calibrated code can jump as its errors grow. The search therefore steps s_d up in 0.1% steps to the first failure and bisects only that step, to 0.01%. A plain bisection over 0% to 5% stepped over the failure and returned 1.43%.
+
+With the OTA term alone and with the allowed s_d of 1.29%, the worst margins are (run s2-study):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, end
+     - Bias (x 6.8 uA)
+     - gm/ID of MT
+     - s_ota
+     - n
+     - Present margins, atten_615 / atten_900 / cal_tone (dB)
+     - Margins at 1.29% (dB)
+     - Share kept, atten_615 / atten_900
+   * - tt, low
+     - 0.800
+     - 17.43
+     - 0.448%
+     - 0.951
+     - 0.949 / 14.12 / 0.314
+     - 0.870 / 9.78 / 0.224
+     - 0.92 / 0.69
+   * - tt, high
+     - 1.196
+     - 15.50
+     - 0.399%
+     - 0.938
+     - 0.680 / 14.10 / 0.299
+     - 0.574 / 9.13 / 0.379
+     - 0.84 / 0.65
+   * - ss_cold, low
+     - 0.658
+     - 21.04
+     - 0.541%
+     - 0.940
+     - 0.916 / 14.27 / 0.308
+     - 0.813 / 8.89 / 0.245
+     - 0.89 / 0.62
+   * - ss_cold, high
+     - 0.983
+     - 19.13
+     - 0.492%
+     - 0.937
+     - 0.774 / 15.14 / 0.306
+     - 0.555 / 8.83 / 0.350
+     - 0.72 / 0.58
+   * - ss_hot, low
+     - 0.900
+     - 14.93
+     - 0.384%
+     - 0.950
+     - 1.248 / 13.56 / 0.229
+     - 1.089 / 8.21 / 0.228
+     - 0.87 / 0.61
+   * - ss_hot, high
+     - 1.344
+     - 13.01
+     - 0.335%
+     - 0.933
+     - 0.848 / 16.25 / 0.271
+     - 0.734 / 9.73 / 0.254
+     - 0.87 / 0.60
+   * - ff_cold, low
+     - 0.695
+     - 20.93
+     - 0.538%
+     - 0.940
+     - 0.690 / 12.65 / 0.252
+     - 0.470 / 6.49 / 0.150
+     - 0.68 / 0.51
+   * - ff_cold, high
+     - 1.039
+     - 18.94
+     - 0.487%
+     - 0.938
+     - 0.463 / 12.73 / 0.225
+     - 0.349 / 6.51 / 0.281
+     - 0.75 / 0.51
+   * - ff_hot, low
+     - 0.952
+     - 14.80
+     - 0.381%
+     - 0.943
+     - 1.055 / 13.05 / 0.156
+     - 0.770 / 6.55 / 0.204
+     - 0.73 / 0.50
+   * - ff_hot, high
+     - 1.423
+     - 12.85
+     - 0.330%
+     - 0.922
+     - 0.647 / 13.43 / 0.201
+     - 0.524 / 6.78 / 0.240
+     - 0.81 / 0.51
+
+The OTA term is largest at the cold corners and code 0 (0.54%, MT at gm/ID 21), as expected. The distribution mirror may add 1.29% of current sigma per output. atten_900 binds it in every case, and it fails first at ff_hot at the low end (6.52 dB against 13.05 dB present at 1.294%), with both ff_cold ends and ff_hot at the high end within 0.01 of half. At the allowed s_d the distribution term (about 1.2% of gm) outweighs the OTA term, which then does not decide the binding corner. The fast corners start with the least atten_900 margin (12.65 dB to 13.43 dB) and lose the most of it. No sample fails a row at 1.29%.
+
+The allowed figure depends on the draws. The worst atten_900 draw of every case lies within seeds 1 to 30, so with 100 samples a case the part finds the same 1.29% and the same binding case in 28.4 s. With 20 samples it finds 1.56%, because that draw is left out. The part therefore uses 30 samples, the count of the OTA and DAC mismatch benches.
+
+The predicted rows below draw with the OTA term at the bias of each corner's calibrated code, without the distribution term.
 
 DAC and capacitor spread
 ------------------------

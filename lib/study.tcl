@@ -27,6 +27,9 @@ namespace eval ::bbs::study {
 
     # Capacitor ratio mismatch of a 1 pF MIM pair, scaled by one over the root of the capacitance
     variable cap_sigma_1pf 0.0002
+
+    # Mismatch samples of each corner and code end
+    variable mismatch_samples 30
 }
 
 proc ::bbs::study::say {text} {
@@ -500,35 +503,265 @@ proc ::bbs::study::part_integrator {setup} {
     }
 }
 
-# Part: mismatch samples at every corner, worst of each row
-proc ::bbs::study::part_mismatch {setup} {
-    set sigma [expr {[measured_value $setup sigma_gm_pct] / 100.0}]
-    say [format "== mismatch: sigma(gm)/gm %.3f%% from the OTA bench, capacitors %.3f%% for 1 pF" \
-        [expr {100 * $sigma}] [expr {100 * $::bbs::study::cap_sigma_1pf}]]
-    say [format "%-10s %7s %8s %8s %8s %8s %6s %6s" corner samples max615 min900 min_cal max_cal fails full]
-    foreach count {10 100} {
-        foreach corner [corner_names $setup] {
-            set a615 -1e9
-            set a900 1e9
-            set cal_low 1e9
-            set cal_high -1e9
-            set fails 0
-            set full 0
-            for {set seed 1} {$seed <= $count} {incr seed} {
-                set rows [calibrate $setup $corner errors [sample_errors $setup $seed $sigma]]
-                set a615 [expr {max($a615, [dict get $rows atten_615])}]
-                set a900 [expr {min($a900, [dict get $rows atten_900])}]
-                set cal_low [expr {min($cal_low, [dict get $rows cal_db])}]
-                set cal_high [expr {max($cal_high, [dict get $rows cal_db])}]
-                incr full [dict get $rows full_search]
-                set margins [margins $rows]
-                if {[dict get $margins atten_615] < 0 || [dict get $margins atten_900] < 0 || [dict get $margins cal_tone] < 0} {
-                    incr fails
-                }
+# Threshold mismatch (V um) of the tail device, from the OTA sizing targets
+proc ::bbs::study::tail_avt {setup} {
+    if {[dict exists $setup avt_v_um]} {
+        return [dict get $setup avt_v_um]
+    }
+    set key avt_[dict get $setup dac pair_model]_mv_um
+    set path [file join [dict get $setup root] spec ota_size.tsv]
+    foreach {lineno name value} [::bbs::files::pairs $path "OTA sizing targets"] {
+        if {$name eq $key} {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "OTA sizing targets $path:$lineno: $key is '$value', not a positive number"
             }
-            say [format "%-10s %7d %8.3f %8.2f %8.3f %8.3f %6d %6d" $corner $count $a615 $a900 $cal_low $cal_high $fails $full]
+            return [expr {$value * 1e-3}]
         }
     }
+    error "OTA sizing targets $path: no $key"
+}
+
+# MT at a bias current (A): the diode MB0 settled on its own drain, then MT at its gate voltage and the tail drop
+proc ::bbs::study::tail_point {table dac current} {
+    set options [list -l [dict get $dac tail_l_um] -w [dict get $dac tail_w_um] -vsb 0]
+    set density [expr {$current / ([dict get $dac tail_m] * [dict get $dac tail_w_um])}]
+    set vgs 0.5
+    for {set pass 0} {$pass < 5} {incr pass} {
+        set vgs [dict get [::bbs::lookup::point $table {*}$options -vds $vgs -id_w $density] vgs]
+    }
+    ::bbs::lookup::point $table {*}$options -vds [dict get $dac tail_vds_v] -vgs $vgs
+}
+
+proc ::bbs::study::tail_table {setup corner} {
+    ::bbs::tables::load [dict get $setup root] [dict get $setup dac pair_model] $corner
+}
+
+# Own sigma(gm)/gm of one OTA unit at a bias over the nominal, from the tail mirror: (gm/ID of MT) AVT sqrt(2 / (m W L))
+proc ::bbs::study::ota_sigma {setup corner ratio} {
+    set dac [dict get $setup dac]
+    set point [tail_point [tail_table $setup $corner] $dac [expr {$ratio * [dict get $dac nominal_ua] * 1e-6}]]
+    set area [expr {[dict get $dac tail_m] * [dict get $dac tail_w_um] * [dict get $dac tail_l_um]}]
+    dict create vgs [dict get $point vgs] gm_id [dict get $point gm_id] \
+        sigma [expr {[dict get $point gm_id] * [tail_avt $setup] * sqrt(2.0 / $area)}]
+}
+
+# gm (S) of one OTA unit at a bias current (A), the tail through MB0:MT and each pair device at half of it
+proc ::bbs::study::unit_gm {table dac current} {
+    set tail [tail_point $table $dac $current]
+    set fingers [dict get $dac pair_m]
+    set width [dict get $dac pair_w_um]
+    set each [expr {[dict get $tail id_w] * [dict get $dac tail_m] * [dict get $dac tail_w_um] / 2.0}]
+    set point [::bbs::lookup::point $table -l [dict get $dac pair_l_um] -w $width -vds [dict get $dac pair_vds_v] \
+        -vsb [dict get $dac pair_vsb_v] -id_w [expr {$each / ($fingers * $width)}]]
+    expr {$fingers * [dict get $point gm] / 2.0}
+}
+
+# Exponent n = d ln gm / d ln I of one OTA unit at a bias over the nominal, by a central difference of 2% each way
+proc ::bbs::study::gm_exponent {setup corner ratio} {
+    set dac [dict get $setup dac]
+    set table [tail_table $setup $corner]
+    set current [expr {$ratio * [dict get $dac nominal_ua] * 1e-6}]
+    set step 0.02
+    set above [unit_gm $table $dac [expr {$current * exp($step)}]]
+    set below [unit_gm $table $dac [expr {$current * exp(-$step)}]]
+    expr {log($above / $below) / (2.0 * $step)}
+}
+
+# Bias over the nominal at one end of the code range
+proc ::bbs::study::end_ratio {setup corner end} {
+    lindex [dict get $setup current $corner] [expr {$end eq "high" ? 31 : 0}]
+}
+
+# Per-unit gm sigma with a distribution mirror term: gm follows the current to the power n
+proc ::bbs::study::unit_sigma {own exponent distribution} {
+    expr {hypot($own, $exponent * $distribution)}
+}
+
+# Least margin of each binding row over a list of margin dicts
+proc ::bbs::study::least_margins {samples {names {atten_615 atten_900 cal_tone}}} {
+    if {![llength $samples]} {
+        error "no samples to take the least margins of"
+    }
+    set result [dict create]
+    foreach name $names {
+        set values {}
+        set index 0
+        foreach margins $samples {
+            lappend values [incr index] [dict get $margins $name]
+        }
+        dict set result $name [lindex [::bbs::pick::worst $values least] 1]
+    }
+    return $result
+}
+
+# Worst margins of the binding rows over seeds 1 to count, calibrated with the OTA figures of one code end
+proc ::bbs::study::sample_margins {setup corner end sigma count} {
+    set samples {}
+    for {set seed 1} {$seed <= $count} {incr seed} {
+        set rows [calibrate $setup $corner end $end errors [sample_errors $setup $seed $sigma]]
+        lappend samples [margins $rows]
+    }
+    least_margins $samples
+}
+
+# Whether the margins now keep the share of the present margins asked for by each row
+# A row given share 0 is judged only against its limit. A row without present margin never holds.
+proc ::bbs::study::keeps_share {present now shares} {
+    dict for {name share} $shares {
+        set before [dict get $present $name]
+        set after [dict get $now $name]
+        if {$before <= 0 || $after < $share * $before} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Largest value from low to high that passes test, with every value below it passing: {passing failing}
+# Steps up from low until the test fails, then bisects that step to the tolerance. A fixed-seed margin is not
+# smooth in the sigma, because the calibrated code of a sample can jump, so a plain bisection could step over
+# an early failure. test is a command prefix called with a value, and must pass at low. failing is empty when
+# nothing up to high fails.
+proc ::bbs::study::largest_passing {test low high step tolerance} {
+    if {![{*}$test $low]} {
+        error "the test fails already at the low end ($low)"
+    }
+
+    # Step up to the first failure
+    set failing ""
+    for {set index 1} {$low + $index * $step <= $high + 1e-12} {incr index} {
+        set value [expr {$low + $index * $step}]
+        if {![{*}$test $value]} {
+            set failing $value
+            break
+        }
+        set passing $value
+    }
+    if {$failing eq ""} {
+        return [list [expr {$index > 1 ? $passing : $low}] {}]
+    }
+    set passing [expr {$failing - $step}]
+
+    # Bisect the failing step
+    while {$failing - $passing > $tolerance} {
+        set middle [expr {($passing + $failing) / 2.0}]
+        if {[{*}$test $middle]} {
+            set passing $middle
+        } else {
+            set failing $middle
+        }
+    }
+    list $passing $failing
+}
+
+# Worst margins of one case, {corner end}, with a distribution sigma
+proc ::bbs::study::case_margins {setup key case count distribution} {
+    lassign $key corner end
+    set sigma [unit_sigma [dict get $case own] [dict get $case exponent] $distribution]
+    sample_margins $setup $corner $end $sigma $count
+}
+
+# One test of the search: every case keeps its share at a distribution sigma
+proc ::bbs::study::distribution_holds {setup cases count shares distribution} {
+    dict for {key case} $cases {
+        if {![keeps_share [dict get $case present] [case_margins $setup $key $case $count $distribution] $shares]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Table sigma at tt and the nominal bias against the bench's: {table bench ratio}
+proc ::bbs::study::bench_check {setup} {
+    set bench [expr {[measured_value $setup sigma_gm_pct] / 100.0}]
+    set table [dict get [ota_sigma $setup tt 1.0] sigma]
+    list $table $bench [expr {$table / $bench}]
+}
+
+# Part: mismatch at every corner and both code ends, and the distribution mirror term that keeps half of each margin
+proc ::bbs::study::part_mismatch {setup} {
+    variable mismatch_samples
+    variable cap_sigma_1pf
+    set count $mismatch_samples
+    set started [clock milliseconds]
+
+    lassign [bench_check $setup] table bench ratio
+    say [format "== mismatch: OTA sigma(gm)/gm from MB0:MT in the tables, %d samples a case, capacitors %.3f%% for 1 pF" \
+        $count [expr {100 * $cap_sigma_1pf}]]
+    say [format "tt, nominal bias: table %.3f%%, bench %.3f%% (%d samples), table over bench %.3f" [expr {100 * $table}] \
+        [expr {100 * $bench}] [expr {int([measured_value $setup sigma_gm_samples])}] $ratio]
+    if {abs($ratio - 1.0) > 0.15} {
+        say "warning: the table and bench figures differ by more than 15%"
+    }
+
+    # Take the present margins with the OTA's own sigma alone
+    set cases [dict create]
+    foreach corner [corner_names $setup] {
+        foreach end {low high} {
+            set ratio [end_ratio $setup $corner $end]
+            set own [ota_sigma $setup $corner $ratio]
+            set case [dict create ratio $ratio gm_id [dict get $own gm_id] own [dict get $own sigma] \
+                exponent [gm_exponent $setup $corner $ratio]]
+            dict set case present [case_margins $setup [list $corner $end] $case $count 0.0]
+            dict set cases [list $corner $end] $case
+        }
+    }
+
+    # Show each row's worst against the distribution sigma
+    say "worst over the cases: share of present margin kept (atten_615, atten_900) and least cal_tone margin (dB)"
+    say [format "%7s %6s %6s %7s" dist% k615 k900 cal]
+    foreach distribution {0.0 0.005 0.01 0.015 0.02} {
+        set kept [dict create atten_615 1e9 atten_900 1e9 cal_tone 1e9]
+        dict for {key case} $cases {
+            set now [case_margins $setup $key $case $count $distribution]
+            foreach name {atten_615 atten_900} {
+                dict set kept $name [expr {min([dict get $kept $name], [dict get $now $name] / [dict get $case present $name])}]
+            }
+            dict set kept cal_tone [expr {min([dict get $kept cal_tone], [dict get $now cal_tone])}]
+        }
+        say [format "%7.2f %6.2f %6.2f %7.3f" [expr {100 * $distribution}] {*}[dict values $kept]]
+    }
+
+    # Judge cal_tone only against its window, because its margin is set by where the code lands
+    set shares {atten_615 0.5 atten_900 0.5 cal_tone 0.0}
+    say "stepping the distribution sigma up in 0.1% steps to its first failure, then bisecting to 0.01%"
+    set test [list ::bbs::study::distribution_holds $setup $cases $count $shares]
+    lassign [largest_passing $test 0.0 0.05 1e-3 1e-4] allowed failing
+
+    # Tabulate each case at the allowed sigma
+    say [format "%-8s %-4s %6s %6s %6s %6s | %7s %6s %6s | %7s %6s %6s | %5s %5s %s" corner end bias MTgmID own% n \
+        p615 p900 pcal a615 a900 acal k615 k900 binds]
+    dict for {key case} $cases {
+        lassign $key corner end
+        set now [case_margins $setup $key $case $count $allowed]
+        set present [dict get $case present]
+        set kept {}
+        foreach name {atten_615 atten_900} {
+            lappend kept $name [expr {[dict get $now $name] / [dict get $present $name]}]
+        }
+        say [format "%-8s %-4s %6.3f %6.2f %6.3f %6.3f | %7.3f %6.2f %6.3f | %7.3f %6.2f %6.3f | %5.2f %5.2f %s" $corner $end \
+            [dict get $case ratio] [dict get $case gm_id] [expr {100 * [dict get $case own]}] [dict get $case exponent] \
+            [dict get $present atten_615] [dict get $present atten_900] [dict get $present cal_tone] \
+            [dict get $now atten_615] [dict get $now atten_900] [dict get $now cal_tone] \
+            [dict get $kept atten_615] [dict get $kept atten_900] [lindex [::bbs::pick::worst $kept least] 0]]
+    }
+
+    # Name the case and row that fail just past the allowed sigma
+    say [format "distribution sigma allowed: %.3f%% of current" [expr {100 * $allowed}]]
+    if {$failing ne ""} {
+        dict for {key case} $cases {
+            set now [case_margins $setup $key $case $count $failing]
+            dict for {name share} $shares {
+                set before [dict get $case present $name]
+                if {[dict get $now $name] < $share * $before} {
+                    say [format "at %.3f%%: %s at %s, %s end, margin %.3f dB against %.3f dB present" [expr {100 * $failing}] \
+                        $name {*}$key [dict get $now $name] $before]
+                }
+            }
+        }
+    }
+    say [format "mismatch part took %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return $allowed
 }
 
 # Part: DAC range and steps at every corner, capacitor spread, and the codes above the calibrated code
@@ -635,10 +868,13 @@ proc ::bbs::study::density {white corner f} {
 
 # Predicted rows of the design at every corner, with the worst of 100 mismatch samples
 proc ::bbs::study::predict {setup} {
-    set sigma [expr {[measured_value $setup sigma_gm_pct] / 100.0}]
     set lines {}
     foreach corner [corner_names $setup] {
         set rows [calibrate $setup $corner]
+
+        # Draw with the OTA's own sigma at the bias of the calibrated code
+        set ratio [lindex [dict get $setup current $corner] [dict get $rows code]]
+        set sigma [dict get [ota_sigma $setup $corner $ratio] sigma]
         set a615 [dict get $rows atten_615]
         set a900 [dict get $rows atten_900]
         set cal_low [dict get $rows cal_db]

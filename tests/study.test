@@ -180,6 +180,113 @@ test study-samples-sigma {the draws of one OTA over 2000 seeds have the sigma as
     list [expr {abs($mean) < 0.0003}] [near $sigma 0.004 0.05]
 } -result {1 1}
 
+# Per-corner sigma from the tables
+set real [dict create root $root dac [bbs::dac::read_spec [file join $root spec dac.tsv]]]
+
+test study-sigma-hand {the table sigma at tt and the nominal bias matches a hand calculation from one lookup} -body {
+    set own [bbs::study::ota_sigma $real tt 1.0]
+    set table [bbs::tables::load $root nfet_01v8_lvt tt]
+
+    # MB0 as a diode at the gate voltage found carries 6.8 uA over 15 fingers of 5 um
+    set diode [bbs::lookup::point $table -l 12 -w 5 -vsb 0 -vds [dict get $own vgs] -vgs [dict get $own vgs]]
+    set tail [bbs::lookup::point $table -l 12 -w 5 -vsb 0 -vds 0.15 -vgs [dict get $own vgs]]
+    set hand [expr {[dict get $tail gm_id] * 5.456e-3 * sqrt(2.0 / (15 * 5 * 12))}]
+    list [near [dict get $diode id_w] [expr {6.8e-6 / 75}] 1e-3] [near [dict get $own sigma] $hand 1e-9] \
+        [expr {[dict get $own sigma] > 0.0035 && [dict get $own sigma] < 0.0050}]
+} -result {1 1 1}
+
+test study-sigma-cold {MT runs deeper in weak inversion at ss_cold and code 0, so its sigma is higher than at tt} -body {
+    set cold [bbs::study::ota_sigma $real ss_cold 0.66]
+    set nominal [bbs::study::ota_sigma $real tt 1.0]
+    list [expr {[dict get $cold gm_id] > [dict get $nominal gm_id] + 3}] [expr {[dict get $cold sigma] > [dict get $nominal sigma]}]
+} -result {1 1}
+
+test study-exponent {the exponent equals the log ratio of two gm lookups 2% either side of the bias} -body {
+    set dac [dict get $real dac]
+    set table [bbs::tables::load $root nfet_01v8_lvt ss_cold]
+    set gms {}
+    foreach factor [list [expr {exp(0.02)}] [expr {exp(-0.02)}]] {
+        set bias [expr {0.8 * 6.8e-6 * $factor}]
+        set tail [expr {$bias * [bbs::dac::tail_ratio $table $dac $bias]}]
+        set pair [bbs::lookup::point $table -l 0.5 -w 4 -vds 0.27 -vsb 0.15 -id_w [expr {$tail / 2 / (8 * 4)}]]
+        lappend gms [expr {8 * [dict get $pair gm] / 2}]
+    }
+    set hand [expr {log([lindex $gms 0] / [lindex $gms 1]) / 0.04}]
+    set exponent [bbs::study::gm_exponent $real ss_cold 0.8]
+    list [near $exponent $hand 1e-6] [expr {$exponent > 0.85 && $exponent < 1.0}]
+} -result {1 1}
+
+test study-unit-sigma {the distribution term adds in quadrature after the exponent} -body {
+    format %.6f [bbs::study::unit_sigma 0.003 0.8 0.005]
+} -result 0.005000
+
+test study-sigma-no-table {a corner without a table fails} -body {
+    bbs::study::ota_sigma $real slow 1.0
+} -returnCodes error -match glob -result {no table for nfet_01v8_lvt at corner slow*}
+
+test study-sigma-no-avt {a targets file without the threshold mismatch fails} -body {
+    set home [file join $scratch no_avt]
+    file mkdir [file join $home spec]
+    close [open [file join $home spec ota_size.tsv] w]
+    bbs::study::tail_avt [dict replace $real root $home]
+} -returnCodes error -match glob -result {OTA sizing targets *: no avt_nfet_01v8_lvt_mv_um}
+
+test study-bench-no-sigma {OTA figures without the bench sigma fail the comparison} -body {
+    set text [string map {sigma_gm_pct sigma_missing} [::bbs::files::slurp $measured_file x]]
+    set figures [bbs::study::read_measured [scratch_file no_sigma.tsv $text]]
+    bbs::study::bench_check [dict replace $real measured $figures]
+} -returnCodes error -result {OTA figures: no sigma_gm_pct}
+
+# Distribution budget
+test study-least-margins {the least margin of each row is taken whatever the sample order} -body {
+    set first [dict create atten_615 0.30 atten_900 10.0 cal_tone 0.20]
+    set second [dict create atten_615 0.10 atten_900 12.0 cal_tone 0.25]
+    list [bbs::study::least_margins [list $first $second]] [bbs::study::least_margins [list $second $first]]
+} -result {{atten_615 0.10 atten_900 10.0 cal_tone 0.20} {atten_615 0.10 atten_900 10.0 cal_tone 0.20}}
+
+test study-least-margins-empty {no samples fail} -body {
+    bbs::study::least_margins {}
+} -returnCodes error -result {no samples to take the least margins of}
+
+test study-keeps-half {just past half of the present margin fails and just inside passes, cal_tone only inside its window} -body {
+    set shares {atten_900 0.5 cal_tone 0.0}
+    set present {atten_900 10.0 cal_tone 0.3}
+    list [bbs::study::keeps_share $present {atten_900 4.999 cal_tone 0.3} $shares] \
+        [bbs::study::keeps_share $present {atten_900 5.001 cal_tone 0.3} $shares] \
+        [bbs::study::keeps_share $present {atten_900 9.0 cal_tone -0.001} $shares] \
+        [bbs::study::keeps_share $present {atten_900 9.0 cal_tone 0.001} $shares] \
+        [bbs::study::keeps_share {atten_900 -1.0 cal_tone 0.3} {atten_900 9.0 cal_tone 0.3} $shares]
+} -result {0 1 0 1 0}
+
+# A made-up margin 1 - 4 s^2 keeps half of its present margin up to s = sqrt(1/8)
+proc made_up_holds {s} {
+    bbs::study::keeps_share {atten_900 1.0} [dict create atten_900 [expr {1.0 - 4.0 * $s * $s}]] {atten_900 0.5}
+}
+
+test study-largest-passing {the search finds the largest value that keeps half the margin} -body {
+    lassign [bbs::study::largest_passing made_up_holds 0.0 1.0 0.1 1e-6] passing failing
+    set answer [expr {sqrt(0.125)}]
+    list [expr {$passing <= $answer && $answer - $passing <= 1e-6}] [expr {$failing > $answer && $failing - $answer <= 1e-6}] \
+        [made_up_holds [expr {$answer - 1e-6}]] [made_up_holds [expr {$answer + 1e-6}]]
+} -result {1 1 1 0}
+
+proc jagged_holds {s} {
+    expr {!(($s > 0.32 && $s < 0.45) || $s > 0.8)}
+}
+
+test study-largest-passing-first {an early failure is found although larger values pass again} -body {
+    lassign [bbs::study::largest_passing jagged_holds 0.0 1.0 0.1 1e-6] passing failing
+    list [expr {abs($passing - 0.32) <= 1e-6}] [expr {$failing > 0.32}]
+} -result {1 1}
+
+test study-largest-passing-all {a test that passes up to the high end returns it with no failure} -body {
+    bbs::study::largest_passing {expr 1 ||} 0.0 0.05 0.01 1e-4
+} -result {0.05 {}}
+
+test study-largest-passing-low {a test that fails at the low end fails} -body {
+    bbs::study::largest_passing {expr 0 &&} 0.0 0.05 0.01 1e-4
+} -returnCodes error -result {the test fails already at the low end (0.0)}
+
 # Noise against ngspice
 test study-noise-ngspice {the output noise of the ladder agrees with an ngspice .noise run} -body {
     # Each OTA's noise is a 1 ohm per unit resistor whose conductance a noiseless VCCS takes back,
