@@ -9,11 +9,10 @@ source [file join [file dirname [file normalize [info script]]] pick.tcl]
 
 namespace eval ::bbs::dac {
     variable numbers {
-        low nominal_ua iptat_nom_ua iconst_nom_ua phi pair_w_um pair_l_um pair_vds_v pair_vsb_v
+        low span nominal_ua iptat_nom_ua iconst_nom_ua phi pair_w_um pair_l_um pair_vds_v pair_vsb_v
         tail_w_um tail_l_um tail_vds_v f3_khz cap_w_um cap_l_um gm_range_min gm_step_max_pct
     }
-    variable counts {n0 pair_m tail_m}
-    variable fractions {r1 r2}
+    variable counts {pair_m tail_m samples}
     variable words {pair_model tail}
     variable codes 32
     variable kelvin 273.15
@@ -22,37 +21,14 @@ namespace eval ::bbs::dac {
     variable reference_c 27.0
 }
 
-# Read a number or a ratio of whole numbers such as 10/9
-proc ::bbs::dac::fraction {text} {
-    if {[regexp {^\s*([0-9]+)\s*/\s*([0-9]+)\s*$} $text -> top bottom]} {
-        scan $top %d top
-        scan $bottom %d bottom
-        if {$top == 0 || $bottom == 0} {
-            error "ratio '$text' has a zero term"
-        }
-        return [expr {double($top) / $bottom}]
-    }
-    if {![string is double -strict $text] || $text <= 0} {
-        error "'$text' is not a positive number or a ratio such as 10/9"
-    }
-    return [expr {double($text)}]
-}
-
-# Read spec/dac.tsv into a dict, ratios as numbers and their spelling under KEY_text
+# Read spec/dac.tsv into a dict
 proc ::bbs::dac::read_spec {path} {
     variable numbers
     variable counts
-    variable fractions
     variable words
     set spec [dict create]
     foreach {lineno key value} [::bbs::files::pairs $path "DAC spec"] {
-        if {$key in $fractions} {
-            if {[catch {fraction $value} number]} {
-                error "DAC spec $path:$lineno: $key: $number"
-            }
-            dict set spec ${key}_text $value
-            set value $number
-        } elseif {$key in $counts} {
+        if {$key in $counts} {
             if {![string is entier -strict $value] || $value < 1} {
                 error "DAC spec $path:$lineno: $key is '$value', not a whole number of at least 1"
             }
@@ -69,7 +45,7 @@ proc ::bbs::dac::read_spec {path} {
         }
         dict set spec $key $value
     }
-    foreach key [concat $fractions $counts $numbers $words] {
+    foreach key [concat $counts $numbers $words] {
         if {![dict exists $spec $key]} {
             error "DAC spec $path: key '$key' is missing"
         }
@@ -80,23 +56,60 @@ proc ::bbs::dac::read_spec {path} {
     if {[dict get $spec phi] > 1} {
         error "DAC spec $path: phi is [dict get $spec phi], a fraction from 0 to 1 expected"
     }
+    if {[dict get $spec span] <= 1} {
+        error "DAC spec $path: span is [dict get $spec span], more than 1 expected"
+    }
+    if {[dict get $spec low] <= 0} {
+        error "DAC spec $path: low is [dict get $spec low], more than 0 expected"
+    }
     return $spec
 }
 
-# Current of every code as a multiple of the nominal bias, code 0 at low
-# Bits 0 to 2 add 1, 2 and 4 units to n0, bit 3 multiplies by r1 and bit 4 by r2.
-proc ::bbs::dac::ratios {r1 r2 n0 {low 1.0}} {
+# Current of every code over the nominal bias: low at code 0, then equal ratio steps up to low times span at code 31
+proc ::bbs::dac::ratios {span {low 1.0}} {
     variable codes
-    foreach {name value} [list r1 $r1 r2 $r2 n0 $n0 low $low] {
+    foreach {name value} [list span $span low $low] {
         if {![string is double -strict $value] || $value <= 0} {
             error "DAC $name is '$value', not a positive number"
         }
     }
+    if {$span <= 1} {
+        error "DAC span is '$span', not more than 1"
+    }
+    set last [expr {$codes - 1}]
     set result {}
     for {set code 0} {$code < $codes} {incr code} {
-        set fine [expr {$code & 7}]
-        set gain [expr {(($code >> 3) & 1 ? $r1 : 1.0) * (($code >> 4) & 1 ? $r2 : 1.0)}]
-        lappend result [expr {$low * $gain * ($n0 + $fine) / double($n0)}]
+        lappend result [expr {$low * pow($span, double($code) / $last)}]
+    }
+    return $result
+}
+
+# Offset and increment cells of the thermometer DAC over the nominal bias: {offset {cell_1 ... cell_31}}
+# Cell k is on from code k up, and its current is what code k adds to code k - 1.
+proc ::bbs::dac::cells {span {low 1.0}} {
+    set all [ratios $span $low]
+    set increments {}
+    for {set code 1} {$code < [llength $all]} {incr code} {
+        lappend increments [expr {[lindex $all $code] - [lindex $all $code-1]}]
+    }
+    list [lindex $all 0] $increments
+}
+
+# Current of every code from the offset and the cells, each scaled by 1 plus its relative error
+# errors holds the offset's error first and then each cell's, and may be empty.
+proc ::bbs::dac::sum_cells {offset increments {errors {}}} {
+    if {[llength $errors] && [llength $errors] != [llength $increments] + 1} {
+        error "[llength $errors] errors given for an offset and [llength $increments] cells"
+    }
+    set deviation [expr {[llength $errors] ? [lindex $errors 0] : 0.0}]
+    set total [expr {$offset * (1.0 + $deviation)}]
+    set result [list $total]
+    set index 0
+    foreach cell $increments {
+        incr index
+        set deviation [expr {[llength $errors] ? [lindex $errors $index] : 0.0}]
+        set total [expr {$total + $cell * (1.0 + $deviation)}]
+        lappend result $total
     }
     return $result
 }
@@ -137,10 +150,12 @@ proc ::bbs::dac::tail_ratio {table spec current} {
 
 # OTA gm (S) at each code of a corner: half the gm of one pair device, which carries half the tail current
 # Options: -phi, -fingers (of the pair) and -tail (ideal: the tail carries the bias exactly; mirror: through
-# MB0:MT from the same table), each the spec's by default, and -codes (all by default)
+# MB0:MT from the same table), each the spec's by default, -codes (all by default), and -ratios, currents over
+# the nominal bias before the reference mix, to look up in place of the codes
 proc ::bbs::dac::gm_curve {root corner spec args} {
     variable codes
-    set options [dict create -phi [dict get $spec phi] -fingers [dict get $spec pair_m] -codes {} -tail [dict get $spec tail]]
+    set options [dict create -phi [dict get $spec phi] -fingers [dict get $spec pair_m] -codes {} -ratios {} \
+        -tail [dict get $spec tail]]
     if {[llength $args] % 2} {
         error "gm_curve options come in pairs: $args"
     }
@@ -157,27 +172,44 @@ proc ::bbs::dac::gm_curve {root corner spec args} {
     if {![string is entier -strict $fingers] || $fingers < 1} {
         error "pair fingers '$fingers' is not a whole number of at least 1"
     }
-    set picked [dict get $options -codes]
-    if {![llength $picked]} {
-        for {set code 0} {$code < $codes} {incr code} {
-            lappend picked $code
+
+    # Take the current ratios given, or those of the codes picked
+    set wanted [dict get $options -ratios]
+    if {[llength $wanted]} {
+        if {[llength [dict get $options -codes]]} {
+            error "gm_curve takes -codes or -ratios, not both"
+        }
+        foreach ratio $wanted {
+            if {![string is double -strict $ratio] || $ratio <= 0} {
+                error "current ratio '$ratio' is not a positive number"
+            }
+        }
+    } else {
+        set picked [dict get $options -codes]
+        if {![llength $picked]} {
+            for {set code 0} {$code < $codes} {incr code} {
+                lappend picked $code
+            }
+        }
+        set all [ratios [dict get $spec span] [dict get $spec low]]
+        foreach code $picked {
+            if {![string is entier -strict $code] || $code < 0 || $code >= $codes} {
+                error "code '$code' is not from 0 to [expr {$codes - 1}]"
+            }
+            lappend wanted [lindex $all $code]
         }
     }
 
-    # Scale the code ratios by the nominal bias and the reference mix
+    # Scale the ratios by the nominal bias and the reference mix
     set name [dict get $corner name]
     set table [::bbs::tables::load $root [dict get $spec pair_model] $name]
     set scale [expr {[dict get $spec nominal_ua] * 1e-6 * [mix $corner $spec [dict get $options -phi]]}]
-    set all [ratios [dict get $spec r1] [dict get $spec r2] [dict get $spec n0] [dict get $spec low]]
     set width [dict get $spec pair_w_um]
 
-    # Look up the pair at each code's current density
+    # Look up the pair at each current density
     set result {}
-    foreach code $picked {
-        if {![string is entier -strict $code] || $code < 0 || $code >= $codes} {
-            error "code '$code' is not from 0 to [expr {$codes - 1}]"
-        }
-        set bias [expr {$scale * [lindex $all $code]}]
+    foreach ratio $wanted {
+        set bias [expr {$scale * $ratio}]
         if {[dict get $options -tail] eq "mirror"} {
             set bias [expr {$bias * [tail_ratio $table $spec $bias]}]
         }
@@ -185,6 +217,49 @@ proc ::bbs::dac::gm_curve {root corner spec args} {
         set point [::bbs::lookup::point $table -l [dict get $spec pair_l_um] -w $width \
             -vds [dict get $spec pair_vds_v] -vsb [dict get $spec pair_vsb_v] -id_w [expr {$each / ($fingers * $width)}]]
         lappend result [expr {$fingers * [dict get $point gm] / 2.0}]
+    }
+    return $result
+}
+
+# gm of a corner against current on a log grid of ratios from low to high of the nominal bias: {log_ratios log_gms}
+# Options are those of gm_curve other than -codes and -ratios.
+proc ::bbs::dac::gm_table {root corner spec low high points args} {
+    if {![string is double -strict $low] || ![string is double -strict $high] || $low <= 0 || $high <= $low} {
+        error "gm table from '$low' to '$high' is not a rising range of positive ratios"
+    }
+    if {![string is entier -strict $points] || $points < 2} {
+        error "gm table of '$points' points needs a whole number of at least 2"
+    }
+    set logs {}
+    set ratios {}
+    for {set index 0} {$index < $points} {incr index} {
+        set position [expr {log($low) + (log($high) - log($low)) * $index / ($points - 1.0)}]
+        lappend logs $position
+        lappend ratios [expr {exp($position)}]
+    }
+    set gms [gm_curve $root $corner $spec {*}$args -ratios $ratios]
+    list $logs [lmap gm $gms {expr {log($gm)}}]
+}
+
+# gm at each current ratio from a gm table, straight between its points in log current and log gm
+proc ::bbs::dac::gm_at {table ratios} {
+    lassign $table logs gms
+    set last [expr {[llength $logs] - 1}]
+    set result {}
+    foreach ratio $ratios {
+        if {![string is double -strict $ratio] || $ratio <= 0} {
+            error "current ratio '$ratio' is not a positive number"
+        }
+        set position [expr {log($ratio)}]
+        set index [lsearch -bisect -real $logs $position]
+        if {$index < 0 || ($index == $last && $position > [lindex $logs end])} {
+            error [format "current ratio %.4f is outside the gm table (%.4f to %.4f)" $ratio \
+                [expr {exp([lindex $logs 0])}] [expr {exp([lindex $logs end])}]]
+        }
+        set index [expr {min($index, $last - 1)}]
+        set left [lindex $logs $index]
+        set weight [expr {($position - $left) / ([lindex $logs $index+1] - $left)}]
+        lappend result [expr {exp((1.0 - $weight) * [lindex $gms $index] + $weight * [lindex $gms $index+1])}]
     }
     return $result
 }
@@ -223,6 +298,71 @@ proc ::bbs::dac::steps {values {range_min 1.45} {step_max_pct 1.3}} {
     return [dict create range $range step_max_pct $largest step_at $at step_min_pct $smallest \
         monotonic $monotonic falls $falls \
         meets [expr {$monotonic && $range >= $range_min && $largest < $step_max_pct}]]
+}
+
+# Worst of both DAC rows over mismatch samples on every gm table, at one cell sigma
+# tables maps a name to a gm table of gm_table. draws holds one list per sample of unit normal draws, the
+# offset's first and then each cell's. Returns a dict: meets, range and range_at (the least, with its sample
+# and table), step_max_pct and step_at (the greatest, with its sample, table and lower code). With stop set,
+# it returns at the first sample and table that fail, with the figures read so far.
+proc ::bbs::dac::sample_rows {tables span low draws sigma range_min step_max_pct {stop 0}} {
+    if {![llength $draws] || ![dict size $tables]} {
+        error "DAC rows need at least one sample and one gm table"
+    }
+    lassign [cells $span $low] offset increments
+    set meets 1
+    set least ""
+    set greatest ""
+    set sample 0
+    foreach draw $draws {
+        incr sample
+        set currents [sum_cells $offset $increments [lmap value $draw {expr {$sigma * $value}}]]
+        dict for {name table} $tables {
+            set rows [steps [gm_at $table $currents] $range_min $step_max_pct]
+            if {![dict get $rows meets]} {
+                set meets 0
+            }
+            if {$least eq "" || [dict get $rows range] < $least} {
+                set least [dict get $rows range]
+                set range_at [list $sample $name]
+            }
+            if {$greatest eq "" || [dict get $rows step_max_pct] > $greatest} {
+                set greatest [dict get $rows step_max_pct]
+                set step_at [list $sample $name [dict get $rows step_at]]
+            }
+            if {$stop && !$meets} {
+                break
+            }
+        }
+        if {$stop && !$meets} {
+            break
+        }
+    }
+    dict create meets $meets range $least range_at $range_at step_max_pct $greatest step_at $step_at
+}
+
+# Largest cell sigma at which every sample holds both rows on every table, by bisection to within tolerance
+# The draws stay fixed while sigma moves. The answer is 0 when the rows fail without mismatch, and top when
+# they still hold there.
+proc ::bbs::dac::largest_sigma {tables span low draws range_min step_max_pct {top 0.05} {tolerance 1e-5}} {
+    set check [list sample_rows $tables $span $low $draws]
+    if {![dict get [{*}$check 0.0 $range_min $step_max_pct 1] meets]} {
+        return 0.0
+    }
+    if {[dict get [{*}$check $top $range_min $step_max_pct 1] meets]} {
+        return $top
+    }
+    set holds 0.0
+    set fails $top
+    while {$fails - $holds > $tolerance} {
+        set middle [expr {($holds + $fails) / 2.0}]
+        if {[dict get [{*}$check $middle $range_min $step_max_pct 1] meets]} {
+            set holds $middle
+        } else {
+            set fails $middle
+        }
+    }
+    return $holds
 }
 
 # Largest deviation from 1 of named ratios: {name ratio}
@@ -280,7 +420,7 @@ proc ::bbs::dac::temperature_curve {root corners spec phi code {options {}}} {
 
 # Code whose current is nearest the nominal bias
 proc ::bbs::dac::nominal_code {spec} {
-    set all [ratios [dict get $spec r1] [dict get $spec r2] [dict get $spec n0] [dict get $spec low]]
+    set all [ratios [dict get $spec span] [dict get $spec low]]
     set best 0
     for {set code 1} {$code < [llength $all]} {incr code} {
         if {abs([lindex $all $code] - 1.0) < abs([lindex $all $best] - 1.0)} {

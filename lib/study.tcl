@@ -177,7 +177,7 @@ proc ::bbs::study::with_prototype {setup spec {f_unit ""}} {
 # Bias current of every code over the nominal, with the reference mix of the corner
 proc ::bbs::study::current_curve {dac corner} {
     set mix [::bbs::dac::mix $corner $dac [dict get $dac phi]]
-    lmap ratio [::bbs::dac::ratios [dict get $dac r1] [dict get $dac r2] [dict get $dac n0] [dict get $dac low]] {
+    lmap ratio [::bbs::dac::ratios [dict get $dac span] [dict get $dac low]] {
         expr {$ratio * $mix}
     }
 }
@@ -534,7 +534,7 @@ proc ::bbs::study::part_mismatch {setup} {
 # Part: DAC range and steps at every corner, capacitor spread, and the codes above the calibrated code
 proc ::bbs::study::part_dac {setup} {
     set dac [dict get $setup dac]
-    say "== dac: r1 [dict get $dac r1_text], r2 [dict get $dac r2_text], n0 [dict get $dac n0], PTAT fraction [dict get $dac phi]"
+    say "== dac: thermometer DAC, span [dict get $dac span] from [dict get $dac low] times nominal, PTAT fraction [dict get $dac phi]"
     say [format "%-10s %8s %9s %7s %9s %9s %9s %5s" corner gm_range step_max at monotonic C/C_tt gm/C code room]
     set spread {}
     foreach corner [corner_names $setup] {

@@ -65,33 +65,52 @@ foreach {key value} [list pair_w_um 2 pair_l_um 0.5 pair_m 1 pair_vds_v 0.3 pair
     dict set small $key $value
 }
 
-# Spec file
-test dac-spec {the committed spec reads with its ratios as numbers} -body {
-    list [dict get $spec r1_text] [near [dict get $spec r1] [expr {71.0 / 64}]] [dict get $spec n0] \
-        [expr {[dict get $spec phi] > 0 && [dict get $spec phi] < 1}]
-} -result {71/64 1 74 1}
+# Made-up gm table: gm as current to a power, from half to twice the nominal
+proc power_table {power} {
+    set logs [list [expr {log(0.5)}] 0.0 [expr {log(2.0)}]]
+    list $logs [lmap value $logs {expr {$power * $value}}]
+}
 
-set spec_text "# DAC\nr1\t10/9\nr2\t21/17\nn0\t72\n"
-foreach key {low nominal_ua iptat_nom_ua iconst_nom_ua phi pair_w_um pair_l_um pair_m pair_vds_v pair_vsb_v
+# Draws of one sample: every cell at zero but those given
+proc draw {{changes {}}} {
+    set values {}
+    for {set index 0} {$index < 32} {incr index} {
+        lappend values [expr {[dict exists $changes $index] ? [dict get $changes $index] : 0.0}]
+    }
+    return $values
+}
+
+# Spec file
+test dac-spec {the committed spec reads with its span, low code and sample count} -body {
+    list [dict get $spec span] [dict get $spec low] [dict get $spec samples] [dict get $spec gm_range_min] \
+        [dict get $spec gm_step_max_pct] [expr {[dict get $spec phi] > 0 && [dict get $spec phi] < 1}]
+} -result {1.50 0.8 30 1.45 1.3 1}
+
+set spec_text "# DAC\nspan\t1.5\nlow\t0.8\nsamples\t30\n"
+foreach key {nominal_ua iptat_nom_ua iconst_nom_ua phi pair_w_um pair_l_um pair_m pair_vds_v pair_vsb_v
              tail_w_um tail_l_um tail_m tail_vds_v f3_khz cap_w_um cap_l_um gm_range_min gm_step_max_pct} {
     append spec_text "$key\t1\n"
 }
 append spec_text "pair_model\tnfet_01v8_lvt\ntail\tmirror\n"
 
 test dac-spec-small {a spec of every key reads} -body {
-    dict get [bbs::dac::read_spec [spill [file join $scratch good.tsv] $spec_text]] r2
-} -result [expr {21.0 / 17}]
+    dict get [bbs::dac::read_spec [spill [file join $scratch good.tsv] $spec_text]] span
+} -result 1.5
 
 foreach {name from to message} {
-    ratio "r1\t10/9" "r1\t10/0" {*r1: ratio '10/0' has a zero term}
-    word "r1\t10/9" "r1\tten" {*r1: 'ten' is not a positive number or a ratio such as 10/9}
-    count "n0\t72" "n0\t72.5" {*n0 is '72.5', not a whole number of at least 1}
+    word "span\t1.5" "span\twide" {*span is 'wide', not a number of at least 0}
+    span "span\t1.5" "span\t1" {*span is 1, more than 1 expected}
+    low "low\t0.8" "low\t0" {*low is 0, more than 0 expected}
+    count "samples\t30" "samples\t30.5" {*samples is '30.5', not a whole number of at least 1}
     phi "phi\t1" "phi\t1.5" {*phi is 1.5, a fraction from 0 to 1 expected}
     tail "tail\tmirror" "tail\tcascode" {*tail is 'cascode', ideal or mirror expected}
-    key "n0\t72" "n0\t72\nn1\t3" {*unknown key 'n1'}
-    missing "n0\t72\n" "" {*key 'n0' is missing}
-    twice "n0\t72" "n0\t72\nn0\t73" {*n0 is given twice}
-    fields "n0\t72" "n0 72" {*'KEY<tab>VALUE' expected, found 'n0 72'}
+    key "span\t1.5" "span\t1.5\nn0\t74" {*unknown key 'n0'}
+    missing "span\t1.5\n" "" {*key 'span' is missing}
+    limit "gm_range_min\t1\n" "" {*key 'gm_range_min' is missing}
+    step "gm_step_max_pct\t1\n" "" {*key 'gm_step_max_pct' is missing}
+    samples "samples\t30\n" "" {*key 'samples' is missing}
+    twice "span\t1.5" "span\t1.5\nspan\t1.6" {*span is given twice}
+    fields "span\t1.5" "span 1.5" {*'KEY<tab>VALUE' expected, found 'span 1.5'}
 } {
     test dac-spec-$name "a garbled spec fails ($name)" -body {
         bbs::dac::read_spec [spill [file join $scratch $name.tsv] [string map [list $from $to] $spec_text]]
@@ -102,20 +121,60 @@ test dac-spec-none {a missing spec fails} -body {
     bbs::dac::read_spec [file join $scratch nothere.tsv]
 } -returnCodes error -match glob -result {DAC spec *nothere.tsv: cannot read}
 
-# Current ratios
-test dac-ratios-hand {bits 0 to 2 add units, bit 3 multiplies by r1 and bit 4 by r2} -body {
-    set ratios [bbs::dac::ratios 2 3 4]
-    list [llength $ratios] [lmap code {0 1 2 4 7 8 9 15 16 23 24 31} {lindex $ratios $code}]
-} -result {32 {1.0 1.25 1.5 2.0 2.75 2.0 2.5 5.5 3.0 8.25 6.0 16.5}}
+# Thermometer ratios and cells
+# By hand with span 1.5 and low 0.8: each step is 1.5^(1/31) = 1.0131654, code 1 is 0.810532, code 17 is
+# 0.8 x 1.5^(17/31) = 0.999209, code 30 is 1.2 / 1.0131654 = 1.184407, cell 1 is 0.8 x 0.0131654 = 0.010532
+# and cell 31 is 1.2 x (1 - 1 / 1.0131654) = 0.015593.
+test dac-ratios-hand {the codes rise by equal ratios from low to low times span} -body {
+    set ratios [bbs::dac::ratios 1.5 0.8]
+    set equal 1
+    for {set code 1} {$code < 32} {incr code} {
+        set equal [expr {$equal && [near [expr {[lindex $ratios $code] / [lindex $ratios $code-1]}] 1.0131654306829745 1e-12]}]
+    }
+    list [llength $ratios] $equal [lindex $ratios 0] [near [lindex $ratios 31] 1.2 1e-12] \
+        [lmap code {1 17 30} {format %.6f [lindex $ratios $code]}]
+} -result {32 1 0.8 1 {0.810532 0.999209 1.184407}}
 
-test dac-ratios-low {code 0 sits at the low multiple, code 31 at low r1 r2 (n0 + 7) / n0} -body {
-    set ratios [bbs::dac::ratios [dict get $spec r1] [dict get $spec r2] 74 0.8]
-    list [lindex $ratios 0] [near [lindex $ratios 31] [expr {0.8 * 71 / 64.0 * 16 / 13.0 * 81 / 74.0}]]
-} -result {0.8 1}
+test dac-cells-hand {the offset is code 0 and each cell adds what its code adds to the one below} -body {
+    lassign [bbs::dac::cells 1.5 0.8] offset increments
+    set ratios [bbs::dac::ratios 1.5 0.8]
+    set equal 1
+    for {set code 1} {$code < 32} {incr code} {
+        set share [expr {[lindex $increments $code-1] / [lindex $ratios $code-1]}]
+        set equal [expr {$equal && [near $share 0.0131654306829745 1e-9]}]
+    }
+    list $offset [llength $increments] [format %.6f [lindex $increments 0]] [format %.6f [lindex $increments end]] \
+        [near [tcl::mathop::+ {*}$increments] 0.4 1e-12] $equal
+} -result {0.8 31 0.010532 0.015593 1 1}
 
-test dac-ratios-bad {an offset of no units fails} -body {
-    bbs::dac::ratios 1.1 1.2 0
-} -returnCodes error -result {DAC n0 is '0', not a positive number}
+test dac-cells-sum {the cells summed without errors give back the code ratios} -body {
+    set sums [bbs::dac::sum_cells {*}[bbs::dac::cells 1.5 0.8]]
+    set same 1
+    foreach sum $sums ratio [bbs::dac::ratios 1.5 0.8] {
+        set same [expr {$same && [near $sum $ratio 1e-12]}]
+    }
+    list [llength $sums] $same
+} -result {32 1}
+
+test dac-cells-errors {each cell carries its own error from its code up, the offset from code 0} -body {
+    lmap value [bbs::dac::sum_cells 1.0 {0.1 0.2} {0.1 0.0 -0.5}] {format %.3f $value}
+} -result {1.100 1.200 1.300}
+
+test dac-cells-count {errors for the wrong number of cells fail} -body {
+    bbs::dac::sum_cells 1.0 {0.1 0.2} {0.1 0.0}
+} -returnCodes error -result {2 errors given for an offset and 2 cells}
+
+test dac-ratios-bad {a span of 1 fails, since the codes would not rise} -body {
+    bbs::dac::ratios 1.0 0.8
+} -returnCodes error -result {DAC span is '1.0', not more than 1}
+
+test dac-ratios-low {a low code of no current fails} -body {
+    bbs::dac::ratios 1.5 0
+} -returnCodes error -result {DAC low is '0', not a positive number}
+
+test dac-nominal-code {the code nearest the nominal bias is 17 for 1.5 from 0.8, and 0 from 1} -body {
+    list [bbs::dac::nominal_code $spec] [bbs::dac::nominal_code [dict replace $spec low 1.0]]
+} -result {17 0}
 
 # Reference mix
 test dac-mix-tt {the mix is the nominal bias at tt and 27 C whatever the fraction} -body {
@@ -183,6 +242,64 @@ test dac-steps-garbled {a value that is no number fails} -body {
     bbs::dac::steps {1.0 1.01 nan?}
 } -returnCodes error -result {curve value 'nan?' is not a positive number}
 
+# Rows of the thermometer DAC against the spec's limits, with gm in proportion to current
+set linear [dict create made [power_table 1.0]]
+set range_min [dict get $spec gm_range_min]
+set step_max [dict get $spec gm_step_max_pct]
+test dac-rows-range {a span just under the range limit fails, just over it meets} -body {
+    set under [bbs::dac::sample_rows $linear [expr {$range_min - 1e-4}] 0.8 [list [draw]] 0.0 $range_min $step_max]
+    set over [bbs::dac::sample_rows $linear [expr {$range_min + 1e-4}] 0.8 [list [draw]] 0.0 $range_min $step_max]
+    list [format %.4f [dict get $under range]] [dict get $under meets] [format %.4f [dict get $over range]] [dict get $over meets]
+} -result {1.4499 0 1.4501 1}
+
+test dac-rows-step {equal steps just over the step limit fail, just under it meet} -body {
+    set span [expr {pow(1.0 + $step_max / 100.0, 31)}]
+    set over [bbs::dac::sample_rows $linear [expr {$span * 1.0001}] 0.8 [list [draw]] 0.0 $range_min $step_max]
+    set under [bbs::dac::sample_rows $linear [expr {$span / 1.0001}] 0.8 [list [draw]] 0.0 $range_min $step_max]
+    list [format %.4f [dict get $over step_max_pct]] [dict get $over meets] \
+        [format %.4f [dict get $under step_max_pct]] [dict get $under meets]
+} -result {1.3003 0 1.2997 1}
+
+test dac-rows-order {the largest step is picked whichever code, sample and table holds it} -body {
+    set tables [dict create low [power_table 0.9] high [power_table 1.0]]
+    set turned [dict create high [power_table 1.0] low [power_table 0.9]]
+    set early [draw {5 0.2 20 0.1}]
+    set late [draw {5 0.1 20 0.2}]
+    set picks {}
+    foreach {chosen draws} [list $tables [list $early] $tables [list $late] $tables [list $early $late] \
+            $tables [list $late $early] $turned [list $late $early]] {
+        lappend picks [dict get [bbs::dac::sample_rows $chosen 1.5 0.8 $draws 0.1 $range_min $step_max] step_at]
+    }
+    set rows [bbs::dac::sample_rows $tables 1.5 0.8 [list $early] 0.1 $range_min $step_max]
+    list {*}$picks [format %.4f [dict get $rows step_max_pct]] [dict get $rows meets]
+} -result {{1 high 4} {1 high 19} {1 high 4} {2 high 4} {2 high 4} 1.3429 0}
+
+test dac-rows-stop {with stop set the search returns at the first failing sample} -body {
+    set rows [bbs::dac::sample_rows $linear 1.5 0.8 [list [draw {5 1.0}] [draw]] 0.1 $range_min $step_max 1]
+    list [dict get $rows meets] [dict get $rows range_at]
+} -result {0 {1 made}}
+
+# Cell sigma search on made-up curves whose answers are known
+# With every draw zero but cell 10's, only the step from code 9 to 10 moves: its current ratio is
+# s + (s - 1) sigma with s = 1.5^(1/31), so gm as current to the power 0.95 reaches 1.3% at
+# sigma = (1.013^(1 / 0.95) - s) / (s - 1) = 0.039759.
+test dac-sigma-step {the search finds the sigma where one cell's step reaches the limit} -body {
+    set found [bbs::dac::largest_sigma [dict create made [power_table 0.95]] 1.5 0.8 [list [draw] [draw {10 1.0}]] 1.40 1.3]
+    format %.5f $found
+} -result 0.03976
+
+# With cell 31 drawn at -1 and gm in proportion to current, the range is (1.5 - c31 sigma) / 1 with
+# c31 = 1.5 (1 - 1 / s) = 0.0194915, so a range of at least 1.495 holds to sigma = 0.005 / c31 = 0.256522.
+test dac-sigma-range {the search finds the sigma where the top cell's loss reaches the range limit} -body {
+    set found [bbs::dac::largest_sigma $linear 1.5 1.0 [list [draw {31 -1.0}]] 1.495 1.4 0.5]
+    format %.5f $found
+} -result 0.25652
+
+test dac-sigma-ends {rows that fail without mismatch give 0, rows that hold at the top give the top} -body {
+    list [bbs::dac::largest_sigma $linear 1.44 0.8 [list [draw {3 1.0}]] 1.45 1.3] \
+        [bbs::dac::largest_sigma $linear 1.47 0.8 [list [draw]] 1.45 1.3 0.02]
+} -result {0.0 0.02}
+
 # Worst and greatest picks
 test dac-farthest {the farthest ratio from 1 is picked whichever side and order} -body {
     list [bbs::dac::farthest {-30 0.990 85 1.012}] [bbs::dac::farthest {85 1.012 -30 0.990}] \
@@ -210,7 +327,7 @@ test dac-gm-between {between grid points gm/id follows the lookup's logarithmic 
     set home [synthetic between tt]
     set codes {1 9 31}
     set gms [bbs::dac::gm_curve $home [corner tt 27] $small -codes $codes]
-    set ratios [bbs::dac::ratios [dict get $small r1] [dict get $small r2] [dict get $small n0] 1.0]
+    set ratios [bbs::dac::ratios [dict get $small span] 1.0]
     set low [::table_small::model 0.5 2 0 0.3 0.5]
     set high [::table_small::model 0.5 2 0 0.3 0.6]
     set results {}
@@ -245,6 +362,39 @@ test dac-gm-mirror {the MB0:MT mirror scales the tail by exp((vds_MT - vgs) / Va
     }
     near $ratio [expr {exp((0.1 - [dict get $diode vgs]) / 2.0)}] 1e-6
 } -result 1
+
+test dac-gm-ratios {ratios given look up as the codes of the same currents do} -body {
+    set home [synthetic ratios tt]
+    set ratios [bbs::dac::ratios [dict get $small span] 1.0]
+    set by_code [bbs::dac::gm_curve $home [corner tt 27] $small -codes {0 12 31}]
+    set by_ratio [bbs::dac::gm_curve $home [corner tt 27] $small -ratios [lmap code {0 12 31} {lindex $ratios $code}]]
+    expr {$by_code eq $by_ratio}
+} -result 1
+
+test dac-gm-both {codes and ratios together fail} -body {
+    bbs::dac::gm_curve [synthetic both tt] [corner tt 27] $small -codes 0 -ratios 1.0
+} -returnCodes error -result {gm_curve takes -codes or -ratios, not both}
+
+test dac-gm-fine {a gm table of the synthetic pair gives the lookup's gm at the codes} -body {
+    set home [synthetic fine tt]
+    set table [bbs::dac::gm_table $home [corner tt 27] $small 0.95 1.6 121]
+    set direct [bbs::dac::gm_curve $home [corner tt 27] $small]
+    set fast [bbs::dac::gm_at $table [bbs::dac::ratios [dict get $small span] 1.0]]
+    set worst 0.0
+    foreach a $direct b $fast {
+        set worst [expr {max($worst, abs($b / $a - 1.0))}]
+    }
+    list [llength [lindex $table 0]] [expr {$worst < 1e-4}]
+} -result {121 1}
+
+test dac-gm-at {gm between table points and at its ends follows the power law} -body {
+    set ratios {0.5 0.8 1.0 1.3 2.0}
+    lmap value [bbs::dac::gm_at [power_table 0.95] $ratios] ratio $ratios {near $value [expr {pow($ratio, 0.95)}]}
+} -result {1 1 1 1 1}
+
+test dac-gm-at-outside {a current outside the gm table fails} -body {
+    bbs::dac::gm_at [power_table 1.0] {1.0 2.5}
+} -returnCodes error -result {current ratio 2.5000 is outside the gm table (0.5000 to 2.0000)}
 
 test dac-gm-code {a code outside 0 to 31 fails} -body {
     bbs::dac::gm_curve [synthetic code tt] [corner tt 27] $small -codes 32
@@ -383,7 +533,7 @@ test dac-tt-ngspice {the largest gm step and the range agree with ngspice within
     }
     close $fh
     set simulated {}
-    foreach ratio [bbs::dac::ratios [dict get $spec r1] [dict get $spec r2] [dict get $spec n0] [dict get $spec low]] {
+    foreach ratio [bbs::dac::ratios [dict get $spec span] [dict get $spec low]] {
         set x [expr {log(6.8e-6 * $ratio / 2 / [dict get $spec pair_m])}]
         set k [lsearch -bisect -real $currents $x]
         set t [expr {($x - [lindex $currents $k]) / ([lindex $currents $k+1] - [lindex $currents $k])}]
