@@ -531,26 +531,101 @@ proc ::bbs::study::part_mismatch {setup} {
     }
 }
 
-# Part: DAC range and steps at every corner, capacitor spread, and the codes above the calibrated code
+# Unit normal draws of the DAC offset and its cells, one list per sample from seed 1 up
+proc ::bbs::study::dac_draws {samples} {
+    set draws {}
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        expr {srand($seed)}
+        set draw {}
+        for {set index 0} {$index < $::bbs::dac::codes} {incr index} {
+            lappend draw [normal]
+        }
+        lappend draws $draw
+    }
+    return $draws
+}
+
+# Least margin of the two DAC rows in percent: range over its minimum, and the step limit less the largest step
+proc ::bbs::study::dac_margin {dac rows} {
+    set range [expr {100.0 * ([dict get $rows range] / [dict get $dac gm_range_min] - 1.0)}]
+    set step [expr {[dict get $dac gm_step_max_pct] - [dict get $rows step_max_pct]}]
+    list $range $step [expr {min($range, $step)}]
+}
+
+# Part: thermometer DAC at every corner and over mismatch, capacitor spread, and the codes above the calibrated code
 proc ::bbs::study::part_dac {setup} {
+    set root [dict get $setup root]
     set dac [dict get $setup dac]
-    say "== dac: thermometer DAC, span [dict get $dac span] from [dict get $dac low] times nominal, PTAT fraction [dict get $dac phi]"
-    say [format "%-10s %8s %9s %7s %9s %9s %9s %5s" corner gm_range step_max at monotonic C/C_tt gm/C code room]
+    set span [dict get $dac span]
+    set low [dict get $dac low]
+    set range_min [dict get $dac gm_range_min]
+    set step_max [dict get $dac gm_step_max_pct]
+    lassign [::bbs::dac::cells $span $low] offset increments
+    say [format "== dac: thermometer of %d cells, code 0 at %.3f and code 31 at %.3f times nominal (span %.3f), PTAT fraction %s" \
+        [llength $increments] $low [expr {$low * $span}] $span [dict get $dac phi]]
+    say [format "offset %.4f, cells %.5f (cell 1) to %.5f (cell 31) times nominal, each step %.3f%% of current" \
+        $offset [lindex $increments 0] [lindex $increments end] [expr {100.0 * (pow($span, 1.0 / [llength $increments]) - 1.0)}]]
+
+    # Read the rows of every corner without mismatch
+    say [format "%-10s %8s %9s %4s %9s %5s %9s %9s %5s %5s" corner gm_range step_max at monotonic meets C/C_tt gm/C code room]
     set spread {}
     foreach corner [corner_names $setup] {
         set curve [dict get $setup gm $corner]
-        set steps [::bbs::dac::steps $curve]
+        set steps [::bbs::dac::steps $curve $range_min $step_max]
         set rows [calibrate $setup $corner]
         set ratio [expr {[lindex $curve 15] / [dict get $setup cap $corner]}]
         lappend spread $corner $ratio
-        say [format "%-10s %8.4f %8.3f%% %7d %9d %9.4f %9.4f %5d %5d" $corner [dict get $steps range] \
-            [dict get $steps step_max_pct] [dict get $steps step_at] [dict get $steps monotonic] \
+        say [format "%-10s %8.4f %8.3f%% %4d %9d %5d %9.4f %9.4f %5d %5d" $corner [dict get $steps range] \
+            [dict get $steps step_max_pct] [dict get $steps step_at] [dict get $steps monotonic] [dict get $steps meets] \
             [dict get $setup cap $corner] [expr {$ratio / [dict get $setup gm_ref]}] [dict get $rows code] [dict get $rows headroom]]
     }
     set values [dict values $spread]
     say [format "gm/C spread over the corners at code 15: %.4f" [expr {[tcl::mathfunc::max {*}$values] / [tcl::mathfunc::min {*}$values]}]]
     say [format "unit capacitance C_u %.3f pF for gm %.2f uS at %.1f kHz" [expr {[unit_capacitance $setup] * 1e12}] \
         [expr {[dict get $setup gm_ref] * 1e6}] [expr {[dict get $setup f_unit] / 1e3}]]
+
+    # Tabulate gm against current at each corner, and check the table at the codes
+    set from 0.6
+    set to 1.5
+    set points 121
+    set tables [dict create]
+    set deviation 0.0
+    foreach corner [dict get $setup corners] {
+        set name [dict get $corner name]
+        set table [::bbs::dac::gm_table $root $corner $dac $from $to $points]
+        dict set tables $name $table
+        foreach direct [dict get $setup gm $name] fast [::bbs::dac::gm_at $table [::bbs::dac::ratios $span $low]] {
+            set deviation [expr {max($deviation, abs($fast / $direct - 1.0))}]
+        }
+    }
+    say [format "gm tables of %d points from %.2f to %.2f times nominal: largest deviation at the codes %.5f%%" \
+        $points $from $to [expr {100.0 * $deviation}]]
+
+    # Find the largest cell sigma that holds both rows over every sample and corner
+    set samples [dict get $dac samples]
+    set draws [dac_draws $samples]
+    set sigma [::bbs::dac::largest_sigma $tables $span $low $draws $range_min $step_max]
+    set worst [::bbs::dac::sample_rows $tables $span $low $draws $sigma $range_min $step_max]
+    say [format "largest cell sigma holding range >= %s and steps < %s%% over %d samples (seeds 1 to %d) at every corner: %.3f%%" \
+        $range_min $step_max $samples $samples [expr {100.0 * $sigma}]]
+    say [format "at that sigma: least range %.4f (sample %d, %s), largest step %.4f%% (sample %d, %s, code %d)" \
+        [dict get $worst range] {*}[dict get $worst range_at] [dict get $worst step_max_pct] {*}[dict get $worst step_at]]
+
+    # Hold the offset exact to see how much of the answer its error takes
+    set exact [lmap draw $draws {lreplace $draw 0 0 0.0}]
+    say [format "with the offset exact and only the cells drawn: %.3f%%" \
+        [expr {100.0 * [::bbs::dac::largest_sigma $tables $span $low $exact $range_min $step_max]}]]
+
+    # Try spans and lows near the spec's
+    say "spans and lows, worst over the corners without mismatch, and the cell sigma over the samples"
+    say [format "%-6s %-6s %8s %9s %8s %8s %8s %8s" span low gm_range step_max range_m step_m least sigma]
+    foreach {trial_span trial_low} {1.48 0.8 1.49 0.8 1.495 0.8 1.50 0.8 1.505 0.8 1.51 0.8 1.52 0.8 1.50 0.78 1.50 0.82} {
+        set nominal [::bbs::dac::sample_rows $tables $trial_span $trial_low [lrange $draws 0 0] 0.0 $range_min $step_max]
+        lassign [dac_margin $dac $nominal] range_margin step_margin least
+        set found [::bbs::dac::largest_sigma $tables $trial_span $trial_low $draws $range_min $step_max]
+        say [format "%-6.3f %-6.2f %8.4f %8.3f%% %+7.3f%% %+7.3f%% %+7.3f%% %7.3f%%" $trial_span $trial_low \
+            [dict get $nominal range] [dict get $nominal step_max_pct] $range_margin $step_margin $least [expr {100.0 * $found}]]
+    }
 }
 
 # Part: each resonator OTA halved, calibrated at every corner
