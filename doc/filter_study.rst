@@ -71,7 +71,7 @@ Its window figures are f(0.5) = 1.000812, f(3) = 1.022206, f(6) = 1.038417 and f
 Tuning window
 -------------
 
-The window conditions of the plan are met by a code step ratio r when f(6)/f(0.5) <= 640/615, f(65)/f(3) <= 900/640 and r < f(6)/f(3). The study gives each condition a margin as a fraction of frequency, and takes r as the largest gm step of the DAC over the corners (1.29%, see DAC and capacitor spread). For a response with moved notches, f(65) is replaced by the last frequency below 65 dB, so a stopband that dips again above the first crossing is judged where it dips.
+The window conditions of the plan are met by a code step ratio r when f(6)/f(0.5) <= 640/615, f(65)/f(3) <= 900/640 and r < f(6)/f(3). The study gives each condition a margin as a fraction of frequency, and takes r as the largest gm step of the DAC over the corners (1.25%, see DAC and capacitor spread). For a response with moved notches, f(65) is replaced by the last frequency below 65 dB, so a stopband that dips again above the first crossing is judged where it dips.
 
 Over the standard family the passband and step margins pull against each other (run s1-study, 5 of its 24 points):
 
@@ -274,7 +274,7 @@ No sample fails a row, and none needed the full search. The calibration tone is 
 DAC and capacitor spread
 ------------------------
 
-The DAC is the segmented one of the plan: bit 3 switches a mirror from 64 to 71 units (r1 = 71/64), bit 4 a second from 13 to 16 units (r2 = 16/13), and the three fine bits add 1, 2 and 4 units to an offset of 74. Code 0 is 0.8 times the nominal bias. The parameters and the reasons for them are in ``spec/dac.tsv``. The gm of each code comes from the pair device's table at its operating point, with the tail current through the MB0:MT mirror and the reference mix of the corner (PTAT fraction 0.814, see Temperature drift).
+The DAC is thermometer coded. Code k switches on k of 31 increment cells above an offset, and cell k is sized to add 1.5^(1/31) - 1 (1.317%) to the current of code k - 1, so every code step is the same ratio and changes exactly one cell. Code 0 (the offset alone) is 0.8 times the nominal bias and code 31 is 1.2 times it, a span of 1.50. The cells carry from 0.0105 (cell 1) to 0.0156 (cell 31) of the nominal bias. ``bbs::dac::cells`` gives the offset and every cell, and the bias cell sizes its graded cells from them. The parameters and the reasons for them are in ``spec/dac.tsv``. The gm of each code comes from the pair device's table at its operating point, with the tail current through the MB0:MT mirror and the reference mix of the corner (PTAT fraction 0.814, see Temperature drift).
 
 .. list-table::
    :header-rows: 1
@@ -282,43 +282,117 @@ The DAC is the segmented one of the plan: bit 3 switches a mirror from 64 to 71 
    * - Corner
      - gm range
      - Largest gm step
+     - Its lower code
      - C/C(tt)
      - Calibrated code
      - Codes above it
    * - tt
-     - 1.4628
-     - 1.286%
+     - 1.4678
+     - 1.253%
+     - 10
      - 1.0000
      - 13
      - 18
    * - ss_cold
-     - 1.4589
-     - 1.275%
+     - 1.4638
+     - 1.239%
+     - 22
      - 1.1255
-     - 27
-     - 4
+     - 26
+     - 5
    * - ss_hot
-     - 1.4591
-     - 1.283%
+     - 1.4641
+     - 1.251%
+     - 7
      - 1.1255
-     - 27
-     - 4
+     - 26
+     - 5
    * - ff_cold
-     - 1.4576
-     - 1.271%
+     - 1.4626
+     - 1.238%
+     - 0
      - 0.8816
      - 1
      - 30
    * - ff_hot
-     - 1.4574
-     - 1.274%
+     - 1.4623
+     - 1.241%
+     - 7
      - 0.8816
      - 1
      - 30
 
-Every corner is monotonic and meets the 1.45 range and the 1.3% step, both with little to spare (run s1-study). The hot corners set the largest step (gm grows as current to the power 0.96) and the cold corners the least range (power 0.93). Ratios of denominators up to 20 meet only one of the two limits: n0 = 72 with 10/9 and 21/17 gives 1.321% and 1.468, and n0 = 74 with 21/19 and 11/9 gives 1.286% and 1.443 (``bbs::dac::steps`` on ``bbs::dac::gm_curve``). These figures have no DAC mismatch in them, which the dac_gm_step row takes over 30 samples.
+Every corner is monotonic and meets both DAC rows without mismatch, with 0.047% of step (tt) and 0.012 of range (ff_hot) to spare (run s2-study). Because gm grows a little slower than the current, the 1.317% current step gives largest gm steps of 1.238% to 1.253%, and the span of 1.50 gives a gm range of 1.462 to 1.468.
 
-The capacitance factors come from the kit's MIM model, C = ca (w + dw)(l + dw), with ca 2.00, 2.23 and 1.78 fF/um2 and dw 0.15, 0.245 and 0.055 um at nominal, high and low capacitance. For the 20 um x 20 um unit chosen here the spread is 1.277, against 1.301 for the 10 um capunit, which is about two codes of headroom. The gm/C spread over the five corners at code 15 is 1.357 (run s1-study). With a gm range of 1.457 this leaves about 5.6 codes, of which 3 are held above the code at the slowest corner, and the calibrated codes run from 1 (ff) to 27 (ss).
+Mismatch of the DAC
+~~~~~~~~~~~~~~~~~~~
+
+Each sample draws an independent relative current error on the offset and on each of the 31 cells, all with the same sigma. Seeds are 1 to 30, and each sample's draws are held while the sigma changes. The currents of the sample's codes are summed from its cells, and gm at each code is read from a table of gm against current at each corner (121 points from 0.6 to 1.5 times nominal, straight in log current and log gm). That table agrees with the direct lookup at the codes within 0.0002%. A bisection then finds the largest sigma at which every sample meets both rows at every corner.
+
+The cell sigma found is 0.90% (run s2-study). At that sigma the step row binds, with a step of 1.300% at tt from code 1 to code 2, while the least range is 1.454. When the offset is held exact and only the cells are drawn, the answer is 1.24%. The offset's error moves the current of every code by the same amount, so at the low codes it changes a step about as much as the cell's own error does. The offset carries 51 to 76 times the current of one cell, so it can be built with far less relative mismatch than a cell, and you should take 0.90% as the cell target unless the offset's own sigma is shown to be small.
+
+Spans and lows near 1.50 and 0.8 were tried with the same samples (run s2-study). The gm figures are the worst over the corners without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Span
+     - Low
+     - Least gm range
+     - Largest gm step
+     - Cell sigma
+   * - 1.48
+     - 0.80
+     - 1.4443
+     - 1.211%
+     - 0 (range fails)
+   * - 1.49
+     - 0.80
+     - 1.4533
+     - 1.232%
+     - 0.365%
+   * - 1.495
+     - 0.80
+     - 1.4578
+     - 1.242%
+     - 0.861%
+   * - 1.50
+     - 0.80
+     - 1.4623
+     - 1.253%
+     - 0.901%
+   * - 1.505
+     - 0.80
+     - 1.4668
+     - 1.263%
+     - 0.704%
+   * - 1.51
+     - 0.80
+     - 1.4713
+     - 1.273%
+     - 0.509%
+   * - 1.52
+     - 0.80
+     - 1.4803
+     - 1.294%
+     - 0.125%
+   * - 1.50
+     - 0.78
+     - 1.4626
+     - 1.253%
+     - 0.905%
+   * - 1.50
+     - 0.82
+     - 1.4616
+     - 1.253%
+     - 0.900%
+
+A span of 1.50 gives the largest cell sigma. Below it the range row is the first to fail over the samples, and from 1.50 up the step row is. The least margin of the two rows without mismatch is larger at 1.49 (0.068% of step), but its range is only 0.23% above the limit, which costs more than half of the cell sigma. The low code changes the cell sigma by less than 0.01%, so 0.8 is kept, which puts code 17 at the nominal bias.
+
+Capacitor spread
+~~~~~~~~~~~~~~~~
+
+The capacitance factors come from the kit's MIM model, C = ca (w + dw)(l + dw), with ca 2.00, 2.23 and 1.78 fF/um2 and dw 0.15, 0.245 and 0.055 um at nominal, high and low capacitance. For the 20 um x 20 um unit chosen here the spread is 1.277, against 1.301 for the 10 um capunit, which is about two codes of headroom. The gm/C spread over the five corners at code 15 is 1.357 (run s2-study). With a gm range of 1.462 this leaves about 6.1 codes, of which 3 are held above the code at the slowest corner, and the calibrated codes run from 1 (ff) to 26 (ss).
 
 Planted fault
 -------------
@@ -489,6 +563,6 @@ Unmet and open
 - The reference mix moves the bias current from 0.66 times nominal (ss_cold, code 0) to 1.43 times nominal (ff_hot, code 31), outside the 0.8 to 1.22 that the OTA benches cover. The study holds the OTA's figures at the bench extremes beyond that range, so the lag at the lowest current is not measured. The OTA rows must be taken over the real range, or the nominal current moved, when the bias cell is built.
 - The fastest corners calibrate at code 1, so one code is the whole reserve at that end.
 - The capacitor spread is taken for a 20 um x 20 um MIM unit. The signed-off ``capunit`` is 10 um x 10 um, whose larger edge term would cost about two codes, so the filter's arrays need the larger unit.
-- The DAC meets its limits with 0.014% of step and 0.007 of range to spare, before its own mismatch.
+- The DAC meets its limits with 0.047% of step and 0.012 of range to spare before its own mismatch, and holds them over 30 samples only while each cell's current sigma is 0.90% or less (1.24% if the offset were exact).
 - Temperature drift is 7.31 kHz against the 5 kHz stretch limit, and dynamic range 55.3 dB against 60 dB. Both stay printed as unmet.
 - The calibration search checks the fall of the curve only on the codes it visits and next to its result, so a nearer code on a rise elsewhere on the curve is not seen. The case is kept as a listed miss (tune-non-monotonic-far).
