@@ -323,7 +323,91 @@ The capacitance factors come from the kit's MIM model, C = ca (w + dw)(l + dw), 
 Planted fault
 -------------
 
-Each of the twelve resonator OTAs is halved in gm and output conductance in turn, and the filter is calibrated at every corner (run s1-study). Halving g4a or g4d, which feed the internal node of the L4 gyrator, doubles L4 and moves the lowest notch down by 1/sqrt(2), away from 900 kHz.
+The planted fault is one resonator OTA drawn at half width on the same reference current. Every device of the OTA is halved except MB0, the diode that takes the reference current, so the halved OTA runs at about half the current and the same current densities. The study needs its gm and output admittance relative to the whole OTA, and these are measured with the OTA benches, not assumed to be one half.
+
+Halving rule
+~~~~~~~~~~~~
+
+A device is halved by its finger count where the count allows, because a narrower finger does not scale its current in proportion (MT at 2.5 um instead of 5 um gives a tail ratio of 0.44 to 0.46). The hand OTA has odd counts and single fingers, so ``lib/halving.tcl`` applies the following rule.
+
+- MB0 stays whole.
+- An even count is halved.
+- An odd count of 13 or more is rounded down, because one finger in 13 costs less than a half-width finger does. MT goes from 15 fingers to 7.
+- A smaller odd count, and a single finger, keeps its count at half the finger width, if the kit has a model at that width. Otherwise an odd count is rounded down and a single finger stays whole.
+
+The kit's continuous models of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt have W bins that run without a gap from 0.42 um upwards at every length the OTA uses, so a model exists exactly when half the finger width is at least 0.42 um. Only the native followers MPFA and MPFB (0.6 um) fall below it, and they stay whole. Their current comes from MPKA and MPKB, which are halved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Choice
+     - Devices, whole and halved (fingers x finger width in um)
+   * - Kept, bias input
+     - MB0 15 x 5
+   * - Half the fingers
+     - M1A, M1B 8 x 4 to 4 x 4. M2A, M2B 4 x 4 to 2 x 4. M3A, M3B 22 x 5 to 11 x 5. M4A, M4B 8 x 0.965 to 4 x 0.965. MCA, MCB 4 x 5 to 2 x 5. MC1 to MC4 and MC6 6 x 2 to 3 x 2. MCT3 4 x 5 to 2 x 5. MCD 6 x 1 to 3 x 1
+   * - Odd, rounded down
+     - MT 15 x 5 to 7 x 5
+   * - Odd, half width
+     - MXA, MXB 5 x 5 to 5 x 2.5. MCT1, MCT2 3 x 5 to 3 x 2.5. MCE 3 x 1 to 3 x 0.5. MS1 to MS4 3 x 4 to 3 x 2
+   * - One finger, half width
+     - MNA1, MNA2, MNB1, MNB2, MNTA, MNTB, MPA1, MPA2, MPB1, MPB2, MPTA, MPTB, MPKA, MPKB, MSL and MSO 2 to 1. MNLA1, MNLA2, MNLB1, MNLB2 and MSC 5 to 2.5. MPLA1, MPLA2, MPLB1, MPLB2 and MSX 1 to 0.5. MST1, MST2 1.25 to 0.625
+   * - Kept, no model at half width
+     - MPFA, MPFB 1 x 0.6
+
+Measured ratios
+~~~~~~~~~~~~~~~
+
+``tclsh study/chanfilt/halved_ota.tcl`` writes the halved device table (``build/study/halved/half/ota.tsv``), draws its schematic with ``bbs netlist --table``, netlists it with xschem as ``make netlist`` does, and runs the ota_gm and ota_ac benches with ``signoff sim --schematic`` at the five corners, pointing ``-D netlist=`` at the halved netlist. The whole OTA is drawn and run the same way from ``spec/ota_hand.tsv``, so both figures come from schematics with the same bias stand-in. Each variant keeps its own folder under ``build/study/halved``, and the script checks that every run holds the device sizes of its own table. It writes ``spec/ota_halved.tsv``. With ``--collect`` it reads the runs already made, without simulating.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gm, whole (uS)
+     - gm, halved (uS)
+     - gm ratio
+     - Re(Yout) ratio at 1 Hz
+     - Cout change (fF)
+   * - tt
+     - 39.36
+     - 18.45
+     - 0.4688
+     - 0.504
+     - -31.8
+   * - ss_cold
+     - 45.34
+     - 21.27
+     - 0.4692
+     - 0.540
+     - -35.2
+   * - ss_hot
+     - 33.85
+     - 15.87
+     - 0.4688
+     - 0.518
+     - -32.4
+   * - ff_cold
+     - 45.73
+     - 21.45
+     - 0.4692
+     - 0.492
+     - -31.8
+   * - ff_hot
+     - 33.98
+     - 15.93
+     - 0.4688
+     - 0.474
+     - -34.1
+
+The gm figures are at the nominal bias (run s2-halved). The output figures are interpolated to the nominal bias between the bench's two bias ends, as the study's OTA model does (run s2-study). The gm ratio is 0.5% above 7/15, the finger ratio of MT, because the pair keeps its current density and so its gm/ID. Cout falls to about 0.49 of the whole OTA's, 30 fF to 34 fF against 61 fF to 70 fF (schematics, without the wiring of a layout). Re(Yout) at 600 kHz is within 0.0035 uS of zero for both OTAs, about 1e-4 of gm, so its ratio carries no information and the ratio at 1 Hz is used instead.
+
+The same script runs a third variant with every odd count rounded down, for comparison (run s2-halved). Its gm is the same as the rule's to four digits, but MXA and MXB drop to 2 of 5 fingers, so the lag at 600 kHz at tt and the low bias end rises to 0.130 deg, against 0.092 deg with the rule and 0.085 deg for the whole OTA. That is why small odd counts are halved in width.
+
+Fault table
+~~~~~~~~~~~
+
+Each of the twelve resonator OTAs is halved in turn with the measured figures of its corner, and the filter is calibrated at every corner (run s2-study). The halved instance takes the gm ratio on its transconductance, the ratio of Re(Yout) on its output admittance, and the Cout change as a capacitor at its output node. The table lists atten_900 in dB, and the last column counts the corners where it fails by 5 dB or more (60 dB or less).
 
 .. list-table::
    :header-rows: 1
@@ -334,80 +418,95 @@ Each of the twelve resonator OTAs is halved in gm and output conductance in turn
      - ss_hot
      - ff_cold
      - ff_hot
+     - Failing corners
    * - g2a
-     - 72.27
-     - 73.13
-     - 72.97
-     - 62.43
-     - 62.52
+     - 70.49
+     - 71.39
+     - 71.21
+     - 57.61
+     - 57.61
+     - 2
    * - g2b
-     - 67.16
-     - 72.76
-     - 72.57
-     - 64.04
-     - 64.51
+     - 67.33
+     - 72.92
+     - 72.74
+     - 64.20
+     - 64.66
+     - 0
    * - g2c
-     - 77.93
-     - 79.11
-     - 78.83
-     - 77.90
-     - 78.92
+     - 78.18
+     - 79.36
+     - 79.08
+     - 78.14
+     - 79.16
+     - 0
    * - g2d
-     - 66.77
-     - 72.99
-     - 72.84
-     - 62.55
-     - 62.48
-   * - g4a
-     - 42.10
-     - 47.20
-     - 47.15
-     - 41.27
-     - 41.40
-   * - g4b
-     - 60.38
-     - 72.70
-     - 72.53
-     - 64.02
-     - 64.46
-   * - g4c
-     - 60.35
-     - 72.72
-     - 72.52
-     - 63.99
-     - 64.46
-   * - g4d
-     - 42.13
-     - 47.22
-     - 47.17
-     - 40.45
-     - 40.57
-   * - g6a
-     - 74.65
-     - 75.79
-     - 75.59
-     - 70.43
+     - 64.57
+     - 71.19
      - 71.01
+     - 58.21
+     - 58.01
+     - 2
+   * - g4a
+     - 39.18
+     - 81.56
+     - 80.64
+     - 38.39
+     - 38.51
+     - 3
+   * - g4b
+     - 60.39
+     - 72.42
+     - 72.30
+     - 63.94
+     - 64.35
+     - 0
+   * - g4c
+     - 60.60
+     - 72.96
+     - 72.77
+     - 64.23
+     - 64.70
+     - 0
+   * - g4d
+     - 39.17
+     - 90.09
+     - 90.08
+     - 37.52
+     - 37.62
+     - 3
+   * - g6a
+     - 75.35
+     - 76.49
+     - 76.30
+     - 67.46
+     - 67.96
+     - 0
    * - g6b
-     - 77.81
-     - 78.99
-     - 78.71
-     - 77.78
-     - 78.79
+     - 78.02
+     - 79.20
+     - 78.93
+     - 77.99
+     - 79.00
+     - 0
    * - g6c
-     - 71.56
-     - 72.68
-     - 72.49
-     - 67.45
-     - 68.02
+     - 71.80
+     - 72.92
+     - 72.73
+     - 67.69
+     - 68.25
+     - 0
    * - g6d
-     - 81.02
-     - 82.22
-     - 81.93
-     - 80.99
-     - 82.02
+     - 81.79
+     - 82.99
+     - 82.71
+     - 81.75
+     - 82.80
+     - 0
 
-The table lists atten_900 in dB. Halving the other OTAs of L4 (g4b, g4c) or the input-side OTAs of L2 (g2a, g2d) costs up to 24 dB at some corners but leaves 60 dB or more. Only g4a and g4d fail atten_900 by 5 dB or more at every corner, and g4a is named as the planted fault.
+At the measured ratios no resonator OTA fails atten_900 by 5 dB or more at every corner, so g4a no longer meets the criterion for the planted fault. Halving g4a or g4d, which feed the internal node of the L4 gyrator, still moves the lowest notch down by the square root of the gm ratio (0.685 times). At tt and the fast corners this leaves atten_900 25.8 dB to 27.5 dB below the 65 dB limit. The calibration curve of the faulted filter does not fall at every code, and at the slow corners the search for g4a stops at code 13, where 900 kHz sits near the moved notch. atten_900 is then 81.6 dB and 80.6 dB, while atten_615 is 33.4 dB and 33.3 dB, so the faulted filter is plainly broken but passes the atten_900 row. g4d behaves the same way (90.1 dB).
+
+The outcome at the slow corners hangs on the exact ratio. With g4a's gm ratio swept and its output figures held (run s2-study), the slow corners fail atten_900 by 5 dB or more at a ratio of 0.42 and from 0.48 to 0.52, the top of the sweep (at 0.50 the calibration lands on code 30 with 47.2 dB), and pass from 0.43 to 0.47. The hand OTA's 0.469 falls inside that window. The ratio of one half, which run s1-study assumed, is caught at every corner. The faulted g4a does fail atten_615 at every corner, with 6.58 dB or more against the 0.5 dB limit.
 
 Temperature drift
 -----------------

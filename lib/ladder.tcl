@@ -128,15 +128,19 @@ proc ::bbs::ladder::solve {size yre yim jre jim} {
 
 # Nodal matrix and input currents for a unit input at normalised frequency w
 # The OTA model is a dict: gm {re im} and yout {re im}, per unit, already at this frequency.
-# Options: gm_scale, cap_scale, errors (dict of instance name to relative error), ota (the model).
+# Options: gm_scale, cap_scale, errors (dict of instance name to relative error), ota (the model),
+# out_errors (instance to relative error of its output admittance alone, in place of its errors entry there),
+# out_caps (instance to a capacitance added at its output, in units of C_u, outside cap_scale).
 proc ::bbs::ladder::matrix {circuit w args} {
-    set options [dict merge {gm_scale 1.0 cap_scale 1.0 errors {} ota {gm {1.0 0.0} yout {0.0 0.0}}} $args]
+    set options [dict merge {gm_scale 1.0 cap_scale 1.0 errors {} out_errors {} out_caps {} ota {gm {1.0 0.0} yout {0.0 0.0}}} $args]
     set size [dict get $circuit nodes]
     set yre [lrepeat [expr {$size * $size}] 0.0]
     set yim $yre
     set jre [lrepeat $size 0.0]
     set jim $jre
     set errors [dict get $options errors]
+    set out_errors [dict get $options out_errors]
+    set out_caps [dict get $options out_caps]
     set scale [dict get $options cap_scale]
 
     # Stamp the capacitors
@@ -168,13 +172,21 @@ proc ::bbs::ladder::matrix {circuit w args} {
     foreach ota [dict get $circuit otas] {
         lassign $ota name input output sign units
         set factor [expr {$g0 * $units}]
+        set out_factor $factor
         if {[dict exists $errors $name]} {
             set factor [expr {$factor * (1.0 + [dict get $errors $name])}]
+            set out_factor $factor
+        }
+        if {[dict exists $out_errors $name]} {
+            set out_factor [expr {$g0 * $units * (1.0 + [dict get $out_errors $name])}]
         }
         set o [expr {$output - 1}]
         set index [expr {$o * $size + $o}]
-        lset yre $index [expr {[lindex $yre $index] + $factor * $or}]
-        lset yim $index [expr {[lindex $yim $index] + $factor * $oi}]
+        lset yre $index [expr {[lindex $yre $index] + $out_factor * $or}]
+        lset yim $index [expr {[lindex $yim $index] + $out_factor * $oi}]
+        if {[dict exists $out_caps $name]} {
+            lset yim $index [expr {[lindex $yim $index] + $w * [dict get $out_caps $name]}]
+        }
         set tr [expr {$sign * $factor * $gr}]
         set ti [expr {$sign * $factor * $gi}]
         if {$input == 0} {

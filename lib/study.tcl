@@ -97,6 +97,109 @@ proc ::bbs::study::measured_value {setup key} {
     dict get $values $key
 }
 
+# Read the halved OTA's figures of spec/ota_halved.tsv: a table by corner at the nominal bias, and one by corner and bias end
+proc ::bbs::study::read_halved {path} {
+    set tables {
+        nominal {corner gm_whole_us gm_half_us gm_ratio}
+        ends {corner bias gm_whole_us gm_half_us gm_ratio gout_whole_us gout_half_us gout_ratio gout600_whole_us
+            gout600_half_us cout_whole_ff cout_half_ff cout_ratio lag_whole_deg lag_half_deg}
+    }
+    set result [dict create nominal {} ends {}]
+    set table ""
+    foreach {lineno line} [::bbs::files::lines $path "halved OTA figures"] {
+        set fields [split $line \t]
+        set where "halved OTA figures $path:$lineno"
+
+        # Start a table at its header
+        if {[lindex $fields 0] eq "corner"} {
+            set table ""
+            dict for {name columns} $tables {
+                if {$fields eq [list {*}$columns]} {
+                    set table $name
+                }
+            }
+            if {$table eq ""} {
+                error "$where: unknown header '$line'"
+            }
+            continue
+        }
+        if {$table eq "" || [llength $fields] != [llength [dict get $tables $table]]} {
+            error "$where: cannot read '$line'"
+        }
+
+        # Take a row, each ratio checked against its two figures
+        set row [dict create]
+        foreach name [dict get $tables $table] value $fields {
+            if {$name eq "bias" && $value ni {low high}} {
+                error "$where: bias '$value' is neither low nor high"
+            }
+            if {$name ni {corner bias} && ![string is double -strict $value]} {
+                error "$where: '$value' of $name is not a number"
+            }
+            dict set row $name $value
+        }
+        dict for {name value} $row {
+            if {[regexp {^(\w+)_ratio$} $name -> figure]} {
+                set unit [lindex [lsearch -inline -glob [dict keys $row] ${figure}_whole_*] 0]
+                set whole [dict get $row $unit]
+                set half [dict get $row [string map {_whole_ _half_} $unit]]
+                if {$whole == 0 || abs($half / $whole - $value) > 1e-4 * abs($value)} {
+                    error "$where: $name $value is not [string map {_whole_ _half_} $unit] over $unit"
+                }
+            }
+        }
+        set key [dict get $row corner]
+        if {$table eq "ends"} {
+            lappend key [dict get $row bias]
+        }
+        if {[dict exists $result $table {*}$key]} {
+            error "$where: a second row for [join $key {, }]"
+        }
+        dict set result $table {*}$key $row
+    }
+
+    # Every corner needs its nominal row and both bias ends
+    set corners [lsort -unique [concat [dict keys [dict get $result nominal]] [dict keys [dict get $result ends]]]]
+    if {![llength $corners]} {
+        error "halved OTA figures $path: no corner rows"
+    }
+    foreach corner $corners {
+        foreach key [list $corner "$corner low" "$corner high"] table {nominal ends ends} {
+            if {![dict exists $result $table {*}$key]} {
+                error "halved OTA figures $path: no [expr {$table eq "ends" ? "[lindex $key 1] bias row" : "nominal row"}] for $corner"
+            }
+        }
+    }
+    return $result
+}
+
+# The halved OTA against the whole at a corner: the gm ratio at the nominal bias, and the ratio of Re(Yout)
+# at 1 Hz and the change of Cout (fF), both taken between the bias ends at the nominal bias as the OTA model does
+proc ::bbs::study::halved_figures {setup corner} {
+    variable bench_low
+    variable bench_high
+    set halved [dict get $setup halved]
+    if {![dict exists $halved nominal $corner]} {
+        error "halved OTA figures: no $corner"
+    }
+    set position [expr {log(1.0 / $bench_low) / log($bench_high / $bench_low)}]
+    foreach name {gout_whole_us gout_half_us cout_whole_ff cout_half_ff} {
+        set low [dict get $halved ends $corner low $name]
+        set high [dict get $halved ends $corner high $name]
+        set $name [expr {$low + $position * ($high - $low)}]
+    }
+    dict create gm_ratio [dict get $halved nominal $corner gm_ratio] gout_ratio [expr {$gout_half_us / $gout_whole_us}] \
+        cout_change_ff [expr {$cout_half_ff - $cout_whole_ff}]
+}
+
+# Response options that halve one OTA instance at a corner
+proc ::bbs::study::halved_errors {setup corner ota} {
+    set figures [halved_figures $setup $corner]
+    dict create errors [dict create $ota [expr {[dict get $figures gm_ratio] - 1.0}]] \
+        out_errors [dict create $ota [expr {[dict get $figures gout_ratio] - 1.0}]] \
+        out_caps [dict create $ota [expr {[dict get $figures cout_change_ff] * 1e-15 / [unit_capacitance $setup]}]]
+}
+
 # Per-unit OTA model at frequency f, normalised to its own DC gm
 # Between the bench's two biases the figures are interpolated in log current, and held at the ends.
 proc ::bbs::study::ota_model {setup corner current f {extra_lag 0.0} {end ""}} {
@@ -143,6 +246,7 @@ proc ::bbs::study::setup {root args} {
     set dac [::bbs::dac::read_spec [file join $root [dict get $options dac]]]
     dict set setup dac $dac
     dict set setup measured [read_measured [file join $root [dict get $options measured]]]
+    dict set setup halved [read_halved [file join $root [dict get [dict merge {halved spec/ota_halved.tsv} $args] halved]]]
 
     # gm of every code and the capacitance factor at each corner
     set step 0.0
@@ -184,9 +288,9 @@ proc ::bbs::study::current_curve {dac corner} {
 
 # Filter response at frequency f for a corner and code
 # Options: errors (mismatch and faults by instance), lag (extra lag at 600 kHz, deg), ideal (1 for ideal OTAs),
-# end (low or high to hold the OTA at the figures of one code extreme)
+# end (low or high to hold the OTA at the figures of one code extreme), out_errors and out_caps (as the ladder's)
 proc ::bbs::study::response {setup corner code f args} {
-    set options [dict merge {errors {} lag 0.0 ideal 0 end ""} $args]
+    set options [dict merge {errors {} lag 0.0 ideal 0 end "" out_errors {} out_caps {}} $args]
     set g [expr {[lindex [dict get $setup gm $corner] $code] / [dict get $setup gm_ref]}]
     if {[dict get $options ideal]} {
         set model [ideal_model $f [dict get $options lag]]
@@ -195,7 +299,8 @@ proc ::bbs::study::response {setup corner code f args} {
             [dict get $options end]]
     }
     ::bbs::ladder::response [dict get $setup circuit] [expr {$f / [dict get $setup f_unit]}] \
-        gm_scale $g cap_scale [dict get $setup cap $corner] errors [dict get $options errors] ota $model
+        gm_scale $g cap_scale [dict get $setup cap $corner] errors [dict get $options errors] ota $model \
+        out_errors [dict get $options out_errors] out_caps [dict get $options out_caps]
 }
 
 proc ::bbs::study::gain_db {setup corner code f args} {
@@ -553,28 +658,71 @@ proc ::bbs::study::part_dac {setup} {
         [expr {[dict get $setup gm_ref] * 1e6}] [expr {[dict get $setup f_unit] / 1e3}]]
 }
 
-# Part: each resonator OTA halved, calibrated at every corner
+# Part: each resonator OTA halved as the bench measured it, calibrated at every corner
 proc ::bbs::study::part_fault {setup} {
-    say "== fault: each resonator OTA halved, atten_900 (dB) after calibration"
+    say "== fault: each resonator OTA at half width, with the ratios of spec/ota_halved.tsv, atten_900 (dB) after calibration"
     set names [corner_names $setup]
-    say [format "%-6s %s %8s" ota [join [lmap name $names {format %8s $name}] ""] fault]
+    foreach corner $names {
+        set figures [halved_figures $setup $corner]
+        say [format "%-8s gm x %.4f, Re(Yout) at 1 Hz x %.3f, Cout %+.1f fF" $corner [dict get $figures gm_ratio] \
+            [dict get $figures gout_ratio] [dict get $figures cout_change_ff]]
+    }
+
+    # Count the corners where each OTA fails atten_900 by 5 dB or more
+    say [format "%-6s %s %8s" ota [join [lmap name $names {format %8s $name}] ""] failing]
     set chosen {}
+    set best ""
+    set most 0
     foreach ota [::bbs::ladder::resonators] {
         set line [format "%-6s" $ota]
-        set everywhere 1
+        set failing 0
         foreach corner $names {
-            set rows [calibrate $setup $corner errors [dict create $ota -0.5]]
+            set rows [calibrate $setup $corner {*}[halved_errors $setup $corner $ota]]
             append line [format " %7.2f" [dict get $rows atten_900]]
-            if {[dict get $rows atten_900] > 60.0} {
-                set everywhere 0
+            if {[dict get $rows atten_900] <= 60.0} {
+                incr failing
             }
         }
-        say "$line [format %8d $everywhere]"
-        if {$everywhere} {
+        say "$line [format %8d $failing]"
+        if {$failing == [llength $names]} {
             lappend chosen $ota
+        }
+        if {$failing > $most} {
+            set best $ota
+            set most $failing
         }
     }
     say "resonator OTAs that fail atten_900 by 5 dB or more at every corner: [expr {[llength $chosen] ? [join $chosen {, }] : {none}}]"
+    if {[llength $chosen]} {
+        say "named fault, the first of them in ladder order: [lindex $chosen 0]"
+    }
+    if {$best eq ""} {
+        return $chosen
+    }
+
+    # Show where the calibration puts the OTA that fails at the most corners
+    say "$best halved, at the calibrated code"
+    say [format "%-8s %4s %7s %7s %7s" corner code cal 615 900]
+    foreach corner $names {
+        set rows [calibrate $setup $corner {*}[halved_errors $setup $corner $best]]
+        say [format "%-8s %4d %7.2f %7.2f %7.2f" $corner [dict get $rows code] [dict get $rows cal_db] \
+            [dict get $rows atten_615] [dict get $rows atten_900]]
+    }
+
+    # Sweep its gm ratio, keeping the measured output figures, to see how near the outcome is to a change
+    say "$best against its gm ratio: calibrated code and atten_900 (dB)"
+    say [format "%-6s %s" ratio [join [lmap name $names {format %13s $name}] ""]]
+    for {set step 0} {$step <= 10} {incr step} {
+        set ratio [expr {0.42 + 0.01 * $step}]
+        set line [format "%-6.2f" $ratio]
+        foreach corner $names {
+            set options [halved_errors $setup $corner $best]
+            dict set options errors $best [expr {$ratio - 1.0}]
+            set rows [calibrate $setup $corner {*}$options]
+            append line [format " %4d %8.2f" [dict get $rows code] [dict get $rows atten_900]]
+        }
+        say $line
+    }
     return $chosen
 }
 
