@@ -306,7 +306,8 @@ proc ::bbs::map::subcircuit {text name} {
 # ngspice deck of the mapped ladder with ideal transconductors beside the passive LC ladder
 # The ideal OTA puts back the input and output capacitance the map took off, and holds its outputs' common mode
 # at vcm with no differential effect, because the capacitors alone leave every node's DC level undefined.
-proc ::bbs::map::ideal_deck {ladder map elements kit_lib low high points} {
+# zeros are the prototype's notches (normalised); each is swept finely over plus and minus its window.
+proc ::bbs::map::ideal_deck {ladder map elements zeros kit_lib low high points window} {
     set gm [expr {[dict get $map gm_us] * 1e-6}]
     set unit [expr {[dict get $map c_u_pf] * 1e-12}]
     set r0 [expr {1.0 / $gm}]
@@ -349,59 +350,140 @@ proc ::bbs::map::ideal_deck {ladder map elements kit_lib low high points} {
     }
     lappend lines [format "rl p7 0 %.6e" $r0] ""
 
-    # Print both gains in dB, the passive one doubled for its matched terminations
-    lappend lines .control "ac dec $points [format %.6e [expr {$low * $edge}]] [format %.6e [expr {$high * $edge}]]" \
-        "let mapped = db(v(outp) - v(outn))" "let passive = db(2 * v(p7))" "let count = length(frequency)" \
+    # Print both gains in dB over the band and around each notch, the passive one doubled for its terminations
+    set print [list "let mapped = db(v(outp) - v(outn))" "let passive = db(2 * v(p7))" "let count = length(frequency)" \
         "let i = 0" "while i < count" "let f = real(frequency\[i\])" "let a = mapped\[i\]" "let b = passive\[i\]" \
-        {echo point $&f $&a $&b} "let i = i + 1" "end" .endc .end
+        "echo TAG \$&f \$&a \$&b" "let i = i + 1" "end"]
+    lappend lines .control "ac dec $points [format %.6e [expr {$low * $edge}]] [format %.6e [expr {$high * $edge}]]"
+    lappend lines {*}[string map {TAG point} $print]
+    set index 0
+    foreach zero $zeros {
+        incr index
+        lappend lines [format "ac lin 201 %.6e %.6e" [expr {$zero * (1.0 - $window) * $edge}] [expr {$zero * (1.0 + $window) * $edge}]]
+        lappend lines {*}[string map [list TAG "notch $index"] $print]
+    }
+    lappend lines .endc .end
     join $lines \n
 }
 
-# Largest gap in dB between the two responses of the ideal deck's output
-# Returns a dict: count, worst_db, at_hz, low_hz and high_hz; fails on no points or an unread number.
-proc ::bbs::map::compare {output} {
-    set count 0
-    set worst -1.0
+# Read the ideal run's points and notch sweeps
+# Returns a dict: points {f mapped passive ...} in band order and notches {index {f mapped passive ...}}.
+proc ::bbs::map::read_run {output} {
+    set points {}
+    set notches [dict create]
     foreach line [split $output \n] {
-        if {![string match "point *" $line]} {
-            continue
+        set fields [split [string trim $line]]
+        switch -- [lindex $fields 0] {
+            point {
+                set values [lrange $fields 1 end]
+                set key ""
+            }
+            notch {
+                set key [lindex $fields 1]
+                set values [lrange $fields 2 end]
+                if {![string is entier -strict $key]} {
+                    error "ideal ladder run: cannot read '$line'"
+                }
+            }
+            default {
+                continue
+            }
         }
-        set fields [lrange [split [string trim $line]] 1 end]
-        if {[llength $fields] != 3} {
+        if {[llength $values] != 3} {
             error "ideal ladder run: cannot read '$line'"
         }
-        foreach value $fields {
+        foreach value $values {
             if {![string is double -strict $value]} {
                 error "ideal ladder run: '$value' is not a number in '$line'"
             }
         }
-        lassign $fields f mapped passive
-        incr count
-        if {$count == 1} {
-            set low $f
-        }
-        set high $f
-        set gap [expr {abs($mapped - $passive)}]
-        if {$gap > $worst} {
-            set worst $gap
-            set at $f
-            set pair [list $mapped $passive]
+        if {$key eq ""} {
+            lappend points {*}$values
+        } else {
+            dict lappend notches $key {*}$values
         }
     }
-    if {!$count} {
+    if {![llength $points]} {
         error "ideal ladder run: no point printed"
     }
-    dict create count $count worst_db $worst at_hz $at low_hz $low high_hz $high gains $pair
+    dict create points $points notches $notches
 }
 
-# Verdict on a compared run: fail when it leaves part of the band out or a gap exceeds the tolerance (dB)
-proc ::bbs::map::verdict {result low_hz high_hz tolerance} {
+# Compare the two responses: the gap in dB where the passive loss is at most floor_db, the least mapped loss
+# beyond it, and the frequency of each notch's minimum in both
+# Returns a dict: count, low_hz, high_hz, band_db, band_hz, stop_count, stop_db, stop_hz, gap_db, gap_hz, notches
+# {index {mapped_hz passive_hz shift edge}}, where edge is 1 when a minimum lies at an end of its sweep.
+proc ::bbs::map::compare {output {floor_db 65.0}} {
+    set run [read_run $output]
+    set points [dict get $run points]
+    set result [dict create count [expr {[llength $points] / 3}] low_hz [lindex $points 0] high_hz [lindex $points end-2] \
+        band_db -1.0 band_hz "" stop_count 0 stop_db "" stop_hz "" gap_db -1.0 gap_hz ""]
+    foreach {f mapped passive} $points {
+        set gap [expr {abs($mapped - $passive)}]
+        if {$gap > [dict get $result gap_db]} {
+            dict set result gap_db $gap
+            dict set result gap_hz $f
+        }
+        if {-$passive <= $floor_db} {
+            if {$gap > [dict get $result band_db]} {
+                dict set result band_db $gap
+                dict set result band_hz $f
+            }
+        } else {
+            dict incr result stop_count
+            if {[dict get $result stop_db] eq "" || -$mapped < [dict get $result stop_db]} {
+                dict set result stop_db [expr {-$mapped}]
+                dict set result stop_hz $f
+            }
+        }
+    }
+
+    # Find each notch's minimum in both responses
+    dict set result notches {}
+    dict for {index values} [dict get $run notches] {
+        set last [expr {[llength $values] / 3 - 1}]
+        foreach column {1 2} name {mapped passive} {
+            set best 0
+            for {set i 1} {$i <= $last} {incr i} {
+                if {[lindex $values [expr {3 * $i + $column}]] < [lindex $values [expr {3 * $best + $column}]]} {
+                    set best $i
+                }
+            }
+            set $name [lindex $values [expr {3 * $best}]]
+            set at_$name $best
+        }
+        set edge [expr {$at_mapped in [list 0 $last] || $at_passive in [list 0 $last]}]
+        dict set result notches $index [list $mapped $passive [expr {double($mapped) / $passive - 1.0}] $edge]
+    }
+    return $result
+}
+
+# Verdict on a compared run: fail when it leaves part of the band out, a gap in the band exceeds the tolerance (dB),
+# the mapped stopband comes above the floor, a notch is missing or a notch moves by more than its tolerance (relative)
+proc ::bbs::map::verdict {result low_hz high_hz tolerance floor_db notches notch_tolerance} {
     if {[dict get $result low_hz] > $low_hz * 1.001 || [dict get $result high_hz] < $high_hz * 0.999} {
         return [format "FAIL: the run covers %.0f Hz to %.0f Hz, not %.0f Hz to %.0f Hz" [dict get $result low_hz] \
             [dict get $result high_hz] $low_hz $high_hz]
     }
-    if {[dict get $result worst_db] > $tolerance} {
-        return [format "FAIL: %.5f dB apart at %.0f Hz, over %g dB" [dict get $result worst_db] [dict get $result at_hz] $tolerance]
+    if {[dict get $result band_db] > $tolerance} {
+        return [format "FAIL: %.5f dB apart at %.0f Hz, over %g dB" [dict get $result band_db] [dict get $result band_hz] $tolerance]
+    }
+    if {[dict get $result stop_count] && [dict get $result stop_db] <= $floor_db} {
+        return [format "FAIL: the mapped ladder has %.2f dB of loss at %.0f Hz, where the passive one has more than %g dB" \
+            [dict get $result stop_db] [dict get $result stop_hz] $floor_db]
+    }
+    if {[dict size [dict get $result notches]] != $notches} {
+        return "FAIL: [dict size [dict get $result notches]] notch sweeps printed, $notches expected"
+    }
+    dict for {index notch} [dict get $result notches] {
+        lassign $notch mapped passive shift edge
+        if {$edge} {
+            return [format "FAIL: notch %d has its minimum at an end of its sweep (%.0f Hz mapped, %.0f Hz passive)" $index $mapped $passive]
+        }
+        if {abs($shift) > $notch_tolerance} {
+            return [format "FAIL: notch %d at %.0f Hz against %.0f Hz, %+.3f%% over %g%%" $index $mapped $passive \
+                [expr {100 * $shift}] [expr {100 * $notch_tolerance}]]
+        }
     }
     return pass
 }

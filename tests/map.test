@@ -114,29 +114,34 @@ test map-file-roundtrip {a written map reads back with the same instances and un
         [expr {[lmap c [dict get $map capacitors] {dict get $c units}] eq [lmap c [dict get $again capacitors] {dict get $c units}]}]
 } -match glob -result {1 * 1}
 
-proc map_with {old new} {
+# Write the round-trip map with one line changed by a regular expression
+proc map_with {pattern replacement} {
     set text [bbs::files::slurp [file join $::scratch roundtrip.tsv] map]
-    if {[string first $old $text] < 0} {
-        error "test setup: '$old' not in the map"
+    if {![regsub -line $pattern $text $replacement text]} {
+        error "test setup: '$pattern' matches no line of the map"
     }
     set path [file join $::scratch changed[incr ::serial].tsv]
     set fh [open $path w]
-    puts -nonewline $fh [string map [list $old $new] $text]
+    puts -nonewline $fh $text
     close $fh
     return $path
 }
 set serial 0
 
-test map-file-garbled {a map line it cannot place fails} -body {
-    bbs::map::read [map_with "ota\tg4a\t3\t4\t1" "ota\tg4a\t3\t4\t2"]
+test map-file-garbled {an OTA line with a sign of 2 fails} -body {
+    bbs::map::read [map_with {^ota\tg4a\t3\t4\t1$} "ota\tg4a\t3\t4\t2"]
 } -returnCodes error -match glob -result {gm-C map *: cannot read 'ota	g4a	3	4	2'}
 
-test map-file-units {a capacitor with units that are not a whole number fails} -body {
-    bbs::map::read [map_with "cap\tC4p\tC4\tn3p\tn5p\t9.596" "cap\tC4p\tC4\tn3p\tn5p\tx9.596"]
-} -returnCodes error -match glob -result {gm-C map *: target_pf 'x9.596*' is not a number of at least 0}
+test map-file-units {a capacitor with a fraction of a unit in its unit count fails} -body {
+    bbs::map::read [map_with {^(cap\tC4p\t(?:[^\t]+\t){4})[0-9]+\t} "\\111.5\t"]
+} -returnCodes error -match glob -result {gm-C map *: units '11.5' is not a whole number}
+
+test map-file-target {a capacitor with a word for its target fails} -body {
+    bbs::map::read [map_with {^(cap\tC4p\t(?:[^\t]+\t){3})[^\t]+\t} "\\1x9.5\t"]
+} -returnCodes error -match glob -result {gm-C map *: target_pf 'x9.5' is not a number of at least 0}
 
 test map-file-missing-key {a map without C_u fails} -body {
-    bbs::map::read [map_with "c_u_pf\t" "c_u_wrong\t"]
+    bbs::map::read [map_with {^c_u_pf\t} "c_u_wrong\t"]
 } -returnCodes error -match glob -result {gm-C map *: cannot read 'c_u_wrong*'}
 
 test map-file-missing {a missing map fails} -body {
@@ -144,28 +149,84 @@ test map-file-missing {a missing map fails} -body {
 } -returnCodes error -match glob -result {gm-C map *: cannot read}
 
 # Reading the ideal run
-test map-compare-pick {the largest gap is found whichever point comes first} -body {
+proc notch_lines {index values} {
+    set lines {}
+    foreach {f a b} $values {
+        lappend lines "notch $index $f $a $b"
+    }
+    join $lines \n
+}
+
+test map-compare-pick {the largest gap in the band is found whichever point comes first} -body {
     set a [bbs::map::compare "point 1e3 0.0 0.01\npoint 2e3 -1.0 -1.03\n"]
     set b [bbs::map::compare "point 1e3 -1.0 -1.03\npoint 2e3 0.0 0.01\n"]
-    list [format %.3f [dict get $a worst_db]] [dict get $a at_hz] [format %.3f [dict get $b worst_db]] [dict get $b at_hz]
+    list [format %.3f [dict get $a band_db]] [dict get $a band_hz] [format %.3f [dict get $b band_db]] [dict get $b band_hz]
 } -result {0.030 2e3 0.030 1e3}
+
+test map-compare-stopband {beyond 65 dB of passive loss the least mapped loss is taken, and the gap is not judged} -body {
+    set a [bbs::map::compare "point 1e3 0.0 0.0\npoint 2e3 -80.0 -90.0\npoint 3e3 -70.0 -70.5\n"]
+    set b [bbs::map::compare "point 1e3 0.0 0.0\npoint 3e3 -70.0 -70.5\npoint 2e3 -80.0 -90.0\n"]
+    list [dict get $a band_db] [dict get $a stop_count] [dict get $a stop_db] [dict get $a stop_hz] [dict get $b stop_db] [dict get $b stop_hz] \
+        [dict get $a gap_db]
+} -result {0.0 2 70.0 3e3 70.0 3e3 10.0}
+
+test map-compare-notch {each notch's minimum is found in both responses} -body {
+    set result [bbs::map::compare "point 1e3 0 0\n[notch_lines 1 {990 -80 -81 1000 -95 -90 1010 -90 -99 1020 -80 -80}]"]
+    lassign [dict get $result notches 1] mapped passive shift edge
+    list $mapped $passive [format %.4f $shift] $edge
+} -result {1000 1010 -0.0099 0}
+
+test map-compare-notch-edge {a notch whose minimum sits at an end of its sweep is marked} -body {
+    set result [bbs::map::compare "point 1e3 0 0\n[notch_lines 1 {990 -99 -81 1000 -95 -90 1010 -90 -99}]"]
+    lindex [dict get $result notches 1] 3
+} -result 1
 
 test map-compare-garbled {a point with a word for a number fails} -body {
     bbs::map::compare "point 1e3 0.0 0.01\npoint 2e3 nan(x) 0.0\n"
 } -returnCodes error -result {ideal ladder run: 'nan(x)' is not a number in 'point 2e3 nan(x) 0.0'}
 
+test map-compare-short {a notch line with a missing number fails} -body {
+    bbs::map::compare "point 1e3 0.0 0.01\nnotch 1 990 -80\n"
+} -returnCodes error -result {ideal ladder run: cannot read 'notch 1 990 -80'}
+
 test map-compare-empty {a run that printed no point fails} -body {
     bbs::map::compare "Error: no such vector\n"
 } -returnCodes error -result {ideal ladder run: no point printed}
 
-test map-verdict-limit {a gap just over 0.05 dB fails and one just under passes} -body {
-    set under [dict create low_hz 1e3 high_hz 1e6 worst_db 0.0499 at_hz 5e5]
-    set over [dict replace $under worst_db 0.0501]
-    list [bbs::map::verdict $under 1e3 1e6 0.05] [bbs::map::verdict $over 1e3 1e6 0.05]
-} -result {pass {FAIL: 0.05010 dB apart at 500000 Hz, over 0.05 dB}}
+# Verdict, with each limit just passed and just kept
+set fine [dict create low_hz 1e3 high_hz 1e6 band_db 0.0499 band_hz 5e5 stop_count 3 stop_db 65.1 stop_hz 9e5 \
+    notches {1 {1000.0 1000.0 0.00099 0}}]
+proc judge {result} {
+    bbs::map::verdict $result 1e3 1e6 0.05 65.0 1 0.001
+}
+
+test map-verdict-pass {a run just inside every limit passes} -body {
+    judge $fine
+} -result pass
+
+test map-verdict-gap {a gap just over 0.05 dB fails} -body {
+    judge [dict replace $fine band_db 0.0501]
+} -result {FAIL: 0.05010 dB apart at 500000 Hz, over 0.05 dB}
+
+test map-verdict-stopband {a mapped stopband at 65 dB of loss fails} -body {
+    judge [dict replace $fine stop_db 64.99]
+} -result {FAIL: the mapped ladder has 64.99 dB of loss at 900000 Hz, where the passive one has more than 65 dB}
+
+test map-verdict-notch {a notch 0.101% off fails, in either direction} -body {
+    list [judge [dict replace $fine notches {1 {1001.01 1000.0 0.00101 0}}]] \
+        [judge [dict replace $fine notches {1 {998.99 1000.0 -0.00101 0}}]]
+} -result {{FAIL: notch 1 at 1001 Hz against 1000 Hz, +0.101% over 0.1%} {FAIL: notch 1 at 999 Hz against 1000 Hz, -0.101% over 0.1%}}
+
+test map-verdict-notch-edge {a notch found at an end of its sweep fails} -body {
+    judge [dict replace $fine notches {1 {990.0 1000.0 -0.01 1}}]
+} -result {FAIL: notch 1 has its minimum at an end of its sweep (990 Hz mapped, 1000 Hz passive)}
+
+test map-verdict-notch-count {a run with a notch sweep missing fails} -body {
+    judge [dict replace $fine notches {}]
+} -result {FAIL: 0 notch sweeps printed, 1 expected}
 
 test map-verdict-band {a run that stops short of the top of the band fails} -body {
-    bbs::map::verdict [dict create low_hz 1e3 high_hz 9e5 worst_db 0.0 at_hz 1e3] 1e3 1e6 0.05
+    judge [dict replace $fine high_hz 9e5]
 } -result {FAIL: the run covers 1000 Hz to 900000 Hz, not 1000 Hz to 1000000 Hz}
 
 test map-subcircuit-cut {a netlist whose ladder has no .ends fails} -body {
