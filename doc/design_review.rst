@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel filter plan went through two design reviews before design work started, and a later reading of the plan and the specification added two more cases. This page keeps every finding with the case that fails, how it was fixed, and the test or run that covers it. A covering run is marked *run* with its result, or *to come* where the block it needs is not built yet. Every row that is not met or not built stands in ``signoff/pending`` with its reason.
+The channel filter plan went through two design reviews before design work started and a third after the filter study, and a reading of the plan and the specification added two more cases. This page keeps every finding with the case that fails, how it was fixed, and the test or run that covers it. A covering run is marked *run* with its result, or *to come* where the block it needs is not built yet. Every row that is not met or not built stands in ``signoff/pending`` with its reason.
 
 Severity is *high* where the finding would fail a binding row of the specification or sign-off itself, and *medium* where it fails a stretch row or a budget.
 
@@ -28,8 +28,8 @@ Findings of the plan
      - A linear DAC cannot cover the spread
      - Iu x (77 + code) spans 1.40 in current and 1.35 in gm, because gm grows as current to the power 0.89. With the code-31 reference and the MIM edge term, no centring passed both ss and ff.
      - high
-     - Segmented DAC of two coarse mirror-ratio bits and three fine binary bits on an offset of about 70, at least 1.45 in gm, every gm step under 1.3%, and at least 3 codes above the calibrated code at the slowest corner.
-     - Rows ``dac_gm_range``, ``dac_gm_step``, ``dac_monotonic`` and ``ref_headroom`` (*to come*, pending while the bias and DAC cell is not built). From the tables, the filter study gives a gm range of 1.457 or more and a largest step of 1.286% at every corner, and 4 codes above the calibrated code at ss_cold and ss_hot (*run*, Filter study, DAC and capacitor spread).
+     - At least 1.45 in gm, every gm step under 1.3%, and at least 3 codes above the calibrated code at the slowest corner. The segmented DAC first chosen for this was replaced by a thermometer DAC (finding 13).
+     - Rows ``dac_gm_range``, ``dac_gm_step``, ``dac_monotonic`` and ``ref_headroom`` (*to come*, pending while the bias and DAC cell is not built). From the tables, the filter study gives a gm range of 1.462 or more and a largest step of 1.253% at every corner, and 5 codes above the calibrated code at ss_cold and ss_hot (*run* s2-study, Filter study, DAC and capacitor spread).
    * - 3
      - Doublet gm mismatch of 1.1% to 3%, not 0.5%
      - The doublet's gm moves about 0.6% per mV of pair offset. With the kit's threshold mismatch at the planned sizes, sigma(gm)/gm is about 1.2%, and 2 of 10 ladder samples failed atten_615.
@@ -41,13 +41,13 @@ Findings of the plan
      - With the notch nearest 900 kHz in the L2 branch and the fault in the L4 gyrator, the faulted copy still passed atten_900 after calibration.
      - high
      - The study fixes the extraction order, halves each of the twelve gyrator OTAs at every corner after calibration, and plants the one that fails atten_900 by at least 5 dB everywhere.
-     - The filter study halves each of the twelve OTAs and names g4a, the first OTA of the L4 gyrator, which leaves 41.3 dB to 47.2 dB at 900 kHz at every corner (*run*, Filter study, Planted fault). The ``halved_resonator`` fault entry, which must fail ``spec:atten_900``, is *to come* with the filter.
+     - The filter study halves each of the twelve OTAs at every corner and names g4a, the first OTA of the L4 gyrator (*run* s2-study, Filter study, Planted fault). At the gm ratio measured on the halved OTA it fails atten_900 at three corners only (finding 12). The ``halved_resonator`` fault entry, which must fail ``spec:atten_900``, is *to come* with the tune bench.
    * - 5
      - Bridge capacitors counted at half value
      - A capacitor from one side of a node to the same side of another is worth half its value differentially. Mapped at C_k x C_u per side, the notches move to 1197, 1404 and 2328 kHz.
      - high
      - Bridge capacitors are drawn at 2 x C_k x C_u per side, and every per-side parasitic (the 1 pF output load among them) counts as half.
-     - A test of the map step against an ngspice run of the passive ladder (*to come* with the map step).
+     - ``make design`` runs the mapped ladder's netlist with ideal transconductors beside the passive ladder in ngspice: 0.0021 dB apart where the passive loss is 65 dB or less, and every notch within 0.01% (*run* m1-check, gm-C ladder guide). The own test ``map-ideal-bridge-half`` draws the bridges at C_k C_u on each side as a deliberate test bug, and the check fails by 25 dB.
    * - 6
      - Linear range of plus and minus 106 mV to 128 mV, not 150 mV
      - The doublet is compressed by 1.5 dB to 2.4 dB at plus and minus 150 mV at every corner.
@@ -65,7 +65,7 @@ Findings of the plan
      - The PTAT fraction that equalises gm at -30 C and 85 C leaves gm 1.08% low at both ends, which moves the 3 dB frequency by 6.6 kHz to 6.9 kHz.
      - medium
      - The study predicts drift from the tables and tries a lower inversion level or a curvature term. The stretch row is printed with its best figure while unmet.
-     - The filter study predicts 7.31 kHz at the best fixed mix and 5.84 kHz with four times the pair width (*run*, unmet, Filter study, Temperature drift). The ``temp_drift`` stretch row is *to come* with the filter.
+     - The filter study predicts 7.31 kHz at the best fixed mix and 5.85 kHz with four times the pair width (*run* s2-study, unmet, Filter study, Temperature drift). The ``temp_drift`` stretch row is *to come* with the filter.
    * - 9
      - Excess phase, not DC gain, sets the band edge
      - With L = 2 um cascodes and booster doublets in the band, arg(gm) at 600 kHz is -1.15 to -1.55 degrees, atten_615 shows 3.5 dB of peaking and the calibration curve is no longer monotonic. A bench of DC gain and booster stability alone passes this OTA.
@@ -85,6 +85,44 @@ Findings of the plan
      - The nfet-side booster is a reference-driven native pair at L = 0.9 um with a mirror load.
      - OTA bench rows ``ota_pair_vds`` and ``ota_nboost`` at every corner (*run*, met, see below). The native tables are *to come* with the table step.
 
+Findings after the filter study
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 24 7 25 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A halved OTA keeps its gm
+     - Halving every width of the resonator OTA, MB0 included, leaves its tail current where it was, because each OTA takes its own reference current into MB0. In weak inversion gm follows the current (the pair's gm/ID is 24.4 at 0.101 uA/um and 23.5 at twice that), so the halved g4a keeps 96% of its gm and atten_900 holds. The native followers MPFA and MPFB have no model at half width, and the 15 fingers of MT cannot be halved.
+     - high
+     - An OTA's width is every device but MB0. Devices are halved by finger count, MT takes 7 of its 15 fingers, MPFA and MPFB stay whole, and the study's fault table uses the gm and output conductance ratios measured on the halved OTA instead of one half.
+     - The hand OTA halved by the rule of ``lib/halving.tcl`` gives 0.469 of the whole OTA's gm at every corner, and 0.47 to 0.54 of its output conductance (*run* s2-halved, Filter study, Planted fault). At that ratio g4a and g4d fail atten_900 at tt, ff_cold and ff_hot (37.6 dB to 40.2 dB) but not at ss_cold and ss_hot (67.3 dB to 71.1 dB), where the filter with g4a halved calibrates to code 17 and fails atten_615 by 30 dB instead. The plan's rule of a fault that fails at every corner holds at ratios from 0.48 to 0.52, so g4a stays the planted fault on its three corners (*run* s2-study). The patch and the ``halved_resonator`` entry failing ``spec:atten_900`` are *to come* with the tune bench.
+   * - 13
+     - The segmented DAC fails its step row over mismatch
+     - The segmented DAC met the 1.3% step with 0.014% to spare before mismatch. At a coarse transition one mirror ratio is exchanged for another, and with 0.5% unit sigma the 16/13 ratio alone moves that step by about 0.19%, so the worst of 31 steps over 30 samples is near 1.7%.
+     - high
+     - A thermometer DAC of 31 graded increment cells on an offset, 1.50 in current from 0.8 times nominal, with a static CMOS decoder, so that each step switches one cell.
+     - From the tables the gm range is 1.462 to 1.468 and the largest step 1.238% to 1.253% at every corner, and both rows hold over 30 samples while each cell's current sigma is 0.90% or less with the offset drawn alike, or 1.24% with the offset exact (*run* s2-study, Filter study, DAC and capacitor spread). The dac bench and the rows ``dac_gm_range``, ``dac_gm_step`` and ``dac_monotonic`` are *to come* with the bias cell.
+   * - 14
+     - The gm mismatch budget does not hold at the cold corners
+     - The OTA's sigma(gm)/gm of 0.40% was taken at tt and the nominal code. At ss_cold and ff_cold at code 0 MT runs deeper in weak inversion, which gives about 0.51% from the OTA alone, and pfet distribution outputs held to 0.3% need more gate area than the bias cell's budget. signoff draws mismatch for the locked rows at tt only.
+     - high
+     - The study takes each corner's own OTA sigma at both code ends and adds a distribution term, and the distribution mirror is sized for the largest term that keeps half of each binding row's margin. Own rows for the binding figures with 10 samples at ss_cold and ff_cold.
+     - From MB0:MT in the tables the OTA's own sigma runs from 0.33% (ff_hot, high end) to 0.54% (ss_cold, low end), and 0.42% at tt against 0.40% from the ota_gm bench. A distribution sigma of 1.25% of current keeps half of each binding row's margin at every corner and code end, and atten_900 at ss_hot, low end, sets it (*run* s2-study, Filter study, Mismatch). The own cold-corner rows are *to come* with the tune bench.
+   * - 15
+     - The area plan does not add up
+     - Sixteen OTAs of 28,658 um2 are 0.46 mm2. At 10,500 um2 each, with 82,000 um2 of arrays and a bias cell of at least 35,000 um2, the filter comes to about 285,000 um2 before top-level routing, and arrays over the OTA rows need the OTAs wired below metal 2.
+     - medium
+     - The split is fixed from trial layouts of the OTA from the tables and of the bias cell, with stacked MIM as a lever that halves the array footprint. The area row stays at 0.3 mm2.
+     - The map gives 131.86 pF in 150 whole 20 um units and 20 fractions, about 64,900 um2 of MIM before the gaps (*run* m1-map, gm-C ladder guide). The ``filter_area`` row and the trial layouts are *to come*.
+
 Cases from a reading of the plan and the specification
 ------------------------------------------------------
 
@@ -98,13 +136,13 @@ Cases from a reading of the plan and the specification
      - Severity
      - Fix
      - Covered by
-   * - 12
+   * - 16
      - DAC mismatch can open a gap with no valid code
      - From code 15 to 16 the coarse bits switch, and the current goes from 1.11 x 77 to 1.24 x 70 units, a gm step of 1.0138 against a window of 1.0154. A mirror branch 1.5% high makes the step about 1.0165, so a die whose scale lies between these codes has no code in the window. A DAC bench at corners without mismatch would not see it.
      - high
-     - The DAC bench runs on 30 mismatch samples over all 31 steps and every gm step must stay under 1.3%. The coarse mirrors are sized for that limit.
-     - Row ``dac_gm_step`` with 30 samples (*to come*, pending while the bias and DAC cell is not built). The DAC of the filter study makes its coarse steps (1.35% to 1.36% of current at codes 7, 15 and 23) no larger than its first fine step, and 1.286% of gm at most without mismatch (*run*, Filter study, DAC and capacitor spread).
-   * - 13
+     - The DAC bench runs on 30 mismatch samples over all 31 steps and every gm step must stay under 1.3%. The thermometer DAC of finding 13 replaces the coarse mirrors, so that each step switches one cell.
+     - Row ``dac_gm_step`` with 30 samples (*to come*, pending while the bias and DAC cell is not built). The filter study's thermometer DAC holds both DAC rows over 30 samples while each cell's sigma is 0.90% or less (*run* s2-study, finding 13).
+   * - 17
      - Common-mode stability is checked on one OTA, but each filter node has several loops and little common-mode load
      - Node 1 joins four OTA outputs, each with its own common-mode loop, and its capacitor is connected plus to minus, so it carries no common-mode charge. An OTA bench that loads each side with half of a 12 pF node shows a margin the filter does not have.
      - high

@@ -135,16 +135,22 @@ proc ::bbs::dac::mix {corner spec phi {temp ""}} {
         + (1.0 - $phi) * [dict get $corner params iconst_ua] / [dict get $spec iconst_nom_ua]}]
 }
 
-# Tail current over the bias from the 1:1 mirror MB0:MT, the diode at its own VGS and MT at the tail drop
-proc ::bbs::dac::tail_ratio {table spec current} {
+# MT at a bias current (A): the diode MB0 settled with its drain on its gate, then MT at the same gate voltage
+# and the tail drop
+proc ::bbs::dac::tail_point {table spec current} {
     set options [list -l [dict get $spec tail_l_um] -w [dict get $spec tail_w_um] -vsb 0]
     set density [expr {$current / ([dict get $spec tail_m] * [dict get $spec tail_w_um])}]
-    # Settle the diode with its drain on its gate, then take MT at the same gate voltage
     set vgs 0.5
     for {set pass 0} {$pass < 5} {incr pass} {
         set vgs [dict get [::bbs::lookup::point $table {*}$options -vds $vgs -id_w $density] vgs]
     }
-    set tail [::bbs::lookup::point $table {*}$options -vds [dict get $spec tail_vds_v] -vgs $vgs]
+    ::bbs::lookup::point $table {*}$options -vds [dict get $spec tail_vds_v] -vgs $vgs
+}
+
+# Tail current over the bias from the 1:1 mirror MB0:MT, the diode at its own VGS and MT at the tail drop
+proc ::bbs::dac::tail_ratio {table spec current} {
+    set density [expr {$current / ([dict get $spec tail_m] * [dict get $spec tail_w_um])}]
+    set tail [tail_point $table $spec $current]
     return [expr {[dict get $tail id_w] / $density}]
 }
 

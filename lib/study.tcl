@@ -626,17 +626,6 @@ proc ::bbs::study::tail_avt {setup} {
     error "OTA sizing targets $path: no $key"
 }
 
-# MT at a bias current (A): the diode MB0 settled on its own drain, then MT at its gate voltage and the tail drop
-proc ::bbs::study::tail_point {table dac current} {
-    set options [list -l [dict get $dac tail_l_um] -w [dict get $dac tail_w_um] -vsb 0]
-    set density [expr {$current / ([dict get $dac tail_m] * [dict get $dac tail_w_um])}]
-    set vgs 0.5
-    for {set pass 0} {$pass < 5} {incr pass} {
-        set vgs [dict get [::bbs::lookup::point $table {*}$options -vds $vgs -id_w $density] vgs]
-    }
-    ::bbs::lookup::point $table {*}$options -vds [dict get $dac tail_vds_v] -vgs $vgs
-}
-
 proc ::bbs::study::tail_table {setup corner} {
     ::bbs::tables::load [dict get $setup root] [dict get $setup dac pair_model] $corner
 }
@@ -644,7 +633,7 @@ proc ::bbs::study::tail_table {setup corner} {
 # Own sigma(gm)/gm of one OTA unit at a bias over the nominal, from the tail mirror: (gm/ID of MT) AVT sqrt(2 / (m W L))
 proc ::bbs::study::ota_sigma {setup corner ratio} {
     set dac [dict get $setup dac]
-    set point [tail_point [tail_table $setup $corner] $dac [expr {$ratio * [dict get $dac nominal_ua] * 1e-6}]]
+    set point [::bbs::dac::tail_point [tail_table $setup $corner] $dac [expr {$ratio * [dict get $dac nominal_ua] * 1e-6}]]
     set area [expr {[dict get $dac tail_m] * [dict get $dac tail_w_um] * [dict get $dac tail_l_um]}]
     dict create vgs [dict get $point vgs] gm_id [dict get $point gm_id] \
         sigma [expr {[dict get $point gm_id] * [tail_avt $setup] * sqrt(2.0 / $area)}]
@@ -652,7 +641,7 @@ proc ::bbs::study::ota_sigma {setup corner ratio} {
 
 # gm (S) of one OTA unit at a bias current (A), the tail through MB0:MT and each pair device at half of it
 proc ::bbs::study::unit_gm {table dac current} {
-    set tail [tail_point $table $dac $current]
+    set tail [::bbs::dac::tail_point $table $dac $current]
     set fingers [dict get $dac pair_m]
     set width [dict get $dac pair_w_um]
     set each [expr {[dict get $tail id_w] * [dict get $dac tail_m] * [dict get $dac tail_w_um] / 2.0}]

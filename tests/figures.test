@@ -18,7 +18,9 @@ proc write {path text} {
 proc tree {name changes} {
     set top [file join $::scratch $name]
     file mkdir [file join $top study chanfilt] [file join $top lib] [file join $top signoff] [file join $top spec]
-    file copy -force [file join $::root study chanfilt ota_figures.tcl] [file join $top study chanfilt]
+    foreach script {ota_figures.tcl sim_output.tcl} {
+        file copy -force [file join $::root study chanfilt $script] [file join $top study chanfilt]
+    }
     foreach library {corners.tcl files.tcl} {
         file copy -force [file join $::root lib $library] [file join $top lib]
     }

@@ -4,6 +4,7 @@ package require Tcl 8.6
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root lib corners.tcl]
+source [file join $root study chanfilt sim_output.tcl]
 source [file join $root lib halving.tcl]
 
 # Take the output file and whether to reuse the runs already made
@@ -37,19 +38,6 @@ set fractions {low 0.8 high 1.22}
 proc say {text} {
     puts $text
     flush stdout
-}
-
-proc relative {path} {
-    global root
-    set prefix $root/
-    return [expr {[string first $prefix $path] == 0 ? [string range $path [string length $prefix] end] : $path}]
-}
-
-proc finite {value what} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-        error "$what is not a number: '$value'"
-    }
-    return $value
 }
 
 proc variant_folder {variant} {
@@ -130,29 +118,7 @@ proc corner_folder {variant bench corner devices} {
 
 # Figures printed by a post at one corner, each once and a number
 proc printed {here names} {
-    set path [file join $here post.log]
-    set figures {}
-    set lineno 0
-    foreach line [split [::bbs::files::slurp $path "signoff sim output"] \n] {
-        incr lineno
-        if {[regexp {^Error} $line]} {
-            error "[relative $path]:$lineno: $line"
-        }
-        if {[regexp {^(\w+) = (.*)$} $line -> name value]} {
-            if {[dict exists $figures $name]} {
-                error "[relative $path]:$lineno: $name is printed twice"
-            }
-            dict set figures $name [finite [string trim $value] "[relative $path]:$lineno: $name"]
-        }
-    }
-    set result {}
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "[relative $path] prints no $name"
-        }
-        dict set result $name [dict get $figures $name]
-    }
-    return $result
+    post_figures [file join $here post.log] $names
 }
 
 # Nominal bias current of a run's deck, in A

@@ -4,6 +4,7 @@ package require Tcl 8.6
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root lib corners.tcl]
+source [file join $root study chanfilt sim_output.tcl]
 
 # Take the output file, spec/ota_measured.tsv unless --out names another
 set out [file join $root spec ota_measured.tsv]
@@ -33,19 +34,6 @@ foreach {bench folder command} $runs {
 # Bias fractions of the nominal current, as the ota_ac and ota_noise decks step them
 set fractions {low 0.8 nominal 1.0 high 1.22}
 
-proc relative {path} {
-    global root
-    set prefix $root/
-    return [expr {[string first $prefix $path] == 0 ? [string range $path [string length $prefix] end] : $path}]
-}
-
-proc finite {value what} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-        error "$what is not a number: '$value'"
-    }
-    return $value
-}
-
 # Folder of one corner of a run, checked to hold the extracted OTA
 proc corner_folder {bench corner} {
     global root folders commands
@@ -62,29 +50,7 @@ proc corner_folder {bench corner} {
 
 # Figures printed by a run's post at one corner, as a dict; each name must come once, as a number
 proc printed {bench corner names} {
-    set path [file join [corner_folder $bench $corner] post.log]
-    set figures {}
-    set lineno 0
-    foreach line [split [::bbs::files::slurp $path "signoff sim output"] \n] {
-        incr lineno
-        if {[regexp {^Error} $line]} {
-            error "[relative $path]:$lineno: $line"
-        }
-        if {[regexp {^(\w+) = (.*)$} $line -> name value]} {
-            if {[dict exists $figures $name]} {
-                error "[relative $path]:$lineno: $name is printed twice"
-            }
-            dict set figures $name [finite [string trim $value] "[relative $path]:$lineno: $name"]
-        }
-    }
-    set result {}
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "[relative $path] prints no $name"
-        }
-        dict set result $name [dict get $figures $name]
-    }
-    return $result
+    post_figures [file join [corner_folder $bench $corner] post.log] $names
 }
 
 # A SPICE number with its scale suffix

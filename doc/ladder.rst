@@ -1,0 +1,174 @@
+gm-C ladder
+===========
+
+The ladder cell holds the filter's sixteen OTA units and the MIM capacitors of its seven nodes. ``bbs map`` maps the chosen prototype in ``spec/prototype.tsv`` onto OTA units and capacitors, and ``bbs netlist --cell ladder`` writes the cell's schematic and symbol from that map. The bias inputs are pins: one ``ibias_NAME`` current for each OTA unit, and ``vrefn``, ``vrefp`` and ``vcm`` shared by every unit. Until the bias cell exists, a testbench drives these pins.
+
+Runs
+----
+
+Every figure below comes from one of these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What it does
+   * - m1-map
+     - ``tclsh bin/bbs map`` on commit 4362178, with the tables of ``make tables`` and the prototype of run s2-study (Filter study, Runs).
+   * - m1-check
+     - ``make design`` on the same commit: the map, the schematics, their xschem netlists, then ``tclsh benches/ladder_ideal.tcl build/netlist/ladder.spice build/map/ladder.tsv``.
+
+Mapping
+-------
+
+You write the map and the schematic with:
+
+.. code-block:: sh
+
+   tclsh bin/bbs map [--spec FILE] [--out FILE]
+   tclsh bin/bbs netlist --cell ladder [--map FILE] [--out FOLDER]
+
+``make design`` runs both, the xschem netlists and the check below. The map is written to ``build/map/ladder.tsv`` and printed. ``bbs netlist`` reads only the map file, so the schematic follows whatever the map step last wrote.
+
+Every OTA unit has the transconductance gm_u that the tables give at tt and the nominal code, and every capacitor is a multiple of C_u = gm_u / (2 pi f_unit), where f_unit is the frequency unit the study chose. The realisation of each ladder element is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - OTA units
+     - Capacitors
+   * - source and Rs
+     - ``gin1`` and ``gin2`` in parallel from ``inp``, ``inn`` into node 1, and ``grs`` from node 1 back onto itself with its outputs crossed
+     - none
+   * - C1, C3, C5, C7
+     - none
+     - C_k C_u across the node, drawn as two halves whose bottom plates are on opposite sides
+   * - L2, L4, L6
+     - ``gKa`` and ``gKd`` into the gyrator node and out of it, ``gKb`` and ``gKc`` with crossed outputs
+     - L_k C_u across the gyrator node, in two halves as above
+   * - C2, C4, C6
+     - none
+     - 2 C_k C_u from plus to plus and from minus to minus of the two nodes
+   * - RL
+     - ``grl`` from the output node back onto itself with its outputs crossed
+     - none
+
+A capacitor from one side of a node to one side of another is worth half its value differentially, so the bridge capacitors are drawn at twice the prototype value. The same half applies to every capacitance that hangs on one side of a node.
+
+Capacitance taken off the nodes
+-------------------------------
+
+The OTA's own capacitance sits on the nodes, so it is taken off the drawn capacitors. The map uses the OTA's measured figures at tt and the nominal bias from ``spec/ota_measured.tsv`` (run s1-ota of the Filter study), which are already differential: 80.6 fF across the inputs and 95.5 fF across the outputs, the latter interpolated in log current between the bench's two bias ends. The output load of 1 pF on each side counts as 0.5 pF on node 7. The study models only the move of the output capacitance away from this value over the corners and codes, so the map and the study agree on what is drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - OTA outputs
+     - OTA inputs
+     - Taken off (pF)
+   * - 1
+     - 4 (``gin1``, ``gin2``, ``grs``, ``g2c``)
+     - 2
+     - 0.543
+   * - 2 to 6
+     - 2
+     - 2
+     - 0.352
+   * - 7 (output)
+     - 2
+     - 2
+     - 0.852, with the load
+
+The wiring of each node, the capacitors' bottom plates and the gate capacitance change over the corners are not taken off yet. They will be taken from the extracted ladder once it is drawn.
+
+Units
+-----
+
+Each drawn capacitor is a number of 20 um x 20 um units (0.8120 pF each at tt, from the kit's C = ca (w + dw)(l + dw)) and at most one smaller square, whose side is solved from the same formula and put on a 0.01 um grid. A square under 2 um is not drawn: a rest under half of the 2 um square is dropped, and a larger one is drawn at 2 um. A rest that rounds to the full unit side becomes one more unit. The map prints each capacitor's target, units, fraction and drawn value, and the error the units leave.
+
+From run m1-map, with gm_u 39.37 uS, f_unit 649.875 kHz and C_u 9.6425 pF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor (each half or side)
+     - Target (pF)
+     - Units
+     - Fraction (um)
+     - Error (ppm)
+   * - C1
+     - 6.4277
+     - 7
+     - 19.13
+     - +13.0
+   * - L2
+     - 4.5850
+     - 5
+     - 16.05
+     - +25.6
+   * - C3
+     - 9.2289
+     - 11
+     - 12.02
+     - -15.1
+   * - L4
+     - 4.4678
+     - 5
+     - 14.12
+     - -63.4
+   * - C5
+     - 10.0698
+     - 12
+     - 12.60
+     - -15.6
+   * - L6
+     - 5.5781
+     - 6
+     - 18.64
+     - +47.2
+   * - C7
+     - 7.3029
+     - 8
+     - 19.93
+     - -20.6
+   * - C2 (bridge)
+     - 6.8147
+     - 8
+     - 12.47
+     - +32.3
+   * - C4 (bridge)
+     - 9.5798
+     - 11
+     - 17.84
+     - +1.8
+   * - C6 (bridge)
+     - 1.8763
+     - 2
+     - 11.08
+     - +22.1
+
+The arrays hold 131.86 pF in 150 whole units and 20 fractions, about 64,900 um2 of MIM before the gaps between units. The largest ratio error is 63 ppm (L4), set by the 0.01 um grid of the fraction.
+
+Check against the passive ladder
+--------------------------------
+
+``benches/ladder_ideal.tcl`` runs the ladder's netlist, as xschem wrote it, in ngspice with every OTA replaced by an ideal transconductor of gm_u that carries back the input and output capacitance the map took off, and with the 1 pF load on each side. Beside it in the same deck is the passive LC ladder at the same scale (R0 = 1/gm_u, C_u for capacitors and R0^2 C_u for inductors), whose gain is doubled for its terminations. The MIM capacitors use the kit's model at tt. The ideal transconductor is an element of this testbench only.
+
+The two responses are swept from 0.05 to 4 times the passband edge, 40 points a decade, and each notch of the prototype is swept again over plus and minus 1% in 200 steps. The check fails unless:
+
+- the gap is at most 0.05 dB wherever the passive loss is 65 dB or less;
+- the mapped loss exceeds 65 dB wherever the passive loss does;
+- every notch of the mapped ladder lies within 0.1% of the passive one, and inside its sweep.
+
+The gap in dB is not judged in the deep stopband, because near a transmission zero a notch moved by a few ppm changes the loss by any amount. There the notch frequencies carry the check instead.
+
+Run m1-check passes. The largest gap is 0.0021 dB at 869 kHz, the least mapped loss in the stopband is 73.16 dB at 921 kHz, and the three notches (939.5 kHz, 1100.1 kHz and 1907.1 kHz) fall on the same step of their sweeps in both ladders, so they agree to 0.01%. Over every point the largest gap is 0.052 dB, at 1094.7 kHz next to the second notch, where the loss is 99 dB.
+
+The own tests in ``tests/map.test`` run the same check on a copy of the tree, and twice more with a deliberate test bug patched into the copy's map step. With the bridge capacitors drawn at C_k C_u on each side the gap reaches 25 dB near the band edge, and with the OTA capacitance left on the nodes 5.5 dB. Both fail.
+
+Not done yet
+------------
+
+The ladder is not drawn, so it has no DRC, LVS or extraction, and its rows are not measured. These items stand in ``signoff/pending``.

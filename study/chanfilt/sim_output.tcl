@@ -1,0 +1,41 @@
+# Reading signoff sim output for the study scripts
+
+# Path below the project root, for messages
+proc relative {path} {
+    global root
+    set prefix $root/
+    return [expr {[string first $prefix $path] == 0 ? [string range $path [string length $prefix] end] : $path}]
+}
+
+proc finite {value what} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        error "$what is not a number: '$value'"
+    }
+    return $value
+}
+
+# Figures of a post's log, as a dict; each name must come once, as a number
+proc post_figures {path names} {
+    set figures {}
+    set lineno 0
+    foreach line [split [::bbs::files::slurp $path "signoff sim output"] \n] {
+        incr lineno
+        if {[regexp {^Error} $line]} {
+            error "[relative $path]:$lineno: $line"
+        }
+        if {[regexp {^(\w+) = (.*)$} $line -> name value]} {
+            if {[dict exists $figures $name]} {
+                error "[relative $path]:$lineno: $name is printed twice"
+            }
+            dict set figures $name [finite [string trim $value] "[relative $path]:$lineno: $name"]
+        }
+    }
+    set result {}
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "[relative $path] prints no $name"
+        }
+        dict set result $name [dict get $figures $name]
+    }
+    return $result
+}
