@@ -1,7 +1,7 @@
 Filter study
 ============
 
-The channel filter is a seventh-order elliptic lowpass with 0.45 dB of passband ripple, a stopband edge at 1.42 times the passband edge, and its second and third notches moved up by 1.0% and 1.9%. The ladder is extracted with the lowest notch in the middle arm (L4 parallel C4), which puts that notch at 1.446 times the passband edge, close to where 900 kHz falls when the calibration tone sits 4.5 dB down. With the OTA's measured gm and output admittance, the three binding rows hold at every corner and over 100 mismatch samples at each corner, with at least 0.22 dB to spare on the calibration tone, 0.74 dB on atten_615 and 12.9 dB on atten_900 (run s1-study). The planted fault is the first OTA of the L4 gyrator (g4a), whose halving leaves 41.3 dB to 47.2 dB at 900 kHz after calibration. Temperature drift (7.3 kHz) and dynamic range (55.3 dB) stay short of their stretch limits.
+The channel filter is a seventh-order elliptic lowpass with 0.45 dB of passband ripple, a stopband edge at 1.42 times the passband edge, its second notch moved down by 1.0% and its third moved up by 2.2%. The ladder is extracted with the lowest notch in the middle arm (L4 parallel C4), which puts that notch at 1.446 times the passband edge, close to where 900 kHz falls when the calibration tone sits 4.5 dB down. With the OTA's measured gm and output admittance, the three binding rows hold at every corner and over 100 mismatch samples at each corner, with at least 0.23 dB to spare on the calibration tone, 0.73 dB on atten_615 and 13.8 dB on atten_900 (run s2-study). The planted fault is the first OTA of the L4 gyrator (g4a). Halved, it leaves 38.7 dB to 40.2 dB at 900 kHz after calibration at tt and the fast corners, but passes atten_900 at the slow corners, where it fails atten_615 instead. Temperature drift (7.3 kHz) and dynamic range (55.3 dB) stay short of their stretch limits.
 
 The chosen prototype is kept in ``spec/prototype.tsv``, written by ``tclsh bin/bbs study --write`` with its predicted rows. ``tclsh bin/bbs prototype`` reads it and prints its zeros, poles, ladder elements and window figures.
 
@@ -15,10 +15,12 @@ Every figure below comes from one of these runs.
 
    * - Run
      - What it does
-   * - s1-study
-     - ``tclsh bin/bbs study --write``: every part of the study on the optimum of its window part, then the predicted rows over 100 mismatch samples at each corner, and ``spec/prototype.tsv``. ``tclsh bin/bbs study PART`` prints one part (window, integrator, mismatch, dac, fault, drift or dr) on the prototype in ``spec/prototype.tsv``.
-   * - s1-proto
-     - ``tclsh bin/bbs prototype`` on ``spec/prototype.tsv``.
+   * - s2-study
+     - ``tclsh bin/bbs study --write`` on commit 4362178: every part of the study on the optimum of its window part, then the predicted rows over 100 mismatch samples at each corner, and ``spec/prototype.tsv``. ``tclsh bin/bbs study PART`` prints one part (window, integrator, mismatch, dac, fault, drift or dr) on the prototype in ``spec/prototype.tsv``, which holds the s2-study optimum with its frequency unit rounded to 1 Hz, so it prints the same figures to within one unit in the last digit.
+   * - s2-proto
+     - ``tclsh bin/bbs prototype`` on the ``spec/prototype.tsv`` written by s2-study.
+   * - s2-halved
+     - ``tclsh study/chanfilt/halved_ota.tcl``: the halved device table by the rule of ``lib/halving.tcl``, its schematic and xschem netlist, and ``signoff sim signoff/chanfilt.toml ota_gm ota_ac --schematic`` at the five corners on the whole, halved and round-down OTAs, which writes ``spec/ota_halved.tsv``.
    * - s1-ota
      - ``signoff sim signoff/study.toml ota_ac``, ``ota_noise`` and ``ota_comp`` on the extracted OTA at the five corners, ``signoff sim signoff/chanfilt.toml ota_gm --samples 30 --corner tt``, then ``tclsh study/chanfilt/ota_figures.tcl``, which writes ``spec/ota_measured.tsv``.
    * - s1-tables
@@ -40,7 +42,7 @@ The prototype is checked in two ways (run s1-check):
 - The third-order example C 03 20 21 in "On the Design of Filters by Synthesis" by Saal and Ulbrich (IRE Transactions on Circuit Theory, December 1958, pp. 304 to 306) is reproduced to 3e-5 on every element, after moving its geometric-mean frequency scale to the passband edge. The values are kept in ``tests/fixtures/saal_ulbrich_c032021.tsv``. They were read as quoted from the paper in a public notebook, not from a copy of the paper.
 - An ngspice AC run of the passive ladder of the 0.35 dB, 68 dB response with ideal L and C agrees with the analytic response to 0.01 dB at 20 frequencies from 0.05 to 4 times the passband edge.
 
-The chosen prototype, as printed by run s1-proto:
+The chosen prototype, as printed by run s2-proto:
 
 .. list-table::
    :header-rows: 1
@@ -50,30 +52,30 @@ The chosen prototype, as printed by run s1-proto:
      - Element
      - Value
    * - C1
-     - 1.403098
+     - 1.389511
      - C5
-     - 2.124189
+     - 2.125154
    * - L2, C2
-     - 1.000453, 0.335120
+     - 0.987512, 0.353368
      - L6, C6
-     - 1.192762, 0.097981
+     - 1.193506, 0.097292
    * - C3
-     - 1.961212
+     - 1.950723
      - C7
-     - 1.602329
+     - 1.603109
    * - L4, C4
-     - 0.962711, 0.497001
+     - 0.963200, 0.496749
      - zeros
-     - 1.445684 (L4), 1.727037 (L2), 2.925178 (L6)
+     - 1.445684 (L4), 1.692838 (L2), 2.934596 (L6)
 
-Its window figures are f(0.5) = 1.000812, f(3) = 1.022206, f(6) = 1.038417 and f(65) = 1.392307, and its least stopband attenuation above the first notch is 73.5 dB.
+Its window figures are f(0.5) = 1.000807, f(3) = 1.022070, f(6) = 1.038176 and f(65) = 1.390013, and its least stopband attenuation above the first notch is 73.3 dB.
 
 Tuning window
 -------------
 
 The window conditions of the plan are met by a code step ratio r when f(6)/f(0.5) <= 640/615, f(65)/f(3) <= 900/640 and r < f(6)/f(3). The study gives each condition a margin as a fraction of frequency, and takes r as the largest gm step of the DAC over the corners (1.25%, see DAC and capacitor spread). For a response with moved notches, f(65) is replaced by the last frequency below 65 dB, so a stopband that dips again above the first crossing is judged where it dips.
 
-Over the standard family the passband and step margins pull against each other (run s1-study, 5 of its 24 points):
+Over the standard family the passband and step margins pull against each other (run s2-study, 5 of its 24 points):
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +95,7 @@ Over the standard family the passband and step margins pull against each other (
      - 1.3820
      - -1.14%
      - +1.75%
-     - +0.79%
+     - +0.82%
    * - 0.30
      - 68
      - 1.0386
@@ -101,7 +103,7 @@ Over the standard family the passband and step margins pull against each other (
      - 1.3109
      - +0.20%
      - +7.27%
-     - +0.31%
+     - +0.34%
    * - 0.35
      - 68
      - 1.0368
@@ -109,7 +111,7 @@ Over the standard family the passband and step margins pull against each other (
      - 1.3042
      - +0.37%
      - +7.83%
-     - +0.25%
+     - +0.28%
    * - 0.40
      - 70
      - 1.0365
@@ -117,7 +119,7 @@ Over the standard family the passband and step margins pull against each other (
      - 1.3202
      - +0.40%
      - +6.52%
-     - +0.24%
+     - +0.28%
    * - 0.45
      - 72
      - 1.0363
@@ -125,9 +127,9 @@ Over the standard family the passband and step margins pull against each other (
      - 1.3366
      - +0.42%
      - +5.21%
-     - +0.24%
+     - +0.27%
 
-A larger ripple steepens the edge, which helps the passband condition and narrows the 3 dB to 6 dB window. The stopband has 2% to 10% to spare, so the study spends it. A pattern search over Ap (held at 0.45 dB or less, to keep 0.05 dB of the 0.5 dB row above the ripple), ws and a factor on each notch maximises the least of the three margins. It starts from the best standard response of a coarse grid (Ap 0.45 dB, ws 1.42, least margin 0.289%) and ends after 136 evaluations at Ap 0.45 dB, ws 1.42 and notch factors 1.00, 1.01 and 1.0187, with margins of +0.296% (pass), +3.24% (stop) and +0.296% (step) (run s1-study). The move of the notches gains little, because the two binding conditions are both set by the shape of the edge below 6 dB, and the notches mostly shape the response above it.
+A larger ripple steepens the edge, which helps the passband condition and narrows the 3 dB to 6 dB window. The stopband has 2% to 10% to spare, so the study spends it. A pattern search over Ap (held at 0.45 dB or less, to keep 0.05 dB of the 0.5 dB row above the ripple), ws and a factor on each notch maximises the least of the three margins. It starts from the best standard response of a coarse grid (Ap 0.45 dB, ws 1.42, least margin 0.313%) and ends after 136 evaluations at Ap 0.45 dB, ws 1.42 and notch factors 1.00, 0.99 and 1.02195, with margins of +0.319% (pass), +3.40% (stop) and +0.319% (step) (run s2-study). The move of the notches gains little, because the two binding conditions are both set by the shape of the edge below 6 dB, and the notches mostly shape the response above it.
 
 The lowest notch lands at 1.446. At the calibrated code 900 kHz falls at about 1.45 on the same scale, so the attenuation there is set by the notch and not by the stopband floor, which is what the paper's filter does.
 
@@ -138,12 +140,12 @@ The rest of the study runs the gm-C ladder of the map step (15 OTAs, 16 units wi
 
 Each OTA is modelled from its measured figures at 600 kHz (run s1-ota): gm with a phase that grows in proportion to frequency from arg(gm) at 600 kHz, and Re(Yout) moving from its 1 Hz value to its 600 kHz value with the square of frequency. The output capacitance enters only as its move from its value at tt and the nominal bias (it runs from 94 fF to 104 fF over the corners and code extremes), and the input capacitance (78 fF to 83 fF) is left out, because the map step takes both into the node capacitors at tt. Between the two code extremes of the OTA bench (0.8 and 1.22 times the nominal bias) the figures are interpolated in log current, and beyond them they are held.
 
-The frequency unit (gm over 2 pi C_u at the nominal code and tt) is chosen to centre the calibrated codes between code 0 at the fastest corner and code 28 at the slowest, with every corner landing inside the window with ideal OTAs. This gives 648.3 kHz, so C_u is 9.66 pF for the 39.32 uS that the tables give at tt and the nominal code (run s1-study).
+The frequency unit (gm over 2 pi C_u at the nominal code and tt) is chosen to centre the calibrated codes between code 0 at the fastest corner and code 28 at the slowest, with every corner landing inside the window with ideal OTAs. This gives 649.88 kHz, so C_u is 9.642 pF for the 39.37 uS that the tables give at tt and the nominal code (run s2-study).
 
 Integrator error
 ----------------
 
-The measured OTA has a lag of 0.098 deg to 0.219 deg at 600 kHz over the corners and code extremes (run s1-ota). It is mostly arg(gm), -0.09 deg to -0.20 deg, and Re(Yout) at 600 kHz is slightly negative (-0.004 uS to -0.012 uS). The lag sharpens the band edge, so atten_615 falls and reads negative, and the calibrated code moves by at most one step (run s1-study).
+The measured OTA has a lag of 0.098 deg to 0.219 deg at 600 kHz over the corners and code extremes (run s1-ota). It is mostly arg(gm), -0.09 deg to -0.20 deg, and Re(Yout) at 600 kHz is slightly negative (-0.004 uS to -0.012 uS). The lag sharpens the band edge, so atten_615 falls and reads negative, while the calibrated code stays where the ideal OTA puts it at every corner (run s2-study).
 
 .. list-table::
    :header-rows: 1
@@ -156,44 +158,44 @@ The measured OTA has a lag of 0.098 deg to 0.219 deg at 600 kHz over the corners
      - cal_tone (dB)
      - Code 31 at 640 kHz (dB)
    * - tt
-     - 14
      - 13
-     - -0.459
-     - 84.19
-     - 5.119
-     - -0.181
+     - 13
+     - -0.519
+     - 86.89
+     - 4.714
+     - -0.177
    * - ss_cold
-     - 27
-     - 27
-     - -0.586
-     - 86.50
-     - 3.505
-     - -0.520
+     - 26
+     - 26
+     - -0.487
+     - 85.44
+     - 5.316
+     - -0.441
    * - ss_hot
-     - 27
-     - 27
-     - -0.582
-     - 86.02
-     - 3.422
-     - -0.535
+     - 26
+     - 26
+     - -0.492
+     - 85.81
+     - 5.220
+     - -0.455
    * - ff_cold
      - 1
      - 1
-     - -0.380
-     - 83.44
-     - 4.898
-     - 0.298
+     - -0.417
+     - 85.05
+     - 4.724
+     - 0.310
    * - ff_hot
-     - 2
      - 1
-     - -0.499
-     - 81.65
-     - 5.244
-     - 0.265
+     - 1
+     - -0.546
+     - 83.06
+     - 5.069
+     - 0.278
 
-Holding every OTA at the figures of its lowest or its highest bias moves atten_615 by at most 0.23 dB and the calibrated code by one step (ss_hot). At every corner the calibration curve falls at every code between 1 dB and 40 dB, and no calibration needed the full search. Code 31 keeps 640 kHz within its passband at the slowest corners (-0.52 dB and -0.54 dB, a peak).
+Holding every OTA at the figures of its lowest or its highest bias moves atten_615 by at most 0.40 dB (ss_hot, low end) and leaves every calibrated code unchanged. At every corner the calibration curve falls at every code between 1 dB and 40 dB, and no calibration needed the full search. Code 31 keeps 640 kHz within its passband at the slowest corners (-0.441 dB and -0.455 dB, a peak).
 
-An extra lag added to every OTA, in proportion to frequency, gives the worst of each row over the five corners (run s1-study):
+An extra lag added to every OTA, in proportion to frequency, gives the worst of each row over the five corners (run s2-study):
 
 .. list-table::
    :header-rows: 1
@@ -203,27 +205,27 @@ An extra lag added to every OTA, in proportion to frequency, gives the worst of 
      - Worst atten_900 (dB)
      - cal_tone (dB)
    * - -0.10
-     - 0.066
-     - 82.46
-     - 3.49 to 5.49
+     - 0.026
+     - 84.03
+     - 4.94 to 5.34
    * - 0
-     - -0.380
-     - 81.65
-     - 3.42 to 5.24
+     - -0.417
+     - 83.06
+     - 4.71 to 5.32
    * - 0.25
-     - -1.563
-     - 78.67
-     - 3.21 to 4.63
+     - -1.593
+     - 79.71
+     - 4.05 to 5.24
    * - 0.50
-     - -2.626
-     - 75.62
-     - 3.06 to 6.02
+     - -2.875
+     - 76.69
+     - 3.35 to 5.15
    * - 1.00
-     - -5.745
-     - 71.50
-     - 2.81 to 6.30
+     - -5.781
+     - 72.27
+     - 4.70 to 6.25
 
-The rows stand up to more lag than the plan feared, because the calibration takes out the mean error and 900 kHz sits on a notch. From 0.5 deg of extra lag the calibration tone leaves the window, because the sharper edge makes a code step worth more than 3 dB at the tone. A lead is the more dangerous side for atten_615: 0.1 deg of lead on top of the measured lag brings the worst atten_615 to 0.066 dB. The calibration curve stayed monotonic in the sense above at every lag tried. Predistortion is not used, because the measured lag already helps the binding passband row. It remains a trim for the map step, should the extracted filter show a lead.
+The rows stand up to more lag than the plan feared, because the calibration takes out the mean error and 900 kHz sits on a notch. The calibration tone stays inside its window up to 0.5 deg of extra lag and leaves it at 1 deg (6.25 dB). A lead is the more dangerous side for atten_615, because 0.1 deg of lead on top of the measured lag brings the worst atten_615 to 0.026 dB. The calibration curve stayed monotonic in the sense above at every lag tried. Predistortion is not used, because the measured lag already helps the binding passband row. It remains a trim for the map step, should the extracted filter show a lead.
 
 Mismatch
 --------
@@ -232,19 +234,19 @@ Every OTA unit's gm error has two parts. The first (s_ota) comes from the OTA's 
 
 The bias of each code end is the DAC ratio at code 0 or code 31 times the reference mix of the corner and the nominal 6.8 uA. The calibration still picks its own code, so a code end means that the OTA's measured figures and its sigma are both taken at that end's bias (the ``end low`` or ``end high`` option of ``calibrate``). Each case is calibrated on seeds 1 to 30, and each binding row is judged by its worst margin over those samples. The present margin of a case is that worst margin with s_d = 0.
 
-You can run the part alone with ``tclsh bin/bbs study mismatch``. It takes 9.4 s, and the whole study 12.7 s (run s2-study).
+You can run the part alone with ``tclsh bin/bbs study mismatch``. It took 8.8 s in run s2-study.
 
 Table and bench
 ~~~~~~~~~~~~~~~
 
-At tt and the nominal bias the table gives 0.422%, against 0.396% from 30 samples of the ota_gm bench on the extracted OTA (run s1-ota), a ratio of 1.064. The table figure is a sigma of the tail current, while the bench measures gm, whose relative change is n = 0.945 times that of the current at this point. The two agree to 0.6% once n is applied, well inside the sampling error of a sigma taken from 30 samples (about 13%). The study keeps the table figure without the factor n, which overstates the OTA term by 5% to 9%.
+At tt and the nominal bias the table gives 0.422%, against 0.396% from 30 samples of the ota_gm bench on the extracted OTA (run s1-ota), a ratio of 1.064 (run s2-study). The table figure is a sigma of the tail current, while the bench measures gm, whose relative change is n = 0.945 times that of the current at this point. The two agree within 1% once n is applied, well inside the sampling error of a sigma taken from 30 samples (about 13%). The study keeps the table figure without the factor n, which overstates the OTA term by 5% to 8%.
 
-The exponent with the tail mirror is 0.92 to 0.95. That is below the 0.96 of the pair alone at the hot corners, because MT on its 0.15 V drop copies a little less of the bias as the current rises.
+The exponent with the tail mirror is 0.92 to 0.95 (run s2-study). That is below the 0.96 of the pair alone at the hot corners, because MT on its 0.15 V drop copies a little less of the bias as the current rises.
 
 Distribution budget
 ~~~~~~~~~~~~~~~~~~~
 
-The distribution sigma is allowed as far as every case keeps at least half of its present margin on atten_615 and atten_900. The calibration tone is judged only by staying inside 3 dB to 6 dB. Its margin is set by where the tone lands within half a code step of 4.5 dB, and with fixed seeds it shows no trend in s_d (run s2-study):
+The distribution sigma is allowed as far as every case keeps at least half of its present margin on atten_615 and atten_900. The calibration tone is judged only by staying inside 3 dB to 6 dB. Its margin is set by where the tone lands within half a code step of 4.5 dB, and with fixed seeds it does not move steadily with s_d (run s2-study):
 
 .. list-table::
    :header-rows: 1
@@ -256,27 +258,27 @@ The distribution sigma is allowed as far as every case keeps at least half of it
    * - 0%
      - 1.00
      - 1.00
-     - 0.156
+     - 0.223
    * - 0.5%
-     - 0.90
-     - 0.80
-     - 0.184
+     - 0.86
+     - 0.85
+     - 0.211
    * - 1.0%
-     - 0.69
-     - 0.63
-     - 0.185
+     - 0.73
+     - 0.62
+     - 0.164
    * - 1.5%
-     - 0.58
-     - 0.47
-     - 0.118
+     - 0.62
+     - 0.41
+     - 0.185
    * - 2.0%
-     - 0.61
-     - 0.26
-     - 0.136
+     - 0.39
+     - 0.31
+     - 0.151
 
-The worst margin of 30 fixed samples is not smooth in s_d either, because a sample's calibrated code can jump as its errors grow. The search therefore steps s_d up in 0.1% steps to the first failure and bisects only that step, to 0.01%. A plain bisection over 0% to 5% stepped over the failure and returned 1.43%.
+The worst margin of 30 fixed samples is not smooth in s_d either, because a sample's calibrated code can jump as its errors grow. The search therefore steps s_d up in 0.1% steps to the first failure and bisects only that step, to 0.01%. A plain bisection over 0% to 5% can step over an early failure.
 
-With the OTA term alone and with the allowed s_d of 1.29%, the worst margins are (run s2-study):
+With the OTA term alone and with the allowed s_d of 1.25%, the worst margins are (run s2-study):
 
 .. list-table::
    :header-rows: 1
@@ -287,92 +289,92 @@ With the OTA term alone and with the allowed s_d of 1.29%, the worst margins are
      - s_ota
      - n
      - Present margins, atten_615 / atten_900 / cal_tone (dB)
-     - Margins at 1.29% (dB)
+     - Margins at 1.25% (dB)
      - Share kept, atten_615 / atten_900
    * - tt, low
      - 0.800
      - 17.43
      - 0.448%
      - 0.951
-     - 0.949 / 14.12 / 0.314
-     - 0.870 / 9.78 / 0.224
-     - 0.92 / 0.69
+     - 0.933 / 13.38 / 0.275
+     - 0.818 / 8.28 / 0.222
+     - 0.88 / 0.62
    * - tt, high
-     - 1.196
-     - 15.50
-     - 0.399%
+     - 1.200
+     - 15.48
+     - 0.398%
      - 0.938
-     - 0.680 / 14.10 / 0.299
-     - 0.574 / 9.13 / 0.379
-     - 0.84 / 0.65
+     - 0.735 / 16.01 / 0.386
+     - 0.522 / 8.33 / 0.288
+     - 0.71 / 0.52
    * - ss_cold, low
      - 0.658
      - 21.04
      - 0.541%
      - 0.940
-     - 0.916 / 14.27 / 0.308
-     - 0.813 / 8.89 / 0.245
-     - 0.89 / 0.62
+     - 0.949 / 14.26 / 0.254
+     - 0.872 / 8.41 / 0.222
+     - 0.92 / 0.59
    * - ss_cold, high
-     - 0.983
-     - 19.13
+     - 0.986
+     - 19.11
      - 0.492%
      - 0.937
-     - 0.774 / 15.14 / 0.306
-     - 0.555 / 8.83 / 0.350
-     - 0.72 / 0.58
+     - 0.745 / 14.42 / 0.277
+     - 0.610 / 9.39 / 0.350
+     - 0.82 / 0.65
    * - ss_hot, low
      - 0.900
      - 14.93
      - 0.384%
      - 0.950
-     - 1.248 / 13.56 / 0.229
-     - 1.089 / 8.21 / 0.228
-     - 0.87 / 0.61
+     - 1.286 / 16.25 / 0.314
+     - 1.066 / 8.36 / 0.259
+     - 0.83 / 0.51
    * - ss_hot, high
-     - 1.344
-     - 13.01
-     - 0.335%
+     - 1.349
+     - 12.99
+     - 0.334%
      - 0.933
-     - 0.848 / 16.25 / 0.271
-     - 0.734 / 9.73 / 0.254
-     - 0.87 / 0.60
+     - 0.890 / 16.32 / 0.338
+     - 0.790 / 8.38 / 0.246
+     - 0.89 / 0.51
    * - ff_cold, low
      - 0.695
      - 20.93
      - 0.538%
      - 0.940
-     - 0.690 / 12.65 / 0.252
-     - 0.470 / 6.49 / 0.150
-     - 0.68 / 0.51
+     - 0.737 / 13.83 / 0.330
+     - 0.537 / 7.58 / 0.229
+     - 0.73 / 0.55
    * - ff_cold, high
-     - 1.039
-     - 18.94
+     - 1.043
+     - 18.92
      - 0.487%
      - 0.938
-     - 0.463 / 12.73 / 0.225
-     - 0.349 / 6.51 / 0.281
-     - 0.75 / 0.51
+     - 0.513 / 13.93 / 0.316
+     - 0.301 / 7.61 / 0.349
+     - 0.59 / 0.55
    * - ff_hot, low
      - 0.952
      - 14.80
      - 0.381%
      - 0.943
-     - 1.055 / 13.05 / 0.156
-     - 0.770 / 6.55 / 0.204
-     - 0.73 / 0.50
+     - 1.108 / 14.22 / 0.252
+     - 0.848 / 7.66 / 0.190
+     - 0.77 / 0.54
    * - ff_hot, high
-     - 1.423
-     - 12.85
+     - 1.428
+     - 12.83
      - 0.330%
      - 0.922
-     - 0.647 / 13.43 / 0.201
-     - 0.524 / 6.78 / 0.240
-     - 0.81 / 0.51
+     - 0.701 / 14.66 / 0.223
+     - 0.606 / 7.90 / 0.246
+     - 0.86 / 0.54
 
-The OTA term is largest at the cold corners and code 0 (0.54%, MT at gm/ID 21), as expected. The distribution mirror may add 1.29% of current sigma per output. atten_900 binds it in every case, and it fails first at ff_hot at the low end (6.52 dB against 13.05 dB present at 1.294%), with both ff_cold ends and ff_hot at the high end within 0.01 of half. At the allowed s_d the distribution term (about 1.2% of gm) outweighs the OTA term, which then does not decide the binding corner. The fast corners start with the least atten_900 margin (12.65 dB to 13.43 dB) and lose the most of it. No sample fails a row at 1.29%.
+The OTA term is largest at the cold corners and code 0 (0.54%, MT at gm/ID 21), as expected. The distribution mirror may add 1.25% of current sigma per output. atten_900 binds it in every case, and it fails first at ss_hot at the low end (7.54 dB against 16.25 dB present at 1.256%). At 1.25% both ss_hot ends keep 0.51 of their atten_900 margin and tt at the high end keeps 0.52. At the allowed s_d the distribution term (about 1.2% of gm) outweighs the OTA term, which then does not decide the binding corner. ss_hot starts with the most atten_900 margin (16.25 dB and 16.32 dB) and keeps the least share of it, while the fast corners end with the least (7.58 dB to 7.90 dB). No sample fails a row at 1.25%.
 
-The allowed figure depends on the draws. The worst atten_900 draw of every case lies within seeds 1 to 30, so with 100 samples a case the part finds the same 1.29% and the same binding case in 28.4 s. With 20 samples it finds 1.56%, because that draw is left out. The part therefore uses 30 samples, the count of the OTA and DAC mismatch benches.
+The allowed figure depends on the draws, because the worst atten_900 draw of a case decides it. The part uses 30 samples, the count of the OTA and DAC mismatch benches.
 
 The predicted rows below draw with the OTA term at the bias of each corner's calibrated code, without the distribution term.
 
@@ -497,7 +499,7 @@ A span of 1.50 gives the largest cell sigma. Below it the range row is the first
 Capacitor spread
 ~~~~~~~~~~~~~~~~
 
-The capacitance factors come from the kit's MIM model, C = ca (w + dw)(l + dw), with ca 2.00, 2.23 and 1.78 fF/um2 and dw 0.15, 0.245 and 0.055 um at nominal, high and low capacitance. For the 20 um x 20 um unit chosen here the spread is 1.277, against 1.301 for the 10 um capunit, which is about two codes of headroom. The gm/C spread over the five corners at code 15 is 1.357 (run s2-study). With a gm range of 1.462 this leaves about 6.1 codes, of which 3 are held above the code at the slowest corner, and the calibrated codes run from 1 (ff) to 26 (ss).
+The capacitance factors come from the kit's MIM model, C = ca (w + dw)(l + dw), with ca 2.00, 2.23 and 1.78 fF/um2 and dw 0.15, 0.245 and 0.055 um at nominal, high and low capacitance. For the 20 um x 20 um unit of ``capunit`` the spread is 1.277, against 1.301 for a 10 um x 10 um unit, which is worth about one and a half codes of headroom. The gm/C spread over the five corners at code 15 is 1.357 (run s2-study). With a gm range of 1.462 this leaves about 6.1 codes, of which 3 are held above the code at the slowest corner, and the calibrated codes run from 1 (ff) to 26 (ss).
 
 Planted fault
 -------------
@@ -599,98 +601,134 @@ Each of the twelve resonator OTAs is halved in turn with the measured figures of
      - ff_hot
      - Failing corners
    * - g2a
-     - 70.49
-     - 71.39
-     - 71.21
-     - 57.61
-     - 57.61
+     - 58.01
+     - 68.99
+     - 73.38
+     - 54.78
+     - 63.70
      - 2
    * - g2b
-     - 67.33
-     - 72.92
-     - 72.74
-     - 64.20
-     - 64.66
+     - 67.10
+     - 72.05
+     - 71.88
+     - 64.23
+     - 64.69
      - 0
    * - g2c
-     - 78.18
-     - 79.36
-     - 79.08
-     - 78.14
-     - 79.16
+     - 77.05
+     - 78.03
+     - 77.79
+     - 78.34
+     - 79.34
      - 0
    * - g2d
-     - 64.57
-     - 71.19
-     - 71.01
-     - 58.21
-     - 58.01
+     - 60.84
+     - 68.79
+     - 68.63
+     - 54.84
+     - 54.68
      - 2
    * - g4a
-     - 39.18
-     - 81.56
-     - 80.64
-     - 38.39
-     - 38.51
+     - 40.17
+     - 67.59
+     - 67.33
+     - 39.45
+     - 38.65
      - 3
    * - g4b
-     - 60.39
-     - 72.42
-     - 72.30
-     - 63.94
-     - 64.35
+     - 60.31
+     - 71.61
+     - 71.49
+     - 63.97
+     - 64.39
      - 0
    * - g4c
-     - 60.60
-     - 72.96
-     - 72.77
-     - 64.23
-     - 64.70
+     - 60.50
+     - 72.08
+     - 71.90
+     - 64.25
+     - 64.73
      - 0
    * - g4d
-     - 39.17
-     - 90.09
-     - 90.08
-     - 37.52
-     - 37.62
+     - 39.21
+     - 71.13
+     - 70.76
+     - 37.61
+     - 37.72
      - 3
    * - g6a
-     - 75.35
-     - 76.49
-     - 76.30
-     - 67.46
-     - 67.96
+     - 74.78
+     - 75.54
+     - 75.36
+     - 71.19
+     - 67.93
      - 0
    * - g6b
-     - 78.02
-     - 79.20
-     - 78.93
-     - 77.99
-     - 79.00
+     - 76.88
+     - 77.87
+     - 77.62
+     - 78.17
+     - 79.17
      - 0
    * - g6c
-     - 71.80
-     - 72.92
-     - 72.73
-     - 67.69
-     - 68.25
+     - 71.29
+     - 72.04
+     - 71.86
+     - 67.83
+     - 68.39
      - 0
    * - g6d
-     - 81.79
-     - 82.99
-     - 82.71
-     - 81.75
-     - 82.80
+     - 80.57
+     - 81.57
+     - 81.33
+     - 81.88
+     - 82.91
      - 0
 
-At the measured ratios no resonator OTA fails atten_900 by 5 dB or more at every corner, so g4a no longer meets the criterion for the planted fault. Halving g4a or g4d, which feed the internal node of the L4 gyrator, still moves the lowest notch down by the square root of the gm ratio (0.685 times). At tt and the fast corners this leaves atten_900 25.8 dB to 27.5 dB below the 65 dB limit. The calibration curve of the faulted filter does not fall at every code, and at the slow corners the search for g4a stops at code 13, where 900 kHz sits near the moved notch. atten_900 is then 81.6 dB and 80.6 dB, while atten_615 is 33.4 dB and 33.3 dB, so the faulted filter is plainly broken but passes the atten_900 row. g4d behaves the same way (90.1 dB).
+At the measured ratios no resonator OTA fails atten_900 by 5 dB or more at every corner. Halving g4a or g4d, which feed the internal node of the L4 gyrator, moves the lowest notch down by the square root of the gm ratio (0.685 times). At tt, ff_cold and ff_hot this leaves atten_900 at 37.6 dB to 40.2 dB, 24.8 dB to 27.4 dB below the 65 dB limit. At ss_cold and ss_hot both pass atten_900 (67.3 dB to 71.1 dB). There the calibration of the filter with g4a halved stops at code 17, where atten_615 is 30.7 dB and 30.6 dB, so the faulted filter is plainly broken and fails atten_615 while it passes atten_900. The faulted g4a fails atten_615 at every corner, with 6.51 dB or more against the 0.5 dB limit.
 
-The outcome at the slow corners hangs on the exact ratio. With g4a's gm ratio swept and its output figures held (run s2-study), the slow corners fail atten_900 by 5 dB or more at a ratio of 0.42 and from 0.48 to 0.52, the top of the sweep (at 0.50 the calibration lands on code 30 with 47.2 dB), and pass from 0.43 to 0.47. The hand OTA's 0.469 falls inside that window. The ratio of one half, which run s1-study assumed, is caught at every corner. The faulted g4a does fail atten_615 at every corner, with 6.58 dB or more against the 0.5 dB limit.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - cal_tone (dB)
+     - atten_615 (dB)
+     - atten_900 (dB)
+   * - tt
+     - 23
+     - 4.86
+     - 7.40
+     - 40.17
+   * - ss_cold
+     - 17
+     - 4.31
+     - 30.74
+     - 67.59
+   * - ss_hot
+     - 17
+     - 4.17
+     - 30.64
+     - 67.33
+   * - ff_cold
+     - 12
+     - 4.94
+     - 6.93
+     - 39.45
+   * - ff_hot
+     - 13
+     - 3.98
+     - 6.51
+     - 38.65
+
+g4a stays the planted fault. The ``halved_resonator`` entry of ``signoff/filter.toml`` must fail ``spec:atten_900``, which fails when any corner fails, and the halved g4a fails it at three corners.
+
+The outcome at the slow corners hangs on the exact ratio. With g4a's gm ratio swept and its output figures held (run s2-study), every corner fails atten_900 by 5 dB or more at a ratio of 0.42 and from 0.48 to 0.52, the top of the sweep (at 0.50 the slow corners calibrate to code 30 with 47.4 dB). From 0.43 to 0.47 the slow corners pass, and the hand OTA's 0.469 falls inside that window. The plan's every-corner criterion is therefore met at ratios of 0.48 to 0.52 and not at the hand OTA's ratio. An OTA with even finger counts on every scaled device (the plan's table-sized OTA) would halve to a ratio in that range and meet it.
 
 Temperature drift
 -----------------
 
-The bias current is a fixed mix of iptat and iconst, and the study takes the PTAT fraction that keeps gm flattest at tt from -30 C to 85 C, with the code held (run s1-study, on the tables of run s1-tables). The 3 dB frequency is 634.7 kHz with the tone at 4.5 dB.
+The bias current is a fixed mix of iptat and iconst, and the study takes the PTAT fraction that keeps gm flattest at tt from -30 C to 85 C, with the code held (run s2-study, on the tables of run s1-tables). The 3 dB frequency is 634.8 kHz with the tone at 4.5 dB.
 
 .. list-table::
    :header-rows: 1
@@ -710,19 +748,19 @@ The bias current is a fixed mix of iptat and iconst, and the study takes the PTA
    * - 32 fingers
      - 0.897
      - -0.92% at 85 C
-     - 5.84 kHz
+     - 5.85 kHz
 
-gm falls at both ends, as the plan expected. A lower inversion level helps, but even four times the pair width stays above the 5 kHz stretch limit. A curvature term was not tried. About 2.4 kHz of the drift comes from the MB0:MT mirror, whose ratio bends with temperature because MB0 is a diode and MT stands on the 0.15 V tail drop. With the tail taken as an exact copy of ibias the best mix (0.825) gives 4.92 kHz for 8 fingers (run s1-study), under the limit but with no mirror that could be built. Matching the drain voltages of MB0 and MT was not studied.
+gm falls at both ends, as the plan expected. A lower inversion level helps, but even four times the pair width stays above the 5 kHz stretch limit. A curvature term was not tried. About 2.4 kHz of the drift comes from the MB0:MT mirror, whose ratio bends with temperature because MB0 is a diode and MT stands on the 0.15 V tail drop. With the tail taken as an exact copy of ibias the best mix (0.825) gives 4.93 kHz for 8 fingers (run s2-study), under the limit but with no mirror that could be built. Matching the drain voltages of MB0 and MT was not studied.
 
 Dynamic range
 -------------
 
-The input-referred noise of the OTA at tt and the nominal bias is 25.6 nV/sqrt(Hz) at 600 kHz and 32.0 nV/sqrt(Hz) at 10 kHz, a flicker corner of 5.6 kHz (run s1-ota). Each OTA's noise is put in as a current at its output node, and the output noise is integrated from 1 kHz to 615 kHz at the calibrated code (13). It is 51.5 uV rms (run s1-study). The OTA compresses by 1 dB at 61.1 mV peak at tt (run s1-ota), and at 200 kHz the largest OTA input is the internal node of the L2 gyrator, 1.44 times the output. The output at compression is therefore 30.0 mV rms, and the dynamic range 55.3 dB, short of the 60 dB stretch limit. The noise agrees with the plan's hand estimate of 51 uV. Raising the range by 4.7 dB would need three times the capacitance and the current, which the 0.5 mA supply budget does not allow, or a linearised input stage.
+The input-referred noise of the OTA at tt and the nominal bias is 25.6 nV/sqrt(Hz) at 600 kHz and 32.0 nV/sqrt(Hz) at 10 kHz, a flicker corner of 5.6 kHz (run s1-ota). Each OTA's noise is put in as a current at its output node, and the output noise is integrated from 1 kHz to 615 kHz at the calibrated code (13). It is 51.5 uV rms (run s2-study). The OTA compresses by 1 dB at 61.1 mV peak at tt (run s1-ota), and at 200 kHz the largest OTA input is the internal node of the L2 gyrator, 1.44 times the output. The output at compression is therefore 30.0 mV rms, and the dynamic range 55.3 dB, short of the 60 dB stretch limit. The noise agrees with the plan's hand estimate of 51 uV. Raising the range by 4.7 dB would need three times the capacitance and the current, which the 0.5 mA supply budget does not allow, or a linearised input stage.
 
 Predicted rows
 --------------
 
-Predicted rows of the chosen prototype, at the calibrated code with the measured OTA, and in brackets the worst of 100 mismatch samples (run s1-study, also in ``spec/prototype.tsv``):
+Predicted rows of the chosen prototype, at the calibrated code with the measured OTA, and in brackets the worst of 100 mismatch samples (run s2-study, also in ``spec/prototype.tsv``):
 
 .. list-table::
    :header-rows: 1
@@ -734,31 +772,31 @@ Predicted rows of the chosen prototype, at the calibrated code with the measured
      - cal_tone (dB, 3 to 6)
    * - tt
      - 13 (18)
-     - -0.459 (-0.330)
-     - 84.19 (79.37)
-     - 5.12 (3.36 to 5.62)
+     - -0.519 (-0.396)
+     - 86.89 (80.93)
+     - 4.71 (3.23 to 5.45)
    * - ss_cold
-     - 27 (4)
-     - -0.586 (-0.379)
-     - 86.50 (80.80)
-     - 3.51 (3.27 to 5.75)
+     - 26 (5)
+     - -0.487 (-0.359)
+     - 85.44 (79.34)
+     - 5.32 (3.24 to 5.72)
    * - ss_hot
-     - 27 (4)
-     - -0.582 (-0.341)
-     - 86.02 (80.43)
-     - 3.42 (3.27 to 5.74)
+     - 26 (5)
+     - -0.492 (-0.388)
+     - 85.81 (81.23)
+     - 5.22 (3.38 to 5.70)
    * - ff_cold
      - 1 (30)
-     - -0.380 (-0.242)
-     - 83.44 (78.89)
-     - 4.90 (3.26 to 5.57)
+     - -0.417 (-0.233)
+     - 85.05 (78.84)
+     - 4.72 (3.44 to 5.64)
    * - ff_hot
      - 1 (30)
-     - -0.499 (-0.343)
-     - 81.65 (77.90)
-     - 5.24 (3.28 to 5.78)
+     - -0.546 (-0.405)
+     - 83.06 (79.23)
+     - 5.07 (3.36 to 5.73)
 
-The least margins are 0.22 dB on the calibration tone (ff_hot), 0.74 dB on atten_615 (ff_cold, 0.5 dB less -0.242 dB) and 12.9 dB on atten_900 (ff_hot). The slowest corner keeps 4 codes above its calibrated code against the 3 the design holds.
+The least margins are 0.23 dB on the calibration tone (tt), 0.73 dB on atten_615 (ff_cold, 0.5 dB less -0.233 dB) and 13.8 dB on atten_900 (ff_cold). The slowest corners keep 5 codes above their calibrated code against the 3 the design holds.
 
 Unmet and open
 --------------
@@ -766,7 +804,8 @@ Unmet and open
 - These are predictions on the ideal ladder. The map step, the filter schematic and its tune bench must confirm them on the extracted filter, and every row stays in ``signoff/pending`` until they do.
 - The reference mix moves the bias current from 0.66 times nominal (ss_cold, code 0) to 1.43 times nominal (ff_hot, code 31), outside the 0.8 to 1.22 that the OTA benches cover. The study holds the OTA's figures at the bench extremes beyond that range, so the lag at the lowest current is not measured. The OTA rows must be taken over the real range, or the nominal current moved, when the bias cell is built.
 - The fastest corners calibrate at code 1, so one code is the whole reserve at that end.
-- The capacitor spread is taken for a 20 um x 20 um MIM unit. The signed-off ``capunit`` is 10 um x 10 um, whose larger edge term would cost about two codes, so the filter's arrays need the larger unit.
-- The DAC meets its limits with 0.047% of step and 0.012 of range to spare before its own mismatch, and holds them over 30 samples only while each cell's current sigma is 0.90% or less (1.24% if the offset were exact).
+- The thermometer DAC meets its limits with 0.047% of step and 0.012 of range to spare before its own mismatch. Over 30 samples it holds them only while each cell's current sigma is 0.90% or less with the offset drawn alike, or 1.24% with the offset exact.
+- The distribution mirror may add at most 1.25% of current sigma to each OTA unit before a case keeps less than half of its atten_900 margin (ss_hot, low end). The bias cell must be built to that figure.
+- At the measured gm ratio of 0.469 the halved g4a fails atten_900 at tt, ff_cold and ff_hot only. At ss_cold and ss_hot it passes atten_900 and fails atten_615 by about 30 dB. The ``halved_resonator`` entry on ``spec:atten_900`` fails when any corner fails, so g4a stays the planted fault. The plan's every-corner criterion is met at ratios of 0.48 to 0.52 and not at 0.469. An OTA with even finger counts on every scaled device would halve to a ratio in that range.
 - Temperature drift is 7.31 kHz against the 5 kHz stretch limit, and dynamic range 55.3 dB against 60 dB. Both stay printed as unmet.
 - The calibration search checks the fall of the curve only on the codes it visits and next to its result, so a nearer code on a rise elsewhere on the curve is not seen. The case is kept as a listed miss (tune-non-monotonic-far).

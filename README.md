@@ -14,7 +14,7 @@ Every integrator of the ladder uses one transconductor cell, the OTA, so the res
 | gm/ID tables (`bbs tables`, `bbs lookup`) | nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at every corner, checked against ngspice, described in the Device tables guide |
 | OTA sized from the tables (`bbs size`) | compared with the hand-sized OTA in the guide OTA sizing from the device tables; the signed-off OTA is still the hand-sized one |
 | Elliptic prototype and ladder (`bbs prototype`) | poles and zeros from Jacobi elliptic functions, ladder by zero shifting, checked against a published example and an ngspice run of the passive ladder |
-| Filter study (`bbs study`) | tuning window, integrator error with the OTA's measured figures, mismatch, DAC, planted fault, drift and dynamic range on the ideal gm-C ladder; the chosen prototype is in `spec/prototype.tsv` |
+| Filter study (`bbs study`) | tuning window, integrator error with the OTA's measured figures, mismatch with each corner's own OTA sigma and a distribution term, the thermometer DAC, the planted fault at the ratios measured on the halved OTA, drift and dynamic range on the ideal gm-C ladder; the chosen prototype is in `spec/prototype.tsv` |
 | gm-C map and ladder (`bbs map`, `ladder`) | 16 OTA units and the MIM capacitors of every node from the prototype and the tables, schematic and netlist, checked against the passive ladder with ideal transconductors; not drawn yet |
 | bias and DAC cell, filter | not built yet, listed in `signoff/pending` |
 
@@ -72,12 +72,12 @@ tclsh bin/bbs lookup nfet_01v8_lvt --corner tt --l 0.5 --w 4 --vds 0.26 --vsb 0.
 | `bin/` | the `bbs` command |
 | `scripts/` | `stage`, which runs a flow stage and prints its time |
 | `lib/` | Tcl packages: corners, table sweep, table parser and lookup, worst-corner pick, OTA sizing, device table, schematic writer, layout plan, prototype, tuning window, gm-C ladder model, gm-C map, calibration search, DAC and the filter study |
-| `spec/` | what the tool reads: OTA device tables and sizing targets, the chosen prototype, the DAC and reference mix, the OTA's measured figures for the study, and the study's corners |
+| `spec/` | what the tool reads: OTA device tables and sizing targets, the chosen prototype, the DAC and reference mix, the OTA's measured figures for the study, the halved OTA's figures for the planted fault, and the study's corners |
 | `layout/` | Magic Tcl scripts for the leaf cells and the OTA |
 | `xschem/` | schematics and symbols written by `bbs netlist` |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list, and `study.toml`, which adds benches that no row judges for `signoff sim` |
-| `doc/` | design notes, the table and sizing guides, and the design review |
+| `doc/` | design notes, the table, sizing and ladder guides, the filter study and the design review |
 | `study/` | scripts of study runs that the reports in `doc/` name |
 | `tests/` | tcltest suites, `tests/cases` (own inputs), `tests/fixtures` (files from elsewhere), `tests/faults` (patches) |
 
