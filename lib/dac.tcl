@@ -347,28 +347,19 @@ proc ::bbs::dac::sample_rows {tables span low draws sigma range_min step_max_pct
     dict create meets $meets range $least range_at $range_at step_max_pct $greatest step_at $step_at
 }
 
-# Largest cell sigma at which every sample holds both rows on every table, by bisection to within tolerance
-# The draws stay fixed while sigma moves. The answer is 0 when the rows fail without mismatch, and top when
-# they still hold there.
-proc ::bbs::dac::largest_sigma {tables span low draws range_min step_max_pct {top 0.05} {tolerance 1e-5}} {
-    set check [list sample_rows $tables $span $low $draws]
-    if {![dict get [{*}$check 0.0 $range_min $step_max_pct 1] meets]} {
+# Largest cell sigma at which every sample holds both rows on every table, within tolerance
+# The draws stay fixed while sigma moves, in steps of a fiftieth of top up to the first failure and then by
+# bisection. The answer is 0 when the rows fail without mismatch, and top when they still hold there.
+proc ::bbs::dac::largest_sigma {tables span low draws range_min step_max_pct {top 0.05} {tolerance 1e-6}} {
+    set check [list ::bbs::dac::sample_holds [list sample_rows $tables $span $low $draws] $range_min $step_max_pct]
+    if {![{*}$check 0.0]} {
         return 0.0
     }
-    if {[dict get [{*}$check $top $range_min $step_max_pct 1] meets]} {
-        return $top
-    }
-    set holds 0.0
-    set fails $top
-    while {$fails - $holds > $tolerance} {
-        set middle [expr {($holds + $fails) / 2.0}]
-        if {[dict get [{*}$check $middle $range_min $step_max_pct 1] meets]} {
-            set holds $middle
-        } else {
-            set fails $middle
-        }
-    }
-    return $holds
+    lindex [::bbs::pick::largest_passing $check 0.0 $top [expr {$top / 50.0}] $tolerance] 0
+}
+
+proc ::bbs::dac::sample_holds {rows range_min step_max_pct sigma} {
+    dict get [{*}$rows $sigma $range_min $step_max_pct 1] meets
 }
 
 # Largest deviation from 1 of named ratios: {name ratio}

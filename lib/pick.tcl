@@ -1,10 +1,10 @@
-# Worst value over corners
+# Worst value over corners and largest passing value
 
 package require Tcl 8.6
 package provide bbs::pick 1.0
 
 namespace eval ::bbs::pick {
-    namespace export worst
+    namespace export worst largest_passing
 }
 
 # Pick the corner of the least or greatest value, the first corner on a tie
@@ -26,4 +26,41 @@ proc ::bbs::pick::worst {values direction} {
         }
     }
     return [list $pick $best]
+}
+
+# Largest value from low to high that passes test, with every value below it passing: {passing failing}
+# Steps up from low until the test fails, then bisects that step to the tolerance. A fixed-seed margin is not
+# smooth in the sigma, because the calibrated code of a sample can jump, so a plain bisection could step over
+# an early failure. test is a command prefix called with a value, and must pass at low. failing is empty when
+# nothing up to high fails.
+proc ::bbs::pick::largest_passing {test low high step tolerance} {
+    if {![{*}$test $low]} {
+        error "the test fails already at the low end ($low)"
+    }
+
+    # Step up to the first failure
+    set failing ""
+    for {set index 1} {$low + $index * $step <= $high + 1e-12} {incr index} {
+        set value [expr {$low + $index * $step}]
+        if {![{*}$test $value]} {
+            set failing $value
+            break
+        }
+        set passing $value
+    }
+    if {$failing eq ""} {
+        return [list [expr {$index > 1 ? $passing : $low}] {}]
+    }
+    set passing [expr {$failing - $step}]
+
+    # Bisect the failing step
+    while {$failing - $passing > $tolerance} {
+        set middle [expr {($passing + $failing) / 2.0}]
+        if {[{*}$test $middle]} {
+            set passing $middle
+        } else {
+            set failing $middle
+        }
+    }
+    list $passing $failing
 }

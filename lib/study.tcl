@@ -711,43 +711,6 @@ proc ::bbs::study::keeps_share {present now shares} {
     return 1
 }
 
-# Largest value from low to high that passes test, with every value below it passing: {passing failing}
-# Steps up from low until the test fails, then bisects that step to the tolerance. A fixed-seed margin is not
-# smooth in the sigma, because the calibrated code of a sample can jump, so a plain bisection could step over
-# an early failure. test is a command prefix called with a value, and must pass at low. failing is empty when
-# nothing up to high fails.
-proc ::bbs::study::largest_passing {test low high step tolerance} {
-    if {![{*}$test $low]} {
-        error "the test fails already at the low end ($low)"
-    }
-
-    # Step up to the first failure
-    set failing ""
-    for {set index 1} {$low + $index * $step <= $high + 1e-12} {incr index} {
-        set value [expr {$low + $index * $step}]
-        if {![{*}$test $value]} {
-            set failing $value
-            break
-        }
-        set passing $value
-    }
-    if {$failing eq ""} {
-        return [list [expr {$index > 1 ? $passing : $low}] {}]
-    }
-    set passing [expr {$failing - $step}]
-
-    # Bisect the failing step
-    while {$failing - $passing > $tolerance} {
-        set middle [expr {($passing + $failing) / 2.0}]
-        if {[{*}$test $middle]} {
-            set passing $middle
-        } else {
-            set failing $middle
-        }
-    }
-    list $passing $failing
-}
-
 # Worst margins of one case, {corner end}, with a distribution sigma
 proc ::bbs::study::case_margins {setup key case count distribution} {
     lassign $key corner end
@@ -820,7 +783,7 @@ proc ::bbs::study::part_mismatch {setup} {
     set shares {atten_615 0.5 atten_900 0.5 cal_tone 0.0}
     say "stepping the distribution sigma up in 0.1% steps to its first failure, then bisecting to 0.01%"
     set test [list ::bbs::study::distribution_holds $setup $cases $count $shares]
-    lassign [largest_passing $test 0.0 0.05 1e-3 1e-4] allowed failing
+    lassign [::bbs::pick::largest_passing $test 0.0 0.05 1e-3 1e-4] allowed failing
 
     # Tabulate each case at the allowed sigma
     say [format "%-8s %-4s %6s %6s %6s %6s | %7s %6s %6s | %7s %6s %6s | %5s %5s %s" corner end bias MTgmID own% n \

@@ -264,7 +264,7 @@ proc made_up_holds {s} {
 }
 
 test study-largest-passing {the search finds the largest value that keeps half the margin} -body {
-    lassign [bbs::study::largest_passing made_up_holds 0.0 1.0 0.1 1e-6] passing failing
+    lassign [bbs::pick::largest_passing made_up_holds 0.0 1.0 0.1 1e-6] passing failing
     set answer [expr {sqrt(0.125)}]
     list [expr {$passing <= $answer && $answer - $passing <= 1e-6}] [expr {$failing > $answer && $failing - $answer <= 1e-6}] \
         [made_up_holds [expr {$answer - 1e-6}]] [made_up_holds [expr {$answer + 1e-6}]]
@@ -275,16 +275,16 @@ proc jagged_holds {s} {
 }
 
 test study-largest-passing-first {an early failure is found although larger values pass again} -body {
-    lassign [bbs::study::largest_passing jagged_holds 0.0 1.0 0.1 1e-6] passing failing
+    lassign [bbs::pick::largest_passing jagged_holds 0.0 1.0 0.1 1e-6] passing failing
     list [expr {abs($passing - 0.32) <= 1e-6}] [expr {$failing > 0.32}]
 } -result {1 1}
 
 test study-largest-passing-all {a test that passes up to the high end returns it with no failure} -body {
-    bbs::study::largest_passing {expr 1 ||} 0.0 0.05 0.01 1e-4
+    bbs::pick::largest_passing {expr 1 ||} 0.0 0.05 0.01 1e-4
 } -result {0.05 {}}
 
 test study-largest-passing-low {a test that fails at the low end fails} -body {
-    bbs::study::largest_passing {expr 0 &&} 0.0 0.05 0.01 1e-4
+    bbs::pick::largest_passing {expr 0 &&} 0.0 0.05 0.01 1e-4
 } -returnCodes error -result {the test fails already at the low end (0.0)}
 
 # Noise against ngspice
