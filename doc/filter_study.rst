@@ -16,7 +16,7 @@ Every figure below comes from one of these runs.
    * - Run
      - What it does
    * - s2-study
-     - ``tclsh bin/bbs study --write`` on commit 4362178: every part of the study on the optimum of its window part, then the predicted rows over 100 mismatch samples at each corner, and ``spec/prototype.tsv``. ``tclsh bin/bbs study PART`` prints one part (window, integrator, mismatch, dac, fault, drift or dr) on the prototype in ``spec/prototype.tsv``, which holds the s2-study optimum with its frequency unit rounded to 1 Hz, so it prints the same figures to within one unit in the last digit.
+     - ``tclsh bin/bbs study --write`` on commit adb5250: every part of the study on the optimum of its window part, then the predicted rows over 100 mismatch samples at each corner, and ``spec/prototype.tsv``. ``tclsh bin/bbs study PART`` prints one part (window, integrator, mismatch, dac, fault, drift or dr) on the prototype in ``spec/prototype.tsv``, which holds the s2-study optimum with its frequency unit rounded to 1 Hz, so it prints the same figures to within one unit in the last digit.
    * - s2-proto
      - ``tclsh bin/bbs prototype`` on the ``spec/prototype.tsv`` written by s2-study.
    * - s2-halved
@@ -457,7 +457,7 @@ Spans and lows near 1.50 and 0.8 were tried with the same samples (run s2-study)
      - 0.80
      - 1.4533
      - 1.232%
-     - 0.365%
+     - 0.366%
    * - 1.495
      - 0.80
      - 1.4578
@@ -467,7 +467,7 @@ Spans and lows near 1.50 and 0.8 were tried with the same samples (run s2-study)
      - 0.80
      - 1.4623
      - 1.253%
-     - 0.901%
+     - 0.902%
    * - 1.505
      - 0.80
      - 1.4668
@@ -482,12 +482,12 @@ Spans and lows near 1.50 and 0.8 were tried with the same samples (run s2-study)
      - 0.80
      - 1.4803
      - 1.294%
-     - 0.125%
+     - 0.126%
    * - 1.50
      - 0.78
      - 1.4626
      - 1.253%
-     - 0.905%
+     - 0.904%
    * - 1.50
      - 0.82
      - 1.4616
