@@ -1,0 +1,18 @@
+# Tune bench figures: replays the calibration search on the codes benches/tune.sp ran
+# usage: tclsh benches/tune_post.tcl [FOLDER]   (FOLDER defaults to $SIGNOFF_DIR, then .)
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib tune.tcl]
+
+set folder [lindex $argv 0]
+if {$folder eq ""} {
+    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+}
+if {[catch {
+    set figures [bbs::tune::replay [bbs::tune::read_visits [file join $folder tune.txt]]]
+} message]} {
+    puts stderr "tune_post: $message"
+    exit 1
+}
+foreach {name value} $figures {
+    puts [format "%s = %.6g" $name $value]
+}
