@@ -235,8 +235,10 @@ proc ::bbs::tune::replay {run} {
     }
     set code [dict get $found code]
     set full [dict get $found full_search]
-    if {[dict get $run result result_code] != $code || [dict get $run result result_full] != $full} {
-        error "the deck chose code [dict get $run result result_code] (full search [dict get $run result result_full]),\
+    set chosen [dict get $run result result_code]
+    set deck_full [dict get $run result result_full]
+    if {$chosen != $code || $deck_full != $full} {
+        error "the deck chose code [format %g $chosen] (full search [format %g $deck_full]),\
             the search code $code (full search $full)"
     }
 
