@@ -130,4 +130,126 @@ test fault-errors {the halved instance takes the gm ratio, the output ratio and 
         [expr {abs([dict get $options out_errors g4a] + 0.5) < 0.1}]
 } -result {1 1 1}
 
+# Planted fault patch
+set patch_file [file join $root tests faults halved_resonator.patch]
+
+# Copy what the patch and its build touch into a scratch tree
+proc fault_tree {name} {
+    set tree [file join $::scratch $name]
+    file delete -force $tree
+    file mkdir [file join $tree build] [file join $tree signoff]
+    foreach item {bin lib spec scripts Makefile} {
+        file copy [file join $::root $item] $tree
+    }
+    file copy [file join $::root signoff chanfilt.limits.toml] [file join $tree signoff]
+    file link -symbolic [file join $tree build tables] [file join $::root build tables]
+    return $tree
+}
+
+# Take the text a patch gives a new file
+proc patch_new_file {patch path} {
+    set text [::bbs::files::slurp $patch "fault patch"]
+    set start [string first "diff --git a/$path b/$path\n" $text]
+    if {$start < 0} {
+        error "the patch does not touch $path"
+    }
+    set lines {}
+    set body 0
+    foreach line [lrange [split [string range $text $start end] \n] 1 end] {
+        if {[string match "diff *" $line]} {
+            break
+        }
+        if {[string match "@@ -0,0 *" $line]} {
+            set body 1
+        } elseif {$body && [string match +* $line]} {
+            lappend lines [string range $line 1 end]
+        } elseif {$body && $line ne ""} {
+            error "the patch changes $path instead of adding it"
+        }
+    }
+    return [join $lines \n]\n
+}
+
+# Read the build command of the halved_resonator fault
+proc fault_build {} {
+    set text [::bbs::files::slurp [file join $::root signoff filter.toml] "signoff configuration"]
+    foreach block [lrange [split [string map {"\[\[" \x01} $text] \x01] 1 end] {
+        if {[string match "fault\]\]*" $block] && [regexp -line {^name = "halved_resonator"$} $block]
+            && [regexp -line {^build = "(.*)"$} $block -> command]} {
+            return $command
+        }
+    }
+    error "signoff/filter.toml gives the halved_resonator fault no build"
+}
+
+# Instance lines of the ladder subcircuit, by name
+proc ladder_instances {netlist} {
+    set text [::bbs::files::slurp $netlist "ladder netlist"]
+    if {![regexp {\n\.subckt ladder .*?\n\.ends} $text body]} {
+        error "$netlist has no ladder subcircuit"
+    }
+    set result {}
+    foreach line [split $body \n] {
+        if {[regexp {^x(\S+) .* (\S+)$} $line -> name cell]} {
+            dict set result $name $cell
+        }
+    }
+    return $result
+}
+
+test fault-patch-header {the patch says first that it is a deliberate test bug} -body {
+    set text [::bbs::files::slurp $patch_file "fault patch"]
+    set header [string range $text 0 [string first "\ndiff " $text]]
+    list [string match -nocase "*deliberate test bug*" [lindex [split $text \n] 0]] \
+        [string match "*MB0*" $header] [string match "*MPFA*MPFB*" $header]
+} -result {1 1 1}
+
+test fault-patch-applies {the patch applies to the tree without fuzz or offset} -body {
+    set tree [fault_tree applies]
+    set output [exec patch -p1 --dry-run --batch --forward -d $tree -i $patch_file 2>@1]
+    set files [lmap {- file} [regexp -all -inline -line {^checking file (\S+)$} $output] {set file}]
+    list [lsort $files] [regexp -nocase {hunk|fuzz|offset|fail} $output]
+} -result {{bin/bbs lib/schematic.tcl spec/ota_half.tsv} 0}
+
+test fault-patch-table {the halved table in the patch is what the count rule gives from the hand OTA now} -body {
+    set devices [bbs::halving::table [bbs::devtable::read [file join $root spec ota_hand.tsv]] count]
+    set path [file join $scratch ota_half.tsv]
+    bbs::halving::write $path $devices spec/ota_hand.tsv count
+    expr {[patch_new_file $patch_file spec/ota_half.tsv] eq [::bbs::files::slurp $path "halved table"]}
+} -result 1
+
+test fault-patch-ladder {after the patch and its build, only g4a of the ladder is ota_half, with the patched devices} -body {
+    set tree [fault_tree ladder]
+    set home [file join $tree home]
+    file mkdir $home
+    set saved $::env(HOME)
+    set ::env(HOME) $home
+    try {
+        # Netlist the tree as it stands, then patch and run the fault's own build
+        exec tclsh [file join $tree bin bbs] map
+        exec sh -c "cd '$tree' && tclsh bin/bbs netlist --out build/xschem && make netlist-only SCHEMATICS=ladder" 2>@1
+        set whole [ladder_instances [file join $tree build netlist ladder.spice]]
+        exec patch -s -p1 --batch --forward -d $tree -i $patch_file
+        exec sh -c "cd '$tree' && [fault_build]" 2>@1
+    } finally {
+        set ::env(HOME) $saved
+    }
+    set netlist [file join $tree build netlist ladder.spice]
+    set half [ladder_instances $netlist]
+    set changed [dict filter $half script {name cell} {expr {$cell ne [dict get $whole $name]}}]
+
+    # Compare every device of the ota_half subcircuit with the patched table
+    regsub -all {\n\+} [::bbs::files::slurp $netlist "ladder netlist"] " " text
+    regexp {\n\.subckt ota_half .*?\n\.ends} $text body
+    set wrong {}
+    foreach device [bbs::devtable::read [file join $tree spec ota_half.tsv]] {
+        set name [dict get $device name]
+        if {![regexp -line "^X$name \[^\n\]*" $body line] || ![regexp {\mW=(\S+)} $line -> w] || ![regexp {\mmult=(\d+)} $line -> m]
+            || $w != [dict get $device w] || $m != [dict get $device m]} {
+            lappend wrong $name
+        }
+    }
+    list [dict size $whole] [lsort -unique [dict values $whole]] $changed $wrong
+} -result {16 ota {g4a ota_half} {}}
+
 cleanupTests
