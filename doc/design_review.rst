@@ -41,7 +41,7 @@ Findings of the plan
      - With the notch nearest 900 kHz in the L2 branch and the fault in the L4 gyrator, the faulted copy still passed atten_900 after calibration.
      - high
      - The study fixes the extraction order, halves each of the twelve gyrator OTAs at every corner after calibration, and plants the one that fails atten_900 by at least 5 dB everywhere.
-     - The filter study halves each of the twelve OTAs at every corner and names g4a, the first OTA of the L4 gyrator (*run* s2-study, Filter study, Planted fault). At the gm ratio measured on the halved OTA it fails atten_900 at three corners only (finding 12). The ``halved_resonator`` fault entry, which must fail ``spec:atten_900``, is *to come* with the tune bench.
+     - The filter study halves each of the twelve OTAs at every corner and names g4a, the first OTA of the L4 gyrator (*run* s2-study, Filter study, Planted fault). At the gm ratio measured on the halved OTA the study has it fail atten_900 at three corners only (finding 12). On the ladder's schematic the patch fails atten_900 at every corner, 38.6 dB to 59.6 dB (*run* f1, gm-C ladder guide, Planted fault), and the ``halved_resonator`` entry on ``spec:atten_900`` is caught (*run* f2).
    * - 5
      - Bridge capacitors counted at half value
      - A capacitor from one side of a node to the same side of another is worth half its value differentially. Mapped at C_k x C_u per side, the notches move to 1197, 1404 and 2328 kHz.
@@ -103,7 +103,7 @@ Findings after the filter study
      - Halving every width of the resonator OTA, MB0 included, leaves its tail current where it was, because each OTA takes its own reference current into MB0. In weak inversion gm follows the current (the pair's gm/ID is 24.4 at 0.101 uA/um and 23.5 at twice that), so the halved g4a keeps 96% of its gm and atten_900 holds. The native followers MPFA and MPFB have no model at half width, and the 15 fingers of MT cannot be halved.
      - high
      - An OTA's width is every device but MB0. Devices are halved by finger count, MT takes 7 of its 15 fingers, MPFA and MPFB stay whole, and the study's fault table uses the gm and output conductance ratios measured on the halved OTA instead of one half.
-     - The hand OTA halved by the rule of ``lib/halving.tcl`` gives 0.469 of the whole OTA's gm at every corner, and 0.47 to 0.54 of its output conductance (*run* s2-halved, Filter study, Planted fault). At that ratio g4a and g4d fail atten_900 at tt, ff_cold and ff_hot (37.6 dB to 40.2 dB) but not at ss_cold and ss_hot (67.3 dB to 71.1 dB), where the filter with g4a halved calibrates to code 17 and fails atten_615 by 30 dB instead. The plan's rule of a fault that fails at every corner holds at ratios from 0.48 to 0.52, so g4a stays the planted fault on its three corners (*run* s2-study). The patch and the ``halved_resonator`` entry failing ``spec:atten_900`` are *to come* with the tune bench.
+     - The hand OTA halved by the rule of ``lib/halving.tcl`` gives 0.469 of the whole OTA's gm at every corner, and 0.47 to 0.54 of its output conductance (*run* s2-halved, Filter study, Planted fault). At that ratio g4a and g4d fail atten_900 at tt, ff_cold and ff_hot (37.6 dB to 40.2 dB) but not at ss_cold and ss_hot (67.3 dB to 71.1 dB), where the filter with g4a halved calibrates to code 17 and fails atten_615 by 30 dB instead. The plan's rule of a fault that fails at every corner holds at ratios from 0.48 to 0.52, so g4a stays the planted fault on its three corners (*run* s2-study). The patch ``tests/faults/halved_resonator.patch`` halves g4a by this rule. On the ladder's schematic it fails atten_900 at all five corners, by 5.4 dB at ss_cold and by more elsewhere, and signoff catches it on ``spec:atten_900`` (*runs* f1 and f2, gm-C ladder guide, Planted fault).
    * - 13
      - The segmented DAC fails its step row over mismatch
      - The segmented DAC met the 1.3% step with 0.014% to spare before mismatch. At a coarse transition one mirror ratio is exchanged for another, and with 0.5% unit sigma the 16/13 ratio alone moves that step by about 0.19%, so the worst of 31 steps over 30 samples is near 1.7%.
@@ -115,7 +115,7 @@ Findings after the filter study
      - The OTA's sigma(gm)/gm of 0.40% was taken at tt and the nominal code. At ss_cold and ff_cold at code 0 MT runs deeper in weak inversion, which gives about 0.51% from the OTA alone, and pfet distribution outputs held to 0.3% need more gate area than the bias cell's budget. signoff draws mismatch for the locked rows at tt only.
      - high
      - The study takes each corner's own OTA sigma at both code ends and adds a distribution term, and the distribution mirror is sized for the largest term that keeps half of each binding row's margin. Own rows for the binding figures with 10 samples at ss_cold and ff_cold.
-     - From MB0:MT in the tables the OTA's own sigma runs from 0.33% (ff_hot, high end) to 0.54% (ss_cold, low end), and 0.42% at tt against 0.40% from the ota_gm bench. A distribution sigma of 1.25% of current keeps half of each binding row's margin at every corner and code end, and atten_900 at ss_hot, low end, sets it (*run* s2-study, Filter study, Mismatch). The own cold-corner rows are *to come* with the tune bench.
+     - From MB0:MT in the tables the OTA's own sigma runs from 0.33% (ff_hot, high end) to 0.54% (ss_cold, low end), and 0.42% at tt against 0.40% from the ota_gm bench. A distribution sigma of 1.25% of current keeps half of each binding row's margin at every corner and code end, and atten_900 at ss_hot, low end, sets it (*run* s2-study, Filter study, Mismatch). The own rows ``atten_615_cold``, ``atten_900_cold`` and ``cal_tone_cold`` are met on the ladder's schematic with testbench bias sources (*run* t1, gm-C ladder guide, Rows on the schematic), and stay in ``signoff/pending`` until the filter is extracted.
    * - 15
      - The area plan does not add up
      - Sixteen OTAs of 28,658 um2 are 0.46 mm2. At 10,500 um2 each, with 82,000 um2 of arrays and a bias cell of at least 35,000 um2, the filter comes to about 285,000 um2 before top-level routing, and arrays over the OTA rows need the OTAs wired below metal 2.

@@ -110,7 +110,7 @@ proc near {figures expected {tolerance 1e-9}} {
     return ok
 }
 
-# Hand-checked run: the ladder at tt from run t1-tt
+# Hand-checked run: the ladder at tt, copied from run t1
 # Bisection visits 0, 31, 15, 7, 11, 13 and 12; 13 is 0.457 dB from 4.5 dB and 12 is 2.096 dB away;
 # neighbour 14 is read; neither neighbour (6.596 dB, 1.895 dB) is inside the window.
 test tune-bench-hand {the ladder's tt run gives its hand-checked figures} -body {

@@ -16,9 +16,10 @@ Every integrator of the ladder uses one transconductor cell, the OTA, so the res
 | Elliptic prototype and ladder (`bbs prototype`) | poles and zeros from Jacobi elliptic functions, ladder by zero shifting, checked against a published example and an ngspice run of the passive ladder |
 | Filter study (`bbs study`) | tuning window, integrator error with the OTA's measured figures, mismatch with each corner's own OTA sigma and a distribution term, the thermometer DAC, the planted fault at the ratios measured on the halved OTA, drift and dynamic range on the ideal gm-C ladder; the chosen prototype is in `spec/prototype.tsv` |
 | gm-C map and ladder (`bbs map`, `ladder`) | 16 OTA units and the MIM capacitors of every node from the prototype and the tables, schematic and netlist, checked against the passive ladder with ideal transconductors; not drawn yet |
+| Tune bench (`benches/tune.sp`) | the receiver's calibration search on the ladder's schematic, with testbench bias sources until the bias cell exists; the binding rows are met on the schematic at every corner and over mismatch, and the planted fault (g4a halved, `tests/faults/halved_resonator.patch`) fails atten_900 |
 | bias and DAC cell, filter | not built yet, listed in `signoff/pending` |
 
-The OTA is a fully differential telescopic cascode with an nfet_01v8_lvt input pair in weak inversion, gain-boosted cascodes and its own common-mode feedback. Its design, sizes and figures are in the OTA design guide, the choice of the prototype and its predicted rows in the Filter study, and the faults found in the plan and how each is covered in the Design review, all in `doc/`.
+The OTA is a fully differential telescopic cascode with an nfet_01v8_lvt input pair in weak inversion, gain-boosted cascodes and its own common-mode feedback. Its design, sizes and figures are in the OTA design guide, the choice of the prototype and its predicted rows in the Filter study, and the faults found in the plan and how each is covered in the Design review, all in `doc/`. The tune bench and the rows measured on the ladder's schematic are in the gm-C ladder guide.
 
 ## Tools you need
 
