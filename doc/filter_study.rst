@@ -1,7 +1,7 @@
 Filter study
 ============
 
-The channel filter is a seventh-order elliptic lowpass with 0.45 dB of passband ripple, a stopband edge at 1.42 times the passband edge, its second notch moved down by 1.0% and its third moved up by 2.2%. The ladder is extracted with the lowest notch in the middle arm (L4 parallel C4), which puts that notch at 1.446 times the passband edge, close to where 900 kHz falls when the calibration tone sits 4.5 dB down. With the OTA's measured gm and output admittance, the three binding rows hold at every corner and over 100 mismatch samples at each corner, with at least 0.23 dB to spare on the calibration tone, 0.73 dB on atten_615 and 13.8 dB on atten_900 (run s2-study). The planted fault is the first OTA of the L4 gyrator (g4a). Halved, it leaves 38.7 dB to 40.2 dB at 900 kHz after calibration at tt and the fast corners, but passes atten_900 at the slow corners, where it fails atten_615 instead. Temperature drift (7.3 kHz) and dynamic range (55.3 dB) stay short of their stretch limits.
+The channel filter is a seventh-order elliptic lowpass with 0.45 dB of passband ripple, a stopband edge at 1.42 times the passband edge, its second notch moved down by 1.0% and its third moved up by 2.2%. The ladder is extracted with the lowest notch in the middle arm (L4 parallel C4), which puts that notch at 1.446 times the passband edge, close to where 900 kHz falls when the calibration tone sits 4.5 dB down. With the OTA's measured gm and output admittance, the three binding rows hold at every corner and over 100 mismatch samples at each corner, with at least 0.23 dB to spare on the calibration tone, 0.73 dB on atten_615 and 13.8 dB on atten_900 (run s2-study). The planted fault is the first OTA of the L4 gyrator (g4a). Halved, it leaves 38.7 dB to 40.2 dB at 900 kHz after calibration at tt and the fast corners, but passes atten_900 at the slow corners, where it fails atten_615 instead. Temperature drift (7.3 kHz) and dynamic range (55.3 dB) stay short of their stretch limits. On the transistor-level ladder's schematic, with testbench bias sources, the three binding rows hold at every corner and over 10 mismatch samples at each (run t1), and the differences from the predictions are traced to their causes below.
 
 The chosen prototype is kept in ``spec/prototype.tsv``, written by ``tclsh bin/bbs study --write`` with its predicted rows. ``tclsh bin/bbs prototype`` reads it and prints its zeros, poles, ladder elements and window figures.
 
@@ -27,6 +27,8 @@ Every figure below comes from one of these runs.
      - ``tclsh bin/bbs tables --limits spec/study_corners.toml --device nfet_01v8_lvt``: tables of the input pair device at tt and 1.2 V at -30 C, 0 C, 55 C and 85 C, for the drift part.
    * - s1-check
      - ``tclsh tests/all.tcl prototype.test ladder.test``: the prototype against a published example and an ngspice run of the passive ladder, and the gm-C model against ngspice.
+   * - g1
+     - ``tclsh study/chanfilt/ladder_gap.tcl --jobs 7`` on commit 9228331: the tune bench at the five corners, the ota_ac bench on the extracted OTA, then at each corner's calibrated code and at code 31 an AC run of the ladder with the schematic OTA and one with the extracted OTA, each with two lone OTAs beside it for their admittances, and the split of the ladder's rows less the study's into causes, in ``build/study/ladder_gap/causes.tsv``.
 
 You must build the s1-tables tables once before the drift part will run. They are not built by ``make tables``, because no row uses them.
 
@@ -798,14 +800,99 @@ Predicted rows of the chosen prototype, at the calibrated code with the measured
 
 The least margins are 0.23 dB on the calibration tone (tt), 0.73 dB on atten_615 (ff_cold, 0.5 dB less -0.233 dB) and 13.8 dB on atten_900 (ff_cold). The slowest corners keep 5 codes above their calibrated code against the 3 the design holds.
 
+Rows measured on the ladder's schematic
+---------------------------------------
+
+The tune bench runs the calibration search on the transistor-level ladder (gm-C ladder guide, Tune bench). The ladder is not drawn yet, so it runs on the schematic, with testbench sources in place of the bias cell. Every binding row holds there at every corner and over 10 mismatch samples at each corner (run t1 of the gm-C ladder guide). Beside the prediction of the study above, at the code both calibrate to:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code, study and ladder
+     - atten_615 (dB), study / ladder
+     - atten_900 (dB), study / ladder
+     - cal_tone (dB), study / ladder
+   * - tt
+     - 13 / 13
+     - -0.519 / -0.220 (-0.396 / 0.087)
+     - 86.89 / 93.39 (80.93 / 79.89)
+     - 4.71 / 4.04 (3.23 to 5.45 / 3.49 to 5.65)
+   * - ss_cold
+     - 26 / 26
+     - -0.487 / -0.220 (-0.359 / 0.093)
+     - 85.44 / 93.18 (79.34 / 78.32)
+     - 5.32 / 4.00 (3.24 to 5.72 / 3.44 to 5.56)
+   * - ss_hot
+     - 26 / 26
+     - -0.492 / -0.253 (-0.388 / -0.018)
+     - 85.81 / 95.72 (81.23 / 82.82)
+     - 5.22 / 3.46 (3.38 to 5.70 / 3.50 to 5.69)
+   * - ff_cold
+     - 1 / 1
+     - -0.417 / -0.121 (-0.233 / 0.092)
+     - 85.05 / 86.01 (78.84 / 81.20)
+     - 4.72 / 4.64 (3.44 to 5.64 / 3.77 to 5.75)
+   * - ff_hot
+     - 1 / 1
+     - -0.546 / -0.143 (-0.405 / 0.045)
+     - 83.06 / 83.72 (79.23 / 80.09)
+     - 5.07 / 5.05 (3.36 to 5.73 / 3.33 to 5.74)
+
+In brackets are the worst of the study's 100 samples and of the ladder's 10. The least margins on the ladder are 0.25 dB on the calibration tone (ff_cold, sample 10), 0.41 dB on atten_615 (ss_cold, sample 8) and 13.3 dB on atten_900 (ss_cold, sample 8). The samples move the calibrated code by one code at most, and the slowest corners keep at least 4 codes above it.
+
+Why the ladder differs from the study
+-------------------------------------
+
+atten_615 differs from the prediction by more than 0.1 dB at every corner, cal_tone at tt, ss_cold and ss_hot, and atten_900 by more than 3 dB at tt, ss_cold and ss_hot. ``tclsh study/chanfilt/ladder_gap.tcl`` finds out why (run g1). At each corner's calibrated code and at code 31 it sweeps the ladder once with the schematic OTA and once with the extracted one. Two more OTAs stand beside the ladder on the same bias current, one with its inputs driven and one with its outputs driven, so that each sweep also gives the four differential admittances of a lone OTA. A nodal model of the mapped ladder then takes one assumption at a time from the study's to the bench's. It ends within 0.015 dB of the ladder in cal_tone, 0.003 dB in atten_615 and 0.09 dB in atten_900 at every corner (cause G below), so the steps account for the whole difference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - cal_tone (dB)
+     - atten_615 (dB)
+     - Notch (kHz)
+   * - A. The study scales the OTA and load capacitance that the map took off with the MIM corner, although it does not follow it.
+     - -0.57 (ss), +0.66 to +0.68 (ff)
+     - -0.05 to +0.13
+     - +1.7 (ss), -2.1 (ff)
+   * - B. The study takes gm from the device tables. At 640 kHz the OTA gives 0.08% more (ss_hot) to 0.23% less (ff_hot).
+     - -0.17 to +0.52
+     - -0.01 to +0.15
+     - -2.0 to +0.7
+   * - C. The study leaves out the OTA's input conductance (about 3e-4 of gm at 640 kHz), which damps every node, and the move of its input capacitance over the corners.
+     - -0.03 to +0.13
+     - +0.06 to +0.15
+     - -0.2 to +0.2
+   * - D. The study's other OTA terms (phase of gm, output admittance, reverse admittance). ff_cold calibrates at 0.70 of the nominal current, below the OTA bench's low end, whose figures the study holds.
+     - -0.09 to 0
+     - -0.10 to +0.02
+     - 0 to +0.2
+   * - E. The schematic OTA has 33 fF less output and 12.5 fF less input capacitance than the extracted OTA whose capacitance the map took off, so each node holds 0.34% to 0.99% too little.
+     - -1.21 to -1.59
+     - -0.03 to -0.34
+     - +4.0 to +5.1
+   * - F. The schematic OTA has about half the excess phase of the extracted one (phase of gm -0.08 deg against -0.15 deg at 640 kHz), so the edge poles have less Q and the ripple peak before the edge is lower.
+     - +0.26 to +0.44
+     - +0.25 to +0.36
+     - -1.4 to -1.9
+
+The ranges run over the five corners. The first notch lies 0.5 kHz to 8 kHz from 900 kHz, where atten_900 changes by about 4 dB for each kHz the notch moves, so its causes are given as notch shifts. They add up to the ladder's shift (-0.4 kHz to +5.3 kHz) to within 0.07 kHz, and the rest of the change in atten_900 is the notch's depth, which F sets. Taken in the reverse order the steps change by at most 0.07 dB in cal_tone and 0.12 dB in atten_615.
+
+E and F are the largest causes, and both come from the bench running the schematic OTA. They go once the ladder is drawn and extracted with its OTAs. With the extracted OTA in the ladder, run g1 gives cal_tone 4.40 dB to 6.22 dB, atten_615 -0.47 dB to -0.17 dB and atten_900 80.99 dB to 89.02 dB at the calibrated codes, without mismatch. Those differ from the study by A to D alone. At ff_hot the code the study chose would then put the tone 6.22 dB down, outside the window, so the search would move one code. A to D are errors of the study's model. A is the largest of them and is corrected by scaling only the drawn MIM capacitance with the corner. The study is not re-run with these corrections yet, because the chosen prototype, the map and every figure above would move with it (``open:study_model`` in ``signoff/pending``).
+
+Over the mismatch samples, atten_615 follows the calibration figure. Least squares over each corner's 10 samples give 0.08 dB to 0.145 dB of atten_615 for each dB of calibration figure, with 0.04 dB to 0.07 dB about the line (run t1). The worst sample at each corner is therefore the one calibrated highest in the window. Because the ladder's nominal figure sits 0.67 dB to 1.76 dB lower in the window than the study's at tt and the slow corners (cause E), its samples rise further before the next code, and they start from a higher atten_615 (cause F). For these two reasons the worst atten_615 over the samples is 0.33 dB to 0.48 dB above the study's. The spread of the calibration figure over the samples, 2.0 dB to 2.4 dB, is close to the study's (2.2 dB to 2.5 dB), because the step between codes sets it rather than the mismatch.
+
 Unmet and open
 --------------
 
-- These are predictions on the ideal ladder. The map step, the filter schematic and its tune bench must confirm them on the extracted filter, and every row stays in ``signoff/pending`` until they do.
+- The rows are met on the ladder's schematic with testbench bias sources (run t1). They must still be met on the extracted filter with its bias cell, and every row stays in ``signoff/pending`` until they are.
+- The study's model has four known errors (causes A to D above). Its predictions are not re-run with them corrected.
 - The reference mix moves the bias current from 0.66 times nominal (ss_cold, code 0) to 1.43 times nominal (ff_hot, code 31), outside the 0.8 to 1.22 that the OTA benches cover. The study holds the OTA's figures at the bench extremes beyond that range, so the lag at the lowest current is not measured. The OTA rows must be taken over the real range, or the nominal current moved, when the bias cell is built.
 - The fastest corners calibrate at code 1, so one code is the whole reserve at that end.
 - The thermometer DAC meets its limits with 0.047% of step and 0.012 of range to spare before its own mismatch. Over 30 samples it holds them only while each cell's current sigma is 0.90% or less with the offset drawn alike, or 1.24% with the offset exact.
 - The distribution mirror may add at most 1.25% of current sigma to each OTA unit before a case keeps less than half of its atten_900 margin (ss_hot, low end). The bias cell must be built to that figure.
-- At the measured gm ratio of 0.469 the halved g4a fails atten_900 at tt, ff_cold and ff_hot only. At ss_cold and ss_hot it passes atten_900 and fails atten_615 by about 30 dB. The ``halved_resonator`` entry on ``spec:atten_900`` fails when any corner fails, so g4a stays the planted fault. The plan's every-corner criterion is met at ratios of 0.48 to 0.52 and not at 0.469. An OTA with even finger counts on every scaled device would halve to a ratio in that range.
+- At the measured gm ratio of 0.469 the study has the halved g4a fail atten_900 at tt, ff_cold and ff_hot only, and pass it at ss_cold and ss_hot while it fails atten_615 by about 30 dB. On the ladder's schematic the patched g4a fails atten_900 at every corner, by 5.4 dB at ss_cold (59.6 dB) and 9.2 dB at ss_hot (55.8 dB), and signoff catches the fault (runs f1 and f2 of the gm-C ladder guide). There the study's figures (67.59 dB and 67.33 dB) are 8.0 dB and 11.5 dB higher, and the ladder calibrates at codes 20 and 22 against the study's 17. The cause was not traced further.
 - Temperature drift is 7.31 kHz against the 5 kHz stretch limit, and dynamic range 55.3 dB against 60 dB. Both stay printed as unmet.
 - The calibration search checks the fall of the curve only on the codes it visits and next to its result, so a nearer code on a rise elsewhere on the curve is not seen. The case is kept as a listed miss (tune-non-monotonic-far).
