@@ -207,7 +207,7 @@ The deck writes the gains of every code it reads to ``tune.txt``. Its post scrip
    * - ``below_*``, ``above_*``
      - code, calibration figure and both attenuations of a neighbour whose figure lies from 3 dB to 6 dB, printed only for such a neighbour
    * - ``window_codes``, ``window_atten_615_db``, ``window_atten_900_db``
-     - how many codes lie in the window, and the worst attenuation over them, which a search that took any code in the window could meet
+     - how many of the code found and its neighbours lie in the window, and the worst attenuation over the code found and the neighbours in the window, which a search that took any code in the window could meet
    * - ``ota_current_ua``, ``vcm_v``
      - the current into each ibias pin and vcm at the code found
    * - ``bench_bias``

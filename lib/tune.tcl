@@ -248,7 +248,7 @@ proc ::bbs::tune::replay {run} {
         ota_current_ua [dict get $run result unit_ua] vcm_v [dict get $run result vcm_v]]
 
     # What a less careful search could take: the neighbours inside the window, and the worst of
-    # them and the chosen code
+    # them and the code found
     set worst615 $a615
     set worst900 $a900
     foreach neighbour [dict get $found neighbours_in_window] {
@@ -259,7 +259,7 @@ proc ::bbs::tune::replay {run} {
         set worst615 [expr {max($worst615, $n615)}]
         set worst900 [expr {min($worst900, $n900)}]
     }
-    lappend figures window_codes [expr {1 + [llength [dict get $found neighbours_in_window]]}] \
+    lappend figures window_codes [expr {[dict get $found in_window] + [llength [dict get $found neighbours_in_window]]}] \
         window_atten_615_db $worst615 window_atten_900_db $worst900
     return $figures
 }

@@ -155,6 +155,16 @@ test tune-bench-window-outside {neighbours at 6.01 dB and 2.99 dB are outside th
     list [dict exists $figures below_code] [dict exists $figures above_code] [dict get $figures window_codes]
 } -result {0 0 1}
 
+test tune-bench-window-none {a code found outside the window leaves no code in it} -body {
+    # Code 18 reads 6.5 dB and code 19 2.4 dB, so the window holds no code
+    set curve [falling_curve 0.35]
+    for {set code 0} {$code < 32} {incr code} {
+        lset curve $code [expr {$code <= 18 ? 6.5 + (18 - $code) * 0.35 : (31 - $code) * 2.4 / 12}]
+    }
+    set figures [figures_of none [gains $curve]]
+    list [dict get $figures cal_code] [dict get $figures window_codes]
+} -result {18 0}
+
 test tune-bench-window-worst-below {the worst of the window is the lower neighbour when it is worse} -body {
     set table [gains [falling_curve 0.35] {17 {0 -0.45 -4.9 -66} 19 {0 -0.2 -4.2 -70}}]
     near [figures_of worst_below $table] {window_atten_615_db 0.45 window_atten_900_db 66}
