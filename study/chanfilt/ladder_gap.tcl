@@ -5,6 +5,7 @@ package require Tcl 8.6
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root lib map.tcl]
 source [file join $root study chanfilt sim_output.tcl]
+source [file join $root benches ota_measure.tcl]
 
 set collect 0
 set cores 3
@@ -70,26 +71,12 @@ proc say {text} {
     flush stdout
 }
 
-# Complex numbers as {re im}
-proc cadd {a b} {
-    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
-}
-
-proc csub {a b} {
-    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
-}
-
-proc cscale {a k} {
-    list [expr {[lindex $a 0] * $k}] [expr {[lindex $a 1] * $k}]
-}
-
-proc cabs {a} {
-    expr {hypot([lindex $a 0], [lindex $a 1])}
-}
-
-proc carg {a} {
-    expr {atan2([lindex $a 1], [lindex $a 0])}
-}
+# Complex numbers as {re im}, from the OTA benches' measurement helpers
+interp alias {} cadd {} otabench::add
+interp alias {} csub {} otabench::sub
+interp alias {} cscale {} otabench::scale
+interp alias {} cabs {} otabench::magnitude
+interp alias {} carg {} ::math::complexnumbers::arg
 
 proc polar {magnitude angle} {
     list [expr {$magnitude * cos($angle)}] [expr {$magnitude * sin($angle)}]
@@ -172,7 +159,8 @@ proc run_decks {folders} {
         foreach here $running {
             if {[file exists [file join $here rc]]} {
                 set rc [string trim [::bbs::files::slurp [file join $here rc] "return code"]]
-                if {$rc ne "0"} {
+                set log [::bbs::files::slurp [file join $here run.log] "ngspice log"]
+                if {$rc ne "0" || [regexp -line {^(Error|ERROR).*$} $log]} {
                     error "ngspice failed in [relative $here] (see run.log)"
                 }
             } else {
@@ -185,28 +173,30 @@ proc run_decks {folders} {
 
 # Gain and the OTA's differential admittances at each frequency of a wrdata file
 proc read_sweep {path} {
-    set lines [split [string trim [::bbs::files::slurp $path "sweep"]] \n]
-    set names [lindex $lines 0]
+    set table [otabench::read_table $path]
+    set half {
+        gain {v(outp) v(outn) 1.0}
+        y11 {i(vaip) i(vain) 0.5}
+        y21 {i(vaop) i(vaon) 0.5}
+        y12 {i(vbip) i(vbin) 0.5}
+        y22 {i(vbop) i(vbon) 0.5}
+    }
+    set columns [dict create]
+    dict for {key spec} $half {
+        lassign $spec plus minus scale
+        dict set columns $key [lmap a [otabench::column $table $plus $path] b [otabench::column $table $minus $path] {
+            cscale [csub $a $b] $scale
+        }]
+    }
     set result {}
-    foreach line [lrange $lines 1 end] {
-        set values [lrange $line 1 end]
-        set columns [dict create]
-        foreach {name -} [lrange $names 1 end] {re im} $values {
-            dict set columns $name [list $re $im]
-        }
-        set half {
-            gain {v(outp) v(outn) 1.0}
-            y11 {i(vaip) i(vain) 0.5}
-            y21 {i(vaop) i(vaon) 0.5}
-            y12 {i(vbip) i(vbin) 0.5}
-            y22 {i(vbop) i(vbon) 0.5}
-        }
+    set index 0
+    foreach f [dict get $table scale] {
         set point [dict create]
-        dict for {key spec} $half {
-            lassign $spec plus minus scale
-            dict set point $key [cscale [csub [dict get $columns $plus] [dict get $columns $minus]] $scale]
+        foreach key [dict keys $half] {
+            dict set point $key [lindex [dict get $columns $key] $index]
         }
-        lappend result [expr {double([lindex $line 0])}] $point
+        lappend result [expr {double($f)}] $point
+        incr index
     }
     return $result
 }
