@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 export PDK_ROOT
 export OMP_NUM_THREADS := 1
 
-SCHEMATICS := ota capunit ladder
+SCHEMATICS := ota capunit ladder bias chanfilt
 LAYOUTS := ota capunit
 TIME := scripts/stage
 
@@ -38,9 +38,11 @@ study-tables:
 study: tables study-tables
 	@$(TIME) study $(TCLSH) bin/bbs study
 
-# Map the prototype onto OTA units and MIM capacitors, write the schematics, and check the map against the passive ladder
+# Map the prototype onto OTA units and MIM capacitors, size the bias cell for them, write the schematics, and check
+# the map against the passive ladder
 design: tables
 	@$(TIME) map $(TCLSH) bin/bbs map
+	@$(TIME) "size bias" $(TCLSH) bin/bbs size --cell bias
 	@$(TIME) design $(TCLSH) bin/bbs netlist --out build/xschem
 	@$(MAKE) --no-print-directory netlist-only
 	@$(TIME) "ladder check" $(TCLSH) benches/ladder_ideal.tcl build/netlist/ladder.spice build/map/ladder.tsv

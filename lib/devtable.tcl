@@ -64,7 +64,7 @@ proc ::bbs::devtable::read {path} {
                 error "device table $path:$lineno: unknown model '$model'"
             }
             foreach net [list $d $g $s $b] {
-                if {![regexp {^[a-z][a-z0-9_]*$} $net]} {
+                if {![regexp {^[a-z][a-z0-9_]*(\[[0-9]+\])?$} $net]} {
                     error "device table $path:$lineno: bad net name '$net'"
                 }
             }
