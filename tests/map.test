@@ -250,7 +250,7 @@ proc copy_tree {name {patch ""}} {
 
 proc ladder_check {tree} {
     exec tclsh [file join $tree bin bbs] map
-    exec tclsh [file join $tree bin bbs] netlist --out build/xschem
+    exec tclsh [file join $tree bin bbs] netlist --cell ota,ladder --out build/xschem
     set home [file join $tree home]
     file mkdir [file join $home .xschem]
     set ::env(HOME) $home
