@@ -11,7 +11,7 @@ namespace eval ::bbs::bias {
     variable counts {
         dac_units dac_reference_ratio mix_fingers_max mix_pfet_m dist_fingers_max ma_quarters mb_m tail_sink_quarters mv_m
         ml_m ml_quarters mn_quarters mq_m mr_quarters mq_quarters mk_m offset_switch_m cascode_ptat_m cascode_const_m
-        cascode_dac_m cascode_mix_m cascode_gate_m
+        cascode_dac_m cascode_mix_m cascode_drain_m
     }
     variable numbers {
         avt_nfet_01v8_lvt_mv_um avt_pfet_01v8_lvt_mv_um dac_l_um dac_finger_w_um dac_cell_w_min_um dac_cell_w_max_um
@@ -506,11 +506,9 @@ proc ::bbs::bias::devices {targets sizes otas} {
     set sw [dict get $t switch_w_um]
     set sl [dict get $t switch_l_um]
     lappend rows [list MDN nfet_01v8_lvt xd nref vss vss $dw $dl [dict get $dac reference_fingers] dac]
-    lappend rows [list MMO pfet_01v8_lvt nc mix vdd vdd $pw $pl $pm mix]
-    lappend rows [list MNL nfet_03v3_nvt nc nc nref vss $cw $cl [dict get $t cascode_gate_m] dac]
+    lappend rows [list MMO pfet_01v8_lvt nref mix vdd vdd $pw $pl $pm mix]
     lappend rows [list MCN nfet_03v3_nvt nref dac xd vss $cw $cl [dict get $t cascode_dac_m] dac]
-    lappend rows [list MCD nfet_03v3_nvt dac nc cc vss $cw $cl \
-        [expr {[dict get $t cascode_gate_m] * [dict get $t dac_units] * [dict get $t dac_reference_ratio] / 4}] dac]
+    lappend rows [list MCD nfet_03v3_nvt dac nref cc vss $cw $cl [dict get $t cascode_drain_m] dac]
     lappend rows [list MD0 nfet_01v8_lvt c0 nref vss vss $dw $dl [dict get $dac fingers] dac]
     lappend rows [list MS0 nfet_01v8_lvt cc vdd c0 vss $sw $sl [dict get $t offset_switch_m] switch]
     set k 0

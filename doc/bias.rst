@@ -1,0 +1,194 @@
+Bias and DAC cell
+=================
+
+The bias cell turns the receiver's two reference currents into one bias current for each of the filter's sixteen OTA units and into the three references every OTA takes. It mixes iptat and iconst in the fixed PTAT fraction the filter study chose, scales the mix with a 31-step thermometer DAC from code[4:0], and copies the result through a pfet distribution mirror, one output per OTA unit. ``tclsh bin/bbs size --cell bias`` sizes it from the device tables, and ``bbs netlist --cell bias`` writes ``xschem/bias.sch`` and its symbol from the sized table. The filter's top cell, ``chanfilt``, holds the ladder and the bias cell and carries the block's ports (``xschem/chanfilt.sch``). No element of either cell is ideal.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.14 V to 1.26 V
+   * - iptat
+     - input
+     - 25 uA PTAT unit current into the pin, into a diode of 17 fingers
+   * - iconst
+     - input
+     - 50 uA constant current into the pin, into a diode of 49 fingers
+   * - code[4:0]
+     - input
+     - tuning code at CMOS levels, 0 narrowest, 31 widest
+   * - ibias_NAME
+     - output
+     - one OTA unit's bias current out of the pin, one for each unit of the gm-C map (gin1 to grl)
+   * - vcm
+     - output
+     - common-mode level, a replica of the input pair on the tail level
+   * - vrefn
+     - output
+     - nfet cascode source reference of the OTA's native booster
+   * - vrefp
+     - output
+     - pfet cascode source reference of the OTA's pfet booster
+
+Design
+------
+
+The chain from the pins to the OTA units has four mirrors, and each is drawn so that both of its sides stand at nearly the same drain voltage, because the corners move the nodes of a 1.14 V stack by several hundred millivolts and a long device still changes its current by about 0.1 per volt of VDS.
+
+1. Reference mix. iptat and iconst flow into nfet diodes (MRP, MRC) whose drains stand under native cascodes (MCP, MCC) with their gates on the mix node. Their outputs (MXP, 3 of 17 fingers, and MXC, 1 of 49) stand under a native diode (MCX) at the same current density and sum into the pfet diode MMX. The finger ratios give 5.43 uA at the nominal references with a PTAT fraction of 0.812 against the 0.814 the filter study chose (the nearest ratio of at most 60 fingers within 1%).
+2. DAC reference. MMO copies the mix into the DAC's reference diode MDN. MDN stands under a native cascode (MCN) whose gate is on the DAC's common drain, which lowers MDN's drain at the slow corners where that drain is low, and the DAC's common drain stands under a native cascode (MCD) on the reference gate, which holds it near the gate voltage at the fast corners.
+3. Thermometer DAC. The offset MD0 (60 fingers of 4 um by 20 um) carries four OTA units' worth of current at code 0, and cell k (MD1 to MD31) adds 1.5^(1/31) - 1 of the code below it, so every code step is the same ratio and changes exactly one cell. The cells are single devices of one length, graded in width from 3.24 um to 4.61 um inside the model's 3 um to 5 um W bin. Because a narrow device carries less current per micron, each width is solved from the tables at tt with the current density blended in 1/W between the 4 um and 5 um finger tables. Each cell and the offset sit behind an nfet switch into the common drain, the offset's switch always on and as wide as the cells' together, so that they share one drain voltage.
+4. Distribution. The DAC's current flows into the pfet diode MDP, and each OTA unit's output (MO_NAME) is a copy of one quarter of it, 16 fingers of 5 um by 8 um. The reference branches take their currents from the same mirror in quarters of a unit.
+
+The decoder from code[4:0] to the 31 lines is static CMOS of unit transistors (nfet 0.42 um and pfet 0.84 um wide, both 0.5 um long, which keeps the leakage of an off switch far below a cell). With the code split into a group R (code[4:2]) and a step C (code[1:0]), line 4r + c is high when R >= r + 1, or R >= r and C >= c. Lines 4, 8, ..., 28 are the group lines themselves (line 16 is code[4]), and the other 24 take one gate and an inverter each. The sizing step checks every line at all 32 codes before it writes the table.
+
+References
+~~~~~~~~~~
+
+The OTA's tail drop, its pair VDS and its pfet source VSD need three levels that hold over the corners, and the OTA's own window shows how tightly (run b0 below): the pair VDS row needs vrefn 0.27 V to 0.31 V above the tail, the booster's room at ss_cold keeps vrefn under about 0.46 V, and every OTA row holds for a vrefp drop from 0.30 V to at least 0.34 V. The levels are made from differences of gate voltages, each branch fed from the distribution.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - Circuit
+     - Why
+   * - tail (internal)
+     - the lvt diode MA in strong inversion less the wide lvt follower MB in weak inversion, on a sink of three units
+     - the PTAT part of the difference is offset by MA's falling threshold, so the level stays within 0.12 V to 0.16 V, where the tail device of the OTA is saturated and the stack closes at ss_cold
+   * - vcm
+     - the pair replica MV (16 fingers of the pair device at one unit's current) on the tail level
+     - the OTA's input common mode is its tail drop plus its pair VGS at the pair's current density
+   * - vrefn
+     - the wide lvt diode ML on the tail level, followed down by the native MN
+     - the difference of an lvt and a native gate voltage at low densities is near 0.3 V and moves by only about 0.035 V over the corners, so the pair VDS holds without depending on the tail level
+   * - vrefp
+     - the lvt diode MQ from vdd against the native diode MR, both at low density
+     - the same difference, taken below vdd, gives a drop of 0.33 V to 0.35 V, which keeps the pfet source row of 0.30 V with room at every corner
+
+Sizing
+------
+
+``tclsh bin/bbs size --cell bias`` reads ``spec/bias_targets.tsv``, the DAC parameters of ``spec/dac.tsv``, the corners of the locked limits and the OTA units of the gm-C map (``build/map/ladder.tsv``), and writes ``build/size/bias.tsv`` with the choices and their table figures as comments. It takes about 11 s once the tables are built. The choices are:
+
+- the fewest offset fingers, a multiple of four, that put the smallest cell in the W bin, with every cell's current sigma at every corner under the limit of the targets (gm/ID of the DAC device times 5.0 mV um over the root of its area);
+- the cell widths, solved at tt as above;
+- the mix ratios, the fewest diode fingers whose output is within 1% of the wanted share;
+- the shortest distribution length and the fewest fingers per unit that hold the output sigma (gm/ID of the output times 10.8 mV um over the root of its area) under 0.6% at every corner and both code ends and leave at least 0.33 V on the DAC's common drain at the slowest corner and code 31;
+- the finger counts of MA, MN and MR that centre the tail, vrefn - tail and vdd - vrefp on their targets over the corners and code ends.
+
+The figures of the table written on commit 0df42ee (run b0, ``tclsh bin/bbs size --cell bias``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Current range
+     - gm range
+     - Largest gm step
+     - Worst cell sigma
+   * - tt
+     - 1.4999
+     - 1.4677
+     - 1.254%
+     - 0.87%
+   * - ss_cold
+     - 1.4990
+     - 1.4630
+     - 1.243%
+     - 1.08%
+   * - ss_hot
+     - 1.4999
+     - 1.4640
+     - 1.251%
+     - 0.74%
+   * - ff_cold
+     - 1.4999
+     - 1.4624
+     - 1.237%
+     - 1.06%
+   * - ff_hot
+     - 1.5005
+     - 1.4628
+     - 1.253%
+     - 0.73%
+
+The cell sigma is largest at the cold corners, where the cells sit deeper in weak inversion. The filter study holds both DAC rows over 30 samples up to 1.24% with the offset exact, and the offset has 70 times a cell's gate area, so the limit in the targets is 1.15%. The distribution's worst output sigma is 0.57% (ss_cold, code 0), under half of the 1.25% the filter study allows.
+
+The cell holds 345 devices with 28,700 um2 of gate, of which 14,700 um2 are the distribution mirror and 9,000 um2 the DAC.
+
+Measured on the schematic
+-------------------------
+
+``signoff sim signoff/study.toml bias_refs --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` runs ``benches/bias_refs.sp``: the cell with every output into a copy of the OTA's bias diode, at codes 0 and 31 (run b1, 8 s for the five corners). The ideal current is the DAC of ``spec/dac.tsv`` times the reference mix at the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Unit current, code 0 / 31 (uA)
+     - Against the ideal at code 0
+     - Tail (V)
+     - vcm (V)
+     - vrefn - tail (V)
+     - vdd - vrefp (V)
+     - DAC drain (V)
+   * - tt
+     - 5.425 / 8.123
+     - -0.27%
+     - 0.133 / 0.139
+     - 0.590 / 0.613
+     - 0.307 / 0.303
+     - 0.346 / 0.343
+     - 0.591 / 0.550
+   * - ss_cold
+     - 4.432 / 6.639
+     - -0.87%
+     - 0.126 / 0.131
+     - 0.647 / 0.666
+     - 0.300 / 0.296
+     - 0.331 / 0.328
+     - 0.377 / 0.345
+   * - ss_hot
+     - 6.078 / 9.098
+     - -0.64%
+     - 0.152 / 0.159
+     - 0.596 / 0.623
+     - 0.291 / 0.286
+     - 0.337 / 0.334
+     - 0.533 / 0.487
+   * - ff_cold
+     - 4.719 / 7.063
+     - -0.16%
+     - 0.116 / 0.121
+     - 0.588 / 0.607
+     - 0.322 / 0.318
+     - 0.354 / 0.351
+     - 0.648 / 0.613
+   * - ff_hot
+     - 6.587 / 9.853
+     - +1.73%
+     - 0.144 / 0.151
+     - 0.539 / 0.566
+     - 0.315 / 0.310
+     - 0.354 / 0.354
+     - 0.799 / 0.748
+
+The tables predict the references within 5 mV of ngspice at tt (``tests/bias.test``, case bias-references-ngspice: tail 0.129 V against 0.133 V, vrefn - tail 0.307 V against 0.307 V, vrefp drop 0.344 V against 0.346 V).
+
+The unit current differs from the ideal DAC and mix by -0.9% (ss_cold) to +1.7% (ff_hot). Every mirror of the chain adds to it. At ff_hot the two pfet diodes (MMX and MDP) stand at a VSG near 0.46 V while their outputs stand near 0.8 V, which alone gives +1.2%. At ss_cold the DAC's common drain is left with 0.35 V under the distribution's diode, below the reference gate at 0.57 V, and the native cascodes hold the reference diode's drain only near it. The native devices bring the spread down from about 10% (a first draft without them) to 2.6%, which costs about two codes of the tuning range that the filter study did not hold in reserve (see Unmet and open).
+
+Unmet and open
+--------------
+
+- The unit current spreads by 2.6% against the ideal DAC over the corners (run b1). The filter study took the bias as exact, so its centring of the code range and its headroom of 5 codes at the slowest corners and 1 code below the fastest must be re-run with the cell's own figures.
+- The reference mix's PTAT fraction is 0.812 instead of 0.814, the nearest finger ratio. Its effect on the temperature drift is below the drift bench's resolution (see the gm-C ladder guide).
+- The cell has 28,700 um2 of gate. With its wiring it is larger than the 35,000 um2 the area plan set aside for it, mostly because the distribution mirror is sized for headroom at ss_cold, not for its sigma.
+- The cell is not drawn, so its rows are held to its schematic.
