@@ -17,9 +17,10 @@ Every integrator of the ladder uses one transconductor cell, the OTA, so the res
 | Filter study (`bbs study`) | tuning window, integrator error with the OTA's measured figures, mismatch with each corner's own OTA sigma and a distribution term, the thermometer DAC, the planted fault at the ratios measured on the halved OTA, drift and dynamic range on the ideal gm-C ladder; the chosen prototype is in `spec/prototype.tsv` |
 | gm-C map and ladder (`bbs map`, `ladder`) | 16 OTA units and the MIM capacitors of every node from the prototype and the tables, schematic and netlist, checked against the passive ladder with ideal transconductors; not drawn yet |
 | Tune bench (`benches/tune.sp`) | the receiver's calibration search on the ladder's schematic, with testbench bias sources until the bias cell exists; the binding rows are met on the schematic at every corner and over mismatch, and the planted fault (g4a halved, `tests/faults/halved_resonator.patch`) fails atten_900 |
-| bias and DAC cell, filter | not built yet, listed in `signoff/pending` |
+| Bias and DAC cell (`bbs size --cell bias`, `bias`) | reference mix, thermometer DAC with its decoder, one output per OTA unit, vcm, vrefn and vrefp, sized from the tables; schematic and benches, not drawn yet |
+| Filter (`chanfilt`) | the ladder and the bias cell with the block's ports; schematic, tune bench, not drawn yet |
 
-The OTA is a fully differential telescopic cascode with an nfet_01v8_lvt input pair in weak inversion, gain-boosted cascodes and its own common-mode feedback. Its design, sizes and figures are in the OTA design guide, the choice of the prototype and its predicted rows in the Filter study, and the faults found in the plan and how each is covered in the Design review, all in `doc/`. The tune bench and the rows measured on the ladder's schematic are in the gm-C ladder guide.
+The OTA is a fully differential telescopic cascode with an nfet_01v8_lvt input pair in weak inversion, gain-boosted cascodes and its own common-mode feedback. Its design, sizes and figures are in the OTA design guide, the choice of the prototype and its predicted rows in the Filter study, and the faults found in the plan and how each is covered in the Design review, all in `doc/`. The tune bench and the rows measured on the ladder's schematic are in the gm-C ladder guide, and the bias cell, its DAC and its references in the Bias and DAC cell guide.
 
 ## Tools you need
 
@@ -57,9 +58,9 @@ tclsh bin/bbs lookup nfet_01v8_lvt --corner tt --l 0.5 --w 4 --vds 0.26 --vsb 0.
 | `prototype` | `bbs prototype`: prints the zeros, poles, ladder elements and window figures of the prototype in `spec/prototype.tsv` |
 | `study-tables` | tables of the input pair device at tt from -30 C to 85 C, which only the drift part of the study reads |
 | `study` | `bbs study`: every part of the filter study (about 10 s once the tables are built); `bbs study --write` records the chosen prototype, and `bbs study PART` runs one part |
-| `design` | `bbs map` writes the gm-C map `build/map/ladder.tsv`, `bbs netlist` writes `build/xschem/ota.sch`, `ota.sym`, `ladder.sch` and `ladder.sym`, xschem writes their netlists, and `benches/ladder_ideal.tcl` checks the ladder with ideal transconductors against the passive ladder to 0.05 dB |
+| `design` | `bbs map` writes the gm-C map `build/map/ladder.tsv`, `bbs size --cell bias` sizes the bias cell for its OTA units into `build/size/bias.tsv`, `bbs netlist` writes the schematics and symbols of `ota`, `ladder`, `bias` and `chanfilt` in `build/xschem`, xschem writes their netlists, and `benches/ladder_ideal.tcl` checks the ladder with ideal transconductors against the passive ladder to 0.05 dB |
 | `views` | copies those schematics into `xschem/`, the committed views |
-| `netlist` | the same as `design`: xschem writes `build/netlist/ota.spice`, `capunit.spice` and `ladder.spice`, the schematics that LVS compares |
+| `netlist` | the same as `design`: xschem writes `build/netlist/ota.spice`, `capunit.spice`, `ladder.spice`, `bias.spice` and `chanfilt.spice`, the schematics that LVS compares |
 | `layout` | Magic draws the leaf cells, tiles the OTA into `build/gds/ota.gds` and writes `build/gds/capunit.gds` |
 | `signoff` | `signoff run signoff/chanfilt.toml` |
 | `unit` | the own tests, `tclsh tests/all.tcl`: one process a test file, as many at once as `nproc` gives (`--jobs N` to change it), each file's time printed, then the listed misses of `tests/misses.txt` and the line `N passed, N failed` |
@@ -72,8 +73,8 @@ tclsh bin/bbs lookup nfet_01v8_lvt --corner tt --l 0.5 --w 4 --vds 0.26 --vsb 0.
 |---|---|
 | `bin/` | the `bbs` command |
 | `scripts/` | `stage`, which runs a flow stage and prints its time |
-| `lib/` | Tcl packages: corners, table sweep, table parser and lookup, worst-corner pick, OTA sizing, device table, schematic writer, layout plan, prototype, tuning window, gm-C ladder model, gm-C map, calibration search, DAC and the filter study |
-| `spec/` | what the tool reads: OTA device tables and sizing targets, the chosen prototype, the DAC and reference mix, the OTA's measured figures for the study, the halved OTA's figures for the planted fault, and the study's corners |
+| `lib/` | Tcl packages: corners, table sweep, table parser and lookup, worst-corner pick, OTA sizing, bias cell sizing, device table, schematic writer, layout plan, prototype, tuning window, gm-C ladder model, gm-C map, calibration search, DAC and the filter study |
+| `spec/` | what the tool reads: OTA device tables and sizing targets, the bias cell's sizing targets, the chosen prototype, the DAC and reference mix, the OTA's measured figures for the study, the halved OTA's figures for the planted fault, and the study's corners |
 | `layout/` | Magic Tcl scripts for the leaf cells and the OTA |
 | `xschem/` | schematics and symbols written by `bbs netlist` |
 | `benches/` | ngspice testbenches |
@@ -82,4 +83,4 @@ tclsh bin/bbs lookup nfet_01v8_lvt --corner tt --l 0.5 --w 4 --vds 0.26 --vsb 0.
 | `study/` | scripts of study runs that the reports in `doc/` name |
 | `tests/` | tcltest suites, `tests/cases` (own inputs), `tests/fixtures` (files from elsewhere), `tests/faults` (patches) |
 
-Generated GDS, netlists and sign-off reports go to `build/`, which is never committed. The schematics in `xschem/` are committed, and sign-off checks that they equal the ones just written from the device table, so run `make views` after you change `spec/ota_hand.tsv`, `spec/prototype.tsv` or anything the map reads.
+Generated GDS, netlists and sign-off reports go to `build/`, which is never committed. The schematics in `xschem/` are committed, and sign-off checks that they equal the ones just written from the device tables, so run `make views` after you change `spec/ota_hand.tsv`, `spec/prototype.tsv`, `spec/bias_targets.tsv` or anything the map or the bias sizing reads.
