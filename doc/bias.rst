@@ -52,7 +52,7 @@ The decoder from code[4:0] to the 31 lines is static CMOS of unit transistors (n
 References
 ~~~~~~~~~~
 
-The OTA's tail drop, its pair VDS and its pfet source VSD need three levels that hold over the corners, and the OTA's own window shows how tightly (run b0 below): the pair VDS row needs vrefn 0.27 V to 0.31 V above the tail, the booster's room at ss_cold keeps vrefn under about 0.46 V, and every OTA row holds for a vrefp drop from 0.30 V to at least 0.34 V. The levels are made from differences of gate voltages, each branch fed from the distribution.
+The OTA's tail drop, its pair VDS and its pfet source VSD need three levels that hold over the corners. ``tclsh study/bias/ota_window.tcl`` runs the OTA from the bench stand-in references over a grid of tail drop (0.10 V to 0.175 V), vrefn above the tail (0.26 V to 0.32 V) and vrefp drop (0.30 V and 0.34 V), at both code ends of every corner, and reads the operating-point rows and the DC gain (run w1, 320 points, about 25 minutes on two cores). The pair VDS row fails wherever vrefn stands 0.26 V above the tail, and at ss_cold also at 0.28 V on a tail of 0.175 V. The booster's room at ss_cold fails once vrefn reaches about 0.47 V. The DC gain at ff_hot falls under 70 dB only at 0.32 V above a tail of 0.10 V. Both vrefp drops hold every row. So vrefn must stand 0.28 V to 0.31 V above the tail, the tail must stay under about 0.16 V, and the vrefp drop can sit anywhere from just over 0.30 V to 0.34 V. The levels are made from differences of gate voltages, each branch fed from the distribution.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +84,7 @@ Sizing
 - the shortest distribution length and the fewest fingers per unit that hold the output sigma (gm/ID of the output times 10.8 mV um over the root of its area) under 0.6% at every corner and both code ends and leave at least 0.33 V on the DAC's common drain at the slowest corner and code 31;
 - the finger counts of MA, MN and MR that centre the tail, vrefn - tail and vdd - vrefp on their targets over the corners and code ends.
 
-The figures of the table written on commit 0df42ee (run b0, ``tclsh bin/bbs size --cell bias``):
+The figures of the table written on commit 88445b9 (run b0, ``tclsh bin/bbs size --cell bias``):
 
 .. list-table::
    :header-rows: 1
