@@ -2,15 +2,17 @@
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ota_bias.sp
+.include ../build/netlist/bias.spice
 .include ../build/netlist/ota.spice
 
 .param vdd=1.2
+.param iptat_ua=25.0 iconst_ua=50.0
 
 * Supply
 vsup vdd 0 dc {vdd}
 
 * Transconductance and output admittance, outputs held at vcm
-xbias vdd 0 ibias_pin vcm vrefn vrefp ota_bias
+xbias vdd 0 ibias_pin vcm vrefn vrefp ota_bias_cell
 vib ibias_pin ibias dc 0
 vid vid 0 dc 0 ac 1
 eip inp vcm vid 0 0.5
@@ -25,18 +27,12 @@ xdut vdd 0 inp inn outp outn vcm ibias vrefn vrefp ota
 set wr_vecnames
 set wr_singlescale
 
-* Read the nominal bias current
-op
-let ibnom = i(vib)
-set ibnom = "$&ibnom"
-
-* Set the lowest bias
-* Each bias step is written out because ngspice fails to re-parse the circuit after reset inside a foreach loop.
-let ibias = 0.8*$ibnom
-alterparam ota_bias ib = $&ibias
+* Set the lowest code
+* Each code is written out because ngspice fails to re-parse the circuit after reset inside a foreach loop.
+alterparam ota_bias_cell code = 0
 reset
 op
-wrdata low_op.txt v(vdd) v(xdut.tail) v(xdut.xa) v(xdut.xb) v(xdut.ya) v(xdut.yb)
+wrdata low_op.txt v(vdd) i(vib) v(xdut.tail) v(xdut.xa) v(xdut.xb) v(xdut.ya) v(xdut.yb) v(xdut.gna) v(xdut.gnb) v(xdut.nsa) v(xdut.nsb) v(xdut.boa) v(xdut.bob) v(xdut.psa) v(xdut.psb)
 
 * Drive the inputs
 alter @vid[acmag] = 1
@@ -56,12 +52,11 @@ wrdata low_yout_1.txt v(outp) v(outn) i(vop) i(von) v(xdut.xa) v(xdut.xb) v(xdut
 ac lin 1 600k 600k
 wrdata low_yout_600k.txt v(outp) v(outn) i(vop) i(von)
 
-* Set the highest bias
-let ibias = 1.22*$ibnom
-alterparam ota_bias ib = $&ibias
+* Set the highest code
+alterparam ota_bias_cell code = 31
 reset
 op
-wrdata high_op.txt v(vdd) v(xdut.tail) v(xdut.xa) v(xdut.xb) v(xdut.ya) v(xdut.yb) v(xdut.gna) v(xdut.gnb) v(xdut.nsa) v(xdut.nsb) v(xdut.boa) v(xdut.bob) v(xdut.psa) v(xdut.psb)
+wrdata high_op.txt v(vdd) i(vib) v(xdut.tail) v(xdut.xa) v(xdut.xb) v(xdut.ya) v(xdut.yb) v(xdut.gna) v(xdut.gnb) v(xdut.nsa) v(xdut.nsb) v(xdut.boa) v(xdut.bob) v(xdut.psa) v(xdut.psb)
 
 * Drive the inputs
 alter @vid[acmag] = 1

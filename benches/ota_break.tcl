@@ -15,8 +15,8 @@ set breaks {
 # Nets of the top level for the OTA's own ports
 set top_nets {vdd vdd vss 0 inp vcm inn vcm outp outp outn outn vcm vcm ibias ibias vrefn vrefn vrefp vrefp}
 
-# Bias steps, as fractions of the nominal bias current
-set fractions {low 0.8 high 1.22}
+# Ends of the code range
+set codes {low 0 high 31}
 
 # Sweep of every run
 set sweep "dec 50 10k 3g"
@@ -32,7 +32,7 @@ proc say {text} {
 
 # Read the options into a dict of lists
 proc options {arguments} {
-    global breaks fractions
+    global breaks codes
     set chosen [dict create net {} bias {} load {}]
     foreach {flag value} $arguments {
         set key [string trimleft $flag -]
@@ -41,7 +41,7 @@ proc options {arguments} {
         }
         dict lappend chosen $key $value
     }
-    foreach {key all} [list net [dict keys $breaks] bias [dict keys $fractions] load {copy none}] {
+    foreach {key all} [list net [dict keys $breaks] bias [dict keys $codes] load {copy none}] {
         if {![llength [dict get $chosen $key]]} {
             dict set chosen $key $all
         }
@@ -78,7 +78,7 @@ proc instance {name ports suffix net driving moved} {
 # With the load copied, a second OTA, broken the same way and on its own bias, hangs its moved
 # gates on the driving net, so that net carries exactly the load it has in the closed loop.
 proc write_deck {path header ports net load biases} {
-    global here fractions sweep
+    global here codes sweep
     set copy [expr {$load eq "copy"}]
     set lines [list "* OTA loop broken at $net" "" ".include $header" ".include [file join $here ota_bias.sp]" \
         ".include break_cells.spice" "" "* Supply" "vsup vdd 0 dc {vdd}"]
@@ -86,7 +86,7 @@ proc write_deck {path header ports net load biases} {
     # Add the OTA under test and, with the load copied, its twin
     foreach suffix [expr {$copy ? {"" _copy} : {""}}] {
         lappend lines "" "* OTA$suffix with the integrator load and its inputs at vcm" \
-            "xbias$suffix vdd 0 ibias_pin$suffix vcm$suffix vrefn$suffix vrefp$suffix ota_bias" \
+            "xbias$suffix vdd 0 ibias_pin$suffix vcm$suffix vrefn$suffix vrefp$suffix ota_bias_cell" \
             "vib$suffix ibias_pin$suffix ibias$suffix dc 0"
         if {$suffix eq ""} {
             lappend lines [instance xdut $ports "" $net $net ${net}_loop]
@@ -98,10 +98,10 @@ proc write_deck {path header ports net load biases} {
 
     lappend lines "" "* Break" "lbreak $net ${net}_loop 1e12" "cdrive ${net}_loop drive 1" "vdrive drive 0 dc 0 ac 1"
 
-    # Run each bias step written out, because ngspice fails to re-parse after reset inside a loop
-    lappend lines "" ".control" "set wr_vecnames" "set wr_singlescale" "op" "let ibnom = i(vib)" {set ibnom = "$&ibnom"}
+    # Run each code written out, because ngspice fails to re-parse after reset inside a loop
+    lappend lines "" ".control" "set wr_vecnames" "set wr_singlescale"
     foreach bias $biases {
-        lappend lines "" "* Run the $bias bias" "let ibias = [dict get $fractions $bias]*\$ibnom" "alterparam ota_bias ib = \$&ibias" "reset" \
+        lappend lines "" "* Run code [dict get $codes $bias]" "alterparam ota_bias_cell code = [dict get $codes $bias]" "reset" \
             "ac $sweep" "wrdata ${bias}_${net}_${load}.txt v($net) v(${net}_loop)"
     }
     lappend lines ".endc" "" ".end" ""

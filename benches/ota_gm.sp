@@ -7,6 +7,8 @@
 .param vdd=1.2
 
 * Supply and bias
+* The stand-in holds the bias at exactly the nominal 6.8 uA, not the bias cell, because this bench
+* judges the OTA alone: its gm against the sizing prediction and its own mismatch.
 vsup vdd 0 dc {vdd}
 xbias vdd 0 ibias vcm vrefn vrefp ota_bias
 

@@ -15,8 +15,8 @@ set breaks {
 # Nets of the top level for the OTA's own ports
 set top_nets {vdd vdd vss 0 inp vcm inn vcm outp outp outn outn vcm vcm ibias ibias vrefn vrefn vrefp vrefp}
 
-# Bias steps, as fractions of the nominal bias current
-set biases {low 0.8 high 1.22}
+# Ends of the code range
+set biases {low 0 high 31}
 
 # Sweep of every probe run
 set sweep "dec 50 10k 3g"
@@ -67,7 +67,7 @@ proc write_deck {path header ports nodesets runs} {
 
 * Supply and bias
 vsup vdd 0 dc {vdd}
-xbias vdd 0 ibias_pin vcm vrefn vrefp ota_bias
+xbias vdd 0 ibias_pin vcm vrefn vrefp ota_bias_cell
 vib ibias_pin ibias dc 0
 
 * Integrator load, inputs at vcm
@@ -82,12 +82,7 @@ cnode outp outn 10p
 .control
 set wr_vecnames
 set wr_singlescale
-
-* Read the nominal bias current
-* Each bias step is written out because ngspice fails to re-parse the circuit after reset inside a foreach loop.
-op
-let ibnom = i(vib)
-set ibnom = "$&ibnom"
+* Each code is written out because ngspice fails to re-parse the circuit after reset inside a foreach loop.
 @RUNS@.endc
 
 .end
@@ -96,10 +91,10 @@ set ibnom = "$&ibnom"
     return $path
 }
 
-# Runs that find the operating point at the lowest bias and list every node
+# Runs that find the operating point at the lowest code and list every node
 proc op_runs {} {
     global biases
-    return "let ibias = [lindex $biases 1]*\$ibnom\nalterparam ota_bias ib = \$&ibias\nreset\nop\nprint all > loops_nodes.txt\n"
+    return "alterparam ota_bias_cell code = [lindex $biases 1]\nreset\nop\nprint all > loops_nodes.txt\n"
 }
 
 # Node sets from the listed operating point
@@ -124,14 +119,13 @@ proc nodesets {path} {
     return $result
 }
 
-# Runs of every probe at both biases
+# Runs of every probe at both ends of the code range
 proc probe_runs {} {
     global breaks biases sweep
     set runs ""
-    foreach {bias fraction} $biases {
-        append runs "\n* Set the $bias bias\n"
-        append runs "let ibias = $fraction*\$ibnom\n"
-        append runs "alterparam ota_bias ib = \$&ibias\nreset\n"
+    foreach {bias code} $biases {
+        append runs "\n* Set code $code\n"
+        append runs "alterparam ota_bias_cell code = $code\nreset\n"
         foreach {net sides group} $breaks {
             append runs "\n* Probe $net at the $bias bias, voltage then current\n"
             append runs "alter @vprobe_$net\[acmag\] = 1\nac $sweep\n"
@@ -192,7 +186,7 @@ proc main {} {
 
     # Margins
     set failed 0
-    foreach {bias fraction} $biases {
+    foreach {bias code} $biases {
         set boost {}
         foreach {net sides group} $breaks {
             if {[catch {

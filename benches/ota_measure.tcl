@@ -65,7 +65,7 @@ proc otabench::simulate {deck folder} {
     set status [catch {exec ngspice -b $deck >& $log} message]
     cd $here
     foreach line [split [slurp $log] \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|singular matrix} $line]} {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\y|error:|simulation\(s\) aborted|Timestep too small|singular matrix} $line]} {
             error "ngspice: [string trim $line] (see $log)"
         }
     }

@@ -10,8 +10,9 @@
 vsup vdd 0 dc {vdd}
 
 * Differential input about vcm and outputs held at vcm, as in ota_ac.sp, each through an ammeter
-* The stand-in's bias current is a noiseless source, and the noise of its vcm replica is common mode,
-* so the differential figures are the OTA's own.
+* The stand-in, not the bias cell, sets the bias at exactly the nominal 6.8 uA, because this bench
+* judges the OTA alone. Its bias current is a noiseless source, and the noise of its vcm replica is
+* common mode, so the differential figures are the OTA's own.
 xbias vdd 0 ibias_pin vcm vrefn vrefp ota_bias
 vib ibias_pin ibias dc 0
 vid vid 0 dc 0 ac 1

@@ -2,13 +2,15 @@
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ota_bias.sp
+.include ../build/netlist/bias.spice
 .include ../build/netlist/ota.spice
 
 .param vdd=1.2
+.param iptat_ua=25.0 iconst_ua=50.0
 
 * Supply and bias
 vsup vdd 0 dc {vdd}
-xbias vdd 0 ibias_pin vcm vrefn vrefp ota_bias
+xbias vdd 0 ibias_pin vcm vrefn vrefp ota_bias_cell
 vib ibias_pin ibias dc 0
 
 * Each output tied to the opposite input, integrator load
@@ -21,23 +23,19 @@ cnode outp outn 10p
 set wr_vecnames
 set wr_singlescale
 
-* Find the operating point at the nominal bias
+* Find the operating point at the nominal code 17
 op
 wrdata nominal.txt v(outp) v(outn) v(vcm)
-let ibnom = i(vib)
-set ibnom = "$&ibnom"
 
-* Step to the lowest bias
-* Each bias step is written out because ngspice fails to re-parse the circuit after reset inside a foreach loop.
-let ibias = 0.8*$ibnom
-alterparam ota_bias ib = $&ibias
+* Step to the lowest code
+* Each code is written out because ngspice fails to re-parse the circuit after reset inside a foreach loop.
+alterparam ota_bias_cell code = 0
 reset
 op
 wrdata low.txt v(outp) v(outn) v(vcm)
 
-* Step to the highest bias
-let ibias = 1.22*$ibnom
-alterparam ota_bias ib = $&ibias
+* Step to the highest code
+alterparam ota_bias_cell code = 31
 reset
 op
 wrdata high.txt v(outp) v(outn) v(vcm)

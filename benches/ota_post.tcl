@@ -16,6 +16,7 @@ proc figure {name value} {
     otabench::number $value $name
     puts [format "%s = %.6g" $name $value]
     flush stdout
+    return $value
 }
 
 proc read_run {name} {
@@ -48,8 +49,8 @@ proc bench_gm {} {
 
 proc bench_ac {} {
     global capacitance
-    foreach bias {low high} {
-        puts "bias $bias"
+    foreach {bias code} {low 0 high 31} {
+        puts "code $code"
 
         # Transconductance and output admittance at 1 Hz and 600 kHz
         foreach frequency {1 600k} {
@@ -74,26 +75,39 @@ proc bench_ac {} {
         figure gout_dc_${bias}_us [dict get $port gout_dc_us]
         figure gout_${bias}_us [dict get $port gout_us]
         figure cout_${bias}_ff [dict get $port cout_ff]
+
+        # Bias current of the OTA
+        lassign [points ${bias}_op.txt i(vib)] current
+        figure ibias_${bias}_ua [expr {$current * 1e6}]
+
+        # Headroom
+        lassign [points ${bias}_op.txt v(vdd) v(xdut.tail) v(xdut.xa) v(xdut.xb) v(xdut.ya) v(xdut.yb)] vdd tail xa xb ya yb
+        lappend headroom(pair_vds_v) [figure pair_vds_${bias}_v \
+            [otabench::least [list [expr {$xa - $tail}] [expr {$xb - $tail}]] "pair VDS"]]
+        lappend headroom(psrc_vsd_v) [figure psrc_vsd_${bias}_v \
+            [otabench::least [list [expr {$vdd - $ya}] [expr {$vdd - $yb}]] "pfet source VSD"]]
+
+        # Room each booster output leaves its load and its pair device
+        lassign [points ${bias}_op.txt v(xdut.gna) v(xdut.gnb) v(xdut.nsa) v(xdut.nsb) v(xdut.boa) v(xdut.bob) v(xdut.psa) v(xdut.psb)] \
+            gna gnb nsa nsb boa bob psa psb
+        set rooms [list [expr {$vdd - $gna}] [expr {$gna - $nsa}] [expr {$vdd - $gnb}] [expr {$gnb - $nsb}] \
+            [expr {$vdd - $boa}] [expr {$boa - $psa}] [expr {$vdd - $bob}] [expr {$bob - $psb}]]
+        puts [format "booster room in V: gna %.3f %.3f, gnb %.3f %.3f, boa %.3f %.3f, bob %.3f %.3f (to vdd, to the pair source)" {*}$rooms]
+        lappend headroom(boost_room_v) [figure boost_room_${bias}_v [otabench::least $rooms "booster output room"]]
+
+        # Booster gains
+        lassign [points ${bias}_yout_1.txt v(xdut.xa) v(xdut.xb) v(xdut.gna) v(xdut.gnb) v(xdut.ya) v(xdut.yb) v(xdut.gpa) v(xdut.gpb)] \
+            xa xb gna gnb ya yb gpa gpb
+        lappend headroom(nboost_db) [figure nboost_${bias}_db \
+            [otabench::least [list [otabench::ratio_db $gna $xa] [otabench::ratio_db $gnb $xb]] "nfet booster gain"]]
+        lappend headroom(pboost_db) [figure pboost_${bias}_db \
+            [otabench::least [list [otabench::ratio_db $gpa $ya] [otabench::ratio_db $gpb $yb]] "pfet booster gain"]]
     }
 
-    # Headroom and boosters at the highest bias
-    lassign [points high_op.txt v(vdd) v(xdut.tail) v(xdut.xa) v(xdut.xb) v(xdut.ya) v(xdut.yb)] vdd tail xa xb ya yb
-    figure pair_vds_v [otabench::least [list [expr {$xa - $tail}] [expr {$xb - $tail}]] "pair VDS"]
-    figure psrc_vsd_v [otabench::least [list [expr {$vdd - $ya}] [expr {$vdd - $yb}]] "pfet source VSD"]
-
-    # Room each booster output leaves its load and its pair device
-    lassign [points high_op.txt v(xdut.gna) v(xdut.gnb) v(xdut.nsa) v(xdut.nsb) v(xdut.boa) v(xdut.bob) v(xdut.psa) v(xdut.psb)] \
-        gna gnb nsa nsb boa bob psa psb
-    set rooms [list [expr {$vdd - $gna}] [expr {$gna - $nsa}] [expr {$vdd - $gnb}] [expr {$gnb - $nsb}] \
-        [expr {$vdd - $boa}] [expr {$boa - $psa}] [expr {$vdd - $bob}] [expr {$bob - $psb}]]
-    puts [format "booster room in V: gna %.3f %.3f, gnb %.3f %.3f, boa %.3f %.3f, bob %.3f %.3f (to vdd, to the pair source)" {*}$rooms]
-    figure boost_room_v [otabench::least $rooms "booster output room"]
-
-    # Booster gains
-    lassign [points high_yout_1.txt v(xdut.xa) v(xdut.xb) v(xdut.gna) v(xdut.gnb) v(xdut.ya) v(xdut.yb) v(xdut.gpa) v(xdut.gpb)] \
-        xa xb gna gnb ya yb gpa gpb
-    figure nboost_db [otabench::least [list [otabench::ratio_db $gna $xa] [otabench::ratio_db $gnb $xb]] "nfet booster gain"]
-    figure pboost_db [otabench::least [list [otabench::ratio_db $gpa $ya] [otabench::ratio_db $gpb $yb]] "pfet booster gain"]
+    # Take the least headroom and booster gain over both codes
+    foreach name {pair_vds_v psrc_vsd_v boost_room_v nboost_db pboost_db} {
+        figure $name [otabench::least $headroom($name) $name]
+    }
 }
 
 # Noise and input capacitance, for the filter study

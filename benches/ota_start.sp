@@ -2,14 +2,16 @@
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ota_bias.sp
+.include ../build/netlist/bias.spice
 .include ../build/netlist/ota.spice
 
 .param vdd=1.2
+.param iptat_ua=25.0 iconst_ua=50.0
 
 * Supply ramp over 10 us
 * The DC value serves the operating point that the end of the ramp is compared with.
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-xbias vdd 0 ibias vcm vrefn vrefp ota_bias
+xbias vdd 0 ibias vcm vrefn vrefp ota_bias_cell
 
 * Integrator load, inputs at vcm
 xdut vdd 0 vcm vcm outp outn vcm ibias vrefn vrefp ota

@@ -1,7 +1,7 @@
 OTA design
 ==========
 
-The OTA is the transconductor of the seventh-order elliptic gm-C channel filter. It is a fully differential telescopic cascode on sky130A at 1.2 V, with regulated cascodes on both sides and a gate-input common-mode feedback. It drives a 10 pF node across its outputs, and its outputs drive the inputs of other OTAs, so the output common mode equals the input common mode. The hand sizes are kept in ``spec/ota_hand.tsv``, and the bias stand-in for benches is the ``ota_bias`` subcircuit in ``benches/ota_bias.sp``.
+The OTA is the transconductor of the seventh-order elliptic gm-C channel filter. It is a fully differential telescopic cascode on sky130A at 1.2 V, with regulated cascodes on both sides and a gate-input common-mode feedback. It drives a 10 pF node across its outputs, and its outputs drive the inputs of other OTAs, so the output common mode equals the input common mode. The hand sizes are kept in ``spec/ota_hand.tsv``. The benches that judge the OTA over the tuning range take its bias current and references from the bias cell at code 0 and code 31 (the ``ota_bias_cell`` subcircuit in ``benches/ota_bias.sp``). The ota_gm, ota_noise and ota_comp benches judge the OTA alone and use the stand-in ``ota_bias`` in the same file, which holds exactly the nominal 6.8 uA.
 
 Ports
 -----
@@ -99,6 +99,20 @@ Every figure below comes from one of these ngspice-45 runs. The committed table 
      - ``signoff sim signoff/study.toml ota_break --corner tt`` and ``--corner ff_cold``, each on the extracted layout and with ``--schematic``, on the committed table.
    * - k5-wiring
      - ``tclsh study/ota_loops/wiring.tcl`` on the extracted netlist of k5-spec at tt, which runs ota_loops once as extracted and once each with every capacitor on gpa and gpb, on ya and yb, on boa and bob, or on gpa, gpb, ya and yb removed.
+   * - b0-sch, b0-ext
+     - ``signoff sim signoff/chanfilt.toml ota_ac ota_loops ota_start ota_offset ota_comp -j 2`` at commit 0df42ee, where every bench still used the stand-in at 0.8 and 1.22 times 6.8 uA, with ``--schematic`` (b0-sch) and on the extracted OTA (b0-ext). The b0-ext figures equal those of k5-spec.
+   * - b1-sch, b1-ext
+     - ``signoff sim signoff/chanfilt.toml ota_ac ota_loops ota_start ota_offset -j 2`` on the benches that take the bias cell at code 0 and code 31 (code 17 for the start-up and the nominal offset point), with ``--schematic`` (b1-sch) and on the extracted OTA with the bias cell's schematic (b1-ext).
+   * - b1-rows
+     - ``signoff run CONFIG --only spec -j 2``, where CONFIG includes ``signoff/chanfilt.limits.toml`` and ``signoff/ota.toml`` and gives the bias cell no layout, as ``signoff/filter.toml`` does. It runs every OTA row and nothing of the filter.
+   * - b1-spec
+     - ``signoff run signoff/chanfilt.toml --only spec -j 2 -v`` on this table: every row of the filter and the OTA, with the pending list applied.
+   * - b1-nodes
+     - Operating point on the schematic at every corner, with the outputs held at vcm, at code 0 and code 31 of the bias cell and at 0.8 and 1.22 times 6.8 uA on the stand-in.
+   * - b1-comp, b1-start
+     - The ota_comp deck (b1-comp, schematic) and the ota_start deck (b1-start, extracted OTA) with the bias cell fixed at code 0 and at code 31, at every corner.
+   * - b1-s9
+     - The ota_offset deck of b1-ext at tt, sample 9, rerun with the OTA instance placed before the bias instance, once with the bias cell and once with the stand-in at 5.44 uA, 6.8 uA and 8.16 uA.
 
 Note that a transient with the default step control and the gear method at a 20 ns step damps the booster limit cycle numerically. You must limit the step to about 1 ns to see it.
 
@@ -178,6 +192,116 @@ The node voltages below are from run k1-ac at the highest bias (1.22 times nomin
      - 0.967
      - 0.795
      - 0.150
+
+With the bias cell
+^^^^^^^^^^^^^^^^^^
+
+The bias cell makes vcm, vrefn and vrefp from its own replica devices, so all three move with the corner and the code. The stand-in holds vrefn at 0.44 V, vdd - vrefp at 0.30 V and the tail near 0.15 V. The table below gives the nodes on the schematic with the outputs held at vcm, at both ends of the code range (run b1-nodes). The last column is the nfet cascode's room, vcm - xa, on the stand-in at 0.8 and 1.22 times 6.8 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - vcm
+     - vrefn
+     - vdd - vrefp
+     - tail
+     - xa
+     - vcm - xa
+     - vcm - xa, stand-in
+   * - tt
+     - 0
+     - 0.590
+     - 0.441
+     - 0.346
+     - 0.133
+     - 0.428
+     - 0.162
+     - 0.182
+   * - tt
+     - 31
+     - 0.613
+     - 0.442
+     - 0.343
+     - 0.139
+     - 0.427
+     - 0.186
+     - 0.202
+   * - ss_cold
+     - 0
+     - 0.647
+     - 0.426
+     - 0.331
+     - 0.125
+     - 0.398
+     - 0.249
+     - 0.273
+   * - ss_cold
+     - 31
+     - 0.666
+     - 0.426
+     - 0.328
+     - 0.129
+     - 0.395
+     - 0.271
+     - 0.291
+   * - ss_hot
+     - 0
+     - 0.596
+     - 0.444
+     - 0.337
+     - 0.152
+     - 0.427
+     - 0.168
+     - 0.163
+   * - ss_hot
+     - 31
+     - 0.623
+     - 0.445
+     - 0.334
+     - 0.159
+     - 0.426
+     - 0.197
+     - 0.186
+   * - ff_cold
+     - 0
+     - 0.588
+     - 0.439
+     - 0.354
+     - 0.116
+     - 0.429
+     - 0.159
+     - 0.203
+   * - ff_cold
+     - 31
+     - 0.607
+     - 0.439
+     - 0.351
+     - 0.120
+     - 0.427
+     - 0.180
+     - 0.220
+   * - ff_hot
+     - 0
+     - 0.539
+     - 0.458
+     - 0.354
+     - 0.144
+     - 0.461
+     - 0.078
+     - 0.092
+   * - ff_hot
+     - 31
+     - 0.566
+     - 0.461
+     - 0.354
+     - 0.152
+     - 0.460
+     - 0.106
+     - 0.115
+
+vrefp stands 0.328 V to 0.354 V below vdd, which lifts the least pfet source VSD from 0.3009 V on the stand-in to 0.328 V. The tail stands 0.116 V to 0.159 V above vss, against about 0.15 V on the stand-in. It is lowest at the cold corners, and vcm is lower there too. vrefn is 18 mV to 21 mV above 0.44 V at ff_hot, where vcm is lowest, and the nfet cascode then keeps only 78 mV at code 0, against 92 mV on the stand-in. Its output conductance rises, and the DC gain at ff_hot and code 0 is 75.2 dB, the least of every corner and code (run b1-ext).
 
 Input stage
 -----------
@@ -635,186 +759,347 @@ Run k1-mc gives sigma(gm)/gm of 0.466% (mean gm 39.33 uS). The hand figure is gm
 Results
 -------
 
-The figures below are from run k5-spec, on the extracted layout of the committed table, and the following tables are from run k4-spec on the same table. The booster margin is the least of the four booster loops.
+The rows of the tuning range are judged with the bias cell at code 0 and code 31 of each corner, where the OTA current is least and largest. The bias current runs from 4.42 uA at ss_cold and code 0 (0.650 times 6.8 uA) to 9.86 uA at ff_hot and code 31 (1.450 times). The figures below are from run b1-ext, on the extracted OTA with the bias cell's schematic. The stand-in columns are from run b0-ext, at 0.8 times 6.8 uA for code 0 and 1.22 times for code 31. The booster margin is the least of the four booster loops.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Bias
+     - Code
+     - Bias (uA)
+     - Over 6.8 uA
      - gm (uS)
      - Lag (deg)
+     - Lag, stand-in (deg)
      - DC gain (dB)
+     - DC gain, stand-in (dB)
+     - CM margin (deg)
      - Booster margin (deg)
    * - tt
-     - 0.8
-     - 31.9
+     - 0
+     - 5.43
+     - 0.799
+     - 31.5
+     - 0.174
      - 0.170
+     - 88.1
      - 87.3
-     - 57.4
+     - 64.8
+     - 57.3
    * - tt
-     - 1.22
-     - 47.5
-     - 0.118
-     - 86.3
-     - 55.8
-   * - ss_cold
-     - 0.8
-     - 36.8
-     - 0.169
-     - 86.1
-     - 58.6
-   * - ss_cold
-     - 1.22
-     - 54.6
+     - 31
+     - 8.13
+     - 1.196
+     - 46.3
      - 0.121
-     - 84.2
-     - 57.5
-   * - ss_hot
-     - 0.8
-     - 27.4
-     - 0.219
-     - 83.7
-     - 58.2
-   * - ss_hot
-     - 1.22
-     - 40.8
-     - 0.150
-     - 82.3
-     - 56.5
-   * - ff_cold
-     - 0.8
-     - 37.1
-     - 0.140
-     - 89.8
-     - 57.0
-   * - ff_cold
-     - 1.22
-     - 55.1
-     - 0.098
-     - 88.9
+     - 0.118
+     - 87.6
+     - 86.3
+     - 63.7
      - 55.8
+   * - ss_cold
+     - 0
+     - 4.42
+     - 0.650
+     - 29.9
+     - 0.199
+     - 0.169
+     - 87.8
+     - 86.1
+     - 66.0
+     - 58.9
+   * - ss_cold
+     - 31
+     - 6.62
+     - 0.973
+     - 43.8
+     - 0.142
+     - 0.121
+     - 86.5
+     - 84.2
+     - 65.4
+     - 57.9
+   * - ss_hot
+     - 0
+     - 6.08
+     - 0.894
+     - 30.5
+     - 0.199
+     - 0.219
+     - 84.2
+     - 83.7
+     - 65.5
+     - 57.8
+   * - ss_hot
+     - 31
+     - 9.09
+     - 1.337
+     - 44.8
+     - 0.139
+     - 0.150
+     - 82.6
+     - 82.3
+     - 64.5
+     - 56.2
+   * - ff_cold
+     - 0
+     - 4.74
+     - 0.697
+     - 32.0
+     - 0.163
+     - 0.140
+     - 90.4
+     - 89.8
+     - 63.5
+     - 57.1
+   * - ff_cold
+     - 31
+     - 7.09
+     - 1.043
+     - 46.8
+     - 0.115
+     - 0.098
+     - 90.4
+     - 88.9
+     - 62.7
+     - 56.1
    * - ff_hot
-     - 0.8
-     - 27.5
+     - 0
+     - 6.59
+     - 0.969
+     - 32.8
+     - 0.186
      - 0.212
+     - 75.2
      - 78.1
-     - 58.4
+     - 63.6
+     - 57.1
    * - ff_hot
-     - 1.22
-     - 41.0
+     - 31
+     - 9.86
+     - 1.450
+     - 48.2
+     - 0.121
      - 0.138
+     - 80.1
      - 79.8
-     - 56.9
+     - 62.5
+     - 55.5
 
-The headroom and booster rows are taken at 1.22 times the nominal bias, and the start-up rows at the nominal bias. The start-up CM error is the largest output common-mode error from vcm from 25 us to 30 us, and the settle figure the largest distance of the listed nets from their operating point in that window.
+The headroom and booster rows take the least of both codes. The pfet booster gain is least at code 0 at every corner, and the pfet source VSD at code 0 at ff_hot. Every other headroom figure is least at code 31.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Code
      - Pair VDS (V)
      - pfet source VSD (V)
      - nfet booster gain (dB)
      - pfet booster gain (dB)
      - Booster room (V)
-     - Start-up CM error (mV)
-     - Start-up settle (mV)
    * - tt
-     - 0.276
-     - 0.3012
+     - 0
+     - 0.295
+     - 0.345
+     - 25.0
+     - 31.2
+     - 0.237
+   * - tt
+     - 31
+     - 0.288
+     - 0.343
      - 24.6
      - 31.5
-     - 0.225
-     - 0.02
-     - 0.328
+     - 0.223
    * - ss_cold
-     - 0.257
-     - 0.3011
-     - 21.4
-     - 30.0
-     - 0.122
-     - 0.12
-     - 0.013
+     - 0
+     - 0.273
+     - 0.330
+     - 24.8
+     - 29.4
+     - 0.153
+   * - ss_cold
+     - 31
+     - 0.266
+     - 0.328
+     - 23.6
+     - 29.7
+     - 0.142
    * - ss_hot
-     - 0.272
-     - 0.3014
-     - 22.4
-     - 31.2
-     - 0.182
-     - 0.17
-     - 1.070
-   * - ff_cold
-     - 0.278
-     - 0.3009
-     - 26.0
-     - 31.4
+     - 0
+     - 0.276
+     - 0.337
+     - 23.0
+     - 30.9
+     - 0.189
+   * - ss_hot
+     - 31
      - 0.267
-     - 0.08
-     - 0.009
+     - 0.335
+     - 21.7
+     - 31.3
+     - 0.172
+   * - ff_cold
+     - 0
+     - 0.313
+     - 0.353
+     - 26.3
+     - 31.1
+     - 0.284
+   * - ff_cold
+     - 31
+     - 0.307
+     - 0.351
+     - 26.1
+     - 31.3
+     - 0.272
    * - ff_hot
-     - 0.292
-     - 0.3015
-     - 24.0
-     - 29.2
-     - 0.294
+     - 0
+     - 0.316
+     - 0.353
+     - 23.9
+     - 30.8
+     - 0.314
+   * - ff_hot
+     - 31
+     - 0.308
+     - 0.354
+     - 23.8
+     - 30.9
+     - 0.298
+
+The start-up rows run at code 17, the nominal point. The start-up CM error is the largest output common-mode error from vcm from 25 us to 30 us, and the settle figure the largest distance of the listed nets from their operating point in that window. Run b1-start repeats the start-up at code 0 and code 31 and gives at most 0.27 mV of CM error (ss_hot, code 0) and 1.08 mV of settle (ff_cold, code 31). The CM offset without mismatch is the largest of codes 0, 17 and 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start-up CM error (mV)
+     - Stand-in (mV)
+     - Start-up settle (mV)
+     - Stand-in (mV)
+     - CM offset (mV)
+     - Stand-in (mV)
+   * - tt
+     - 0.09
+     - 0.02
+     - 0.56
+     - 0.33
+     - 0.09
+     - 0.03
+   * - ss_cold
+     - 0.06
+     - 0.12
+     - 0.22
+     - 0.01
+     - 0.08
+     - 0.13
+   * - ss_hot
+     - 0.25
+     - 0.17
+     - 0.34
+     - 1.07
+     - 0.27
+     - 0.21
+   * - ff_cold
+     - 0.02
+     - 0.08
+     - 1.00
+     - 0.01
+     - 0.04
+     - 0.08
+   * - ff_hot
+     - 0.17
      - 0.07
-     - 0.106
+     - 0.09
+     - 0.11
+     - 0.19
+     - 0.11
 
-The least pfet source VSD is 0.3009 V at ff_cold, on the limit. It is set by vrefp and the pfet booster offset, not by the CMFB.
-
-The worst figures of the committed table over the corners and both bias extremes are from run k4-spec, on the extracted layout.
+The worst figure of each row over the corners and codes is given below, on the bias cell (run b1-ext) and on the stand-in (run b0-ext).
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Worst
+     - Worst on the bias cell
+     - Corner and code
+     - Worst on the stand-in
      - Corner
    * - ota_lag_low, ota_lag_high
+     - 0.199 deg, 0.142 deg
+     - ss_cold, codes 0 and 31
      - 0.219 deg, 0.150 deg
      - ss_hot
    * - ota_gain_low, ota_gain_high
+     - 75.2 dB, 80.1 dB
+     - ff_hot, codes 0 and 31
      - 78.1 dB, 79.8 dB
      - ff_hot
    * - ota_pair_vds
+     - 0.266 V
+     - ss_cold, code 31
      - 0.257 V
      - ss_cold
    * - ota_psrc_vsd
+     - 0.328 V
+     - ss_cold, code 31
      - 0.3009 V
      - ff_cold
-   * - ota_nboost, ota_pboost
-     - 21.4 dB, 29.2 dB
-     - ss_cold, ff_hot
+   * - ota_nboost
+     - 21.7 dB
+     - ss_hot, code 31
+     - 21.4 dB
+     - ss_cold
+   * - ota_pboost
+     - 29.4 dB
+     - ss_cold, code 0
+     - 29.2 dB
+     - ff_hot
    * - ota_boost_room
+     - 0.142 V
+     - ss_cold, code 31
      - 0.122 V
      - ss_cold
-   * - ota_gm_predict
-     - 0.22%
-     - tt
-   * - ota_gm_sigma
-     - 0.396%
-     - tt, 30 samples
    * - ota_cm_pm_low, ota_cm_pm_high
+     - 63.5 deg, 62.5 deg
+     - ff_cold, code 0, and ff_hot, code 31
      - 64.5 deg, 63.3 deg
      - ff_hot, ff_cold
    * - ota_boost_pm_low, ota_boost_pm_high
+     - 57.1 deg, 55.5 deg
+     - ff_hot, codes 0 and 31
      - 57.0 deg, 55.8 deg
      - ff_cold
    * - ota_start_cm
+     - 0.25 mV
+     - ss_hot, code 17
      - 0.17 mV
      - ss_hot
    * - ota_start_settle
+     - 1.00 mV
+     - ff_cold, code 17
      - 1.07 mV
      - ss_hot
    * - ota_cm_offset
+     - 5.19 mV (fails)
+     - tt, sample 9, code 0
      - 2.48 mV
      - tt, sample 12
    * - ota_cm_offset_corners
+     - 0.27 mV
+     - ss_hot
      - 0.21 mV
      - ss_hot
 
-At tt and the nominal bias of 6.8 uA, gm is 0.22% from the predicted 39.45 uS (run k2-spec). The hand prediction is half the gm of one pair device, 78.8 uS from ngspice's ``@m...[gm]`` of M1A at the operating point, which gives 39.40 uS (run k1-ac). The 1 dB compression point is 52.7 mV or more (ff_cold).
+The worst lag is now at the lowest current, ss_cold and code 0, 0.051 deg below the 0.25 deg limit. At ss_hot the bias cell gives 6.08 uA at code 0, more than the 5.44 uA of the stand-in, so the lag there falls from 0.219 deg to 0.199 deg.
+
+The ota_cm_offset row fails in sample 9 at tt, with -5.19 mV at code 0 and -4.99 mV at code 17. The offset is the OTA's own. In run b1-s9 the OTA is placed before the bias cell, so that its draw no longer depends on the cell, and the bias cell and the stand-in then give offsets within 0.10 mV of each other. The samples differ from those of run k4-spec only because the kit draws mismatch in the order of the instances, and the bias cell's devices are now drawn first. Over the 30 samples of run b1-ext the common-mode offset at code 17 has a sigma of 1.72 mV, against 1.02 mV in run b0-ext. That is the sigma of 1.7 mV that round 5 was judged against (see Offset over mismatch), so whether 30 samples stay within 5 mV depends on the draw.
+
+At tt and the nominal bias of 6.8 uA, gm is 0.22% from the predicted 39.45 uS, and sigma(gm)/gm is 0.396% over 30 samples (run b1-rows, where both rows still run on the stand-in). The hand prediction is half the gm of one pair device, 78.8 uS from ngspice's ``@m...[gm]`` of M1A at the operating point, which gives 39.40 uS (run k1-ac). The 1 dB compression point is 52.7 mV or more on the stand-in (ff_cold, run b1-rows). With the bias cell at code 0 and code 31 it is 51.5 mV or more (ss_cold, code 0, run b1-comp on the schematic), so the ota_comp bench keeps the stand-in.
+
+Signoff judges a bench that holds a cell without layout against that cell's schematic. Every row above except ota_gm_predict, ota_gm_sigma and ota_compression therefore fails as ROW with "bias has no layout yet", and is judged as the item ROW/schematic, which still uses the extracted OTA (run b1-rows). These rows stand in ``signoff/pending`` until the bias cell is drawn. Run b1-rows took 9.4 min on 2 cores (18.0 CPU min), against 2.5 min (4.4 CPU min) for ota_ac, ota_loops, ota_start, ota_offset and ota_comp on the stand-in (run b0-ext). Most of the time goes to the ota_offset samples, because the operating points with the bias cell need gmin stepping. The deck of run b1-s9 takes 18 s with the bias cell on the extracted OTA, against 4 s for the same sample on the stand-in. The whole spec group took 31.8 min on 2 cores (61.5 CPU min) and ends with spec open, every failing item on the pending list (run b1-spec).
 
 Start-up
 --------
@@ -832,14 +1117,16 @@ Without the lead capacitors, the lag at the lowest bias was 0.21 deg to 0.27 deg
 2. A native capacitor of 2 / 0.9 x 2 added 0.03 deg, because it is only weakly inverted at that size and bias.
 3. The native capacitor at 5 / 0.9 x 5 brings the worst lag to 0.113 deg at ff_hot and the lowest bias, and the least to 0.049 deg at ff_cold and the highest bias (run k1-ac).
 
-The wiring of the extracted layout on xa, gna and the outputs raises the worst lag to 0.198 deg at ss_hot and the lowest bias (run k2-spec). The trim detector on the outputs raises it to 0.219 deg (run k4-spec), 0.031 deg below the 0.25 deg limit.
+The wiring of the extracted layout on xa, gna and the outputs raises the worst lag to 0.198 deg at ss_hot and the lowest bias (run k2-spec). The trim detector on the outputs raises it to 0.219 deg (run k4-spec), 0.031 deg below the 0.25 deg limit. On the bias cell the worst lag is 0.199 deg, at ss_cold and code 0 (see Results).
 
 Unmet and open
 --------------
 
-- Every OTA row is met on the extracted layout at every corner and both bias extremes (run k4-spec), and the OTA is clean in DRC, LVS and extraction (run k4-drc).
-- The pfet source VSD is 0.3009 V at ff_cold against the 0.30 V limit. A change that moves the pfet booster offset or vrefp will break it.
-- The lag is 0.219 deg at ss_hot against 0.25 deg, and the start-up settle figure 1.07 mV against 2 mV (run k4-spec). Any added load on the outputs or a later trim zero eats into them.
+- The ota_cm_offset row fails on the bias cell: 5.19 mV at tt, sample 9 and code 0, against 5 mV (run b1-ext). The offset is the OTA's own (run b1-s9), and its sigma over the draw (1.72 mV) leaves no margin.
+- Every other OTA row is met at every corner and at code 0 and code 31, on the extracted OTA with the bias cell's schematic (run b1-ext). Signoff holds these rows to the bias cell's schematic until the cell is drawn, so they stand in ``signoff/pending``. ota_gm_predict, ota_gm_sigma and ota_compression run on the stand-in and are met on the extracted OTA alone (run b1-rows).
+- The OTA is clean in DRC, LVS and extraction (run k4-drc).
+- The lag is 0.199 deg at ss_cold and code 0 against 0.25 deg, the start-up settle figure 1.00 mV at ff_cold against 2 mV (run b1-ext), and the DC gain 75.2 dB at ff_hot and code 0 against 70 dB. The gain depends on the room that vrefn leaves the nfet cascode, so a change of vrefn in the bias cell moves it.
 - The layout grew by 3908 um2 for the trim path (see Trim path), which the filter's area budget must allow for.
 - sigma(gm)/gm has little margin to 0.5%. Raising it needs a larger MB0 and MT, and then every mirror unit that copies them, including the CMFB tails, must change with them, because the CM balance depends on the MCT to MT ratio.
 - The CMFB takes 10 MT units and the two trim tails (about 4.8 uA at the nominal bias), which the filter's supply budget must allow for.
+- The OTA rows on the bias cell take 18 CPU min (run b1-rows), most of it in the ota_offset samples, which the sign-off time budget must allow for.

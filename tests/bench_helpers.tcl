@@ -4,6 +4,7 @@ source [file join $root benches ota_measure.tcl]
 set cases [file join $root tests cases]
 set post [file join $root benches ota_post.tcl]
 set netlist [file join $root build netlist ota.spice]
+set bias_netlist [file join $root build netlist bias.spice]
 set env(OMP_NUM_THREADS) 1
 
 # Make a scratch folder beside the system's temporary files
@@ -85,7 +86,7 @@ proc simulate {deck folder} {
     cd $here
     set text [slurp $log]
     foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small} $line]} {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\y|error:|simulation\(s\) aborted|Timestep too small} $line]} {
             error "ngspice: [string trim $line] (see $log)"
         }
     }
@@ -135,12 +136,41 @@ set standin {
     pair_source_n 0.5 pair_source_p 0.35 boa_room 0.2 bob_room 0.15
 }
 
+# Parameters of the bias cell stand-in
+set bias_standin {bias_nominal_ua 6.8 bias_low 0.8 bias_span 1.5 bias_phi 0.814}
+
+# Parameter line of the bias cell stand-in
+proc bias_standin_params {} {
+    set text ".param"
+    dict for {name value} $::bias_standin {
+        append text [format " %s=%.12g" $name $value]
+    }
+    return "$text\n"
+}
+
+# Lines that include the bias cell stand-in with its parameters
+proc bias_standin_text {} {
+    return ".include [file join $::cases bench_bias_standin.sp]\n[bias_standin_params]"
+}
+
+# Current of the bias cell stand-in at a code, at 27 C and the nominal reference currents
+proc code_current {code} {
+    dict with ::bias_standin {
+        return [expr {$bias_nominal_ua * 1e-6 * $bias_low * pow($bias_span, $code / 31.0)}]
+    }
+}
+
 # Write a copy of a bench deck with its includes made whole and the OTA replaced
-proc bench_deck {bench folder dut} {
+# A deck that includes the bias cell gets the bias stand-in unless another replacement is given.
+proc bench_deck {bench folder dut {bias {}}} {
     set text [slurp [file join $::root benches ota_$bench.sp]]
-    foreach {from to} [list \
-        ".include ota_bias.sp\n" ".include [file join $::root benches ota_bias.sp]\n" \
-        ".include ../build/netlist/ota.spice\n" $dut] {
+    set swaps [list ".include ota_bias.sp\n" ".include [file join $::root benches ota_bias.sp]\n" \
+        ".include ../build/netlist/ota.spice\n" $dut]
+    set line ".include ../build/netlist/bias.spice\n"
+    if {[string first $line $text] >= 0} {
+        lappend swaps $line [expr {$bias eq "" ? [bias_standin_text] : $bias}]
+    }
+    foreach {from to} $swaps {
         if {[string first $from $text] < 0} {
             error "ota_$bench.sp has no line [string trim $from]"
         }
@@ -238,7 +268,7 @@ proc nominal_bias {} {
 proc script_bench {script folder netlist {arguments {}}} {
     set path [spill [file join $folder cells.spice] $netlist]
     set header [spill [file join $folder header.spice] \
-        ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt\n.param vdd=1.2\n"]
+        ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt\n.param vdd=1.2\n.param iptat_ua=25.0 iconst_ua=50.0\n"]
     set saved [array get ::env SIGNOFF_*]
     array set ::env [list SIGNOFF_NETLIST $path SIGNOFF_HEADER $header SIGNOFF_DIR $folder]
     puts "  [join [concat $script $arguments] { }] in [file tail $folder]"

@@ -12,7 +12,7 @@ set misses {}
 
 # Loop bench on stand-ins
 # Each ring's return transconductance is gd times v(ibias), the bias current through 100k, so the
-# loop gain K = gd v(ibias) n 10 uS 1M 100k grows from the lowest bias to the highest.
+# loop gain K = gd v(ibias) n 10 uS 1M 100k grows from code 0 to code 31 of the bias stand-in.
 
 # Poles of a ring in rad/s, at the ring node and at the driving net with all its gates
 proc ring_poles {gates} {
@@ -47,7 +47,12 @@ proc gain_for {margin poles} {
 
 # Rings by name: gates moved, all gates on the driving net, row group
 set rings {cm {2 3} gna {1 1} gnb {1 1} gpa {1 1} gpb {1 1}}
-set fractions {low 0.8 high 1.22}
+set codes {low 0 high 31}
+
+# Voltage on the stand-in's 100k bias load at one end of the code range
+proc bias_volts {bias} {
+    return [expr {[code_current [dict get $::codes $bias]] * 100e3}]
+}
 
 # Stand-in parameters and hand margins for margins set at one bias
 proc ring_case {bias margins} {
@@ -57,28 +62,35 @@ proc ring_case {bias margins} {
         lassign $counts moved gates
         set poles [ring_poles $gates]
         set gain [gain_for [dict get $margins $ring] $poles]
-        set volts [expr {[dict get $::fractions $bias] * [nominal_bias] * 100e3}]
+        set volts [bias_volts $bias]
         dict set parameters ${ring}_gd [expr {$gain / ($volts * $moved * 1e6)}]
-        foreach {other fraction} $::fractions {
-            set scaled [expr {$gain * $fraction / [dict get $::fractions $bias]}]
+        foreach other [dict keys $::codes] {
+            set scaled [expr {$gain * [bias_volts $other] / $volts}]
             dict set hand $other $ring [expr {$scaled > 1.0 ? [two_pole_margin $scaled $poles] : "none"}]
         }
     }
     return [list $parameters $hand]
 }
 
-proc standin_loops {name parameters} {
+# Netlist of the loop stand-in and the bias stand-in, as sign-off passes the cells of the bench
+proc standin_cells {parameters} {
     set text ""
     dict for {key value} $parameters {
         append text [format ".param %s=%.12g\n" $key $value]
     }
     append text [slurp [file join $::cases bench_loops.sp]]
-    return [loops_bench [folder $name] $text]
+    append text [bias_standin_params]
+    append text [slurp [file join $::cases bench_bias_standin.sp]]
+    return $text
+}
+
+proc standin_loops {name parameters} {
+    return [loops_bench [folder $name] [standin_cells $parameters]]
 }
 
 # Compare the printed margins with the hand ones, least over the boosters
 proc loop_figures {figures hand rows} {
-    foreach {bias fraction} $::fractions {
+    foreach bias [dict keys $::codes] {
         set boost {}
         foreach ring {gna gnb gpa gpb} {
             lappend boost [dict get $hand $bias $ring]
@@ -149,13 +161,19 @@ test benches-loops-no-ota {the loop bench fails on a netlist without the OTA} -b
     list $status [string match "*no subcircuit ota*" $output]
 } -result {1 1}
 
-proc standin_break {name parameters arguments} {
+test benches-loops-no-bias {the loop bench fails on a netlist without the bias cell} -body {
+    lassign [ring_case high {cm 60.5 gna 45.5 gnb 50 gpa 55 gpb 60}] parameters hand
     set text ""
     dict for {key value} $parameters {
         append text [format ".param %s=%.12g\n" $key $value]
     }
-    append text [slurp [file join $::cases bench_loops.sp]]
-    return [break_bench [folder $name] $text $arguments]
+    append text [slurp [file join $cases bench_loops.sp]]
+    lassign [loops_bench [folder loops_no_bias] $text] status output figures
+    list $status [regexp {ngspice: Error: unknown subckt: xbias\.xcell .* bias \(see} $output] [dict size $figures]
+} -result {1 1 0}
+
+proc standin_break {name parameters arguments} {
+    return [break_bench [folder $name] [standin_cells $parameters] $arguments]
 }
 
 # Margin of K / ((1 + s/p1)(1 + s/p2)) by hand, or of K / (1 + s/p1) when p2 is none

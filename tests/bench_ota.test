@@ -11,9 +11,14 @@ source [file join $root tests bench_helpers.tcl]
 set misses {}
 
 # Second calculations on the OTA at tt
-test benches-ota-netlist {the OTA netlist is built} -body {
-    file exists $netlist
-} -result 1
+test benches-ota-netlist {the OTA and bias netlists are built} -body {
+    list [file exists $netlist] [file exists $bias_netlist]
+} -result {1 1}
+
+# Netlists of the OTA and the bias cell, as sign-off passes the cells of a bench
+proc cell_netlists {} {
+    return "[slurp $::netlist]\n[slurp $::bias_netlist]"
+}
 
 # Find the input pair in the netlist, leaving out MOS capacitors on the inputs
 proc pair_devices {} {
@@ -74,7 +79,7 @@ check benches-ota-lag-integrator {the lag agrees with the phase of an integrator
         set output [otabench::sub [lindex [dict get $table v(outp)] 0] [lindex [dict get $table v(outn)] 0]]
         set excess [expr {[otabench::degrees [otabench::div $output $input]] + 90.0}]
         set lag [dict get $bench lag_${bias}_deg]
-        puts "  OTA lag at the $bias bias: bench $lag deg, integrator [expr {-$excess}] deg"
+        puts "  OTA lag at the $bias end of the code range: bench $lag deg, integrator [expr {-$excess}] deg"
         if {$lag * -$excess <= 0 || abs($lag + $excess) > 0.005 + 0.02 * abs($lag)} {
             return "$bias bias: bench lag $lag deg, integrator excess phase $excess deg"
         }
@@ -89,7 +94,7 @@ check benches-ota-cm-blackman {the common-mode margin agrees with Blackman's imp
         return "no netlist $::netlist"
     }
     set folder [folder ota_loops]
-    lassign [loops_bench $folder [slurp $::netlist]] status output figures
+    lassign [loops_bench $folder [cell_netlists]] status output figures
     if {$status} {
         return "the loop bench failed: $output"
     }
@@ -106,7 +111,7 @@ check benches-ota-cm-blackman {the common-mode margin agrees with Blackman's imp
         lassign [otabench::worst_crossing [dict get $free scale] $loop] margin crossing
         set bench [dict get $figures cm_pm_${bias}_deg]
         set frequency [expr {[dict get $figures cm_fc_${bias}_mhz] * 1e6}]
-        puts [format "  CM loop at the %s bias: Tian %.2f deg at %.3f MHz, Blackman %.2f deg at %.3f MHz" \
+        puts [format "  CM loop at the %s end of the code range: Tian %.2f deg at %.3f MHz, Blackman %.2f deg at %.3f MHz" \
             $bias $bench [expr {$frequency / 1e6}] $margin [expr {$crossing / 1e6}]]
         if {abs($bench - $margin) > 1.0 || abs($frequency / $crossing - 1.0) > 0.03} {
             return "$bias bias: Tian $bench deg at $frequency Hz, Blackman $margin deg at $crossing Hz"
@@ -121,7 +126,7 @@ check benches-ota-break-tian {the margins of a break with the load copied agree 
     if {![file exists $::netlist]} {
         return "no netlist $::netlist"
     }
-    lassign [loops_bench [folder ota_loops_tian] [slurp $::netlist]] status tian figures
+    lassign [loops_bench [folder ota_loops_tian] [cell_netlists]] status tian figures
     if {$status} {
         return "the loop bench failed: $tian"
     }
@@ -130,7 +135,7 @@ check benches-ota-break-tian {the margins of a break with the load copied agree 
     foreach net $nets {
         lappend arguments --net $net
     }
-    lassign [break_bench [folder ota_break] [slurp $::netlist] $arguments] status output figures
+    lassign [break_bench [folder ota_break] [cell_netlists] $arguments] status output figures
     if {$status} {
         return "the break bench failed: $output"
     }
@@ -147,7 +152,7 @@ check benches-ota-break-tian {the margins of a break with the load copied agree 
         lassign $least margin frequency
         set broken [dict get $figures ${net}_high_copy_pm_deg]
         set crossing [dict get $figures ${net}_high_copy_fc_mhz]
-        puts [format "  %s at the high bias: Tian %.2f deg at %.3f MHz, break %.2f deg at %.3f MHz" $net $margin $frequency $broken $crossing]
+        puts [format "  %s at code 31: Tian %.2f deg at %.3f MHz, break %.2f deg at %.3f MHz" $net $margin $frequency $broken $crossing]
         if {abs($broken - $margin) > 3.0 || abs($crossing / $frequency - 1.0) > 0.05} {
             return "$net: Tian $margin deg at $frequency MHz, break $broken deg at $crossing MHz"
         }
@@ -155,9 +160,9 @@ check benches-ota-break-tian {the margins of a break with the load copied agree 
     return ok
 }
 
-# Write a bench deck on the OTA netlist with one line changed
+# Write a bench deck on the OTA and bias netlists with one line changed
 proc changed_deck {bench folder from to} {
-    set deck [bench_deck $bench $folder ".include $::netlist\n"]
+    set deck [bench_deck $bench $folder ".include $::netlist\n" ".include $::bias_netlist\n"]
     set text [slurp $deck]
     if {[string first $from $text] < 0} {
         error "ota_$bench.sp has no '$from'"

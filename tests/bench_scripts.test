@@ -10,6 +10,20 @@ source [file join $root tests bench_helpers.tcl]
 # Listed misses: cases that fail today, kept in and reported, with the reason
 set misses {}
 
+# Error lines of a run
+# ngspice leaves batch mode with status 0 after an alter of a device that does not exist, so only its log shows it.
+set error_deck "* alter of a missing device\nr1 a 0 1k\nv1 a 0 dc 1\n.control\nop\nalter r9 resistance = 2k\n.endc\n.end\n"
+
+test benches-simulate-error-line {a run that exits cleanly with an Error line in its log fails} -body {
+    set here [folder error_line]
+    otabench::simulate [spill [file join $here deck.sp] $error_deck] $here
+} -returnCodes error -match glob -result {ngspice: Error: no such device*r9*}
+
+test benches-simulate-clean {a run without error lines passes} -body {
+    set here [folder clean]
+    otabench::simulate [spill [file join $here deck.sp] [string map {"alter r9" "alter r1"} $error_deck]] $here
+} -result {}
+
 # Table reading
 test benches-table-complex {a complex table reads as pairs} -body {
     set path [spill [file join [folder table] t.txt] " frequency i(vop) i(vop) v(a)\n 6e5 1e-5 -2e-8 0.4\n"]

@@ -27,7 +27,9 @@ set ac_past [list pole_tau [time_constant [expr {$past_lag + [conductance_lead $
 set ac_lead [dict merge $ac_inside [list pole_tau 0 zero_tau [time_constant $gm_degrees]]]
 
 check benches-ac-inside {the inside stand-in prints its hand figures} {
-    set ::ac_inside_figures [standin_run ac ac_inside $::ac_inside]
+    set ::ac_inside_folder [folder ac_inside]
+    simulate [standin_deck ac $::ac_inside_folder $::ac_inside] $::ac_inside_folder
+    set ::ac_inside_figures [figures ac $::ac_inside_folder]
     set f $::ac_inside_figures
     foreach {name expected tolerance} [list \
         lag_low_deg $::inside_lag 2e-4 lag_high_deg $::inside_lag 2e-4 gm_low_us 20 1e-3 \
@@ -104,6 +106,127 @@ check benches-ac-port-standin {the inside stand-in prints its hand port figures,
     }
     return ok
 }
+
+# Bias currents of the bias stand-in at the two codes: 6.8 uA times 0.8 and 0.8 * 1.5 at 27 C
+# and the nominal references
+check benches-ac-bias-current {the ac bench prints the bias stand-in's current at code 0 and code 31} {
+    if {![info exists ::ac_inside_figures]} {
+        return "the inside stand-in did not run"
+    }
+    foreach {name expected} {ibias_low_ua 5.44 ibias_high_ua 8.16} {
+        set result [near $::ac_inside_figures $name $expected 1e-4]
+        if {$result ne "ok"} {
+            return $result
+        }
+    }
+    return ok
+}
+
+# At ss_cold (-30 C, iptat 24.25 uA, iconst 49 uA) the mix is
+# 0.814 * 0.97 * 243.15/300.15 + 0.186 * 0.98, so a swapped reference or a PTAT law at the wrong temperature shows.
+check benches-ac-bias-corner {the ac bench feeds the references at the corner's currents and temperature} {
+    set folder [folder ac_cold]
+    set deck [standin_deck ac $folder $::ac_inside]
+    set text [slurp $deck]
+    if {[string first "\n.control\n" $text] < 0} {
+        return "ota_ac.sp has no .control line"
+    }
+    spill $deck [string map [list "\n.control\n" "\n.temp -30\n.param iptat_ua=24.25 iconst_ua=49.0\n.control\n"] $text]
+    if {[catch {simulate $deck $folder} log]} {
+        return $log
+    }
+    set f [figures ac $folder]
+    set mix [expr {0.814 * 24.25 / 25.0 * 243.15 / 300.15 + 0.186 * 49.0 / 50.0}]
+    foreach {name expected} [list ibias_low_ua [expr {5.44 * $mix}] ibias_high_ua [expr {8.16 * $mix}]] {
+        puts [format "  %s: bench %s, hand %.6f" $name [dict get $f $name] $expected]
+        set result [near $f $name $expected 1e-4]
+        if {$result ne "ok"} {
+            return $result
+        }
+    }
+    return ok
+}
+
+# Write an operating point table of the ac bench from a dict of vectors
+proc op_table {path values} {
+    set names [concat v(vdd) i(vib) [lmap net {tail xa xb ya yb gna gnb nsa nsb boa bob psa psb} {string cat "v(xdut." $net ")"}]]
+    set header " vdd"
+    set line " [dict get $values v(vdd)]"
+    foreach name $names {
+        append header " $name"
+        append line " [dict get $values $name]"
+    }
+    return [spill $path "$header\n$line\n"]
+}
+
+# Operating point with the pair VDS and the pfet source VSD given, both sides alike, 1.2 V
+proc headroom_op {pair source} {
+    return [dict create v(vdd) 1.2 i(vib) 6.8e-6 v(xdut.tail) 0.15 \
+        v(xdut.xa) [expr {0.15 + $pair}] v(xdut.xb) [expr {0.15 + $pair}] \
+        v(xdut.ya) [expr {1.2 - $source}] v(xdut.yb) [expr {1.2 - $source}] \
+        v(xdut.gna) 0.9 v(xdut.gnb) 0.9 v(xdut.nsa) 0.5 v(xdut.nsb) 0.5 \
+        v(xdut.boa) 0.6 v(xdut.bob) 0.6 v(xdut.psa) 0.35 v(xdut.psb) 0.35]
+}
+
+# Copy the tables of the inside ac run, with the operating points of both codes replaced
+proc ac_copy {name low high} {
+    set copy [folder $name]
+    foreach file [glob -nocomplain -directory $::ac_inside_folder *.txt] {
+        file copy $file $copy
+    }
+    foreach {bias values} [list low $low high $high] {
+        if {$values eq ""} {
+            file delete [file join $copy ${bias}_op.txt]
+        } else {
+            op_table [file join $copy ${bias}_op.txt] $values
+        }
+    }
+    return $copy
+}
+
+# The pair VDS is least at one code and the source VSD at the other, then the codes are swapped.
+check benches-ac-headroom-orders {the headroom rows take the least of both codes, in both orders} {
+    if {![info exists ::ac_inside_folder]} {
+        return "the inside stand-in did not run"
+    }
+    foreach {name low high} [list ac_low_first [headroom_op 0.249 0.35] [headroom_op 0.27 0.299] \
+        ac_high_first [headroom_op 0.27 0.299] [headroom_op 0.249 0.35]] {
+        set f [figures ac [ac_copy $name $low $high]]
+        foreach {row figure expected} {ota_pair_vds pair_vds_v 0.249 ota_psrc_vsd psrc_vsd_v 0.299} {
+            set result [near $f $figure $expected 1e-9]
+            if {$result ne "ok"} {
+                return "$name: $result"
+            }
+            if {![outside $row [dict get $f $figure]]} {
+                return "$name: $figure = [dict get $f $figure] is inside $row"
+            }
+        }
+    }
+    return ok
+}
+
+test benches-ac-no-bias-cell {the ac deck fails without a bias cell} -body {
+    set folder [folder ac_no_bias]
+    set params ".param"
+    dict for {name value} $::standin {
+        append params [format " %s=%.12g" $name $value]
+    }
+    simulate [bench_deck ac $folder ".include [file join $cases bench_standin.sp]\n$params\n" "* no bias cell\n"] $folder
+} -returnCodes error -match glob -result {ngspice: Error: unknown subckt: xbias.xcell * bias (see *}
+
+test benches-ac-missing-op {the ac post fails without the operating point of code 31} -body {
+    figures ac [ac_copy ac_missing_op [headroom_op 0.27 0.31] ""]
+} -returnCodes error -match glob -result {*cannot read*high_op.txt*}
+
+test benches-ac-no-current {the ac post fails on an operating point without the bias current} -body {
+    set copy [ac_copy ac_no_current [headroom_op 0.27 0.31] [headroom_op 0.27 0.31]]
+    set lines [split [slurp [file join $copy low_op.txt]] \n]
+    set header [lindex $lines 0]
+    set values [lindex $lines 1]
+    set index [lsearch -exact $header i(vib)]
+    spill [file join $copy low_op.txt] " [join [lreplace $header $index $index] { }]\n [join [lreplace $values $index $index] { }]\n"
+    figures ac $copy
+} -returnCodes error -match glob -result {*low_op.txt has no vector i(vib)*}
 
 # Transconductance bench on the stand-in
 check benches-gm-standin {the stand-in gm and its distance from the prediction} {
@@ -200,10 +323,16 @@ check benches-start-past {the slow stand-in prints figures past both limits} {
 # A = 2 gm0 rout is 1e4, so with each output on the opposite input vod is the input offset times A/(1 + A).
 set offset_standin {gm0 1e-3 rout 5e6 input_offset 0 cm_low 0 cm_nominal 0 cm_high 0}
 
+# The bias stand-in gives the codes' currents, which the offset stand-in reads through its 100k bias load.
 proc offset_run {name changes} {
     set folder [folder $name]
     set params ".param"
-    dict for {key value} [dict merge $::offset_standin $changes [list bias_nominal [expr {[nominal_bias] * 100e3}]]] {
+    set nominal [expr {[dict get $::bias_standin bias_nominal_ua] * 1e-6}]
+    set ratios {}
+    foreach {bias code} {low 0 nominal 17 high 31} {
+        dict set ratios ratio_$bias [expr {[code_current $code] / $nominal}]
+    }
+    dict for {key value} [dict merge $::offset_standin $changes $ratios [list bias_nominal [expr {$nominal * 100e3}]]] {
         append params [format " %s=%.12g" $key $value]
     }
     simulate [bench_deck offset $folder ".include [file join $::cases bench_offset.sp]\n$params\n"] $folder
@@ -234,19 +363,19 @@ proc offset_case {name offsets input worst past} {
     return ok
 }
 
-check benches-offset-inside-negative {the stand-in at -4.9 mV at the lowest bias prints 4.9 mV, inside} {
+check benches-offset-inside-negative {the stand-in at -4.9 mV at code 0 prints 4.9 mV, inside} {
     offset_case offset_inside_negative {-4.9 1.0 4.8} 2.0 4.9 0
 }
 
-check benches-offset-inside-positive {the stand-in at +4.9 mV at the nominal bias prints 4.9 mV, inside} {
+check benches-offset-inside-positive {the stand-in at +4.9 mV at code 17 prints 4.9 mV, inside} {
     offset_case offset_inside_positive {1.0 4.9 -4.8} -3.0 4.9 0
 }
 
-check benches-offset-past-positive {the stand-in at +5.1 mV at the lowest bias prints 5.1 mV, past} {
+check benches-offset-past-positive {the stand-in at +5.1 mV at code 0 prints 5.1 mV, past} {
     offset_case offset_past_positive {5.1 2.0 -4.9} 0.5 5.1 1
 }
 
-check benches-offset-past-negative {the stand-in at -5.1 mV at the highest bias prints 5.1 mV, past} {
+check benches-offset-past-negative {the stand-in at -5.1 mV at code 31 prints 5.1 mV, past} {
     offset_case offset_past_negative {4.9 -2.0 -5.1} -0.5 5.1 1
 }
 

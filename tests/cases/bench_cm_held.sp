@@ -2,13 +2,15 @@
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../benches/ota_bias.sp
+.include ../../build/netlist/bias.spice
 .include ../../build/netlist/ota.spice
 
 .param vdd=1.2
+.param iptat_ua=25.0 iconst_ua=50.0
 
 * Supply and bias
 vsup vdd 0 dc {vdd}
-xbias vdd 0 ibias_pin vcm vrefn vrefp ota_bias
+xbias vdd 0 ibias_pin vcm vrefn vrefp ota_bias_cell
 vib ibias_pin ibias dc 0
 
 * Integrator load, inputs at vcm, a current into cmfb
@@ -25,14 +27,8 @@ iinj 0 xdut.cmfb dc 0 ac 1
 set wr_vecnames
 set wr_singlescale
 
-* Read the nominal bias current
-op
-let ibnom = i(vib)
-set ibnom = "$&ibnom"
-
-* Run at the lowest bias, with the loop closed and then with the outputs held
-let ibias = 0.8*$ibnom
-alterparam ota_bias ib = $&ibias
+* Run at code 0, with the loop closed and then with the outputs held
+alterparam ota_bias_cell code = 0
 reset
 ac dec 50 10k 3g
 wrdata low_cm_free.txt v(xdut.cmfb)
@@ -43,9 +39,8 @@ wrdata low_cm_held.txt v(xdut.cmfb)
 alter @choldp[capacitance] = 1e-18
 alter @choldn[capacitance] = 1e-18
 
-* Run at the highest bias, with the loop closed and then with the outputs held
-let ibias = 1.22*$ibnom
-alterparam ota_bias ib = $&ibias
+* Run at code 31, with the loop closed and then with the outputs held
+alterparam ota_bias_cell code = 31
 reset
 ac dec 50 10k 3g
 wrdata high_cm_free.txt v(xdut.cmfb)

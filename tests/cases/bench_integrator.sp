@@ -2,13 +2,15 @@
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../benches/ota_bias.sp
+.include ../../build/netlist/bias.spice
 .include ../../build/netlist/ota.spice
 
 .param vdd=1.2
+.param iptat_ua=25.0 iconst_ua=50.0
 
 * Supply and bias
 vsup vdd 0 dc {vdd}
-xbias vdd 0 ibias_pin vcm vrefn vrefp ota_bias
+xbias vdd 0 ibias_pin vcm vrefn vrefp ota_bias_cell
 vib ibias_pin ibias dc 0
 
 * Differential input about vcm
@@ -24,21 +26,14 @@ cnode outp outn 10p
 set wr_vecnames
 set wr_singlescale
 
-* Read the nominal bias current
-op
-let ibnom = i(vib)
-set ibnom = "$&ibnom"
-
-* Run at the lowest bias
-let ibias = 0.8*$ibnom
-alterparam ota_bias ib = $&ibias
+* Run at code 0
+alterparam ota_bias_cell code = 0
 reset
 ac lin 1 600k 600k
 wrdata low_integrator.txt v(inp) v(inn) v(outp) v(outn)
 
-* Run at the highest bias
-let ibias = 1.22*$ibnom
-alterparam ota_bias ib = $&ibias
+* Run at code 31
+alterparam ota_bias_cell code = 31
 reset
 ac lin 1 600k 600k
 wrdata high_integrator.txt v(inp) v(inn) v(outp) v(outn)

@@ -5,8 +5,8 @@
 * Bias pin load
 rbias ibias vss 100k
 
-* Common-mode offset at 0.8, 1 and 1.22 times the nominal bias
-bset cmset vss v = v(vcm) + pwl(v(ibias) / {bias_nominal}, 0.8, {cm_low}, 1, {cm_nominal}, 1.22, {cm_high})
+* Common-mode offset at the bias currents of codes 0, 17 and 31, as ratios to the nominal current
+bset cmset vss v = v(vcm) + pwl(v(ibias) / {bias_nominal}, {ratio_low}, {cm_low}, {ratio_nominal}, {cm_nominal}, {ratio_high}, {cm_high})
 
 * Transconductance with an input offset
 bop vss outp i = {gm0} * (v(inp) - v(inn) + {input_offset})
