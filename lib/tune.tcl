@@ -117,16 +117,16 @@ proc ::bbs::tune::search {measure} {
     }
     dict create code $code cal_db $figure full_search $full visited $bisected \
         in_window [expr {$figure >= $low && $figure <= $high}] \
-        neighbours_in_window $window headroom [expr {$last - $code}] seen $seen
+        neighbours_in_window $window headroom [expr {$last - $code}] codes_below $code seen $seen
 }
 
 # Tune bench records: the deck prints, for each code it simulates, the lines visit, k, the four
 # frequencies f10 f615 f640 f900 (Hz) and the gains gain10 gain615 gain640 gain900 (dB), then
-# result_code, result_full and visits once its own search ends, and the unit current (uA) and vcm (V)
+# result_code, result_full and visits once its own search ends, and vcm (V) and the supply current (uA)
 # at the chosen code.
 namespace eval ::bbs::tune {
     variable record_names {visit k f10 f615 f640 f900 gain10 gain615 gain640 gain900}
-    variable result_names {result_code result_full visits unit_ua vcm_v}
+    variable result_names {result_code result_full visits vcm_v idd_ua}
     variable points {f10 10e3 f615 615e3 f640 640e3 f900 900e3}
 }
 
@@ -244,8 +244,9 @@ proc ::bbs::tune::replay {run} {
 
     lassign [attenuation $table $code] a615 a900
     set figures [list cal_code $code cal_atten_db [dict get $found cal_db] atten_615_db $a615 atten_900_db $a900 \
-        ref_headroom_codes [dict get $found headroom] cal_full_search $full codes_run [llength $ran] \
-        ota_current_ua [dict get $run result unit_ua] vcm_v [dict get $run result vcm_v]]
+        ref_headroom_codes [dict get $found headroom] ref_floor_codes [dict get $found codes_below] \
+        cal_full_search $full codes_run [llength $ran] vcm_v [dict get $run result vcm_v] \
+        idd_ua [dict get $run result idd_ua]]
 
     # What a less careful search could take: the neighbours inside the window, and the worst of
     # them and the code found
