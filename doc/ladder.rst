@@ -174,55 +174,17 @@ Run m1-check passes. The largest gap is 0.0021 dB at 869 kHz, the least mapped l
 
 The own tests in ``tests/map.test`` run the same check on a copy of the tree, and twice more with a deliberate test bug patched into the copy's map step. With the bridge capacitors drawn at C_k C_u on each side the gap reaches 25 dB near the band edge, and with the OTA capacitance left on the nodes 5.5 dB. Both fail.
 
-Tune bench
-----------
+Tune bench on the ladder
+------------------------
 
-The tune bench (``benches/tune.sp``) calibrates the ladder as the receiver does and reads the binding rows at the code it finds. You run it on the schematic with:
-
-.. code-block:: sh
-
-   signoff sim signoff/chanfilt.toml tune --schematic --corner tt [--samples 10]
-
-Each code is one AC sweep from 10 kHz to 900 kHz in 5 kHz steps, which holds 10 kHz, 615 kHz, 640 kHz and 900 kHz exactly. The calibration figure of a code is the 640 kHz gain at code 31 over the 640 kHz gain at that code. The deck's control loop bisects the figure for the code nearest 4.5 dB, takes the wider code on a tie, and then reads both neighbours of the result. The figure must fall at every step over the codes read, in code order. A rise that ends under 1 dB (ripple of the passband under the tone) or starts above 40 dB (notches of the stopband) is not counted. If the figure rises anywhere else, the deck reads all 32 codes and takes the nearest of them. A bisection reads 7 or 8 codes, and a run takes about 15 s.
-
-The deck writes the gains of every code it reads to ``tune.txt``. Its post script, ``benches/tune_post.tcl``, runs the search of ``lib/tune.tcl`` again on those gains. The run fails if the search needs a code that the deck did not read, if the deck read a code that the search does not, or if the two choose different codes. The printed figures come from the post script:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Meaning
-   * - ``cal_code``
-     - the code found
-   * - ``cal_atten_db``
-     - its calibration figure (row cal_tone)
-   * - ``atten_615_db``, ``atten_900_db``
-     - the attenuation at 615 kHz and 900 kHz relative to 10 kHz at that code (rows atten_615 and atten_900)
-   * - ``ref_headroom_codes``
-     - the codes above it (row ref_headroom)
-   * - ``cal_full_search``
-     - 1 when all 32 codes were read
-   * - ``codes_run``
-     - the codes read
-   * - ``below_*``, ``above_*``
-     - code, calibration figure and both attenuations of a neighbour whose figure lies from 3 dB to 6 dB, printed only for such a neighbour
-   * - ``window_codes``, ``window_atten_615_db``, ``window_atten_900_db``
-     - how many of the code found and its neighbours lie in the window, and the worst attenuation over the code found and the neighbours in the window, which a search that took any code in the window could meet
-   * - ``ota_current_ua``, ``vcm_v``
-     - the current into each ibias pin and vcm at the code found
-   * - ``bench_bias``
-     - 1 while the bias pins are driven by testbench sources
-
-Until the bias cell is built, the ladder's bias pins are driven by ideal sources in the testbench, and the deck says so in its log. Each of the 16 ibias pins takes the current of the code from the thermometer DAC and reference mix of ``spec/dac.tsv``, 6.8 uA x 0.8 x 1.5^(code/31) x (0.814 iptat(T)/25 uA + 0.186 iconst/50 uA), where iptat(T) is the corner's PTAT current scaled by (T + 273.15)/300.15. vrefn (0.44 V), vrefp (vdd - 0.30 V) and vcm come from ``ota_refs`` in ``benches/ota_bias.sp``, the stand-ins of the OTA benches, with the vcm replica fed half of the code's tail current. The ladder's outputs carry 1 pF on each side. ``tests/tune_bench.test`` holds the deck's DAC parameters to ``spec/dac.tsv``.
-
-The tests in ``tests/tune_bench.test`` check the post script against a hand-checked run (the ladder at tt from run t1) and against runs written by hand just inside and just past the window, the fall limits and the headroom, and they check that each garbled, short or inconsistent run fails. They also run the deck's own control loop in ngspice on a stand-in ladder, a single pole whose frequency the ibias current sets, so that every code's calibration figure is known. There the deck must take the same code as the search, whichever code of its bracket is nearer, and search all 32 codes when a visited code rises just past the 1 dB floor or from just under the 40 dB ceiling.
+The tune bench (``benches/tune.sp``) now runs on the filter, with the bias cell in place of testbench sources, and it is described in the Channel filter guide (Tune bench). Runs t1, f1 and f2 were made with its earlier form on the ladder alone. The search, the records and the post script were the same, but the ladder's bias pins were driven by ideal sources in the testbench. Each of the 16 ibias pins took the current of the code from the thermometer DAC and reference mix of ``spec/dac.tsv``, 6.8 uA x 0.8 x 1.5^(code/31) x (0.814 iptat(T)/25 uA + 0.186 iconst/50 uA), where iptat(T) is the corner's PTAT current scaled by (T + 273.15)/300.15. vrefn (0.44 V), vrefp (vdd - 0.30 V) and vcm came from ``ota_refs`` in ``benches/ota_bias.sp``, the stand-ins of the OTA benches, with the vcm replica fed half of the code's tail current. That form printed the ideal unit current as ``ota_current_ua`` and ``bench_bias = 1``.
 
 Rows on the schematic
 ---------------------
 
 The ladder has no layout yet, so ``signoff/chanfilt.toml`` gives it ``layout = ""``. signoff then holds every row that the tune bench judges to the schematic as the item ROW/schematic, and the row itself stays failed and in ``signoff/pending`` until the filter is extracted. Rows with mismatch samples are judged on their samples alone, so the project adds the binding rows at the five corners without mismatch (``atten_615_corners``, ``atten_900_corners``, ``cal_tone_corners``) and over 10 samples at ss_cold and ff_cold (``atten_615_cold``, ``atten_900_cold``, ``cal_tone_cold``), where the OTA's own gm sigma is largest, beside the locked rows with their 10 samples at tt.
 
-Run t1 meets every row on the schematic:
+Run t1 meets every row on the ladder's schematic with testbench bias:
 
 .. list-table::
    :header-rows: 1
@@ -263,9 +225,10 @@ In brackets are the range or the worst of the 10 samples at that corner. The cod
 Planted fault
 -------------
 
-``tests/faults/halved_resonator.patch`` halves g4a, the first OTA of the L4 gyrator, as the plan defines the fault. It adds the cell ``ota_half``, drawn from a device table that ``lib/halving.tcl`` makes from ``spec/ota_hand.tsv``, and places it at g4a. MB0 stays whole, so the tail current halves with MT (7 of 15 fingers) and gm falls to 0.469 of the whole OTA's. The native followers MPFA and MPFB stay whole because nfet_03v3_nvt has no model at their half width. The patch's header gives the same reasons. Its ``[[fault]]`` entry in ``signoff/filter.toml`` rewrites the schematics and netlists the ladder again, and must fail ``spec:atten_900``.
+``tests/faults/halved_resonator.patch`` halves g4a, the first OTA of the L4 gyrator, as the plan defines the fault. It adds the cell ``ota_half``, drawn from a device table that ``lib/halving.tcl`` makes from ``spec/ota_hand.tsv``, and places it at g4a. MB0 stays whole, so the tail current halves with MT (7 of 15 fingers) and gm falls to 0.469 of the whole OTA's. The native followers MPFA and MPFB stay whole because nfet_03v3_nvt has no model at their half width. The patch's header gives the same reasons. Its ``[[fault]]`` entry in ``signoff/filter.toml`` rewrites the schematics, netlists the ladder and the filter again, and must fail ``spec:atten_900``.
 
-On the schematic the fault fails atten_900 at every corner (run f1):
+On the ladder's schematic with testbench bias the fault fails atten_900 at every corner (run f1). The same fault on the filter is in the Channel filter guide (Planted fault).
+
 
 .. list-table::
    :header-rows: 1
@@ -306,4 +269,4 @@ signoff catches it (run f2): the 10 samples at tt give 38.95 dB to 40.33 dB at 9
 Not done yet
 ------------
 
-The ladder is not drawn, so it has no DRC, LVS or extraction, and its rows are met only on the schematic with testbench bias sources. These items stand in ``signoff/pending``.
+The ladder is not drawn, so it has no DRC, LVS or extraction. These items stand in ``signoff/pending``.

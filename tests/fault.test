@@ -143,6 +143,15 @@ proc fault_tree {name} {
     }
     file copy [file join $::root signoff chanfilt.limits.toml] [file join $tree signoff]
     file link -symbolic [file join $tree build tables] [file join $::root build tables]
+
+    # Take the bias cell's table as make design sized it, which the patch leaves alone
+    set sized [file join $::root build size bias.tsv]
+    file mkdir [file join $tree build size]
+    if {[file exists $sized]} {
+        file copy $sized [file join $tree build size]
+    } else {
+        exec tclsh [file join $tree bin bbs] size --cell bias 2>@1
+    }
     return $tree
 }
 
@@ -218,7 +227,7 @@ test fault-patch-table {the halved table in the patch is what the count rule giv
     expr {[patch_new_file $patch_file spec/ota_half.tsv] eq [::bbs::files::slurp $path "halved table"]}
 } -result 1
 
-test fault-patch-ladder {after the patch and its build, only g4a of the ladder is ota_half, with the patched devices} -body {
+test fault-patch-ladder {after the patch and its build, only g4a of the ladder is ota_half, in the ladder's netlist and the filter's, with the patched devices} -body {
     set tree [fault_tree ladder]
     set home [file join $tree home]
     file mkdir $home
@@ -226,9 +235,11 @@ test fault-patch-ladder {after the patch and its build, only g4a of the ladder i
     set ::env(HOME) $home
     try {
         # Netlist the tree as it stands, then patch and run the fault's own build
+        puts "fault: netlisting the tree, then patching it and running the fault's build"
         exec tclsh [file join $tree bin bbs] map
-        exec sh -c "cd '$tree' && tclsh bin/bbs netlist --out build/xschem && make netlist-only SCHEMATICS=ladder" 2>@1
+        exec sh -c "cd '$tree' && tclsh bin/bbs netlist --out build/xschem && make netlist-only SCHEMATICS='ladder chanfilt'" 2>@1
         set whole [ladder_instances [file join $tree build netlist ladder.spice]]
+        set whole_filter [ladder_instances [file join $tree build netlist chanfilt.spice]]
         exec patch -s -p1 --batch --forward -d $tree -i $patch_file
         exec sh -c "cd '$tree' && [fault_build]" 2>@1
     } finally {
@@ -237,6 +248,8 @@ test fault-patch-ladder {after the patch and its build, only g4a of the ladder i
     set netlist [file join $tree build netlist ladder.spice]
     set half [ladder_instances $netlist]
     set changed [dict filter $half script {name cell} {expr {$cell ne [dict get $whole $name]}}]
+    set half_filter [ladder_instances [file join $tree build netlist chanfilt.spice]]
+    set changed_filter [dict filter $half_filter script {name cell} {expr {$cell ne [dict get $whole_filter $name]}}]
 
     # Compare every device of the ota_half subcircuit with the patched table
     regsub -all {\n\+} [::bbs::files::slurp $netlist "ladder netlist"] " " text
@@ -249,7 +262,7 @@ test fault-patch-ladder {after the patch and its build, only g4a of the ladder i
             lappend wrong $name
         }
     }
-    list [dict size $whole] [lsort -unique [dict values $whole]] $changed $wrong
-} -result {16 ota {g4a ota_half} {}}
+    list [dict size $whole] [lsort -unique [dict values $whole]] $changed $wrong [expr {$whole_filter eq $whole}] $changed_filter
+} -result {16 ota {g4a ota_half} {} 1 {g4a ota_half}}
 
 cleanupTests

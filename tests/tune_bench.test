@@ -6,7 +6,7 @@ configure -verbose {start pass error}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib tune.tcl]
-source [file join $root lib dac.tcl]
+source [file join $root tests filter_standin.tcl]
 set scratch [makeDirectory tune_bench_scratch]
 set post [file join $root benches tune_post.tcl]
 testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
@@ -73,7 +73,7 @@ proc write_run {name table order code full {edits {}}} {
             lappend lines [format "%s = %.12e" $key $value]
         }
     }
-    foreach {key value} [list result_code $code result_full $full visits [llength $order] unit_ua 6.8 vcm_v 0.62] {
+    foreach {key value} [list result_code $code result_full $full visits [llength $order] vcm_v 0.62 idd_ua 368] {
         lappend lines [format "%s = %.12e" $key $value]
     }
     foreach number [lsort -integer -decreasing [dict keys $edits]] {
@@ -110,29 +110,16 @@ proc near {figures expected {tolerance 1e-9}} {
     return ok
 }
 
-# Hand-checked run: the ladder at tt, copied from run t1
-# Bisection visits 0, 31, 15, 7, 11, 13 and 12; 13 is 0.457 dB from 4.5 dB and 12 is 2.096 dB away;
-# neighbour 14 is read; neither neighbour (6.596 dB, 1.895 dB) is inside the window.
-test tune-bench-hand {the ladder's tt run gives its hand-checked figures} -body {
+# Hand-checked run: the filter at tt, copied from run c1
+# Bisection visits 0, 31, 15 (1.632 dB), 7, 11, 13 (6.208 dB) and 14 (3.690 dB); 14 is 0.810 dB from 4.5 dB
+# and 13 is 1.708 dB away, and both neighbours were read. cal_atten = 0.0788756 + 3.6109902,
+# atten_615 = -0.0075174 - 0.2423760 and atten_900 = -0.0075174 + 96.2358659.
+test tune-bench-hand {the filter's tt run gives its hand-checked figures} -body {
     set figures [bbs::tune::replay [bbs::tune::read_visits [file join $root tests cases tune_tt.txt]]]
-    near $figures {cal_code 13 cal_atten_db 4.04299484513487 atten_615_db -0.22019498352568
-        atten_900_db 93.39191623574392 ref_headroom_codes 18 cal_full_search 0 codes_run 8 window_codes 1
-        window_atten_615_db -0.22019498352568 window_atten_900_db 93.39191623574392}
+    near $figures {cal_code 14 cal_atten_db 3.6898658 atten_615_db -0.2498934 atten_900_db 96.2283485
+        ref_headroom_codes 17 ref_floor_codes 14 cal_full_search 0 codes_run 7 window_codes 1 vcm_v 0.6001553
+        idd_ua 368.28635} 1e-6
 } -result ok
-
-# Unit current: 6.8 uA times 0.8 times 1.5^(code/31) times the reference mix of the corner
-test tune-bench-current-tt {the bench's unit current at tt code 13 is the DAC's by hand} -body {
-    set figures [bbs::tune::replay [bbs::tune::read_visits [file join $root tests cases tune_tt.txt]]]
-    set hand [expr {6.8 * 0.8 * pow(1.5, 13.0 / 31)}]
-    expr {abs([dict get $figures ota_current_ua] / $hand - 1) < 1e-6}
-} -result 1
-
-test tune-bench-current-cold {the bench's unit current at ss_cold code 26 has the cold reference mix} -body {
-    set figures [bbs::tune::replay [bbs::tune::read_visits [file join $root tests cases tune_ss_cold.txt]]]
-    set mix [expr {0.814 * 24.25 / 25 * (273.15 - 30) / 300.15 + 0.186 * 49.0 / 50}]
-    set hand [expr {6.8 * 0.8 * pow(1.5, 26.0 / 31) * $mix}]
-    list [dict get $figures cal_code] [expr {abs([dict get $figures ota_current_ua] / $hand - 1) < 1e-6}]
-} -result {26 1}
 
 # Rows and neighbours from written runs
 test tune-bench-rows {the rows are read at the chosen code relative to 10 kHz} -body {
@@ -190,6 +177,16 @@ test tune-bench-headroom-edge {code 28 leaves 3 codes of headroom and code 29 le
         [dict get $at29 ref_headroom_codes]
 } -result {28 3 29 2}
 
+test tune-bench-floor-edge {code 2 leaves 2 codes below it and code 1 leaves 1} -body {
+    set at2 [figures_of floor2 [gains [curve_at 2]]]
+    set at1 [figures_of floor1 [gains [curve_at 1]]]
+    list [dict get $at2 cal_code] [dict get $at2 ref_floor_codes] [dict get $at1 cal_code] [dict get $at1 ref_floor_codes]
+} -result {2 2 1 1}
+
+test tune-bench-passed {vcm and the supply current are printed as the deck wrote them} -body {
+    near [figures_of passed [gains [falling_curve 0.35]]] {vcm_v 0.62 idd_ua 368}
+} -result ok
+
 test tune-bench-full {a rise among the visited codes makes a full search of 32 codes} -body {
     set figures [figures_of full [gains [edited [falling_curve 0.35] {23 5.0}]]]
     near $figures {cal_code 18 cal_full_search 1 codes_run 32}
@@ -225,7 +222,7 @@ test tune-bench-empty {a run with no visit fails} -body {
     set folder [file join $scratch empty]
     file mkdir $folder
     set fh [open [file join $folder tune.txt] w]
-    puts $fh "result_code = 1\nresult_full = 0\nvisits = 0\nunit_ua = 6.8\nvcm_v = 0.6"
+    puts $fh "result_code = 1\nresult_full = 0\nvisits = 0\nvcm_v = 0.6\nidd_ua = 368"
     close $fh
     bbs::tune::read_visits [file join $folder tune.txt]
 } -returnCodes error -match glob -result {*not whole visit records*}
@@ -293,7 +290,7 @@ test tune-bench-post-figures {the post script prints the figures of a run folder
     file copy -force [file join $root tests cases tune_tt.txt] [file join $folder tune.txt]
     set lines [split [string trim [exec tclsh $post $folder]] \n]
     list [lindex $lines 0] [llength [lsearch -all -regexp $lines {^[a-z0-9_]+ = [-0-9.e+]+$}]] [llength $lines]
-} -result {{cal_code = 13} 12 12}
+} -result {{cal_code = 14} 13 13}
 
 test tune-bench-post-fails {the post script exits non-zero on a garbled run} -body {
     set folder [write_run postbad [gains [falling_curve 0.35]] {0 31} 18 0 {3 "f10 = ten"}]
@@ -301,65 +298,10 @@ test tune-bench-post-fails {the post script exits non-zero on a garbled run} -bo
     list [lindex [dict get $options -errorcode] 0] [string match "*tune_post: *" $message]
 } -result {CHILDSTATUS 1}
 
-# Deck's own search on a stand-in ladder: one pole whose frequency the unit current sets, so that
-# each code's 640 kHz tone lies exactly where a chosen curve puts it. The models and the ladder
-# netlist are swapped for the stand-ins; the control loop is the deck's own.
-set pins {gin1 gin2 grs g2a g2b g2c g2d g4a g4b g4c g4d g6a g6b g6c g6d grl}
-
-proc standin_deck {name curve} {
-    set folder [file join $::scratch deck_$name]
-    file mkdir $folder
-
-    # Pole of each code for its calibration figure, code 31 at 50 MHz
-    set top 50e6
-    set loss31 [expr {10 * log10(1 + pow(640e3 / $top, 2))}]
-    set points {}
-    for {set code 0} {$code < 32} {incr code} {
-        set current [expr {6.8 * 0.8 * pow(1.5, $code / 31.0)}]
-        set pole [expr {$code == 31 ? $top : 640e3 / sqrt(pow(10, ([lindex $curve $code] + $loss31) / 10) - 1)}]
-        lappend points [format %.12g $current] [format %.12g [expr {2 * acos(-1) * $pole * 1e-9}]]
-    }
-
-    set ports [join [lmap pin $::pins {set pin ibias_$pin}]]
-    set lines [list "* Stand-in ladder: one pole set by the unit current" \
-        ".subckt ladder vdd vss inp inn outp outn vcm vrefn vrefp $ports"]
-    foreach pin $::pins {
-        lappend lines "rsense_$pin ibias_$pin vss 1meg"
-    }
-    lappend lines "bdiff d vss v = v(inp) - v(inn)" \
-        "bpole vss p i = pwl(v(ibias_gin1), [join $points {, }]) * (v(d) - v(p))" \
-        "cpole p vss 1n" "eop outp vss p vss 0.5" "eon outn vss p vss -0.5" ".ends" "" \
-        ".subckt ota_refs vdd vss vcm vrefn vrefp" "rvcm vcm vss 100k" "vrn vrefn vss dc 0.44" \
-        "vrp vdd vrefp dc 0.3" ".ends"
-    set fh [open [file join $folder standin.sp] w]
-    puts $fh [join $lines \n]
-    close $fh
-
-    set fh [open [file join $::root benches tune.sp]]
-    set deck [read $fh]
-    close $fh
-    set deck [regsub -line {^\.lib .*$} $deck ""]
-    set deck [string map [list ".include ota_bias.sp" ".include [file join $folder standin.sp]" \
-        ".include ../build/netlist/ladder.spice" ""] $deck]
-    set fh [open [file join $folder tune.sp] w]
-    puts $fh $deck
-    close $fh
-    if {[catch {exec ngspice -b tune.sp >& run.log}]} {
-        error "ngspice failed on the stand-in deck, see [file join $folder run.log]"
-    }
-    return $folder
-}
-
-proc deck_figures {name curve} {
-    set here [pwd]
-    set folder [file join $::scratch deck_$name]
-    file mkdir $folder
-    cd $folder
-    try {
-        standin_deck $name $curve
-    } finally {
-        cd $here
-    }
+# Deck's own search on the stand-in filter of tests/filter_standin.tcl; the control loop is the deck's own
+proc deck_figures {name curve {settings {}}} {
+    puts "tune bench: stand-in deck $name"
+    set folder [standin_deck tune.sp [file join $::scratch deck_$name] $curve 0 $settings]
     bbs::tune::replay [bbs::tune::read_visits [file join $folder tune.txt]]
 }
 
@@ -375,8 +317,26 @@ test tune-bench-deck-upper {the deck takes the upper code of its bracket when it
     dict get [deck_figures upper [edited [falling_curve 0.35] {17 4.85 18 4.7 19 4.4 20 3.9}]] cal_code
 } -result 19
 
-test tune-bench-deck-full {the deck searches all 32 codes when a visited code rises} -constraints ngspice -body {
-    near [deck_figures full [edited [falling_curve 0.35] {23 5.0}]] {cal_code 18 cal_full_search 1 codes_run 32} 1e-4
+# Every code is read in a full search, so each code's figure checks the five pins at that code
+test tune-bench-deck-full {the deck searches all 32 codes when a visited code rises, and each reads its own curve value} -constraints ngspice -body {
+    set curve [edited [falling_curve 0.35] {23 5.0}]
+    set figures [deck_figures full $curve]
+    set table [bbs::tune::by_code [bbs::tune::read_visits [file join $scratch deck_full tune.txt]]]
+    set wrong {}
+    for {set code 0} {$code < 32} {incr code} {
+        if {abs([bbs::tune::recorded $table $code] - [lindex $curve $code]) > 1e-4} {
+            lappend wrong $code
+        }
+    }
+    list [near $figures {cal_code 18 cal_full_search 1 codes_run 32} 1e-4] $wrong
+} -result {ok {}}
+
+# At ss_cold the pins follow the 1.14 V supply, vcm shows both reference currents with the PTAT one
+# at 24.25 uA x 243.15 / 300.15, and the supply draws 114 uA
+test tune-bench-deck-corner {at ss_cold's supply, temperature and references the deck takes the same code and reads the references} -constraints ngspice -body {
+    set figures [deck_figures corner [falling_curve 0.35] {".param vdd=1.14 iptat_ua=24.25 iconst_ua=49.0" ".temp -30"}]
+    set vcm [expr {24.25e-3 * 243.15 / 300.15 + 10 * 49e-3}]
+    near $figures [list cal_code 18 cal_atten_db 4.55 codes_run 7 vcm_v $vcm idd_ua 114] 1e-4
 } -result ok
 
 # Curve chosen at code 2: the bisection visits 0, 31, 15, 7, 3, 1 and 2, and codes 7 and 15 read under 1 dB
@@ -418,23 +378,12 @@ test tune-bench-deck-ceiling-under {a rise that starts just under the 40 dB ceil
     near [deck_figures ceiling_under [narrow_curve 39.99]] {cal_code 27 cal_full_search 1 codes_run 32} 1e-4
 } -result ok
 
-# The deck's bias parameters are those of the DAC spec
-test tune-bench-dac-params {the deck's DAC and mix parameters equal spec/dac.tsv} -body {
-    set spec [bbs::dac::read_spec [file join $root spec dac.tsv]]
+# The filter is fed as the receiver feeds it, with no bench-only bias left
+test tune-bench-no-bench-bias {the deck instantiates chanfilt and drives no ibias, vrefn or vrefp net} -body {
     set fh [open [file join $root benches tune.sp]]
     set deck [read $fh]
     close $fh
-    if {![regexp -line {^\.param dac_span=(\S+) dac_low=(\S+) nominal_ua=(\S+) phi=(\S+) iptat_nom_ua=(\S+) iconst_nom_ua=(\S+)$} \
-        $deck -> span low nominal phi iptat iconst]} {
-        return "no DAC .param line in benches/tune.sp"
-    }
-    set result {}
-    foreach {key value} [list span $span low $low nominal_ua $nominal phi $phi iptat_nom_ua $iptat iconst_nom_ua $iconst] {
-        if {$value != [dict get $spec $key]} {
-            lappend result "$key $value against [dict get $spec $key]"
-        }
-    }
-    return $result
-} -result {}
+    list [regexp -line {^xdut .* chanfilt$} $deck] [regexp -nocase {ibias|vref|ota_refs|ota_bias} $deck]
+} -result {1 0}
 
 cleanupTests

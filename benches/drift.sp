@@ -1,0 +1,59 @@
+* Drift bench: the 3 dB frequency over temperature at the code calibrated at 27 C
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/netlist/chanfilt.spice
+
+.param vdd=1.2
+.param iptat_ua=25.0 iconst_ua=50.0
+
+* Supply
+vsup vdd 0 dc {vdd}
+
+* Reference currents into the pins, the PTAT one following the temperature
+bip 0 iptat i = {iptat_ua*1e-6} * (temper + 273.15) / 300.15
+iic 0 iconst dc {iconst_ua*1e-6}
+
+* Code bits at CMOS levels from the code that the control loop sets on vcode
+vcode code 0 dc 17
+bc4 code[4] 0 v = {vdd} * floor((v(code) + 0.5) / 16)
+bc3 code[3] 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bc2 code[2] 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bc1 code[1] 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bc0 code[0] 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
+
+* Differential input about the filter's vcm, 1 pF load on each output
+vid vid 0 dc 0 ac 1
+eip inp vcm vid 0 0.5
+ein inn vcm vid 0 -0.5
+cop outp 0 1p
+con outn 0 1p
+
+xdut vdd 0 inp inn outp outn vcm iptat iconst code[4] code[3] code[2] code[1] code[0] chanfilt
+
+* KLU runs this netlist about a fifth faster than the default solver, to the same figures
+.option klu
+
+.control
+set numdgt = 12
+set wr_vecnames
+set wr_singlescale
+setplot new
+set keep = $curplot
+
+* Calibrate at 27 C whatever the corner's temperature, with the tune bench's search
+set temp = 27
+.include tune_search.sp
+
+* Sweep the code found at each temperature in 1 kHz steps; the post script finds each 3 dB point
+foreach temperature -30 27 85
+  set temp = $temperature
+  ac lin 891 10k 900k
+  let gdb = db(v(outp) - v(outn))
+  wrdata drift_{$temperature}.txt gdb
+  set acp = $curplot
+  setplot $keep
+  destroy $acp
+end
+.endc
+
+.end

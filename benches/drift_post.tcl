@@ -1,0 +1,18 @@
+# Drift bench figures
+# usage: tclsh benches/drift_post.tcl [FOLDER]   (FOLDER defaults to $SIGNOFF_DIR, then .)
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib tune.tcl]
+source [file join $root lib drift.tcl]
+
+set folder [lindex $argv 0]
+if {$folder eq ""} {
+    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+}
+if {[catch {set figures [bbs::drift::figures $folder]} message]} {
+    puts stderr "drift_post: $message"
+    exit 1
+}
+foreach {name value} $figures {
+    puts [format "%s = %.6g" $name $value]
+}
