@@ -44,7 +44,7 @@ set keep = $curplot
 set temp = 27
 .include tune_search.sp
 
-* Sweep the code found at each temperature in 1 kHz steps; the post script finds each 3 dB point
+* Sweep the held code at each temperature in 1 kHz steps for the 3 dB points of the post script
 foreach temperature -30 27 85
   set temp = $temperature
   ac lin 891 10k 900k

@@ -754,6 +754,8 @@ The bias current is a fixed mix of iptat and iconst, and the study takes the PTA
 
 gm falls at both ends, as the plan expected. A lower inversion level helps, but even four times the pair width stays above the 5 kHz stretch limit. A curvature term was not tried. About 2.4 kHz of the drift comes from the MB0:MT mirror, whose ratio bends with temperature because MB0 is a diode and MT stands on the 0.15 V tail drop. With the tail taken as an exact copy of ibias the best mix (0.825) gives 4.93 kHz for 8 fingers (run s2-study), under the limit but with no mirror that could be built. Matching the drain voltages of MB0 and MT was not studied.
 
+On the filter's schematic, with its bias cell, the drift bench measures 10.80 kHz at tt, 13.81 kHz at the ss corners and 12.17 kHz at the ff corners (Channel filter guide, Drift bench). The ladder with the ideal DAC and mix of ``spec/dac.tsv`` and the OTA benches' reference stand-ins drifts by 7.39 kHz at tt, which agrees with the 7.31 kHz above, and the bias cell's current and references add the rest.
+
 Dynamic range
 -------------
 
@@ -887,12 +889,12 @@ Over the mismatch samples, atten_615 follows the calibration figure. Least squar
 Unmet and open
 --------------
 
-- The rows are met on the ladder's schematic with testbench bias sources (run t1). They must still be met on the extracted filter with its bias cell, and every row stays in ``signoff/pending`` until they are.
+- The rows are met on the ladder's schematic with testbench bias sources (run t1) and on the filter's schematic with its bias cell (run c1 of the Channel filter guide). They must still be met on the extracted filter, and every row stays in ``signoff/pending`` until they are.
 - The study's model has four known errors (causes A to D above). Its predictions are not re-run with them corrected.
 - The reference mix moves the bias current from 0.66 times nominal (ss_cold, code 0) to 1.43 times nominal (ff_hot, code 31), outside the 0.8 to 1.22 that the OTA benches cover. The study holds the OTA's figures at the bench extremes beyond that range, so the lag at the lowest current is not measured. The OTA rows must be taken over the real range, or the nominal current moved, when the bias cell is built.
-- The fastest corners calibrate at code 1, so one code is the whole reserve at that end.
+- The fastest corners calibrate at code 1 on the ladder with testbench bias, so one code is the whole reserve at that end. On the filter with its bias cell ff_hot calibrates at code 0 and ss_cold at code 28 (Channel filter guide, Rows on the filter's schematic).
 - The thermometer DAC meets its limits with 0.047% of step and 0.012 of range to spare before its own mismatch. Over 30 samples it holds them only while each cell's current sigma is 0.90% or less with the offset drawn alike, or 1.24% with the offset exact.
 - The distribution mirror may add at most 1.25% of current sigma to each OTA unit before a case keeps less than half of its atten_900 margin (ss_hot, low end). The bias cell must be built to that figure.
 - At the measured gm ratio of 0.469 the study has the halved g4a fail atten_900 at tt, ff_cold and ff_hot only, and pass it at ss_cold and ss_hot while it fails atten_615 by about 30 dB. On the ladder's schematic the patched g4a fails atten_900 at every corner, by 5.4 dB at ss_cold (59.6 dB) and 9.2 dB at ss_hot (55.8 dB), and signoff catches the fault (runs f1 and f2 of the gm-C ladder guide). There the study's figures (67.59 dB and 67.33 dB) are 8.0 dB and 11.5 dB higher, and the ladder calibrates at codes 20 and 22 against the study's 17. The cause was not traced further.
-- Temperature drift is 7.31 kHz against the 5 kHz stretch limit, and dynamic range 55.3 dB against 60 dB. Both stay printed as unmet.
+- Temperature drift is 7.31 kHz against the 5 kHz stretch limit (10.80 kHz to 13.81 kHz measured on the filter), and dynamic range 55.3 dB against 60 dB. Both stay printed as unmet.
 - The calibration search checks the fall of the curve only on the codes it visits and next to its result, so a nearer code on a rise elsewhere on the curve is not seen. The case is kept as a listed miss (tune-non-monotonic-far).

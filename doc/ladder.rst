@@ -1,7 +1,7 @@
 gm-C ladder
 ===========
 
-The ladder cell holds the filter's sixteen OTA units and the MIM capacitors of its seven nodes. ``bbs map`` maps the chosen prototype in ``spec/prototype.tsv`` onto OTA units and capacitors, and ``bbs netlist --cell ladder`` writes the cell's schematic and symbol from that map. The bias inputs are pins: one ``ibias_NAME`` current for each OTA unit, and ``vrefn``, ``vrefp`` and ``vcm`` shared by every unit. Until the bias cell exists, a testbench drives these pins.
+The ladder cell holds the filter's sixteen OTA units and the MIM capacitors of its seven nodes. ``bbs map`` maps the chosen prototype in ``spec/prototype.tsv`` onto OTA units and capacitors, and ``bbs netlist --cell ladder`` writes the cell's schematic and symbol from that map. The bias inputs are pins: one ``ibias_NAME`` current for each OTA unit, and ``vrefn``, ``vrefp`` and ``vcm`` shared by every unit. The filter cell ``chanfilt`` joins them to the bias cell (Channel filter guide).
 
 Runs
 ----
@@ -182,7 +182,7 @@ The tune bench (``benches/tune.sp``) now runs on the filter, with the bias cell 
 Rows on the schematic
 ---------------------
 
-The ladder has no layout yet, so ``signoff/chanfilt.toml`` gives it ``layout = ""``. signoff then holds every row that the tune bench judges to the schematic as the item ROW/schematic, and the row itself stays failed and in ``signoff/pending`` until the filter is extracted. Rows with mismatch samples are judged on their samples alone, so the project adds the binding rows at the five corners without mismatch (``atten_615_corners``, ``atten_900_corners``, ``cal_tone_corners``) and over 10 samples at ss_cold and ff_cold (``atten_615_cold``, ``atten_900_cold``, ``cal_tone_cold``), where the OTA's own gm sigma is largest, beside the locked rows with their 10 samples at tt.
+The ladder has no layout yet, so ``signoff/chanfilt.toml`` gives it ``layout = ""``. While the tune bench ran on the ladder, signoff held every row that it judges to the schematic as the item ROW/schematic, and the row itself stays failed and in ``signoff/pending`` until the filter is extracted. Rows with mismatch samples are judged on their samples alone, so the project adds the binding rows at the five corners without mismatch (``atten_615_corners``, ``atten_900_corners``, ``cal_tone_corners``) and over 10 samples at ss_cold and ff_cold (``atten_615_cold``, ``atten_900_cold``, ``cal_tone_cold``), where the OTA's own gm sigma is largest, beside the locked rows with their 10 samples at tt.
 
 Run t1 meets every row on the ladder's schematic with testbench bias:
 

@@ -150,7 +150,7 @@ proc fault_tree {name} {
     if {[file exists $sized]} {
         file copy $sized [file join $tree build size]
     } else {
-        exec tclsh [file join $tree bin bbs] size --cell bias 2>@1
+        exec sh -c "cd '$tree' && tclsh bin/bbs map && tclsh bin/bbs size --cell bias" 2>@1
     }
     return $tree
 }

@@ -1,11 +1,6 @@
 # Stand-in filter for the tune and drift decks
 
-# The stand-in is one pole whose frequency the code pins set, so that each code's 640 kHz tone lies
-# exactly where a chosen curve of calibration figures puts it. The code is read as the sum of the
-# pins over the supply, so a pin off its CMOS level moves the pole. vcm is v(iptat) + 10 v(iconst)
-# with 1 kOhm on each reference pin, and the supply draws 1.2 V / 10 kOhm at tt. With ptat set, the
-# pole also scales with the PTAT current over its 25 uA at 27 C. The leak keeps the pole node defined
-# at the start of the operating point, where the PTAT current is still zero.
+# Pole of code 31 and the pole capacitor
 set standin_top 50e6
 set standin_cap 1e-9
 
@@ -23,6 +18,11 @@ proc standin_poles {curve} {
     return $poles
 }
 
+# Write the stand-in: one pole whose frequency the code pins set, so that each code's 640 kHz tone lies
+# exactly where the curve puts it. The code is read as the sum of the pins over the supply, so a pin off
+# its CMOS level moves the pole. vcm is v(iptat) + 10 v(iconst) with 1 kOhm on each reference pin, and
+# the supply draws 1.2 V / 10 kOhm at tt. With ptat set, the pole also scales with the PTAT current over
+# its 25 uA at 27 C, and the leak keeps the pole node defined while that current is still zero.
 proc standin_filter {path curve ptat} {
     set points {}
     set code 0

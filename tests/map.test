@@ -242,6 +242,15 @@ proc copy_tree {name {patch ""}} {
     }
     file copy [file join $::root signoff chanfilt.limits.toml] [file join $tree signoff]
     file link -symbolic [file join $tree build tables] [file join $::root build tables]
+
+    # Take the bias cell's table as make design sized it, because bbs netlist writes the bias cell too
+    set sized [file join $::root build size bias.tsv]
+    file mkdir [file join $tree build size]
+    if {[file exists $sized]} {
+        file copy $sized [file join $tree build size]
+    } else {
+        exec sh -c "cd '$tree' && tclsh bin/bbs map && tclsh bin/bbs size --cell bias" 2>@1
+    }
     if {$patch ne ""} {
         exec patch -s -p1 -d $tree -i [file join $::cases $patch]
     }

@@ -16,10 +16,11 @@ Every integrator of the ladder uses one transconductor cell, the OTA, so the res
 | Elliptic prototype and ladder (`bbs prototype`) | poles and zeros from Jacobi elliptic functions, ladder by zero shifting, checked against a published example and an ngspice run of the passive ladder |
 | Filter study (`bbs study`) | tuning window, integrator error with the OTA's measured figures, mismatch with each corner's own OTA sigma and a distribution term, the thermometer DAC, the planted fault at the ratios measured on the halved OTA, drift and dynamic range on the ideal gm-C ladder; the chosen prototype is in `spec/prototype.tsv` |
 | gm-C map and ladder (`bbs map`, `ladder`) | 16 OTA units and the MIM capacitors of every node from the prototype and the tables, schematic and netlist, checked against the passive ladder with ideal transconductors; not drawn yet |
-| Tune bench (`benches/tune.sp`) | the receiver's calibration search on the ladder's schematic, with testbench bias sources until the bias cell exists; the binding rows are met on the schematic at every corner and over mismatch, and the planted fault (g4a halved, `tests/faults/halved_resonator.patch`) fails atten_900 |
+| Tune bench (`benches/tune.sp`) | the receiver's calibration search on the filter's schematic (ladder and bias cell), fed with the reference currents and code pins as the receiver feeds it; the binding rows are met on the schematic at every corner and over mismatch, ref_floor fails at ff_hot (code 0), and the planted fault (g4a halved, `tests/faults/halved_resonator.patch`) fails atten_900 |
+| Drift bench (`benches/drift.sp`) | the 3 dB frequency at -30 C, 27 C and 85 C with the code held at its 27 C calibration, on the filter's schematic; 10.8 kHz to 13.8 kHz of drift against the 5 kHz stretch limit |
 | bias and DAC cell, filter | not built yet, listed in `signoff/pending` |
 
-The OTA is a fully differential telescopic cascode with an nfet_01v8_lvt input pair in weak inversion, gain-boosted cascodes and its own common-mode feedback. Its design, sizes and figures are in the OTA design guide, the choice of the prototype and its predicted rows in the Filter study, and the faults found in the plan and how each is covered in the Design review, all in `doc/`. The tune bench and the rows measured on the ladder's schematic are in the gm-C ladder guide.
+The OTA is a fully differential telescopic cascode with an nfet_01v8_lvt input pair in weak inversion, gain-boosted cascodes and its own common-mode feedback. Its design, sizes and figures are in the OTA design guide, the choice of the prototype and its predicted rows in the Filter study, and the faults found in the plan and how each is covered in the Design review, all in `doc/`. The rows measured on the ladder's schematic with testbench bias are in the gm-C ladder guide, and the tune and drift benches on the filter with its bias cell in the Channel filter guide.
 
 ## Tools you need
 
@@ -78,7 +79,7 @@ tclsh bin/bbs lookup nfet_01v8_lvt --corner tt --l 0.5 --w 4 --vds 0.26 --vsb 0.
 | `xschem/` | schematics and symbols written by `bbs netlist` |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list, and `study.toml`, which adds benches that no row judges for `signoff sim` |
-| `doc/` | design notes, the table, sizing and ladder guides, the filter study and the design review |
+| `doc/` | design notes, the table, sizing, ladder and channel filter guides, the filter study and the design review |
 | `study/` | scripts of study runs that the reports in `doc/` name |
 | `tests/` | tcltest suites, `tests/cases` (own inputs), `tests/fixtures` (files from elsewhere), `tests/faults` (patches) |
 
