@@ -26,7 +26,7 @@ Every figure below comes from one of these runs.
    * - f4
      - ``signoff run signoff/chanfilt.toml --only faults -j 1 --out build/f4`` on the same commit: the planted fault as signoff plants it, at the 10 samples of the atten_900 row.
    * - g2
-     - ``tclsh study/chanfilt/bias_gap.tcl --runs build/c1 --samples ff_cold,tt --drift build/d2 --jobs 1``: the split of the filter's rows and drift into the causes below, from the decks of runs c1 and d2.
+     - ``tclsh study/chanfilt/bias_gap.tcl --runs build/c1 --samples ff_cold,tt --drift build/d2 --jobs 1`` with the script of commit 3542452: the split of the filter's rows and drift into the causes below, from the decks of runs c1 and d2.
 
 Runs t1 (the ladder with testbench bias) and g1 are described in the gm-C ladder guide and the Filter study.
 
@@ -277,7 +277,7 @@ The drift bench (``benches/drift.sp``) feeds the filter as the tune bench does. 
    * - ``cal_code``
      - the code found at 27 C and held
 
-Because the bench sets its own temperatures, the two ss corners give the same run, and so do the two ff corners. ``tests/drift_bench.test`` checks the post script on sweeps written by hand (a hand case, a drift just past and just inside 5 kHz, the larger move at the cold end and at the hot end with the temperatures in either order) and checks that a missing, short, garbled, complex or flat sweep and a missing calibration fail. It also runs the deck on the stand-in filter, with the pole following the PTAT current, at ss_cold's corner temperature of -30 C. The deck must calibrate at 27 C and find each 3 dB point within 0.01 kHz of the one-pole formula.
+Because the bench sets its own temperatures, the two ss corners give the same run, and so do the two ff corners. ``tests/drift_bench.test`` checks the post script on a hand-checked run (the filter at tt from run d1) and on sweeps written by hand (a drift just past and just inside 5 kHz, the larger move at the cold end and at the hot end with the temperatures in either order) and checks that a missing, short, garbled, complex or flat sweep and a missing calibration fail. It also runs the deck on the stand-in filter, with the pole following the PTAT current, at ss_cold's corner temperature of -30 C. The deck must calibrate at 27 C and find each 3 dB point within 0.01 kHz of the one-pole formula.
 
 Runs d1 and d2 miss the stretch row at every corner:
 

@@ -110,6 +110,15 @@ test drift-move-alone {the reference alone fails} -body {
     bbs::drift::largest_move {27 634.0}
 } -returnCodes error -match glob -result {no temperature besides the reference*}
 
+# Hand-checked run: the filter at tt, copied from run d1
+# At -30 C the level is -0.006432 - 3 dB, between -2.974465 dB at 627 kHz and -3.263039 dB at 628 kHz, so
+# f3 = 627 + 0.031967 / 0.288574 kHz. At 27 C: 637 + 0.253130 / 0.277393 kHz (-2.754387 and -3.031780 dB,
+# level -3.007517 dB), at 85 C: 640 + 0.111633 / 0.282727 kHz (-2.898162 and -3.180889 dB, level -3.009795 dB).
+test drift-run-d1 {the filter's tt run gives its hand-checked figures} -body {
+    near [bbs::drift::figures [file join $root tests cases drift_tt]] {drift_khz 10.80175 f3_m30_khz 627.11078
+        f3_27_khz 637.91253 f3_85_khz 640.39484 cal_code 14} 1e-5
+} -result ok
+
 # Figures of written runs
 test drift-run-hand {a run's figures are the 3 dB points, their largest move and the code} -body {
     near [bbs::drift::figures [write_run hand 626.5 634.0 637.0]] {drift_khz 7.5 f3_m30_khz 626.5 f3_27_khz 634.0
