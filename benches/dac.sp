@@ -7,10 +7,9 @@
 .param vdd=1.2
 .param iptat_ua=25.0 iconst_ua=50.0
 
-* Sweep the code in one DC analysis, twice, with the input 0.5 mV to either side, so that each code starts
-* from the solution of the code below instead of a fresh gmin stepping. gm is the difference over 1 mV, which
-* needs the tight tolerance to hold the gm step to 1e-5 of itself.
-.option reltol=1e-6
+* The AC run keeps its operating point for the unit current, so each code solves one operating point.
+* A plain Newton start fails on the bias loops and falls back on gmin stepping, so go there at once.
+.option keepopinfo noopiter
 
 * Bias diode of an OTA unit, the load of every output but gin1
 .subckt unit_load ibias vss
@@ -24,13 +23,17 @@ vsup vdd 0 dc {vdd}
 bip 0 iptat i = {iptat_ua*1e-6*(temper+273.15)/300.15}
 iic 0 iconst dc {iconst_ua*1e-6}
 
-* Code bits at CMOS levels from the code on vcode
-vcode code 0 dc 0
-bcode4 code[4] 0 v = {vdd} * floor((v(code) + 0.5) / 16)
-bcode3 code[3] 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
-bcode2 code[2] 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-bcode1 code[1] 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-bcode0 code[0] 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
+* Code bits at CMOS levels, each set to 0 or 1 by the control loop
+vbit4 bit4 0 dc 0
+vbit3 bit3 0 dc 0
+vbit2 bit2 0 dc 0
+vbit1 bit1 0 dc 0
+vbit0 bit0 0 dc 0
+ecode4 code[4] 0 bit4 0 {vdd}
+ecode3 code[3] 0 bit3 0 {vdd}
+ecode2 code[2] 0 bit2 0 {vdd}
+ecode1 code[1] 0 bit1 0 {vdd}
+ecode0 code[0] 0 bit0 0 {vdd}
 
 xbias vdd 0 iptat iconst code[4] code[3] code[2] code[1] code[0] vcm vrefn vrefp ib_gin1 ib_gin2 ib_grs
 + ib_g2a ib_g2b ib_g2c ib_g2d ib_g4a ib_g4b ib_g4c ib_g4d ib_g6a ib_g6b ib_g6c ib_g6d ib_grl bias
@@ -71,26 +74,33 @@ xdut vdd 0 inp inn outp outn vcm ibias vrefn vrefp ota
 .control
 set numdgt = 12
 
-* Sweep every code with the input 0.5 mV up, then 0.5 mV down
-alter vid dc = 0.5m
-dc vcode 0 31 1
-set upper = $curplot
-alter vid dc = -0.5m
-dc vcode 0 31 1
-set lower = $curplot
-
-* Write each code's unit current and gm
+* Figures of every code go to a plot of their own
 setplot new
-let upper_out = ({$upper}.i(vop) - {$upper}.i(von)) / 2
-let lower_out = ({$lower}.i(vop) - {$lower}.i(von)) / 2
-let unit_all = ({$upper}.i(vunit) + {$lower}.i(vunit)) / 2
-let k = 0
-while k < 32
-  let code = k
-  let unit_ua = unit_all[k] * 1e6
-  let gm_us = (upper_out[k] - lower_out[k]) / 1m * 1e6
+set keep = $curplot
+
+let code = 0
+while code < 32
+  * Set the five bits of the code
+  alter vbit4 dc = floor(code / 16)
+  alter vbit3 dc = floor(code / 8) - 2 * floor(code / 16)
+  alter vbit2 dc = floor(code / 4) - 2 * floor(code / 8)
+  alter vbit1 dc = floor(code / 2) - 2 * floor(code / 4)
+  alter vbit0 dc = code - 2 * floor(code / 2)
+
+  * Read gm at 1 kHz, then the unit current from the operating point plot just before it
+  ac lin 1 1k 1k
+  set acp = $curplot
+  let gm = real((i(vop) - i(von)) / (2 * (v(inp) - v(inn))))
+  setplot previous
+  set opp = $curplot
+  let unit = i(vunit)
+
+  setplot $keep
+  let unit_ua = {$opp}.unit * 1e6
+  let gm_us = {$acp}.gm * 1e6
   print code unit_ua gm_us >> dac.txt
-  let k = k + 1
+  destroy $opp $acp
+  let code = code + 1
 end
 .endc
 

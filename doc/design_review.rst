@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel filter plan went through two design reviews before design work started and a third after the filter study, and a reading of the plan and the specification added two more cases. This page keeps every finding with the case that fails, how it was fixed, and the test or run that covers it. A covering run is marked *run* with its result, or *to come* where the block it needs is not built yet. Every row that is not met or not built stands in ``signoff/pending`` with its reason.
+The channel filter plan went through two design reviews before design work started, a third after the filter study and a fourth after the ladder was measured, and a reading of the plan and the specification added two more cases. This page keeps every finding with the case that fails, how it was fixed, and the test or run that covers it. A covering run is marked *run* with its result, or *to come* where the block it needs is not built yet. Every row that is not met or not built stands in ``signoff/pending`` with its reason.
 
 Severity is *high* where the finding would fail a binding row of the specification or sign-off itself, and *medium* where it fails a stretch row or a budget.
 
@@ -109,19 +109,25 @@ Findings after the filter study
      - The segmented DAC met the 1.3% step with 0.014% to spare before mismatch. At a coarse transition one mirror ratio is exchanged for another, and with 0.5% unit sigma the 16/13 ratio alone moves that step by about 0.19%, so the worst of 31 steps over 30 samples is near 1.7%.
      - high
      - A thermometer DAC of 31 graded increment cells on an offset, 1.50 in current from 0.8 times nominal, with a static CMOS decoder, so that each step switches one cell.
-     - From the tables the gm range is 1.462 to 1.468 and the largest step 1.238% to 1.253% at every corner, and both rows hold over 30 samples while each cell's current sigma is 0.90% or less with the offset drawn alike, or 1.24% with the offset exact (*run* s2-study, Filter study, DAC and capacitor spread). The dac bench and the rows ``dac_gm_range``, ``dac_gm_step`` and ``dac_monotonic`` are *to come* with the bias cell.
+     - From the tables the gm range is 1.462 to 1.468 and the largest step 1.238% to 1.253% at every corner, and both rows hold over 30 samples while each cell's current sigma is 0.90% or less with the offset drawn alike, or 1.24% with the offset exact (*run* s2-study, Filter study, DAC and capacitor spread). The bias cell's DAC has single-device cells graded from 3.24 um to 4.61 um wide, 20 um long, with a predicted current sigma of 0.73% to 1.08%, and an offset of 70 cells' gate area (Bias and DAC cell guide, Sizing). The dac bench measures the gm of an OTA unit on the cell's output at all 32 codes. On the schematic the largest step is 1.235% to 1.259% and the range 1.461 to 1.470 at the five corners, and over 30 samples at tt and 30 at ff_hot every step rises and the largest is 1.287% (*runs* d1 and d2, Bias and DAC cell guide, DAC). The rows ``dac_gm_step``, ``dac_gm_range`` and ``dac_monotonic`` and their ``_corners`` rows stay in ``signoff/pending`` until the cell is drawn.
    * - 14
      - The gm mismatch budget does not hold at the cold corners
      - The OTA's sigma(gm)/gm of 0.40% was taken at tt and the nominal code. At ss_cold and ff_cold at code 0 MT runs deeper in weak inversion, which gives about 0.51% from the OTA alone, and pfet distribution outputs held to 0.3% need more gate area than the bias cell's budget. signoff draws mismatch for the locked rows at tt only.
      - high
      - The study takes each corner's own OTA sigma at both code ends and adds a distribution term, and the distribution mirror is sized for the largest term that keeps half of each binding row's margin. Own rows for the binding figures with 10 samples at ss_cold and ff_cold.
-     - From MB0:MT in the tables the OTA's own sigma runs from 0.33% (ff_hot, high end) to 0.54% (ss_cold, low end), and 0.42% at tt against 0.40% from the ota_gm bench. A distribution sigma of 1.25% of current keeps half of each binding row's margin at every corner and code end, and atten_900 at ss_hot, low end, sets it (*run* s2-study, Filter study, Mismatch). The own rows ``atten_615_cold``, ``atten_900_cold`` and ``cal_tone_cold`` are met on the ladder's schematic with testbench bias sources (*run* t1, gm-C ladder guide, Rows on the schematic), and stay in ``signoff/pending`` until the filter is extracted.
+     - From MB0:MT in the tables the OTA's own sigma runs from 0.33% (ff_hot, high end) to 0.54% (ss_cold, low end), and 0.42% at tt against 0.40% from the ota_gm bench. A distribution sigma of 1.25% of current keeps half of each binding row's margin at every corner and code end, and atten_900 at ss_hot, low end, sets it (*run* s2-study, Filter study, Mismatch). The bias cell's distribution mirror is sized for 0.6% at the worst corner and code, and the tables give 0.57% at ss_cold, code 0 (Bias and DAC cell guide, Sizing). The own rows ``atten_615_cold``, ``atten_900_cold`` and ``cal_tone_cold`` are met on the filter's schematic with its bias cell, whose own mismatch is drawn in every sample (*run* c1, Channel filter guide), and stay in ``signoff/pending`` until the filter is drawn and extracted.
    * - 15
      - The area plan does not add up
      - Sixteen OTAs of 28,658 um2 are 0.46 mm2. At 10,500 um2 each, with 82,000 um2 of arrays and a bias cell of at least 35,000 um2, the filter comes to about 285,000 um2 before top-level routing, and arrays over the OTA rows need the OTAs wired below metal 2.
      - medium
      - The split is fixed from trial layouts of the OTA from the tables and of the bias cell, with stacked MIM as a lever that halves the array footprint. The area row stays at 0.3 mm2.
      - The map gives 131.86 pF in 150 whole 20 um units and 20 fractions, about 64,900 um2 of MIM before the gaps (*run* m1-map, gm-C ladder guide). The ``filter_area`` row and the trial layouts are *to come*.
+   * - 18
+     - The fastest corner has one code in reserve
+     - ff_hot calibrates at code 1 (code 1 to 2 over 10 samples) with the tone 5.05 dB down, and the tone moves by 2.1 dB to 2.7 dB per code near the window. A filter 2.3% faster leaves code 0 under 3 dB, and nothing in the rows shows it, because ref_headroom counts only the codes above. The slow corners keep 5 codes above, so the range is not centred.
+     - medium
+     - The prototype's frequency unit is chosen so that the fastest corner keeps at least 2 codes below its calibrated code and the slowest at least 3 above over every sample, and the tune bench prints the codes below as ``ref_floor_codes``.
+     - The tune bench prints ``ref_floor_codes``, and the own row ``ref_floor`` holds it to 2 over 10 samples at ff_cold and ff_hot. On the filter's schematic with its bias cell it fails: ff_hot calibrates at code 0 and ss_cold at code 28, so the range is 28 codes wide and off centre (*run* c1, Channel filter guide). The bias cell's current runs 0.9% under the ideal DAC at ss_cold and 1.7% over it at ff_hot (*run* b1, Bias and DAC cell guide), which the study did not hold in reserve. Re-centring the frequency unit needs the study re-run with the cell's figures (``open:study_model``).
 
 Cases from a reading of the plan and the specification
 ------------------------------------------------------
@@ -141,7 +147,7 @@ Cases from a reading of the plan and the specification
      - From code 15 to 16 the coarse bits switch, and the current goes from 1.11 x 77 to 1.24 x 70 units, a gm step of 1.0138 against a window of 1.0154. A mirror branch 1.5% high makes the step about 1.0165, so a die whose scale lies between these codes has no code in the window. A DAC bench at corners without mismatch would not see it.
      - high
      - The DAC bench runs on 30 mismatch samples over all 31 steps and every gm step must stay under 1.3%. The thermometer DAC of finding 13 replaces the coarse mirrors, so that each step switches one cell.
-     - Row ``dac_gm_step`` with 30 samples (*to come*, pending while the bias and DAC cell is not built). The filter study's thermometer DAC holds both DAC rows over 30 samples while each cell's sigma is 0.90% or less (*run* s2-study, finding 13).
+     - Row ``dac_gm_step`` over 30 samples at tt and at ff_hot, the corner with the largest step, on every step of the bias cell's DAC: 1.287% at worst against 1.3%, with every step rising (*run* d2, Bias and DAC cell guide, DAC). It stays in ``signoff/pending`` until the cell is drawn.
    * - 17
      - Common-mode stability is checked on one OTA, but each filter node has several loops and little common-mode load
      - Node 1 joins four OTA outputs, each with its own common-mode loop, and its capacitor is connected plus to minus, so it carries no common-mode charge. An OTA bench that loads each side with half of a 12 pF node shows a margin the filter does not have.

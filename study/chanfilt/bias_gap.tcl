@@ -239,36 +239,6 @@ proc mean_current {op} {
     expr {[::tcl::mathop::+ {*}$values] / [llength $values]}
 }
 
-# Run ngspice in every folder, a few at a time, and fail on an error line
-proc run_decks {folders} {
-    global cores
-    set waiting $folders
-    set running {}
-    while {[llength $waiting] || [llength $running]} {
-        while {[llength $running] < $cores && [llength $waiting]} {
-            set here [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-            file delete [file join $here rc]
-            exec sh -c "cd '$here' && OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1; echo \$? > rc" &
-            lappend running $here
-            say "ngspice: [relative $here]"
-        }
-        after 1000
-        set still {}
-        foreach here $running {
-            if {[file exists [file join $here rc]]} {
-                set rc [string trim [::bbs::files::slurp [file join $here rc] "return code"]]
-                set log [::bbs::files::slurp [file join $here run.log] "ngspice log"]
-                if {$rc ne "0" || [regexp -line {^(Error|ERROR).*$} $log]} {
-                    error "ngspice failed in [relative $here] (see run.log)"
-                }
-            } else {
-                lappend still $here
-            }
-        }
-        set running $still
-    }
-}
 
 # Values printed as 'name = number', one a line
 proc read_values {path} {
@@ -387,7 +357,7 @@ dict for {key job} $plan {
         lappend decks [cell_deck $here [dict get $job run] [dict get $job points] [dict get $job kind]]
     }
 }
-run_decks $decks
+run_decks $decks $cores
 set decks {}
 dict for {key job} $plan {
     if {[dict get $job kind] eq "op"} {
@@ -399,7 +369,7 @@ dict for {key job} $plan {
             [dict get $job points] [ops_of $base [dict get $job points]] [dict get $job kind]]
     }
 }
-run_decks $decks
+run_decks $decks $cores
 
 # Report
 dict for {key job} $plan {

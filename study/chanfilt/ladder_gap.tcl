@@ -140,36 +140,6 @@ proc write_deck {corner code ota} {
     return $here
 }
 
-# Run ngspice in every folder, a few at a time
-proc run_decks {folders} {
-    global cores
-    set waiting $folders
-    set running {}
-    while {[llength $waiting] || [llength $running]} {
-        while {[llength $running] < $cores && [llength $waiting]} {
-            set here [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-            file delete [file join $here rc]
-            exec sh -c "cd '$here' && OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1; echo \$? > rc" &
-            lappend running $here
-            say "ngspice: [relative $here]"
-        }
-        after 1000
-        set still {}
-        foreach here $running {
-            if {[file exists [file join $here rc]]} {
-                set rc [string trim [::bbs::files::slurp [file join $here rc] "return code"]]
-                set log [::bbs::files::slurp [file join $here run.log] "ngspice log"]
-                if {$rc ne "0" || [regexp -line {^(Error|ERROR).*$} $log]} {
-                    error "ngspice failed in [relative $here] (see run.log)"
-                }
-            } else {
-                lappend still $here
-            }
-        }
-        set running $still
-    }
-}
 
 # Gain and the OTA's differential admittances at each frequency of a wrdata file
 proc read_sweep {path} {
@@ -464,7 +434,7 @@ if {!$collect} {
             }
         }
     }
-    run_decks $decks
+    run_decks $decks $cores
 }
 
 # Decompose every corner and keep the causes

@@ -39,3 +39,34 @@ proc post_figures {path names} {
     }
     return $result
 }
+
+# Run ngspice in every folder, a few at a time, and fail on an error line
+proc run_decks {folders cores} {
+    set waiting $folders
+    set running {}
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $running] < $cores && [llength $waiting]} {
+            set here [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            file delete [file join $here rc]
+            exec sh -c "cd '$here' && OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1; echo \$? > rc" &
+            lappend running $here
+            puts "ngspice: [relative $here]"
+            flush stdout
+        }
+        after 1000
+        set still {}
+        foreach here $running {
+            if {[file exists [file join $here rc]]} {
+                set rc [string trim [::bbs::files::slurp [file join $here rc] "return code"]]
+                set log [::bbs::files::slurp [file join $here run.log] "ngspice log"]
+                if {$rc ne "0" || [regexp -line {^(Error|ERROR).*$} $log]} {
+                    error "ngspice failed in [relative $here] (see run.log)"
+                }
+            } else {
+                lappend still $here
+            }
+        }
+        set running $still
+    }
+}
