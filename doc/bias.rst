@@ -185,10 +185,66 @@ The tables predict the references within 5 mV of ngspice at tt (``tests/bias.tes
 
 The unit current differs from the ideal DAC and mix by -0.9% (ss_cold) to +1.7% (ff_hot). Every mirror of the chain adds to it. At ff_hot the two pfet diodes (MMX and MDP) stand at a VSG near 0.46 V while their outputs stand near 0.8 V, which alone gives +1.2%. At ss_cold the DAC's common drain is left with 0.35 V under the distribution's diode, below the reference gate at 0.57 V, and the native cascodes hold the reference diode's drain only near it. The native devices bring the spread down from about 10% (a first draft without them) to 2.6%, which costs about two codes of the tuning range that the filter study did not hold in reserve (see Unmet and open).
 
+DAC
+---
+
+The dac bench (``benches/dac.sp``) measures the DAC as the filter sees it: one OTA unit on the cell's output ibias_gin1, with its vcm, vrefn and vrefp from the cell, its inputs driven about vcm and its outputs held at vcm through ammeters, and the other 15 outputs into copies of the OTA's bias diode. The control loop sets each code in turn and reads the OTA's gm at 1 kHz and the unit current from the same operating point. The post script (``benches/dac_post.tcl``) takes the curve of gm over the 32 codes and prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``gm_step_max_pct``, ``gm_step_at``
+     - the largest rise of gm from one code to the next over all 31 steps, and its lower code
+   * - ``gm_range``
+     - gm at code 31 over gm at code 0
+   * - ``monotonic``
+     - 1 when gm rises at every step
+   * - ``gm_code0_us``, ``gm_code31_us``, ``unit_code0_ua``, ``unit_code31_ua``
+     - gm and the unit current at the code ends
+   * - ``unit_err_code0_pct``, ``unit_err_code31_pct``
+     - the unit current against the ideal DAC and mix of ``spec/dac.tsv`` at the corner's temperature and references
+
+The rows ``dac_gm_step_corners``, ``dac_gm_range`` and ``dac_monotonic_corners`` judge every corner without mismatch, and ``dac_gm_step`` and ``dac_monotonic`` judge 30 samples at tt and 30 at ff_hot, the corner whose run without mismatch has the largest step. Each sample draws the mismatch of the bias cell and of the OTA together. Run d4 is ``signoff sim signoff/chanfilt.toml dac -j 4 --out build/d4`` on commit 7effb39, with the OTA extracted and the bias cell on its schematic (65 runs, 8 minutes at four runs at a time). Its figures equal those of the sign-off run s1 (Channel filter guide, Runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest gm step (its code)
+     - gm range
+     - gm at code 0 / 31 (uS)
+   * - tt
+     - 1.251% (2)
+     - 1.4681
+     - 31.48 / 46.22
+   * - ss_cold
+     - 1.245% (29)
+     - 1.4637
+     - 30.02 / 43.93
+   * - ss_hot
+     - 1.256% (2)
+     - 1.4703
+     - 30.48 / 44.82
+   * - ff_cold
+     - 1.235% (2)
+     - 1.4612
+     - 31.92 / 46.65
+   * - ff_hot
+     - 1.260% (0)
+     - 1.4675
+     - 32.83 / 48.17
+
+Over the 60 samples every step rises, and the largest step is 1.286% (tt, sample 12) against the 1.3% row, while the range stays between 1.464 and 1.471. The step row keeps only 0.014% of margin over the samples, close to what the filter study predicted at the cell sigma of the tables. The unit current of the samples moves by -3.0% to +3.7% against the ideal at code 0, from the mismatch of the mix and of the DAC's reference, which moves every OTA together and which the calibration takes up.
+
+``tests/dac_bench.test`` checks the measurement on a hand-checked curve at tt and at ss_cold, steps just past and just inside 1.3%, ranges just past and inside 1.45, the largest step at a low and at a high code in both orders, a falling and a flat step, missing, short, garbled and non-positive records, and a missing corner parameter, and runs the deck's own control loop on stand-in cells, where every code must read its ideal current.
+
 Unmet and open
 --------------
 
-- The unit current spreads by 2.6% against the ideal DAC over the corners (run b1). The filter study took the bias as exact, so its centring of the code range and its headroom of 5 codes at the slowest corners and 1 code below the fastest must be re-run with the cell's own figures.
-- The reference mix's PTAT fraction is 0.812 instead of 0.814, the nearest finger ratio. Its effect on the temperature drift is below the drift bench's resolution (see the gm-C ladder guide).
+- The unit current spreads by 2.6% against the ideal DAC over the corners (run b1). The filter study took the bias as exact, so its centring of the code range must be re-run with the cell's own figures. On the filter ff_hot now calibrates at code 0, so the ref_floor row fails (Channel filter guide, run s1).
+- The filter drifts by 10.5 kHz to 13.7 kHz with the cell against the 7.4 kHz of the ideal mix (Channel filter guide, Drift bench). The cell's vcm and current follow temperature differently from the ideal, and the PTAT fraction was not chosen again for the cell. Its finger ratio gives 0.812 instead of 0.814.
+- The DAC step row keeps 0.014% of margin over the samples (run d4).
 - The cell has 28,700 um2 of gate. With its wiring it is larger than the 35,000 um2 the area plan set aside for it, mostly because the distribution mirror is sized for headroom at ss_cold, not for its sigma.
 - The cell is not drawn, so its rows are held to its schematic.

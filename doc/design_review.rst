@@ -109,7 +109,7 @@ Findings after the filter study
      - The segmented DAC met the 1.3% step with 0.014% to spare before mismatch. At a coarse transition one mirror ratio is exchanged for another, and with 0.5% unit sigma the 16/13 ratio alone moves that step by about 0.19%, so the worst of 31 steps over 30 samples is near 1.7%.
      - high
      - A thermometer DAC of 31 graded increment cells on an offset, 1.50 in current from 0.8 times nominal, with a static CMOS decoder, so that each step switches one cell.
-     - From the tables the gm range is 1.462 to 1.468 and the largest step 1.238% to 1.253% at every corner, and both rows hold over 30 samples while each cell's current sigma is 0.90% or less with the offset drawn alike, or 1.24% with the offset exact (*run* s2-study, Filter study, DAC and capacitor spread). The bias cell's DAC has single-device cells graded from 3.24 um to 4.61 um wide, 20 um long, with a predicted current sigma of 0.73% to 1.08%, and an offset of 70 cells' gate area (Bias and DAC cell guide, Sizing). The dac bench measures the gm of an OTA unit on the cell's output at all 32 codes. On the schematic the largest step is 1.235% to 1.259% and the range 1.461 to 1.470 at the five corners, and over 30 samples at tt and 30 at ff_hot every step rises and the largest is 1.287% (*runs* d1 and d2, Bias and DAC cell guide, DAC). The rows ``dac_gm_step``, ``dac_gm_range`` and ``dac_monotonic`` and their ``_corners`` rows stay in ``signoff/pending`` until the cell is drawn.
+     - From the tables the gm range is 1.462 to 1.468 and the largest step 1.238% to 1.253% at every corner, and both rows hold over 30 samples while each cell's current sigma is 0.90% or less with the offset drawn alike, or 1.24% with the offset exact (*run* s2-study, Filter study, DAC and capacitor spread). The bias cell's DAC has single-device cells graded from 3.24 um to 4.61 um wide, 20 um long, with a predicted current sigma of 0.73% to 1.08%, and an offset of 70 cells' gate area (Bias and DAC cell guide, Sizing). The dac bench measures the gm of an OTA unit on the cell's output at all 32 codes. With the OTA extracted and the cell on its schematic the largest step is 1.235% to 1.260% and the range 1.461 to 1.470 at the five corners, and over 30 samples at tt and 30 at ff_hot every step rises and the largest is 1.286% (*run* d4, Bias and DAC cell guide, DAC). The rows ``dac_gm_step``, ``dac_gm_range`` and ``dac_monotonic`` and their ``_corners`` rows stay in ``signoff/pending`` until the cell is drawn.
    * - 14
      - The gm mismatch budget does not hold at the cold corners
      - The OTA's sigma(gm)/gm of 0.40% was taken at tt and the nominal code. At ss_cold and ff_cold at code 0 MT runs deeper in weak inversion, which gives about 0.51% from the OTA alone, and pfet distribution outputs held to 0.3% need more gate area than the bias cell's budget. signoff draws mismatch for the locked rows at tt only.
@@ -147,7 +147,7 @@ Cases from a reading of the plan and the specification
      - From code 15 to 16 the coarse bits switch, and the current goes from 1.11 x 77 to 1.24 x 70 units, a gm step of 1.0138 against a window of 1.0154. A mirror branch 1.5% high makes the step about 1.0165, so a die whose scale lies between these codes has no code in the window. A DAC bench at corners without mismatch would not see it.
      - high
      - The DAC bench runs on 30 mismatch samples over all 31 steps and every gm step must stay under 1.3%. The thermometer DAC of finding 13 replaces the coarse mirrors, so that each step switches one cell.
-     - Row ``dac_gm_step`` over 30 samples at tt and at ff_hot, the corner with the largest step, on every step of the bias cell's DAC: 1.287% at worst against 1.3%, with every step rising (*run* d2, Bias and DAC cell guide, DAC). It stays in ``signoff/pending`` until the cell is drawn.
+     - Row ``dac_gm_step`` over 30 samples at tt and at ff_hot, the corner with the largest step, on every step of the bias cell's DAC: 1.286% at worst against 1.3%, with every step rising (*run* d4, Bias and DAC cell guide, DAC). It stays in ``signoff/pending`` until the cell is drawn.
    * - 17
      - Common-mode stability is checked on one OTA, but each filter node has several loops and little common-mode load
      - Node 1 joins four OTA outputs, each with its own common-mode loop, and its capacitor is connected plus to minus, so it carries no common-mode charge. An OTA bench that loads each side with half of a 12 pF node shows a margin the filter does not have.
@@ -158,7 +158,7 @@ Cases from a reading of the plan and the specification
 Results of the covering runs
 ----------------------------
 
-The results below are from ``bash .ci/run`` on a fresh clone of commit 48845fb (``make test``, whose last stage is ``signoff run signoff/chanfilt.toml``). Every OTA row is judged on the extracted layout at the five corners of the specification, at 0.8 and 1.22 times the nominal bias where the row says so, and the rows with samples over 30 fixed-seed mismatch samples at tt. The run ended ``SIGNOFF OPEN``, with every open item on the pending list.
+Since the bias cell was built, the range-dependent OTA rows run on it at code 0 and code 31 of every corner, and signoff holds them to the cell's schematic until it is drawn. Every one of them holds in run s1 (Channel filter guide), and their figures are in the OTA design guide and ``signoff/pending``. The results below are from ``bash .ci/run`` on a fresh clone of commit 48845fb (``make test``, whose last stage is ``signoff run signoff/chanfilt.toml``). Every OTA row is judged on the extracted layout at the five corners of the specification, at 0.8 and 1.22 times the nominal bias where the row says so, and the rows with samples over 30 fixed-seed mismatch samples at tt. The run ended ``SIGNOFF OPEN``, with every open item on the pending list.
 
 .. list-table::
    :header-rows: 1

@@ -27,6 +27,8 @@ Every figure below comes from one of these runs.
      - ``signoff run signoff/chanfilt.toml --only faults -j 1 --out build/f4`` on the same commit: the planted fault as signoff plants it, at the 10 samples of the atten_900 row.
    * - g2
      - ``tclsh study/chanfilt/bias_gap.tcl --runs build/c1 --samples ff_cold,tt --drift build/d2 --jobs 1`` with the script of commit 3542452: the split of the filter's rows and drift into the causes below, from the decks of runs c1 and d2.
+   * - s1
+     - ``signoff run signoff/chanfilt.toml`` on commit 40aaccf, eight runs at a time: the whole sign-off on the bias cell as it now stands (the DAC's common drain cascoded on the reference gate), with every row of the filter on its schematic. It took 34 minutes.
 
 Runs t1 (the ladder with testbench bias) and g1 are described in the gm-C ladder guide and the Filter study.
 
@@ -143,6 +145,53 @@ Run c1 beside run t1 of the ladder with testbench bias:
 In brackets are the codes of the filter's samples, and the range or the worst of the ladder's and the filter's 10 samples at that corner. No run needed the full search.
 
 The three binding rows hold at every corner and sample. The least margins are 0.25 dB on the calibration tone (ff_hot, sample 4), 0.40 dB on atten_615 (ff_cold, sample 9) and 14.8 dB on atten_900 (ss_cold, sample 9). The code range is no longer centred. ss_cold calibrates at code 28, with 3 codes above it and 2 in one sample, and ff_hot at code 0, so the ref_floor row fails there with no code below the result. A ff_hot filter about one code step (1.3% of gm) faster than the nominal would read under 3 dB at code 0, and cal_tone would fail with no code left.
+
+Rows in the sign-off run
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Runs c1, d1, d2, f3 and g2 were made on the bias cell of commit 0df42ee. The cell then changed in one place: the cascode of the DAC's common drain now takes its gate from the reference gate instead of a native diode above it, which moves the unit current by -0.4% to +0.3% over the corners (Bias and DAC cell guide). Run s1 judges every row on the present cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - cal_tone (dB)
+     - atten_615 (dB)
+     - atten_900 (dB)
+     - Codes above, below
+   * - tt
+     - 14
+     - 3.93 (3.26 to 5.15)
+     - -0.239 (-0.047)
+     - 94.41 (82.67)
+     - 17, 14
+   * - ss_cold
+     - 27
+     - 5.57
+     - -0.050
+     - 83.53
+     - 4, 27
+   * - ss_hot
+     - 26
+     - 3.76
+     - -0.245
+     - 94.96
+     - 5, 26
+   * - ff_cold
+     - 3
+     - 3.36
+     - -0.272
+     - 95.69
+     - 28, 3
+   * - ff_hot
+     - 0
+     - 5.29
+     - -0.141
+     - 82.77
+     - 31, 0
+
+In brackets are the range or the worst of the 10 samples at tt. Over the 10 samples at each of ss_cold and ff_cold the worst atten_615 is 0.100 dB, the worst atten_900 79.64 dB, and cal_tone runs from 3.32 dB to 5.71 dB. Every binding row holds. ref_headroom keeps 4 codes at ss_cold, and ref_floor fails at ff_hot, which calibrates at code 0, and in 10 of its 20 samples at ff_cold and ff_hot. The filter draws 0.372 mA at tt and code 15 against the 0.5 mA budget (bench ``supply``).
 
 Why the filter differs from the ladder
 --------------------------------------
@@ -301,6 +350,8 @@ Runs d1 and d2 miss the stretch row at every corner:
      - 624.53, 636.69, 639.88
      - 12.17
 
+On the present bias cell, run s1 reads 10.53 kHz at tt (code 14, f3 626.57 kHz, 637.10 kHz and 640.07 kHz), 12.69 kHz at the ss corners (code 26) and 13.74 kHz at the ff corners (code 1).
+
 The Filter study predicts 7.31 kHz at tt at the best fixed reference mix (Filter study, Temperature drift), with gm falling at both ends. Run g2 splits the filter's drift the same way as the rows, at the code each run calibrated to:
 
 .. list-table::
@@ -394,7 +445,7 @@ At ss_cold the faulted curve never falls 4.5 dB below code 31 (code 0 reads 0.40
 Run time
 --------
 
-One tune run reads 6 to 8 codes. Over the 55 runs of c1, two at a time on a machine shared with other work, a run took 85 s (median), 37 s to 190 s in all. The parse of the kit's models and the filter's netlist takes about 30 s of that, and each code about 6 s, most of it the operating point. KLU (``.option klu`` in both decks) runs this netlist about a fifth faster than the default solver, and the gains it gives differ by less than 1e-6 dB. One drift run (d1) took 112 s: the calibration and three sweeps of 891 points.
+One tune run reads 6 to 8 codes. Alone on the machine, the tt deck of run s1 takes 25 s in ngspice's HSPICE-compatible mode, which signoff selects: 2.5 s to read the models and the netlist, and about 3 s for each code, most of it the operating point. KLU (``.option klu`` in both decks) runs this netlist about a fifth faster than the default solver, and the gains it gives differ by less than 1e-6 dB. Eight runs at a time slow each run about four times on this machine: in run s1 a tune run took 99 s on average and a drift run (the calibration and three sweeps of 891 points) 141 s, and the whole sign-off 34 minutes.
 
 Not done yet
 ------------

@@ -1122,7 +1122,7 @@ The wiring of the extracted layout on xa, gna and the outputs raises the worst l
 Unmet and open
 --------------
 
-- The ota_cm_offset row fails on the bias cell: 5.19 mV at tt, sample 9 and code 0, against 5 mV (run b1-ext). The offset is the OTA's own (run b1-s9), and its sigma over the draw (1.72 mV) leaves no margin.
+- The ota_cm_offset row holds or fails by the draw. On the bias cell of commit 0df42ee it fails, 5.19 mV at tt, sample 9 and code 0, against 5 mV (run b1-ext). On the present bias cell, whose devices shift the kit's draws, it holds at 3.21 mV (run s1 of the Channel filter guide). The offset is the OTA's own (run b1-s9), and its sigma over the draw (1.72 mV) leaves no margin (``open:ota_cm_offset_margin``).
 - Every other OTA row is met at every corner and at code 0 and code 31, on the extracted OTA with the bias cell's schematic (run b1-ext). Signoff holds these rows to the bias cell's schematic until the cell is drawn, so they stand in ``signoff/pending``. ota_gm_predict, ota_gm_sigma and ota_compression run on the stand-in and are met on the extracted OTA alone (run b1-rows).
 - The OTA is clean in DRC, LVS and extraction (run k4-drc).
 - The lag is 0.199 deg at ss_cold and code 0 against 0.25 deg, the start-up settle figure 1.00 mV at ff_cold against 2 mV (run b1-ext), and the DC gain 75.2 dB at ff_hot and code 0 against 70 dB. The gain depends on the room that vrefn leaves the nfet cascode, so a change of vrefn in the bias cell moves it.
