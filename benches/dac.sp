@@ -9,6 +9,7 @@
 
 * The AC run keeps its operating point for the unit current, so each code solves one operating point.
 * A plain Newton start fails on the bias loops and falls back on gmin stepping, so go there at once.
+* The default solver, not KLU: with KLU, gmin and source stepping both failed at one code of ss_cold.
 .option keepopinfo noopiter
 
 * Bias diode of an OTA unit, the load of every output but gin1
@@ -74,6 +75,8 @@ xdut vdd 0 inp inn outp outn vcm ibias vrefn vrefp ota
 .control
 set numdgt = 12
 
+* Keep only what the gm and the unit current are read from
+save i(vop) i(von) v(inp) v(inn) i(vunit)
 * Figures of every code go to a plot of their own
 setplot new
 set keep = $curplot

@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches dac_measure.tcl]
+source [file join $root lib runlog.tcl]
 
 # Read the run folder named, else signoff's, else this one
 set folder [lindex $argv 0]
@@ -9,6 +10,7 @@ if {$folder eq ""} {
     set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 }
 if {[catch {
+    ::bbs::runlog::check $folder
     set corner [dacbench::corner]
     puts [format "dac: corner %s at %s C, iptat %s uA, iconst %s uA" [dict get $corner name] \
         [dict get $corner temp] [dict get $corner params iptat_ua] [dict get $corner params iconst_ua]]

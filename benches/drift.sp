@@ -30,13 +30,18 @@ con outn 0 1p
 
 xdut vdd 0 inp inn outp outn vcm iptat iconst code[4] code[3] code[2] code[1] code[0] chanfilt
 
-* KLU runs this netlist about a fifth faster than the default solver, to the same figures
-.option klu
+* KLU runs this netlist about a fifth faster than the default solver, to the same figures. Each AC
+* run keeps its operating point for the search's vcm and supply current. A plain Newton start from
+* nothing fails on this netlist and falls back on gmin stepping, so the operating point goes there at once.
+.option klu keepopinfo noopiter
 
 .control
 set numdgt = 12
 set wr_vecnames
 set wr_singlescale
+* Keep only what the search and the sweeps read: a plot of every node of this netlist at every
+* frequency takes about a quarter of the run
+save v(outp) v(outn) v(vcm) i(vsup)
 setplot new
 set keep = $curplot
 
@@ -51,8 +56,10 @@ foreach temperature -30 27 85
   let gdb = db(v(outp) - v(outn))
   wrdata drift_{$temperature}.txt gdb
   set acp = $curplot
+  setplot previous
+  set opp = $curplot
   setplot $keep
-  destroy $acp
+  destroy $acp $opp
 end
 .endc
 

@@ -4,12 +4,16 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib tune.tcl]
 source [file join $root lib drift.tcl]
+source [file join $root lib runlog.tcl]
 
 set folder [lindex $argv 0]
 if {$folder eq ""} {
     set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 }
-if {[catch {set figures [bbs::drift::figures $folder]} message]} {
+if {[catch {
+    ::bbs::runlog::check $folder
+    set figures [bbs::drift::figures $folder]
+} message]} {
     puts stderr "drift_post: $message"
     exit 1
 }

@@ -12,7 +12,8 @@
 vsup vdd 0 dc {vdd}
 
 * Transconductance and output admittance, outputs held at vcm
-xbias vdd 0 ibias_pin vcm vrefn vrefp ota_bias_cell
+xbias vdd 0 ibias_pin vcm vrefn vrefp code ota_bias_cell
+vcode code 0 dc 17
 vib ibias_pin ibias dc 0
 vid vid 0 dc 0 ac 1
 eip inp vcm vid 0 0.5
@@ -26,11 +27,12 @@ xdut vdd 0 inp inn outp outn vcm ibias vrefn vrefp ota
 .control
 set wr_vecnames
 set wr_singlescale
+* Keep only what is written out
+save v(vdd) i(vib) v(inp) v(inn) v(outp) v(outn) i(vop) i(von) v(xdut.tail) v(xdut.xa) v(xdut.xb) v(xdut.ya) v(xdut.yb)
++ v(xdut.gna) v(xdut.gnb) v(xdut.gpa) v(xdut.gpb) v(xdut.nsa) v(xdut.nsb) v(xdut.boa) v(xdut.bob) v(xdut.psa) v(xdut.psb)
 
 * Set the lowest code
-* Each code is written out because ngspice fails to re-parse the circuit after reset inside a foreach loop.
-alterparam ota_bias_cell code = 0
-reset
+alter vcode dc = 0
 op
 wrdata low_op.txt v(vdd) i(vib) v(xdut.tail) v(xdut.xa) v(xdut.xb) v(xdut.ya) v(xdut.yb) v(xdut.gna) v(xdut.gnb) v(xdut.nsa) v(xdut.nsb) v(xdut.boa) v(xdut.bob) v(xdut.psa) v(xdut.psb)
 
@@ -53,8 +55,7 @@ ac lin 1 600k 600k
 wrdata low_yout_600k.txt v(outp) v(outn) i(vop) i(von)
 
 * Set the highest code
-alterparam ota_bias_cell code = 31
-reset
+alter vcode dc = 31
 op
 wrdata high_op.txt v(vdd) i(vib) v(xdut.tail) v(xdut.xa) v(xdut.xb) v(xdut.ya) v(xdut.yb) v(xdut.gna) v(xdut.gnb) v(xdut.nsa) v(xdut.nsb) v(xdut.boa) v(xdut.bob) v(xdut.psa) v(xdut.psb)
 

@@ -4,16 +4,18 @@
 * bits at CMOS levels. ibias_gin1 feeds the OTA under test, and the other 15 outputs each drive an
 * MB0-like diode, as the other OTAs of the filter load them. The sources and loads are testbench
 * elements, never part of a signed-off cell.
-.subckt ota_bias_cell vdd vss ibias vcm vrefn vrefp code=17
+* The code is the voltage of the pin code (0 to 31), which the bench sets with 'alter' on its own
+* source, so that a new code needs no re-parse of the circuit.
+.subckt ota_bias_cell vdd vss ibias vcm vrefn vrefp code
 bip vss iptat i = {iptat_ua*1e-6*(temper+273.15)/300.15}
 iic vss iconst dc {iconst_ua*1e-6}
 
 * Drive the code bits from the supply
-ecode4 code[4] vss vdd vss {floor(code/16)-2*floor(code/32)}
-ecode3 code[3] vss vdd vss {floor(code/8)-2*floor(code/16)}
-ecode2 code[2] vss vdd vss {floor(code/4)-2*floor(code/8)}
-ecode1 code[1] vss vdd vss {floor(code/2)-2*floor(code/4)}
-ecode0 code[0] vss vdd vss {floor(code)-2*floor(code/2)}
+bc4 code[4] vss v = v(vdd,vss) * (floor((v(code,vss) + 0.5) / 16) - 2 * floor((v(code,vss) + 0.5) / 32))
+bc3 code[3] vss v = v(vdd,vss) * (floor((v(code,vss) + 0.5) / 8) - 2 * floor((v(code,vss) + 0.5) / 16))
+bc2 code[2] vss v = v(vdd,vss) * (floor((v(code,vss) + 0.5) / 4) - 2 * floor((v(code,vss) + 0.5) / 8))
+bc1 code[1] vss v = v(vdd,vss) * (floor((v(code,vss) + 0.5) / 2) - 2 * floor((v(code,vss) + 0.5) / 4))
+bc0 code[0] vss v = v(vdd,vss) * (floor(v(code,vss) + 0.5) - 2 * floor((v(code,vss) + 0.5) / 2))
 
 xcell vdd vss iptat iconst code[4] code[3] code[2] code[1] code[0] vcm vrefn vrefp ibias ibias_gin2 ibias_grs
 + ibias_g2a ibias_g2b ibias_g2c ibias_g2d ibias_g4a ibias_g4b ibias_g4c ibias_g4d ibias_g6a ibias_g6b ibias_g6c ibias_g6d

@@ -81,12 +81,12 @@ proc write_deck {path header ports net load biases} {
     global here codes sweep
     set copy [expr {$load eq "copy"}]
     set lines [list "* OTA loop broken at $net" "" ".include $header" ".include [file join $here ota_bias.sp]" \
-        ".include break_cells.spice" "" "* Supply" "vsup vdd 0 dc {vdd}"]
+        ".include break_cells.spice" "" "* Supply" "vsup vdd 0 dc {vdd}" "" "* Tuning code of every bias cell, set with alter" "vcode code 0 dc 17"]
 
     # Add the OTA under test and, with the load copied, its twin
     foreach suffix [expr {$copy ? {"" _copy} : {""}}] {
         lappend lines "" "* OTA$suffix with the integrator load and its inputs at vcm" \
-            "xbias$suffix vdd 0 ibias_pin$suffix vcm$suffix vrefn$suffix vrefp$suffix ota_bias_cell" \
+            "xbias$suffix vdd 0 ibias_pin$suffix vcm$suffix vrefn$suffix vrefp$suffix code ota_bias_cell" \
             "vib$suffix ibias_pin$suffix ibias$suffix dc 0"
         if {$suffix eq ""} {
             lappend lines [instance xdut $ports "" $net $net ${net}_loop]
@@ -98,10 +98,10 @@ proc write_deck {path header ports net load biases} {
 
     lappend lines "" "* Break" "lbreak $net ${net}_loop 1e12" "cdrive ${net}_loop drive 1" "vdrive drive 0 dc 0 ac 1"
 
-    # Run each code written out, because ngspice fails to re-parse after reset inside a loop
+    # Run each code
     lappend lines "" ".control" "set wr_vecnames" "set wr_singlescale"
     foreach bias $biases {
-        lappend lines "" "* Run code [dict get $codes $bias]" "alterparam ota_bias_cell code = [dict get $codes $bias]" "reset" \
+        lappend lines "" "* Run code [dict get $codes $bias]" "alter vcode dc = [dict get $codes $bias]" \
             "ac $sweep" "wrdata ${bias}_${net}_${load}.txt v($net) v(${net}_loop)"
     }
     lappend lines ".endc" "" ".end" ""

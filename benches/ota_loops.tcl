@@ -67,7 +67,8 @@ proc write_deck {path header ports nodesets runs} {
 
 * Supply and bias
 vsup vdd 0 dc {vdd}
-xbias vdd 0 ibias_pin vcm vrefn vrefp ota_bias_cell
+xbias vdd 0 ibias_pin vcm vrefn vrefp code ota_bias_cell
+vcode code 0 dc 17
 vib ibias_pin ibias dc 0
 
 * Integrator load, inputs at vcm
@@ -82,7 +83,6 @@ cnode outp outn 10p
 .control
 set wr_vecnames
 set wr_singlescale
-* Each code is written out because ngspice fails to re-parse the circuit after reset inside a foreach loop.
 @RUNS@.endc
 
 .end
@@ -94,7 +94,7 @@ set wr_singlescale
 # Runs that find the operating point at the lowest code and list every node
 proc op_runs {} {
     global biases
-    return "alterparam ota_bias_cell code = [lindex $biases 1]\nreset\nop\nprint all > loops_nodes.txt\n"
+    return "alter vcode dc = [lindex $biases 1]\nop\nprint all > loops_nodes.txt\n"
 }
 
 # Node sets from the listed operating point
@@ -125,7 +125,7 @@ proc probe_runs {} {
     set runs ""
     foreach {bias code} $biases {
         append runs "\n* Set code $code\n"
-        append runs "alterparam ota_bias_cell code = $code\nreset\n"
+        append runs "alter vcode dc = $code\n"
         foreach {net sides group} $breaks {
             append runs "\n* Probe $net at the $bias bias, voltage then current\n"
             append runs "alter @vprobe_$net\[acmag\] = 1\nac $sweep\n"

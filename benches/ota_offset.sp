@@ -10,7 +10,8 @@
 
 * Supply and bias
 vsup vdd 0 dc {vdd}
-xbias vdd 0 ibias_pin vcm vrefn vrefp ota_bias_cell
+xbias vdd 0 ibias_pin vcm vrefn vrefp code ota_bias_cell
+vcode code 0 dc 17
 vib ibias_pin ibias dc 0
 
 * Each output tied to the opposite input, integrator load
@@ -22,21 +23,20 @@ cnode outp outn 10p
 .control
 set wr_vecnames
 set wr_singlescale
+* Keep only what is written out
+save v(outp) v(outn) v(vcm)
 
 * Find the operating point at the nominal code 17
 op
 wrdata nominal.txt v(outp) v(outn) v(vcm)
 
 * Step to the lowest code
-* Each code is written out because ngspice fails to re-parse the circuit after reset inside a foreach loop.
-alterparam ota_bias_cell code = 0
-reset
+alter vcode dc = 0
 op
 wrdata low.txt v(outp) v(outn) v(vcm)
 
 * Step to the highest code
-alterparam ota_bias_cell code = 31
-reset
+alter vcode dc = 31
 op
 wrdata high.txt v(outp) v(outn) v(vcm)
 .endc

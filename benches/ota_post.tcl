@@ -1,6 +1,7 @@
 # OTA bench figures
 
 source [file join [file dirname [file normalize [info script]]] ota_measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib runlog.tcl]
 
 # Node capacitance of the integrator, across the differential node
 set capacitance 10e-12
@@ -200,7 +201,7 @@ if {$bench ni {gm ac comp start offset ota_noise}} {
     puts "Error: usage: tclsh benches/ota_post.tcl gm|ac|comp|start|offset|ota_noise ?folder?"
     exit 2
 }
-if {[catch {bench_$bench} message]} {
+if {[catch {::bbs::runlog::check $folder; bench_$bench} message]} {
     puts "Error: ota $bench bench: $message"
     exit 1
 }

@@ -11,7 +11,8 @@
 * Supply ramp over 10 us
 * The DC value serves the operating point that the end of the ramp is compared with.
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-xbias vdd 0 ibias vcm vrefn vrefp ota_bias_cell
+xbias vdd 0 ibias vcm vrefn vrefp code ota_bias_cell
+vcode code 0 dc 17
 
 * Integrator load, inputs at vcm
 xdut vdd 0 vcm vcm outp outn vcm ibias vrefn vrefp ota
@@ -22,6 +23,8 @@ cnode outp outn 10p
 .control
 set wr_vecnames
 set wr_singlescale
+* Keep only what is written out
+save v(outp) v(outn) v(vcm) v(xdut.xa) v(xdut.xb) v(xdut.ya) v(xdut.yb) v(xdut.gna) v(xdut.gnb) v(xdut.gpa) v(xdut.gpb) v(xdut.cmfb)
 
 * Find the operating point at full supply
 op

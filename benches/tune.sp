@@ -30,12 +30,17 @@ con outn 0 1p
 
 xdut vdd 0 inp inn outp outn vcm iptat iconst code[4] code[3] code[2] code[1] code[0] chanfilt
 
-* KLU runs this netlist about a fifth faster than the default solver, to the same figures
-.option klu
+* KLU runs this netlist about a fifth faster than the default solver, to the same figures. Each AC
+* run keeps its operating point for the search's vcm and supply current. A plain Newton start from
+* nothing fails on this netlist and falls back on gmin stepping, so the operating point goes there at once.
+.option klu keepopinfo noopiter
 
 .control
 set numdgt = 12
 
+* Keep only what the search reads: a plot of every node of this netlist at every frequency
+* takes about a quarter of the run
+save v(outp) v(outn) v(vcm) i(vsup)
 * Results live in a plot of their own, each AC run in its own plot that is dropped once read
 setplot new
 set keep = $curplot

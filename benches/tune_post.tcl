@@ -2,12 +2,14 @@
 # usage: tclsh benches/tune_post.tcl [FOLDER]   (FOLDER defaults to $SIGNOFF_DIR, then .)
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] lib tune.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib runlog.tcl]
 
 set folder [lindex $argv 0]
 if {$folder eq ""} {
     set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 }
 if {[catch {
+    ::bbs::runlog::check $folder
     set figures [bbs::tune::replay [bbs::tune::read_visits [file join $folder tune.txt]]]
 } message]} {
     puts stderr "tune_post: $message"

@@ -1,7 +1,8 @@
 * Calibration search of the tuning code
 
 * The tune and drift benches include this inside their .control blocks, with the code source vcode,
-* the supply source vsup and a results plot named in $keep. benches/tune_post.tcl replays the search
+* the supply source vsup, a results plot named in $keep, at least v(outp), v(outn), v(vcm) and i(vsup)
+* saved, and .option keepopinfo, so that each AC run leaves its operating point in the plot before its own. benches/tune_post.tcl replays the search
 * on what it writes to tune.txt.
 
 * Figures of each code in dB: gain at 10 kHz, 615 kHz, 640 kHz and 900 kHz
@@ -10,6 +11,8 @@ let g615 = vector(32) * 0
 let g640 = vector(32) * 0
 let g900 = vector(32) * 0
 let done = vector(32) * 0
+let vcm_at = vector(32) * 0
+let idd_at = vector(32) * 0
 let want = vector(32) * 0
 let visits = 0
 
@@ -34,7 +37,13 @@ while phase < 9
       ac lin 179 10k 900k
       set acp = $curplot
       let gdb = db(v(outp) - v(outn))
+      setplot previous
+      set opp = $curplot
+      let vcm_now = v(vcm)
+      let idd_now = -1e6 * i(vsup)
       setplot $keep
+      let vcm_at[k] = {$opp}.vcm_now
+      let idd_at[k] = {$opp}.idd_now
       let f = {$acp}.frequency
       let g10[k] = {$acp}.gdb[0]
       let g615[k] = {$acp}.gdb[121]
@@ -52,7 +61,7 @@ while phase < 9
       let gain640 = g640[k]
       let gain900 = g900[k]
       print visit k f10 f615 f640 f900 gain10 gain615 gain640 gain900 >> tune.txt
-      destroy $acp
+      destroy $acp $opp
     end
     let k = k + 1
   end
@@ -135,17 +144,11 @@ while phase < 9
   end
 end
 
-* Read vcm and the supply current at the chosen code
+* Hold the chosen code, and print vcm and the supply current of its operating point
 alter vcode dc = code
-op
-let vcm_v = v(vcm)
-let idd_ua = -1e6 * i(vsup)
-set opp = $curplot
-setplot $keep
 let result_code = code
 let result_full = full
 print result_code result_full visits >> tune.txt
-setplot $opp
+let vcm_v = vcm_at[code]
+let idd_ua = idd_at[code]
 print vcm_v idd_ua >> tune.txt
-destroy $opp
-setplot $keep

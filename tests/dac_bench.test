@@ -92,6 +92,7 @@ proc write_run {name gms {units {}} {edits {}}} {
     }
     set path [folder $name]
     spill [file join $path dac.txt] [join $lines \n]\n
+    file copy [file join $::root tests cases runlog_clean.txt] [file join $path run.log]
     return $path
 }
 
@@ -262,6 +263,7 @@ proc run_post {path corner {changes {}}} {
 test dac-bench-post-figures {the post script prints the ten figures of a run folder} -body {
     set path [folder post]
     file copy [file join $root tests cases dac_tt.txt] [file join $path dac.txt]
+    file copy [file join $root tests cases runlog_clean.txt] [file join $path run.log]
     lassign [run_post $path tt] status output
     set names {}
     foreach line [split $output \n] {
@@ -280,6 +282,20 @@ test dac-bench-post-falls {the post script names the codes where gm does not ris
 test dac-bench-post-garbled {the post script exits non-zero on a garbled run} -body {
     lassign [run_post [write_run post_garbled [curve [even 1.2]] {} {9 "gm_us = ten"}] tt] status output
     list $status [string match "*dac_post: *line 9*" $output]
+} -result {1 1}
+
+test dac-bench-post-fallback {the post script exits non-zero when an operating point came from a transient} -body {
+    set path [write_run post_fallback [curve [even 1.2]]]
+    file copy -force [file join $root tests cases runlog_fallback.txt] [file join $path run.log]
+    lassign [run_post $path tt] status output
+    list $status [string match "*dac_post: *1 operating point(s) came from ngspice's transient fallback*" $output]
+} -result {1 1}
+
+test dac-bench-post-no-log {the post script exits non-zero without the run log} -body {
+    set path [write_run post_no_log [curve [even 1.2]]]
+    file delete [file join $path run.log]
+    lassign [run_post $path tt] status output
+    list $status [string match "*dac_post: no run log*" $output]
 } -result {1 1}
 
 test dac-bench-post-no-corner {the post script exits non-zero without the corner's references} -body {

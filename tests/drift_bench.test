@@ -60,6 +60,7 @@ proc write_run {name cold reference hot} {
     foreach temp {-30 27 85} f3 [list $cold $reference $hot] {
         write_sweep [file join $folder drift_$temp.txt] [sweep_at $f3]
     }
+    file copy -force [file join $::root tests cases runlog_clean.txt] [file join $folder run.log]
     return $folder
 }
 
@@ -195,6 +196,13 @@ test drift-post-fails {the post script exits non-zero on a garbled run} -body {
     close $fh
     catch {exec tclsh $post $folder} message options
     list [lindex [dict get $options -errorcode] 0] [string match "*drift_post: *" $message]
+} -result {CHILDSTATUS 1}
+
+test drift-post-fallback {the post script exits non-zero when an operating point came from a transient} -body {
+    set folder [write_run postfallback 630.0 634.0 638.0]
+    file copy -force [file join $::root tests cases runlog_fallback.txt] [file join $folder run.log]
+    catch {exec tclsh $post $folder} message options
+    list [lindex [dict get $options -errorcode] 0] [string match "*drift_post: *transient fallback*" $message]
 } -result {CHILDSTATUS 1}
 
 # Deck on the stand-in filter whose pole follows the PTAT current: calibrated at 27 C on a curve that

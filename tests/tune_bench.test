@@ -89,6 +89,7 @@ proc write_run {name table order code full {edits {}}} {
     set fh [open [file join $folder tune.txt] w]
     puts $fh [join $lines \n]
     close $fh
+    file copy -force [file join $::root tests cases runlog_clean.txt] [file join $folder run.log]
     return $folder
 }
 
@@ -288,6 +289,7 @@ test tune-bench-post-figures {the post script prints the figures of a run folder
     set folder [file join $scratch postgood]
     file mkdir $folder
     file copy -force [file join $root tests cases tune_tt.txt] [file join $folder tune.txt]
+    file copy -force [file join $root tests cases runlog_clean.txt] [file join $folder run.log]
     set lines [split [string trim [exec tclsh $post $folder]] \n]
     list [lindex $lines 0] [llength [lsearch -all -regexp $lines {^[a-z0-9_]+ = [-0-9.e+]+$}]] [llength $lines]
 } -result {{cal_code = 14} 13 13}
@@ -295,7 +297,16 @@ test tune-bench-post-figures {the post script prints the figures of a run folder
 test tune-bench-post-fails {the post script exits non-zero on a garbled run} -body {
     set folder [write_run postbad [gains [falling_curve 0.35]] {0 31} 18 0 {3 "f10 = ten"}]
     catch {exec tclsh $post $folder} message options
-    list [lindex [dict get $options -errorcode] 0] [string match "*tune_post: *" $message]
+    list [lindex [dict get $options -errorcode] 0] [string match "*tune_post: *'f10 = ten' is not*" $message]
+} -result {CHILDSTATUS 1}
+
+test tune-bench-post-fallback {the post script exits non-zero when an operating point came from a transient} -body {
+    set folder [file join $scratch postfallback]
+    file mkdir $folder
+    file copy -force [file join $root tests cases tune_tt.txt] [file join $folder tune.txt]
+    file copy -force [file join $root tests cases runlog_fallback.txt] [file join $folder run.log]
+    catch {exec tclsh $post $folder} message options
+    list [lindex [dict get $options -errorcode] 0] [string match "*tune_post: *transient fallback*" $message]
 } -result {CHILDSTATUS 1}
 
 # Deck's own search on the stand-in filter of tests/filter_standin.tcl; the control loop is the deck's own

@@ -10,7 +10,8 @@
 
 * Supply and bias
 vsup vdd 0 dc {vdd}
-xbias vdd 0 ibias_pin vcm vrefn vrefp ota_bias_cell
+xbias vdd 0 ibias_pin vcm vrefn vrefp code ota_bias_cell
+vcode code 0 dc 17
 vib ibias_pin ibias dc 0
 
 * Integrator load, inputs at vcm, a current into cmfb
@@ -28,8 +29,7 @@ set wr_vecnames
 set wr_singlescale
 
 * Run at code 0, with the loop closed and then with the outputs held
-alterparam ota_bias_cell code = 0
-reset
+alter vcode dc = 0
 ac dec 50 10k 3g
 wrdata low_cm_free.txt v(xdut.cmfb)
 alter @choldp[capacitance] = 1
@@ -40,8 +40,7 @@ alter @choldp[capacitance] = 1e-18
 alter @choldn[capacitance] = 1e-18
 
 * Run at code 31, with the loop closed and then with the outputs held
-alterparam ota_bias_cell code = 31
-reset
+alter vcode dc = 31
 ac dec 50 10k 3g
 wrdata high_cm_free.txt v(xdut.cmfb)
 alter @choldp[capacitance] = 1

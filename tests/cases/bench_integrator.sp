@@ -10,7 +10,8 @@
 
 * Supply and bias
 vsup vdd 0 dc {vdd}
-xbias vdd 0 ibias_pin vcm vrefn vrefp ota_bias_cell
+xbias vdd 0 ibias_pin vcm vrefn vrefp code ota_bias_cell
+vcode code 0 dc 17
 vib ibias_pin ibias dc 0
 
 * Differential input about vcm
@@ -27,14 +28,12 @@ set wr_vecnames
 set wr_singlescale
 
 * Run at code 0
-alterparam ota_bias_cell code = 0
-reset
+alter vcode dc = 0
 ac lin 1 600k 600k
 wrdata low_integrator.txt v(inp) v(inn) v(outp) v(outn)
 
 * Run at code 31
-alterparam ota_bias_cell code = 31
-reset
+alter vcode dc = 31
 ac lin 1 600k 600k
 wrdata high_integrator.txt v(inp) v(inn) v(outp) v(outn)
 .endc

@@ -1,0 +1,32 @@
+# Checks on the ngspice log of a bench run
+
+package require Tcl 8.6
+package provide bbs::runlog 1.0
+
+namespace eval ::bbs::runlog {
+    # When gmin stepping and source stepping both fail, ngspice takes the end of a short transient from
+    # zero as the operating point and says so only in this note. That end need not be a DC solution: on
+    # the bias cell at ss_cold it once read a unit current 8.6% off its DC value.
+    variable fallback "Transient op started"
+}
+
+# Fail unless the folder holds the log of an ngspice run and no operating point of the run came from a transient
+proc ::bbs::runlog::check {folder} {
+    variable fallback
+    set path [file join $folder run.log]
+    if {![file exists $path]} {
+        error "no run log $path, so the operating points of the run cannot be checked"
+    }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    if {![regexp -line {^Circuit: } $text]} {
+        error "$path names no circuit, so it is not the log of an ngspice run"
+    }
+    set count [regexp -all -- $fallback $text]
+    if {$count} {
+        error "$path: $count operating point(s) came from ngspice's transient fallback ('$fallback'),\
+            not from a DC solution"
+    }
+    return ok
+}

@@ -1,0 +1,50 @@
+# Run log check: the operating points of a bench run must be DC solutions
+
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {start pass error}
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib runlog.tcl]
+set scratch [makeDirectory runlog_scratch]
+
+# A run folder holding a copy of a log from tests/cases, or the text given
+proc run_folder {name {case ""} {text ""}} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    if {$case ne ""} {
+        file copy -force [file join $::root tests cases $case] [file join $folder run.log]
+    } elseif {$text ne ""} {
+        set fh [open [file join $folder run.log] w]
+        puts -nonewline $fh $text
+        close $fh
+    }
+    return $folder
+}
+
+# Source stepping that completes is a DC solution, so the clean log passes
+test runlog-clean {a log whose operating points all converged at DC passes} -body {
+    ::bbs::runlog::check [run_folder clean runlog_clean.txt]
+} -result ok
+
+test runlog-fallback {a log with one transient operating point fails and counts it} -body {
+    ::bbs::runlog::check [run_folder fallback runlog_fallback.txt]
+} -returnCodes error -match glob -result {*: 1 operating point(s) came from ngspice's transient fallback*}
+
+test runlog-two-fallbacks {two transient operating points are both counted} -body {
+    set fh [open [file join $root tests cases runlog_fallback.txt]]
+    set text [read $fh]
+    close $fh
+    ::bbs::runlog::check [run_folder two "" "$text\nNote: Transient op started\nNote: Transient op finished successfully\n"]
+} -returnCodes error -match glob -result {*: 2 operating point(s) came from*}
+
+test runlog-missing {a folder without a run log fails} -body {
+    ::bbs::runlog::check [run_folder missing]
+} -returnCodes error -match glob -result {no run log *, so the operating points of the run cannot be checked}
+
+test runlog-garbled {a log that names no circuit is not an ngspice log and fails} -body {
+    ::bbs::runlog::check [run_folder garbled "" "Doing analysis at TEMP = 27\nNo. of Data Rows : 1\n"]
+} -returnCodes error -match glob -result {*names no circuit, so it is not the log of an ngspice run}
+
+removeDirectory runlog_scratch
+cleanupTests
