@@ -59,7 +59,7 @@ Findings of the plan
      - A 32-code search at 5 corners and 10 samples, compression by transient bisection and the fault rerun add up to about 140 CPU minutes.
      - high
      - The tune bench bisects, compression comes from 2 or 3 short transients, and CI prints a measured time for every stage.
-     - The ``stage NAME SECONDS`` lines of ``make test`` (*run*, see below). The filter benches, which hold most of the budget, are *to come*.
+     - The ``stage NAME SECONDS`` lines of ``make test`` (*run*, see below). With the filter benches on the filter's schematic, ``.ci/run`` took 20 minutes on 8 cores, 139 CPU minutes in all (*run* ci2, Channel filter guide, Run time). The drawn filter's extracted runs are *to come*.
    * - 8
      - Temperature drift above 5 kHz with a fixed reference mix
      - The PTAT fraction that equalises gm at -30 C and 85 C leaves gm 1.08% low at both ends, which moves the 3 dB frequency by 6.6 kHz to 6.9 kHz.

@@ -29,6 +29,10 @@ Every figure below comes from one of these runs.
      - ``tclsh study/chanfilt/bias_gap.tcl --runs build/c1 --samples ff_cold,tt --drift build/d2 --jobs 1`` with the script of commit 3542452: the split of the filter's rows and drift into the causes below, from the decks of runs c1 and d2.
    * - s1
      - ``signoff run signoff/chanfilt.toml`` on commit 40aaccf, eight runs at a time: the whole sign-off on the bias cell as it now stands (the DAC's common drain cascoded on the reference gate), with every row of the filter on its schematic. It took 34 minutes.
+   * - s2-klu
+     - ``signoff run signoff/chanfilt.toml`` on the tree of commit 8906ef0, but with ``.option klu`` in the DAC deck: the whole sign-off after the benches were made faster (Run time). It took 13 minutes.
+   * - ci2
+     - ``bash .ci/run`` with an empty HOME on a fresh clone of commit 8906ef0: tables, own tests and the whole sign-off. It took 20 minutes and ended SIGNOFF OPEN. Every row item on the schematic reads as in run s1, but for ota_start_settle, which moved from 1.00342 mV to 1.00327 mV.
 
 Runs t1 (the ladder with testbench bias) and g1 are described in the gm-C ladder guide and the Filter study.
 
@@ -445,7 +449,16 @@ At ss_cold the faulted curve never falls 4.5 dB below code 31 (code 0 reads 0.40
 Run time
 --------
 
-One tune run reads 6 to 8 codes. Alone on the machine, the tt deck of run s1 takes 25 s in ngspice's HSPICE-compatible mode, which signoff selects: 2.5 s to read the models and the netlist, and about 3 s for each code, most of it the operating point. KLU (``.option klu`` in both decks) runs this netlist about a fifth faster than the default solver, and the gains it gives differ by less than 1e-6 dB. Eight runs at a time slow each run about four times on this machine: in run s1 a tune run took 99 s on average and a drift run (the calibration and three sweeps of 891 points) 141 s, and the whole sign-off 34 minutes.
+One tune run reads 6 to 8 codes, each an AC run of 179 points with its own operating point. In ngspice's HSPICE-compatible mode, which signoff selects, every operating point, and every point of a DC sweep, starts from nothing, and on this netlist a plain Newton start fails and falls back on gmin stepping. The operating points take most of a run. KLU (``.option klu`` in the tune and drift decks) runs this netlist about a fifth faster than the default solver, and the gains it gives differ by less than 1e-6 dB. Since run s1 the decks also
+
+- go straight to gmin stepping (``.option noopiter``), which saves the hundred or so iterations of the failed plain start at each code;
+- keep only the vectors they read (``save``), so that an AC run no longer stores every node of the filter at every frequency;
+- read vcm and the supply current from the operating point of the AC run at the chosen code (``.option keepopinfo``), instead of solving it once more;
+- and, in the OTA benches, set the code on a source with ``alter`` instead of a parameter of the bias cell, which needed a re-parse of the circuit at each code.
+
+Every row figure of run ci2 equals that of run s1 but ota_start_settle, whose transient moved it from 1.00342 mV to 1.00327 mV. Eight runs at a time, a tune run took 60 s on average in run ci2 against 99 s in run s1, a drift run 89 s against 141 s, and a DAC run 34 s. The whole of ``.ci/run`` took 20 minutes: tables 154 s, own tests 106 s, sign-off 905 s (spec 811 s, faults 92 s).
+
+When gmin stepping and source stepping both fail, ngspice takes the end of a short transient from zero as the operating point and only notes it in the log. That point need not be a DC solution. In run s2-klu it happened once, at code 27 of the DAC bench at ss_cold (Bias and DAC cell guide, DAC), and the row failed on a unit current read 8.6% high. Every post script now fails a run whose log shows that note. No deck of run ci2 shows it.
 
 Not done yet
 ------------
