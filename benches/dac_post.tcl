@@ -4,11 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches dac_measure.tcl]
 source [file join $root lib runlog.tcl]
 
-# Read the run folder named, else signoff's, else this one
-set folder [lindex $argv 0]
-if {$folder eq ""} {
-    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-}
+set folder [::bbs::runlog::folder $argv]
 if {[catch {
     ::bbs::runlog::check $folder
     set corner [dacbench::corner]

@@ -6,10 +6,7 @@ source [file join $root lib tune.tcl]
 source [file join $root lib drift.tcl]
 source [file join $root lib runlog.tcl]
 
-set folder [lindex $argv 0]
-if {$folder eq ""} {
-    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-}
+set folder [::bbs::runlog::folder $argv]
 if {[catch {
     ::bbs::runlog::check $folder
     set figures [bbs::drift::figures $folder]

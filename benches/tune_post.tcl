@@ -4,10 +4,7 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] lib tune.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] lib runlog.tcl]
 
-set folder [lindex $argv 0]
-if {$folder eq ""} {
-    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-}
+set folder [::bbs::runlog::folder $argv]
 if {[catch {
     ::bbs::runlog::check $folder
     set figures [bbs::tune::replay [bbs::tune::read_visits [file join $folder tune.txt]]]

@@ -10,6 +10,16 @@ namespace eval ::bbs::runlog {
     variable fallback "Transient op started"
 }
 
+# Run folder of a post script: the one named on its command line, else signoff's, else this one
+proc ::bbs::runlog::folder {arguments} {
+    global env
+    set folder [lindex $arguments 0]
+    if {$folder eq ""} {
+        set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+    }
+    return $folder
+}
+
 # Fail unless the folder holds the log of an ngspice run and no operating point of the run came from a transient
 proc ::bbs::runlog::check {folder} {
     variable fallback

@@ -46,5 +46,22 @@ test runlog-garbled {a log that names no circuit is not an ngspice log and fails
     ::bbs::runlog::check [run_folder garbled "" "Doing analysis at TEMP = 27\nNo. of Data Rows : 1\n"]
 } -returnCodes error -match glob -result {*names no circuit, so it is not the log of an ngspice run}
 
+# The folder of a post script, with SIGNOFF_DIR set and unset
+proc folder_of {arguments signoff_dir} {
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    if {$signoff_dir ne ""} {
+        set ::env(SIGNOFF_DIR) $signoff_dir
+    }
+    set folder [::bbs::runlog::folder $arguments]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    return $folder
+}
+
+test runlog-folder-order {the folder named comes first, then signoff's, then this one} -body {
+    list [folder_of {/named} /signoff] [folder_of {} /signoff] [folder_of {} ""]
+} -result {/named /signoff .}
+
 removeDirectory runlog_scratch
 cleanupTests
