@@ -288,7 +288,7 @@ test dac-bench-post-fallback {the post script exits non-zero when an operating p
     set path [write_run post_fallback [curve [even 1.2]]]
     file copy -force [file join $root tests cases runlog_fallback.txt] [file join $path run.log]
     lassign [run_post $path tt] status output
-    list $status [string match "*dac_post: *1 operating point(s) came from ngspice's transient fallback*" $output]
+    list $status [string match "*dac_post: *not solved at DC: ngspice notes its transient fallback (*) 1 time(s)*" $output]
 } -result {1 1}
 
 test dac-bench-post-no-log {the post script exits non-zero without the run log} -body {

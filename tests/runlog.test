@@ -29,14 +29,22 @@ test runlog-clean {a log whose operating points all converged at DC passes} -bod
 
 test runlog-fallback {a log with one transient operating point fails and counts it} -body {
     ::bbs::runlog::check [run_folder fallback runlog_fallback.txt]
-} -returnCodes error -match glob -result {*: 1 operating point(s) came from ngspice's transient fallback*}
+} -returnCodes error -match glob -result {*: operating points not solved at DC: ngspice notes its transient fallback (*) 1 time(s), and 'source stepping failed' 1 time(s)}
 
 test runlog-two-fallbacks {two transient operating points are both counted} -body {
     set fh [open [file join $root tests cases runlog_fallback.txt]]
     set text [read $fh]
     close $fh
     ::bbs::runlog::check [run_folder two "" "$text\nNote: Transient op started\nNote: Transient op finished successfully\n"]
-} -returnCodes error -match glob -result {*: 2 operating point(s) came from*}
+} -returnCodes error -match glob -result {*transient fallback (*) 2 time(s)*}
+
+# A later ngspice may word the fallback note differently; the failed source stepping before it still counts
+test runlog-source-failed {a log where source stepping failed fails without the fallback note} -body {
+    set fh [open [file join $root tests cases runlog_fallback.txt]]
+    set text [read $fh]
+    close $fh
+    ::bbs::runlog::check [run_folder reworded "" [string map {"Transient op started" "Operating point by transient"} $text]]
+} -returnCodes error -match glob -result {*transient fallback (*) 0 time(s), and 'source stepping failed' 1 time(s)}
 
 test runlog-missing {a folder without a run log fails} -body {
     ::bbs::runlog::check [run_folder missing]
