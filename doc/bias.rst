@@ -238,7 +238,7 @@ The rows ``dac_gm_step_corners``, ``dac_gm_range`` and ``dac_monotonic_corners``
 
 Over the 60 samples every step rises, and the largest step is 1.286% (tt, sample 12) against the 1.3% row, while the range stays between 1.464 and 1.471. The step row keeps only 0.014% of margin over the samples, close to what the filter study predicted at the cell sigma of the tables. The unit current of the samples moves by -3.0% to +3.7% against the ideal at code 0, from the mismatch of the mix and of the DAC's reference, which moves every OTA together and which the calibration takes up.
 
-Each code is one operating point, which ngspice solves from nothing in the HSPICE-compatible mode that signoff selects, so the deck goes straight to gmin stepping (``.option noopiter``) and keeps only the five vectors it reads (``save``). It keeps ngspice's default solver. With KLU instead, gmin stepping and source stepping both failed at code 27 of ss_cold in run s2-klu (the whole sign-off on the tree of commit 8906ef0, but with KLU in this deck), and ngspice took the end of a short transient from zero as the operating point. That point read the unit current 8.6% high and gm 0.06% high, which made the step into code 27 1.303%, a failure of the row. The default solver finds the DC solution at every code of every corner and sample (runs d4 and ci2). The post script now fails any run whose log shows that fallback, as the tune, drift and OTA posts do (``lib/runlog.tcl``, ``tests/runlog.test``).
+Each code is one operating point, which ngspice solves from nothing in the HSPICE-compatible mode that signoff selects, so the deck goes straight to gmin stepping (``.option noopiter``) and keeps only the five vectors it reads (``save``). It keeps ngspice's default solver. With KLU instead, gmin stepping and source stepping both failed at code 27 of ss_cold in run s2-klu (the whole sign-off on the tree of commit 8906ef0, but with KLU in this deck), and ngspice took the end of a short transient from zero as the operating point. That point read the unit current 8.6% high and gm 0.06% high, which made the step into code 27 1.303%, a failure of the row. The default solver finds the DC solution at every code of every corner and sample (runs d4 and ci2). The post script now fails any run whose log shows that fallback or the failed source stepping before it, as the tune, drift and OTA posts do (``lib/runlog.tcl``, ``tests/runlog.test``).
 
 ``tests/dac_bench.test`` checks the measurement on a hand-checked curve at tt and at ss_cold, steps just past and just inside 1.3%, ranges just past and inside 1.45, the largest step at a low and at a high code in both orders, a falling and a flat step, missing, short, garbled and non-positive records, a missing corner parameter, a missing run log and a log with the transient fallback, and runs the deck's own control loop on stand-in cells, where every code must read its ideal current.
 

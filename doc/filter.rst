@@ -33,6 +33,8 @@ Every figure below comes from one of these runs.
      - ``signoff run signoff/chanfilt.toml`` on the tree of commit 8906ef0, but with ``.option klu`` in the DAC deck: the whole sign-off after the benches were made faster (Run time). It took 13 minutes.
    * - ci2
      - ``bash .ci/run`` with an empty HOME on a fresh clone of commit 8906ef0: tables, own tests and the whole sign-off. It took 20 minutes and ended SIGNOFF OPEN. Every row item on the schematic reads as in run s1, but for ota_start_settle, which moved from 1.00342 mV to 1.00327 mV.
+   * - ci3
+     - The same on commit 90428a0, with the run log check of every post script: 17 minutes (tables 138 s, own tests 82 s, sign-off 785 s), SIGNOFF OPEN, the same row items as run ci2.
 
 Runs t1 (the ladder with testbench bias) and g1 are described in the gm-C ladder guide and the Filter study.
 
@@ -458,7 +460,7 @@ One tune run reads 6 to 8 codes, each an AC run of 179 points with its own opera
 
 Every row figure of run ci2 equals that of run s1 but ota_start_settle, whose transient moved it from 1.00342 mV to 1.00327 mV. Eight runs at a time, a tune run took 60 s on average in run ci2 against 99 s in run s1, a drift run 89 s against 141 s, and a DAC run 34 s. The whole of ``.ci/run`` took 20 minutes: tables 154 s, own tests 106 s, sign-off 905 s (spec 811 s, faults 92 s).
 
-When gmin stepping and source stepping both fail, ngspice takes the end of a short transient from zero as the operating point and only notes it in the log. That point need not be a DC solution. In run s2-klu it happened once, at code 27 of the DAC bench at ss_cold (Bias and DAC cell guide, DAC), and the row failed on a unit current read 8.6% high. Every post script now fails a run whose log shows that note. No deck of run ci2 shows it.
+When gmin stepping and source stepping both fail, ngspice takes the end of a short transient from zero as the operating point and only notes it in the log. That point need not be a DC solution. In run s2-klu it happened once, at code 27 of the DAC bench at ss_cold (Bias and DAC cell guide, DAC), and the row failed on a unit current read 8.6% high. Every post script now fails a run whose log shows that note, or a failed source stepping, which always comes before it (``lib/runlog.tcl``). No deck of run ci3 shows either.
 
 Not done yet
 ------------
