@@ -2,8 +2,8 @@
 
 * The tune and drift benches include this inside their .control blocks, with the code source vcode,
 * the supply source vsup, a results plot named in $keep, at least v(outp), v(outn), v(vcm) and i(vsup)
-* saved, and .option keepopinfo, so that each AC run leaves its operating point in the plot before its own. benches/tune_post.tcl replays the search
-* on what it writes to tune.txt.
+* saved, and .option keepopinfo, so that each AC run leaves its operating point in the plot before
+* its own. benches/tune_post.tcl replays the search on what it writes to tune.txt.
 
 * Figures of each code in dB: gain at 10 kHz, 615 kHz, 640 kHz and 900 kHz
 let g10 = vector(32) * 0
