@@ -3,6 +3,7 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/bias.spice
 .include ../build/netlist/ota.spice
+.include code_bits.sp
 
 .param vdd=1.2
 .param iptat_ua=25.0 iconst_ua=50.0
@@ -24,17 +25,9 @@ vsup vdd 0 dc {vdd}
 bip 0 iptat i = {iptat_ua*1e-6*(temper+273.15)/300.15}
 iic 0 iconst dc {iconst_ua*1e-6}
 
-* Code bits at CMOS levels, each set to 0 or 1 by the control loop
-vbit4 bit4 0 dc 0
-vbit3 bit3 0 dc 0
-vbit2 bit2 0 dc 0
-vbit1 bit1 0 dc 0
-vbit0 bit0 0 dc 0
-ecode4 code[4] 0 bit4 0 {vdd}
-ecode3 code[3] 0 bit3 0 {vdd}
-ecode2 code[2] 0 bit2 0 {vdd}
-ecode1 code[1] 0 bit1 0 {vdd}
-ecode0 code[0] 0 bit0 0 {vdd}
+* Code bits at CMOS levels from the code that the control loop sets on vcode
+vcode code 0 dc 0
+xbits vdd 0 code code[4] code[3] code[2] code[1] code[0] code_bits
 
 xbias vdd 0 iptat iconst code[4] code[3] code[2] code[1] code[0] vcm vrefn vrefp ib_gin1 ib_gin2 ib_grs
 + ib_g2a ib_g2b ib_g2c ib_g2d ib_g4a ib_g4b ib_g4c ib_g4d ib_g6a ib_g6b ib_g6c ib_g6d ib_grl bias
@@ -83,12 +76,7 @@ set keep = $curplot
 
 let code = 0
 while code < 32
-  * Set the five bits of the code
-  alter vbit4 dc = floor(code / 16)
-  alter vbit3 dc = floor(code / 8) - 2 * floor(code / 16)
-  alter vbit2 dc = floor(code / 4) - 2 * floor(code / 8)
-  alter vbit1 dc = floor(code / 2) - 2 * floor(code / 4)
-  alter vbit0 dc = code - 2 * floor(code / 2)
+  alter vcode dc = code
 
   * Read gm at 1 kHz, then the unit current from the operating point plot just before it
   ac lin 1 1k 1k

@@ -2,6 +2,7 @@
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/chanfilt.spice
+.include code_bits.sp
 
 .param vdd=1.2
 .param iptat_ua=25.0 iconst_ua=50.0
@@ -15,11 +16,7 @@ iic 0 iconst dc {iconst_ua*1e-6}
 
 * Code bits at CMOS levels from the code that the control loop sets on vcode
 vcode code 0 dc 17
-bc4 code[4] 0 v = {vdd} * floor((v(code) + 0.5) / 16)
-bc3 code[3] 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
-bc2 code[2] 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-bc1 code[1] 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-bc0 code[0] 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
+xbits vdd 0 code code[4] code[3] code[2] code[1] code[0] code_bits
 
 * Differential input about the filter's vcm, 1 pF load on each output
 vid vid 0 dc 0 ac 1

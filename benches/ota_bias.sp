@@ -1,5 +1,7 @@
 * OTA bias for benches
 
+.include code_bits.sp
+
 * Bias cell at a tuning code, with the receiver's reference currents as ideal sources and the code
 * bits at CMOS levels. ibias_gin1 feeds the OTA under test, and the other 15 outputs each drive an
 * MB0-like diode, as the other OTAs of the filter load them. The sources and loads are testbench
@@ -11,11 +13,7 @@ bip vss iptat i = {iptat_ua*1e-6*(temper+273.15)/300.15}
 iic vss iconst dc {iconst_ua*1e-6}
 
 * Drive the code bits from the supply
-bc4 code[4] vss v = v(vdd,vss) * (floor((v(code,vss) + 0.5) / 16) - 2 * floor((v(code,vss) + 0.5) / 32))
-bc3 code[3] vss v = v(vdd,vss) * (floor((v(code,vss) + 0.5) / 8) - 2 * floor((v(code,vss) + 0.5) / 16))
-bc2 code[2] vss v = v(vdd,vss) * (floor((v(code,vss) + 0.5) / 4) - 2 * floor((v(code,vss) + 0.5) / 8))
-bc1 code[1] vss v = v(vdd,vss) * (floor((v(code,vss) + 0.5) / 2) - 2 * floor((v(code,vss) + 0.5) / 4))
-bc0 code[0] vss v = v(vdd,vss) * (floor(v(code,vss) + 0.5) - 2 * floor((v(code,vss) + 0.5) / 2))
+xbits vdd vss code code[4] code[3] code[2] code[1] code[0] code_bits
 
 xcell vdd vss iptat iconst code[4] code[3] code[2] code[1] code[0] vcm vrefn vrefp ibias ibias_gin2 ibias_grs
 + ibias_g2a ibias_g2b ibias_g2c ibias_g2d ibias_g4a ibias_g4b ibias_g4c ibias_g4d ibias_g6a ibias_g6b ibias_g6c ibias_g6d

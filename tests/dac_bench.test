@@ -332,6 +332,7 @@ proc standin_deck {path} {
     set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     foreach {from to} [list {.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt} ".lib $library tt" \
             ".include ../build/netlist/bias.spice" ".include standin.sp" ".include ../build/netlist/ota.spice" "" \
+            ".include code_bits.sp" ".include [file join $::root benches code_bits.sp]" \
             "\n.end\n" "\n.param vdd=1.14 iptat_ua=24.25 iconst_ua=49.0\n.temp 85\n.end\n"] {
         if {[string first $from $deck] < 0} {
             error "benches/dac.sp has no '[string trim $from]'"

@@ -21,7 +21,7 @@ proc tree {name changes} {
     foreach script {ota_figures.tcl sim_output.tcl} {
         file copy -force [file join $::root study chanfilt $script] [file join $top study chanfilt]
     }
-    foreach library {corners.tcl files.tcl} {
+    foreach library {corners.tcl files.tcl runlog.tcl} {
         file copy -force [file join $::root lib $library] [file join $top lib]
     }
     write [file join $top signoff chanfilt.limits.toml] "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 27\n"

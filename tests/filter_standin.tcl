@@ -54,7 +54,8 @@ proc standin_deck {deck folder curve {ptat 0} {settings {}}} {
     close $fh
     set text [regsub -line {^\.lib .*$} $text ""]
     set text [string map [list ".include ../build/netlist/chanfilt.spice" ".include [file join $folder standin.sp]" \
-        ".include tune_search.sp" ".include [file join $::root benches tune_search.sp]"] $text]
+        ".include tune_search.sp" ".include [file join $::root benches tune_search.sp]" \
+        ".include code_bits.sp" ".include [file join $::root benches code_bits.sp]"] $text]
     set text [regsub -line {^(\.param iptat_ua=.*)$} $text "\\1\n[join $settings \n]"]
     set fh [open [file join $folder $deck] w]
     puts $fh $text

@@ -56,14 +56,11 @@ set settings {
 }
 set shown {ideal current vcm vrefn vrefp refs both cell}
 
-set code_sources {
+set code_sources "
 vcode code 0 dc 17
-bc4 code[4] 0 v = {vdd} * floor((v(code) + 0.5) / 16)
-bc3 code[3] 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
-bc2 code[2] 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-bc1 code[1] 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-bc0 code[0] 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
-}
+.include [file join $root benches code_bits.sp]
+xbits vdd 0 code code\[4\] code\[3\] code\[2\] code\[1\] code\[0\] code_bits
+"
 
 set common {
 vsup vdd 0 dc {vdd}

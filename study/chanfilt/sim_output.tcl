@@ -1,4 +1,7 @@
 # Reading signoff sim output for the study scripts
+# The script that sources this sets root, the project's root.
+
+source [file join $root lib runlog.tcl]
 
 # Path below the project root, for messages
 proc relative {path} {
@@ -40,7 +43,8 @@ proc post_figures {path names} {
     return $result
 }
 
-# Run ngspice in every folder, a few at a time, and fail on an error line
+# Run ngspice in every folder, a few at a time, and fail on an error line or an operating point that
+# ngspice took from its transient fallback
 proc run_decks {folders cores} {
     set waiting $folders
     set running {}
@@ -63,6 +67,7 @@ proc run_decks {folders cores} {
                 if {$rc ne "0" || [regexp -line {^(Error|ERROR).*$} $log]} {
                     error "ngspice failed in [relative $here] (see run.log)"
                 }
+                ::bbs::runlog::check $here
             } else {
                 lappend still $here
             }
