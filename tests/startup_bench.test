@@ -223,6 +223,12 @@ test startup-worst-run {the worse of two runs is named whichever comes first} -b
         [worst_of run_b [list {31 ramp} {nodes {out {1.5 0.0}}} {31 kick} {nodes {out {2.5 0.0}}}]]
 } -result {{{out 31 ramp 2.500} 2.500} {{out 31 kick 2.500} 2.500}}
 
+test startup-worst-swing-order {the wider of two swings is named whichever node comes first} -body {
+    set one [bbs::startup::figures [write_folder swing_a [list {31 kick} {nodes {n2 {0.0 0.6} n5 {0.0 0.4}}}]]]
+    set two [bbs::startup::figures [write_folder swing_b [list {31 kick} {nodes {n2 {0.0 0.4} n5 {0.0 0.6}}}]]]
+    list [rounded [dict get $one worst_swing]] [rounded [dict get $two worst_swing]]
+} -result {{n2 31 kick 0.600} {n5 31 kick 0.600}}
+
 test startup-worst-swing {the widest swing is named apart from the largest error} -body {
     set result [bbs::startup::figures [write_folder swing_node [list {0 ramp} {nodes {n1 {3.0 0.1} n6 {0.0 0.8}}}]]]
     list [rounded [dict get $result worst_error]] [rounded [dict get $result worst_swing]]
