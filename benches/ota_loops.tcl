@@ -1,7 +1,10 @@
 # OTA loop-stability bench
 
 set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
 source [file join $here ota_measure.tcl]
+source [file join $root lib map.tcl]
+set here [file join $root benches]
 
 # Breaks: the net, the drain or source nets that pick the devices, the row group
 set breaks {
@@ -14,6 +17,13 @@ set breaks {
 
 # Nets of the top level for the OTA's own ports
 set top_nets {vdd vdd vss 0 inp vcm inn vcm outp outp outn outn vcm vcm ibias ibias vrefn vrefn vrefp vrefp}
+
+# Second unit on an inner ladder node: its net suffix and the probed break
+set inner_suffix _inner
+set inner_probe cmfb_inner
+
+# Map that gives the inner node's grounded capacitance
+set map_path [file join $root build map ladder.tsv]
 
 # Ends of the code range
 set biases {low 0 high 31}
@@ -33,8 +43,8 @@ proc say {text} {
 }
 
 # Write a deck, with the runs and any node sets
-proc write_deck {path header ports nodesets runs} {
-    global breaks top_nets here
+proc write_deck {path header ports ground nodesets runs} {
+    global breaks top_nets here inner_suffix inner_probe
 
     set probed {}
     foreach {net sides group} $breaks {
@@ -52,14 +62,45 @@ proc write_deck {path header ports nodesets runs} {
     }
     append instance " ota_loops"
 
+    # Add the inner-node unit with only its common-mode loop opened
+    set inner "xinner"
+    foreach port $ports {
+        if {$port eq "cmfb"} {
+            append inner " $inner_probe"
+        } elseif {$port eq "cmfb_loop"} {
+            append inner " ${inner_probe}_loop"
+        } elseif {[dict exists $top_nets $port]} {
+            set top [dict get $top_nets $port]
+            append inner " " [expr {$top in {vdd 0} ? $top : "$top$inner_suffix"}]
+        } elseif {[string match *_loop $port]} {
+            append inner " [string range $port 0 end-5]$inner_suffix"
+        } else {
+            append inner " $port$inner_suffix"
+        }
+    }
+    append inner " ota_loops"
+    set s $inner_suffix
+    set inner_load [list "cnode$s outp$s outn$s 10p"]
+    lassign $ground units fraction
+    foreach side {p n} {
+        if {$units > 0} {
+            lappend inner_load "xground${side}_u out$side$s 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=$units m=$units"
+        }
+        if {$fraction > 0} {
+            lappend inner_load "xground${side}_f out$side$s 0 sky130_fd_pr__cap_mim_m3_1 W=$fraction L=$fraction MF=1 m=1"
+        }
+    }
+    set inner_lines [list "xbias$s vdd 0 ibias_pin$s vcm$s vrefn$s vrefp$s code ota_bias_cell" \
+        "vib$s ibias_pin$s ibias$s dc 0" $inner {*}$inner_load]
+
     set probes ""
-    foreach {net sides group} $breaks {
+    foreach net [concat [lmap {net sides group} $breaks {set net}] [list $inner_probe]] {
         append probes "vprobe_$net $net ${net}_loop dc 0 ac 0\n"
         append probes "iprobe_$net 0 $net dc 0 ac 0\n"
     }
 
     set deck [string map [list @HEADER@ $header @BIAS@ [file join $here ota_bias.sp] @INSTANCE@ $instance \
-        @PROBES@ $probes @NODESETS@ $nodesets @RUNS@ $runs] {* OTA loop-gain runs
+        @INNER@ [join $inner_lines \n] @PROBES@ $probes @NODESETS@ $nodesets @RUNS@ $runs] {* OTA loop-gain runs
 
 .include @HEADER@
 .include @BIAS@
@@ -76,6 +117,9 @@ vib ibias_pin ibias dc 0
 cloadp outp 0 1p
 cloadn outn 0 1p
 cnode outp outn 10p
+
+* Unit on an inner ladder node: the node capacitor across and the map's grounded MIM for one unit on each side
+@INNER@
 
 * Tian probes, each a 0 V source from the driving net to the moved gates and a current into the driving net
 @PROBES@
@@ -121,12 +165,12 @@ proc nodesets {path} {
 
 # Runs of every probe at both ends of the code range
 proc probe_runs {} {
-    global breaks biases sweep
+    global breaks biases sweep inner_probe
     set runs ""
     foreach {bias code} $biases {
         append runs "\n* Set code $code\n"
         append runs "alter vcode dc = $code\n"
-        foreach {net sides group} $breaks {
+        foreach {net sides group} [concat $breaks [list $inner_probe {} inner]] {
             append runs "\n* Probe $net at the $bias bias, voltage then current\n"
             append runs "alter @vprobe_$net\[acmag\] = 1\nac $sweep\n"
             append runs "wrdata ${bias}_${net}_v.txt v($net) v(${net}_loop)\n"
@@ -153,8 +197,19 @@ proc loop_gain {folder bias net} {
     return [list $frequencies $loop]
 }
 
+# Grounded MIM of one unit on each side of an inner ladder node, as {units fraction_um}
+proc inner_ground {path} {
+    set map [bbs::map::read $path]
+    set ground [dict get $map ground_pf]
+    if {$ground <= 0} {
+        return {0 0}
+    }
+    lassign [bbs::map::realise [expr {$ground * 1e-12}] [bbs::dac::mim_kit]] units fraction
+    return [list $units $fraction]
+}
+
 proc main {} {
-    global env breaks biases
+    global env breaks biases map_path inner_probe
     foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
         if {![info exists env($name)] || $env($name) eq ""} {
             error "$name is not set"
@@ -173,14 +228,18 @@ proc main {} {
     }
     otabench::spill [file join $folder loops_cells.spice] [dict get $opened text]
 
+    # Load the inner-node unit as the map draws its node
+    set ground [inner_ground $map_path]
+    say "inner node: 10 pF across, [lindex $ground 0] MIM units and a [lindex $ground 1] um square on each side to ground"
+
     # Find the operating point, then run the probes from it
     set header [file normalize $env(SIGNOFF_HEADER)]
     set ports [dict get $opened ports]
     file delete [file join $folder loops_nodes.txt]
-    set deck [write_deck [file join $folder loops_op.sp] $header $ports "" [op_runs]]
+    set deck [write_deck [file join $folder loops_op.sp] $header $ports $ground "" [op_runs]]
     say "ngspice [file tail $deck] in $folder"
     otabench::simulate $deck $folder
-    set deck [write_deck [file join $folder loops.sp] $header $ports [nodesets [file join $folder loops_nodes.txt]] [probe_runs]]
+    set deck [write_deck [file join $folder loops.sp] $header $ports $ground [nodesets [file join $folder loops_nodes.txt]] [probe_runs]]
     say "ngspice [file tail $deck] in $folder"
     otabench::simulate $deck $folder
 
@@ -188,7 +247,7 @@ proc main {} {
     set failed 0
     foreach {bias code} $biases {
         set boost {}
-        foreach {net sides group} $breaks {
+        foreach {net sides group} [concat $breaks [list $inner_probe {} inner]] {
             if {[catch {
                 lassign [loop_gain $folder $bias $net] frequencies loop
                 set low [otabench::magnitude [lindex $loop 0]]
@@ -201,6 +260,9 @@ proc main {} {
                 if {$group eq "cm"} {
                     figure cm_pm_${bias}_deg $margin
                     figure cm_fc_${bias}_mhz [expr {$crossing / 1e6}]
+                } elseif {$group eq "inner"} {
+                    figure cm_pm_inner_${bias}_deg $margin
+                    figure cm_fc_inner_${bias}_mhz [expr {$crossing / 1e6}]
                 } else {
                     lappend boost $margin
                 }

@@ -14,6 +14,9 @@ namespace eval ::bbs::map {
     # Output load of the benches on each side (F)
     variable load_f 1e-12
 
+    # MIM from each node side to vss for every OTA output on the node (F), none drawn
+    variable ground_f 0.0
+
     # Capacitor fields of the map file, in order
     variable fields {name element top bottom target_pf units fraction_um drawn_pf}
 }
@@ -66,6 +69,7 @@ proc ::bbs::map::realise {target kit} {
 # Instances and capacitors of the ladder in the study's setup
 proc ::bbs::map::build {setup {kit ""}} {
     variable load_f
+    variable ground_f
     if {$kit eq ""} {
         set kit [::bbs::dac::mim_kit]
     }
@@ -84,14 +88,17 @@ proc ::bbs::map::build {setup {kit ""}} {
     # Expand the OTAs into units and count the inputs and outputs on each node
     set otas {}
     set parasitic [dict create]
+    set grounded [dict create]
     for {set node 1} {$node <= $last} {incr node} {
         dict set parasitic $node [expr {$node == $last ? $load_f / 2.0 : 0.0}]
+        dict set grounded $node 0.0
     }
     foreach ota [dict get $circuit otas] {
         lassign $ota name input output sign units
         for {set unit 1} {$unit <= $units} {incr unit} {
             lappend otas [list [expr {$units > 1 ? "$name$unit" : $name}] $input $output $sign]
             dict set parasitic $output [expr {[dict get $parasitic $output] + $cout}]
+            dict set grounded $output [expr {[dict get $grounded $output] + $ground_f}]
             if {$input != 0} {
                 dict set parasitic $input [expr {[dict get $parasitic $input] + $cin}]
             }
@@ -99,15 +106,17 @@ proc ::bbs::map::build {setup {kit ""}} {
     }
 
     # Draw node capacitors as two halves with opposite bottom plates, bridges at twice the value on each side
+    # The grounded capacitors count half their value across the node, which the halves give up.
     set capacitors {}
     foreach capacitor [dict get $circuit capacitors] {
         lassign $capacitor element from to value
         set target [expr {$value * $unit_f}]
         if {$from == $to} {
-            set each [expr {($target - [dict get $parasitic $from]) / 2.0}]
+            set taken [expr {[dict get $parasitic $from] + [dict get $grounded $from] / 2.0}]
+            set each [expr {($target - $taken) / 2.0}]
             if {$each <= 0} {
-                error [format "node %d: %.3f pF of OTA and load capacitance exceeds %s (%.3f pF)" $from \
-                    [expr {[dict get $parasitic $from] * 1e12}] $element [expr {$target * 1e12}]]
+                error [format "node %d: %.3f pF of OTA, load and grounded capacitance exceeds %s (%.3f pF)" $from \
+                    [expr {$taken * 1e12}] $element [expr {$target * 1e12}]]
             }
             set pieces [list p [net $from p $last] [net $from n $last] n [net $from n $last] [net $from p $last]]
         } else {
@@ -120,10 +129,24 @@ proc ::bbs::map::build {setup {kit ""}} {
                 target_pf [expr {$each * 1e12}] units $units fraction_um $fraction drawn_pf [expr {$drawn * 1e12}]]
         }
     }
+
+    # Draw each node side's grounded capacitor, top plate on the node
+    for {set node 1} {$node <= $last} {incr node} {
+        set each [dict get $grounded $node]
+        if {$each <= 0} {
+            continue
+        }
+        foreach side {p n} {
+            lassign [realise $each $kit] units fraction drawn
+            lappend capacitors [dict create name G$node$side element G$node top [net $node $side $last] bottom vss \
+                target_pf [expr {$each * 1e12}] units $units fraction_um $fraction drawn_pf [expr {$drawn * 1e12}]]
+        }
+    }
     dict create gm_us [expr {$gm * 1e6}] c_u_pf [expr {$unit_f * 1e12}] f_unit_khz [expr {[dict get $setup f_unit] / 1e3}] \
         cin_ff [expr {$cin * 1e15}] cout_ff [expr {$cout * 1e15}] load_pf [expr {$load_f * 1e12}] \
-        unit_um $::bbs::map::unit_um unit_pf [expr {[square $::bbs::map::unit_um $kit] * 1e12}] nodes $last \
-        parasitic_pf [dict map {node value} $parasitic {expr {$value * 1e12}}] otas $otas capacitors $capacitors
+        ground_pf [expr {$ground_f * 1e12}] unit_um $::bbs::map::unit_um unit_pf [expr {[square $::bbs::map::unit_um $kit] * 1e12}] \
+        nodes $last parasitic_pf [dict map {node value} $parasitic {expr {$value * 1e12}}] \
+        grounded_pf [dict map {node value} $grounded {expr {$value * 1e12}}] otas $otas capacitors $capacitors
 }
 
 # Largest relative error of a drawn capacitor against its target
@@ -145,11 +168,14 @@ proc ::bbs::map::write {path map generator} {
     set fh [open $path w]
     puts $fh "# gm-C map of the channel filter, written by $generator"
     puts $fh "# Capacitors in pF: target per drawn capacitor after the OTA and load capacitance, whole units of the unit side and one square fraction"
-    foreach key {gm_us c_u_pf f_unit_khz cin_ff cout_ff load_pf unit_um unit_pf nodes} {
+    foreach key {gm_us c_u_pf f_unit_khz cin_ff cout_ff load_pf ground_pf unit_um unit_pf nodes} {
         puts $fh [format "%s\t%.6g" $key [dict get $map $key]]
     }
     dict for {node value} [dict get $map parasitic_pf] {
         puts $fh [format "parasitic\t%d\t%.6f" $node $value]
+    }
+    dict for {node value} [dict get $map grounded_pf] {
+        puts $fh [format "grounded\t%d\t%.6f" $node $value]
     }
     foreach ota [dict get $map otas] {
         puts $fh "ota\t[join $ota \t]"
@@ -168,8 +194,8 @@ proc ::bbs::map::write {path map generator} {
 # Read a map file back, refusing any line it cannot place
 proc ::bbs::map::read {path} {
     variable fields
-    set map [dict create otas {} capacitors {} parasitic_pf {}]
-    set keys {gm_us c_u_pf f_unit_khz cin_ff cout_ff load_pf unit_um unit_pf nodes}
+    set map [dict create otas {} capacitors {} parasitic_pf {} grounded_pf {}]
+    set keys {gm_us c_u_pf f_unit_khz cin_ff cout_ff load_pf ground_pf unit_um unit_pf nodes}
     foreach {lineno line} [::bbs::files::lines $path "gm-C map"] {
         set row [split $line \t]
         set kind [lindex $row 0]
@@ -178,6 +204,9 @@ proc ::bbs::map::read {path} {
         } elseif {$kind eq "parasitic" && [llength $row] == 3 && [string is entier -strict [lindex $row 1]] \
                 && [string is double -strict [lindex $row 2]]} {
             dict set map parasitic_pf [lindex $row 1] [lindex $row 2]
+        } elseif {$kind eq "grounded" && [llength $row] == 3 && [string is entier -strict [lindex $row 1]] \
+                && [string is double -strict [lindex $row 2]] && [lindex $row 2] >= 0} {
+            dict set map grounded_pf [lindex $row 1] [lindex $row 2]
         } elseif {$kind eq "ota" && [llength $row] == 5 && [regexp {^[a-z0-9]+$} [lindex $row 1]] \
                 && [string is entier -strict [lindex $row 2]] && [string is entier -strict [lindex $row 3]] \
                 && [lindex $row 4] in {1 -1}} {
@@ -216,6 +245,7 @@ proc ::bbs::map::report {map} {
         [dict get $map f_unit_khz]]
     puts [format "OTA input %.1f fF and output %.1f fF at tt and the nominal bias, load %.1f pF on each side" \
         [dict get $map cin_ff] [dict get $map cout_ff] [dict get $map load_pf]]
+    puts [format "grounded MIM %.2f pF on each side for every OTA output on a node" [dict get $map ground_pf]]
     puts [format "unit %g um x %g um = %.4f pF" [dict get $map unit_um] [dict get $map unit_um] [dict get $map unit_pf]]
     puts "OTA units: [llength [dict get $map otas]]"
     puts [format "  %-6s %-8s %-8s %-8s %-8s" ota inp inn outp outn]
@@ -225,6 +255,10 @@ proc ::bbs::map::report {map} {
     }
     puts "OTA and load capacitance taken off each node (differential pF):"
     dict for {node value} [dict get $map parasitic_pf] {
+        puts [format "  node %d  %.4f" $node $value]
+    }
+    puts "Grounded capacitance on each side of each node (pF):"
+    dict for {node value} [dict get $map grounded_pf] {
         puts [format "  node %d  %.4f" $node $value]
     }
     puts [format "  %-5s %-6s %-6s %10s %6s %9s %10s %10s" capacitor top bottom target_pf units fraction drawn_pf error_ppm]

@@ -6,6 +6,7 @@ configure -verbose {start pass error} {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests bench_helpers.tcl]
+source [file join $root lib map.tcl]
 
 # Listed misses: cases that fail today, kept in and reported, with the reason
 set misses {}
@@ -95,7 +96,8 @@ proc loop_figures {figures hand rows} {
         foreach ring {gna gnb gpa gpb} {
             lappend boost [dict get $hand $bias $ring]
         }
-        foreach {name expected} [list cm_pm_${bias}_deg [dict get $hand $bias cm] boost_pm_${bias}_deg [otabench::least $boost boost]] {
+        foreach {name expected} [list cm_pm_${bias}_deg [dict get $hand $bias cm] cm_pm_inner_${bias}_deg [dict get $hand $bias cm] \
+                boost_pm_${bias}_deg [otabench::least $boost boost]] {
             set result [near $figures $name $expected 0.1]
             if {$result ne "ok"} {
                 return $result
@@ -109,7 +111,9 @@ proc loop_figures {figures hand rows} {
     return ok
 }
 
-set loop_rows {cm_pm_low_deg ota_cm_pm_low cm_pm_high_deg ota_cm_pm_high boost_pm_low_deg ota_boost_pm_low boost_pm_high_deg ota_boost_pm_high}
+# The stand-in's common-mode ring does not see the output load, so the inner-node unit has the same hand margin
+set loop_rows {cm_pm_low_deg ota_cm_pm_low cm_pm_high_deg ota_cm_pm_high cm_pm_inner_low_deg ota_cm_pm_inner_low
+    cm_pm_inner_high_deg ota_cm_pm_inner_high boost_pm_low_deg ota_boost_pm_low boost_pm_high_deg ota_boost_pm_high}
 
 check benches-loops-inside {the stand-in just inside at the highest bias prints its hand margins} {
     lassign [ring_case high {cm 60.5 gna 45.5 gnb 50 gpa 55 gpb 60}] parameters hand
@@ -134,6 +138,42 @@ check benches-loops-past {the stand-in just past at the lowest bias prints its h
     }
     loop_figures $figures $hand $::loop_rows
 }
+
+# MIM capacitance on one side of the inner-node unit in a written deck, from the kit's formula
+proc inner_ground_pf {deck side} {
+    set total 0.0
+    foreach line [split [slurp $deck] \n] {
+        if {[regexp "^xground${side}_\\S+ out${side}_inner 0 sky130_fd_pr__cap_mim_m3_1 W=(\\S+) L=(\\S+) MF=(\\d+) m=(\\d+)\$" \
+                $line -> w l count multiplier]} {
+            set total [expr {$total + $count * [bbs::dac::mim_capacitance $w $l nom [bbs::dac::mim_kit]] * 1e12}]
+        }
+    }
+    return $total
+}
+
+test benches-loops-inner-ground {the inner-node unit carries the map's grounded capacitance on each side, and 10 pF across} -body {
+    set deck [lindex [glob [file join $scratch *_loops_inside loops.sp]] 0]
+    set ground [dict get [bbs::map::read [file join $root build map ladder.tsv]] ground_pf]
+    list [expr {abs([inner_ground_pf $deck p] - $ground) < 1e-3}] [expr {abs([inner_ground_pf $deck n] - $ground) < 1e-3}] \
+        [regexp -line {^cnode_inner outp_inner outn_inner 10p$} [slurp $deck]]
+} -result {1 1 1}
+
+test benches-loops-no-map {the loop bench fails in a tree without the map} -body {
+    set tree [folder loops_no_map_tree]
+    foreach name {benches lib} {
+        file copy -force [file join $root $name] $tree
+    }
+    set folder [folder loops_no_map]
+    set saved [array get env SIGNOFF_*]
+    array set env [list SIGNOFF_NETLIST [file join $folder none.spice] SIGNOFF_HEADER [file join $folder none.spice] SIGNOFF_DIR $folder]
+    spill [file join $folder none.spice] [standin_cells [lindex [ring_case high {cm 60.5 gna 45.5 gnb 50 gpa 55 gpb 60}] 0]]
+    set status [catch {exec [info nameofexecutable] [file join $tree benches ota_loops.tcl] 2>@1} output]
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
+        unset env($name)
+    }
+    array set env $saved
+    list $status [string match "*gm-C map*ladder.tsv*cannot read*" $output]
+} -result {1 1}
 
 test benches-loops-no-crossing {a common-mode loop that never reaches 1 fails the bench and prints no margin} -body {
     lassign [ring_case high {cm 60.5 gna 45.5 gnb 50 gpa 55 gpb 60}] parameters hand

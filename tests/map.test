@@ -73,11 +73,18 @@ test map-node7-load {the output node also loses half of the 1 pF load on each si
     expr {abs([dict get $map parasitic_pf 7] - $expected) < 1e-9}
 } -result 1
 
-test map-shunt-halves {the halves of C3 and the node's OTA capacitance add up to C3 C_u} -body {
+test map-shunt-halves {the halves of C3, the node's OTA capacitance and half its grounded capacitance add up to C3 C_u} -body {
     set half [dict get [capacitor $map C3p] target_pf]
-    set total [expr {2 * $half + [dict get $map parasitic_pf 3]}]
+    set total [expr {2 * $half + [dict get $map parasitic_pf 3] + [dict get $map grounded_pf 3] / 2.0}]
     expr {abs($total - [dict get $elements C3] * [dict get $map c_u_pf]) < 1e-9}
 } -result 1
+
+# Grounded capacitance: each node's share is the per-output value times its OTA outputs
+test map-ground-per-output {node 1 with four OTA outputs gets four times the grounded capacitance per output, node 2 with two twice} -body {
+    set ground [dict get $map ground_pf]
+    list [expr {abs([dict get $map grounded_pf 1] - 4 * $ground) < 1e-9}] [expr {abs([dict get $map grounded_pf 2] - 2 * $ground) < 1e-9}] \
+        [expr {abs([dict get $map grounded_pf 7] - 2 * $ground) < 1e-9}]
+} -result {1 1 1}
 
 test map-bridge-double {each side of C4 is drawn at twice C4 C_u, with nothing taken off} -body {
     set side [dict get [capacitor $map C4n] target_pf]
@@ -143,6 +150,19 @@ test map-file-target {a capacitor with a word for its target fails} -body {
 test map-file-missing-key {a map without C_u fails} -body {
     bbs::map::read [map_with {^c_u_pf\t} "c_u_wrong\t"]
 } -returnCodes error -match glob -result {gm-C map *: cannot read 'c_u_wrong*'}
+
+test map-file-ground-roundtrip {the grounded capacitance per output and per node reads back} -body {
+    set again [bbs::map::read [file join $scratch roundtrip.tsv]]
+    list [expr {[dict get $again ground_pf] == [dict get $map ground_pf]}] [expr {abs([dict get $again grounded_pf 1] - [dict get $map grounded_pf 1]) < 1e-6}]
+} -result {1 1}
+
+test map-file-ground-garbled {a grounded line with a negative capacitance fails} -body {
+    bbs::map::read [map_with {^grounded\t3\t.*$} "grounded\t3\t-2.5"]
+} -returnCodes error -match glob -result {gm-C map *: cannot read 'grounded	3	-2.5'}
+
+test map-file-ground-missing {a map without the grounded capacitance per output fails} -body {
+    bbs::map::read [map_with {^ground_pf\t.*\n} ""]
+} -returnCodes error -match glob -result {gm-C map *: ground_pf is missing}
 
 test map-file-missing {a missing map fails} -body {
     bbs::map::read [file join $scratch nothere.tsv]
