@@ -8,10 +8,9 @@ source [file join [file dirname $here] lib runlog.tcl]
 set codes {low 0 high 31}
 
 # Sweep of every probe run
-# Start at 10 kHz, where every node's loop gain falls as an integrator's. On the filter without grounded
-# node capacitance, the loop phase of n2 turns to -180 deg below about 1 kHz (an open-loop pole in the
-# right half plane near 200 Hz), which the check of negative feedback at the low end would refuse.
-set sweep "dec 25 10k 1g"
+# It starts at 0.1 Hz, near or below the open-loop pole in the right half plane that the inner nodes
+# show (see cmloop::margin), and runs past the CMFB's non-dominant poles.
+set sweep "dec 25 0.1 1g"
 
 # KLU gives the default solver's margins to 1e-6 deg on the filter, in about 18% less time.
 # A plain Newton start fails on the filter and falls back on gmin stepping, so the runs go there at once.
@@ -73,12 +72,10 @@ proc main {} {
             if {[catch {
                 lassign [cmloop::node_loop $folder $bias $node $ladder $units] frequencies loop own
                 set low [otabench::magnitude [lindex $loop 0]]
-                set crossings [lmap crossing [otabench::crossings $frequencies $loop] {
-                    format "%.2f deg at %.4g MHz" [lindex $crossing 1] [expr {[lindex $crossing 0] / 1e6}]
-                }]
-                say [format "node %s at code %d: %.1f dB at %g Hz, crossings %s" \
-                    $node $code [expr {20.0 * log10($low)}] [lindex $frequencies 0] [join $crossings {, }]]
-                lassign [otabench::worst_crossing $frequencies $loop] margin crossing
+                lassign [cmloop::margin $frequencies $loop] margin crossing rise
+                say [format "node %s at code %d: %.1f dB at %g Hz, least margin %.2f deg at %.4g MHz%s" \
+                    $node $code [expr {20.0 * log10($low)}] [lindex $frequencies 0] $margin [expr {$crossing / 1e6}] \
+                    [expr {$rise > 0 ? [format ", phase risen above -135 deg at %.3g Hz" $rise] : ""}]]
                 figure pm_${node}_${bias}_deg $margin
                 figure fc_${node}_${bias}_mhz [expr {$crossing / 1e6}]
                 dict set margins $node $bias [list $margin $crossing]
@@ -87,7 +84,7 @@ proc main {} {
                 if {[llength $units] > 1} {
                     set spread {}
                     dict for {unit gain} $own {
-                        if {[catch {otabench::worst_crossing $frequencies $gain} result]} {
+                        if {[catch {cmloop::margin $frequencies $gain} result]} {
                             lappend spread "$unit no margin"
                         } else {
                             lappend spread [format "%s %.2f" $unit [lindex $result 0]]

@@ -364,3 +364,53 @@ proc cmloop::least {margins} {
     }
     return $worst
 }
+
+# Least margin of a node's loop gain, as {margin frequency rise}
+# With a node's CMFB loops opened, a CM path through the neighbouring units' inputs leaves one open-loop
+# pole in the right half plane, from below 0.1 Hz to a few hundred hertz. The loop gain then starts on
+# the negative real axis beyond -1 and its phase rises from -180 deg, a counterclockwise half-turn that is
+# exactly the encirclement such a loop needs. The margins are taken above that rise, where the phase has
+# come back over -135 deg. A low end under -135 deg must rise from there. One that falls by more than
+# 10 deg, starts below -190 deg or has a gain under 1 is refused. rise is the frequency where the phase
+# passes -135 deg on its rise, or 0 when the low end is above it already.
+proc cmloop::margin {frequencies loop} {
+    if {[llength $frequencies] < 2 || [llength $frequencies] != [llength $loop]} {
+        error "the loop sweep has [llength $frequencies] frequencies and [llength $loop] points"
+    }
+    set first [otabench::degrees [lindex $loop 0]]
+    if {$first > 90.0} {
+        set first [expr {$first - 360.0}]
+    }
+    if {$first >= -135.0} {
+        return [concat [otabench::worst_crossing $frequencies $loop] 0]
+    }
+    set gain [otabench::magnitude [lindex $loop 0]]
+    if {$first < -190.0 || $gain <= 1.0} {
+        error [format "the loop phase is %.1f deg at %g Hz with a gain of %.3g, so the feedback is not negative there" \
+            $first [lindex $frequencies 0] $gain]
+    }
+
+    # Follow the phase up until it passes -135 deg
+    set previous $first
+    for {set index 1} {$index < [llength $loop]} {incr index} {
+        set phase [otabench::degrees [lindex $loop $index]]
+        while {$phase - $previous > 180.0} {
+            set phase [expr {$phase - 360.0}]
+        }
+        while {$phase - $previous < -180.0} {
+            set phase [expr {$phase + 360.0}]
+        }
+        if {$phase < $first - 10.0 || $phase < -190.0} {
+            error [format "the loop phase falls from %.1f deg at %g Hz to %.1f deg at %g Hz, so the feedback is not negative at low frequencies" \
+                $first [lindex $frequencies 0] $phase [lindex $frequencies $index]]
+        }
+        if {$phase >= -135.0} {
+            break
+        }
+        set previous $phase
+    }
+    if {$index >= [llength $loop] - 1} {
+        error [format "the loop phase never rises above -135 deg from %.1f deg at %g Hz" $first [lindex $frequencies 0]]
+    }
+    return [concat [otabench::worst_crossing [lrange $frequencies $index end] [lrange $loop $index end]] [lindex $frequencies $index]]
+}

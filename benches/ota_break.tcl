@@ -18,8 +18,8 @@ set top_nets {vdd vdd vss 0 inp vcm inn vcm outp outp outn outn vcm vcm ibias ib
 # Ends of the code range
 set codes {low 0 high 31}
 
-# Sweep of every run
-set sweep "dec 50 10k 3g"
+# Sweep of every run, from below the trim path's region as in ota_loops
+set sweep "dec 50 100 3g"
 
 proc usage {} {
     return "usage: ota_break.tcl ?--net NET ...? ?--bias low|high ...? ?--load copy|none ...?"

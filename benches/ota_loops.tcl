@@ -29,7 +29,9 @@ set map_path [file join $root build map ladder.tsv]
 set biases {low 0 high 31}
 
 # Sweep of every probe run
-set sweep "dec 50 10k 3g"
+# It starts at 100 Hz, below the trim path's region of about 3 kHz to 60 kHz where the common-mode
+# loop's phase sits near -150 deg, so the low end shows the loop's plain negative feedback.
+set sweep "dec 50 100 3g"
 
 proc figure {name value} {
     otabench::number $value $name

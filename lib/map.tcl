@@ -14,8 +14,10 @@ namespace eval ::bbs::map {
     # Output load of the benches on each side (F)
     variable load_f 1e-12
 
-    # MIM from each node side to vss for every OTA output on the node (F), none drawn
-    variable ground_f 0.0
+    # MIM from each node side to vss for every OTA output on the node (F)
+    # Each OTA's common-mode loop has its dominant pole on its outputs and needs this much grounded
+    # capacitance per side. The node capacitors are drawn across their nodes and carry no common mode.
+    variable ground_f 1.25e-12
 
     # Capacitor fields of the map file, in order
     variable fields {name element top bottom target_pf units fraction_um drawn_pf}

@@ -364,6 +364,106 @@ test cmloop-bench-no-ladder {the bench fails on a netlist without the ladder} -b
     list $status [string match "*the filter holds 0 instances of ladder*" $output] [dict size $figures]
 } -result {1 1 0}
 
+# Margin of a node's loop, with and without an open-loop pole in the right half plane
+# Each loop is K / (s/a - 1) / (1 + s/p) for the pole at a, or K / (1 + s/a) / (1 + s/p) without it.
+proc loop_sweep {gain a p rhp {low 0.1} {high 1e9}} {
+    set frequencies {}
+    set loop {}
+    for {set k 0} {$k <= 250} {incr k} {
+        set f [expr {$low * pow($high / $low, $k / 250.0)}]
+        set w [expr {2.0 * $::pi * $f}]
+        set first [expr {$rhp ? [list -1.0 [expr {$w / $a}]] : [list 1.0 [expr {$w / $a}]]}]
+        set t [otabench::div [list $gain 0.0] [otabench::mul $first [list 1.0 [expr {$w / $p}]]]]
+        lappend frequencies $f
+        lappend loop $t
+    }
+    list $frequencies $loop
+}
+
+# Margin at the unity crossing of K / (s/a -+ 1) / (1 + s/p) by hand, by bisection on the magnitude
+proc loop_hand {gain a p rhp} {
+    set low [expr {$a * 2.0}]
+    set high [expr {$gain * $a * 10.0}]
+    for {set k 0} {$k < 200} {incr k} {
+        set w [expr {sqrt($low * $high)}]
+        set m [expr {$gain / sqrt((1.0 + pow($w / $a, 2)) * (1.0 + pow($w / $p, 2)))}]
+        if {$m > 1.0} {
+            set low $w
+        } else {
+            set high $w
+        }
+    }
+    set first [expr {$rhp ? 180.0 - atan($w / $a) * 180.0 / $::pi : atan($w / $a) * 180.0 / $::pi}]
+    set phase [expr {-$first - atan($w / $p) * 180.0 / $::pi}]
+    list [expr {180.0 + $phase}] [expr {$w / (2.0 * $::pi)}]
+}
+
+set pi [expr {acos(-1.0)}]
+
+test cmloop-margin-plain {a loop with no open-loop pole in the right half plane gives the hand margin} -body {
+    set a [expr {2.0 * $pi * 100.0}]
+    set p [expr {2.0 * $pi * 30e6}]
+    lassign [loop_sweep 1e5 $a $p 0] frequencies loop
+    lassign [cmloop::margin $frequencies $loop] margin crossing rhp
+    lassign [loop_hand 1e5 $a $p 0] hand frequency
+    list [expr {abs($margin - $hand) < 0.05}] [expr {abs($crossing / $frequency - 1.0) < 0.01}] $rhp [format %.1f $hand]
+} -result {1 1 0 72.4}
+
+test cmloop-margin-rhp {a loop with one open-loop pole in the right half plane gives the hand margin above its rise} -body {
+    set a [expr {2.0 * $pi * 100.0}]
+    set p [expr {2.0 * $pi * 30e6}]
+    lassign [loop_sweep 1e5 $a $p 1] frequencies loop
+    lassign [cmloop::margin $frequencies $loop] margin crossing rhp
+    lassign [loop_hand 1e5 $a $p 1] hand frequency
+    list [expr {abs($margin - $hand) < 0.05}] [expr {abs($crossing / $frequency - 1.0) < 0.01}] [expr {$rhp > 50.0 && $rhp < 200.0}] \
+        [format %.1f $hand]
+} -result {1 1 1 72.4}
+
+test cmloop-margin-rhp-past {a loop with the open-loop pole and a margin just under 60 deg reads under 60 deg, one just over reads over} -body {
+    set a [expr {2.0 * $pi * 100.0}]
+    set result {}
+    foreach p [list [expr {2.0 * $pi * 14.9e6}] [expr {2.0 * $pi * 15.1e6}]] {
+        lassign [loop_sweep 1e5 $a $p 1] frequencies loop
+        lassign [cmloop::margin $frequencies $loop] margin
+        lassign [loop_hand 1e5 $a $p 1] hand
+        lappend result [expr {abs($margin - $hand) < 0.05}] [expr {$margin >= 60.0}]
+    }
+    set result
+} -result {1 0 1 1}
+
+test cmloop-margin-falling {a loop that starts at -180 deg and falls from there fails} -body {
+    set a [expr {2.0 * $pi * 100.0}]
+    lassign [loop_sweep -1e5 $a [expr {2.0 * $pi * 3e6}] 0] frequencies loop
+    cmloop::margin $frequencies $loop
+} -returnCodes error -match glob -result {the loop phase falls from -180.1 deg at 0.1 Hz to -190.* deg at * Hz, so the feedback is not negative at low frequencies}
+
+test cmloop-margin-rising-start {a loop swept from above its open-loop pole, its phase rising from -149 deg, gives the hand margin} -body {
+    set a [expr {2.0 * $pi * 100.0}]
+    set p [expr {2.0 * $pi * 30e6}]
+    lassign [loop_sweep 1e5 $a $p 1 60.0] frequencies loop
+    lassign [cmloop::margin $frequencies $loop] margin crossing rise
+    lassign [loop_hand 1e5 $a $p 1] hand
+    list [format %.0f [otabench::degrees [lindex $loop 0]]] [expr {abs($margin - $hand) < 0.05}] [expr {$rise > 60.0 && $rise < 200.0}]
+} -result {-149 1 1}
+
+test cmloop-margin-below {a low end below -190 deg fails} -body {
+    set a [expr {2.0 * $pi * 100.0}]
+    lassign [loop_sweep -1e5 $a [expr {2.0 * $pi * 30e6}] 0 100.0] frequencies loop
+    cmloop::margin $frequencies $loop
+} -returnCodes error -result {the loop phase is -225.0 deg at 100 Hz with a gain of 7.07e+04, so the feedback is not negative there}
+
+test cmloop-margin-small-gain {a low end under -135 deg with a gain under 1 fails} -body {
+    set a [expr {2.0 * $pi * 100.0}]
+    lassign [loop_sweep 0.5 $a [expr {2.0 * $pi * 30e6}] 1] frequencies loop
+    cmloop::margin $frequencies $loop
+} -returnCodes error -match glob -result {the loop phase is -179.9 deg at 0.1 Hz with a gain of 0.5, so the feedback is not negative there}
+
+test cmloop-margin-no-rise {a loop whose phase stays near -180 deg over the sweep fails} -body {
+    set a [expr {2.0 * $pi * 100.0}]
+    lassign [loop_sweep 1e5 $a [expr {2.0 * $pi * 3e6}] 1 0.1 10.0] frequencies loop
+    cmloop::margin $frequencies $loop
+} -returnCodes error -result {the loop phase never rises above -135 deg from -179.9 deg at 0.1 Hz}
+
 # Report the listed misses and clean up
 puts "listed misses: [expr {[dict size $misses] ? [join [dict keys $misses] {, }] : {none}}]"
 file delete -force $scratch

@@ -79,12 +79,26 @@ test map-shunt-halves {the halves of C3, the node's OTA capacitance and half its
     expr {abs($total - [dict get $elements C3] * [dict get $map c_u_pf]) < 1e-9}
 } -result 1
 
-# Grounded capacitance: each node's share is the per-output value times its OTA outputs
-test map-ground-per-output {node 1 with four OTA outputs gets four times the grounded capacitance per output, node 2 with two twice} -body {
-    set ground [dict get $map ground_pf]
-    list [expr {abs([dict get $map grounded_pf 1] - 4 * $ground) < 1e-9}] [expr {abs([dict get $map grounded_pf 2] - 2 * $ground) < 1e-9}] \
-        [expr {abs([dict get $map grounded_pf 7] - 2 * $ground) < 1e-9}]
-} -result {1 1 1}
+# Grounded capacitance, by hand from 1.25 pF per OTA output on each side
+test map-ground-per-output {node 1 with four OTA outputs gets 5 pF on each side, node 2 with two gets 2.5 pF} -body {
+    list [dict get $map ground_pf] [format %.4f [dict get $map grounded_pf 1]] [format %.4f [dict get $map grounded_pf 2]] \
+        [format %.4f [dict get $map grounded_pf 7]]
+} -result {1.25 5.0000 2.5000 2.5000}
+
+test map-ground-plates {each side of a node has its grounded capacitor, top plate on the node and bottom plate on vss} -body {
+    set p [capacitor $map G7p]
+    set n [capacitor $map G1n]
+    list [dict get $p top] [dict get $p bottom] [format %.4f [dict get $p target_pf]] [dict get $n top] [dict get $n bottom] \
+        [format %.4f [dict get $n target_pf]]
+} -result {outp vss 2.5000 n1n vss 5.0000}
+
+test map-ground-all-outputs {the grounded capacitance over every node is 1.25 pF per side for each of the 16 OTA units} -body {
+    set total 0.0
+    dict for {node value} [dict get $map grounded_pf] {
+        set total [expr {$total + $value}]
+    }
+    format %.4f $total
+} -result 20.0000
 
 test map-bridge-double {each side of C4 is drawn at twice C4 C_u, with nothing taken off} -body {
     set side [dict get [capacitor $map C4n] target_pf]
@@ -153,8 +167,8 @@ test map-file-missing-key {a map without C_u fails} -body {
 
 test map-file-ground-roundtrip {the grounded capacitance per output and per node reads back} -body {
     set again [bbs::map::read [file join $scratch roundtrip.tsv]]
-    list [expr {[dict get $again ground_pf] == [dict get $map ground_pf]}] [expr {abs([dict get $again grounded_pf 1] - [dict get $map grounded_pf 1]) < 1e-6}]
-} -result {1 1}
+    list [dict get $again ground_pf] [format %.4f [dict get $again grounded_pf 1]] [format %.4f [dict get $again grounded_pf 4]]
+} -result {1.25 5.0000 2.5000}
 
 test map-file-ground-garbled {a grounded line with a negative capacitance fails} -body {
     bbs::map::read [map_with {^grounded\t3\t.*$} "grounded\t3\t-2.5"]
@@ -306,6 +320,11 @@ test map-ideal-bridge-half {bridges drawn at C_k C_u per side fail the check} -b
 
 test map-ideal-no-parasitic {node capacitors left with the OTA capacitance fail the check} -body {
     lassign [ladder_check [copy_tree parasitic map_no_parasitic.patch]] code gap
+    list $code [expr {$gap > 0.05}]
+} -result {1 1}
+
+test map-ideal-ground-kept {node capacitors that keep the differential half of the grounded capacitance fail the check} -body {
+    lassign [ladder_check [copy_tree ground map_ground_kept.patch]] code gap
     list $code [expr {$gap > 0.05}]
 } -result {1 1}
 

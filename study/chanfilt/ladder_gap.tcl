@@ -182,8 +182,12 @@ proc read_run {here} {
 }
 
 # Capacitors of the map in the differential frame, each piece at the corner's MIM model
-# A piece across a node counts whole, a piece between like sides of two nodes a quarter.
+# A piece across a node counts whole, a piece between like sides of two nodes or from one side to vss
+# (node 0) a quarter.
 proc node_of {net} {
+    if {$net eq "vss"} {
+        return 0
+    }
     if {[regexp {^out[pn]$} $net]} {
         return 7
     }
@@ -221,7 +225,7 @@ proc ladder_gain {map caps load f y} {
         lassign $capacitor a b value
         set susceptance [expr {$w * $value}]
         set entries [list $a $a $susceptance]
-        if {$a != $b} {
+        if {$a != $b && $b != 0} {
             lappend entries $b $b $susceptance $a $b [expr {-$susceptance}] $b $a [expr {-$susceptance}]
         }
         foreach {i j value} $entries {

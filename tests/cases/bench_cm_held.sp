@@ -30,22 +30,22 @@ set wr_singlescale
 
 * Run at code 0, with the loop closed and then with the outputs held
 alter vcode dc = 0
-ac dec 50 10k 3g
+ac dec 50 100 3g
 wrdata low_cm_free.txt v(xdut.cmfb)
 alter @choldp[capacitance] = 1
 alter @choldn[capacitance] = 1
-ac dec 50 10k 3g
+ac dec 50 100 3g
 wrdata low_cm_held.txt v(xdut.cmfb)
 alter @choldp[capacitance] = 1e-18
 alter @choldn[capacitance] = 1e-18
 
 * Run at code 31, with the loop closed and then with the outputs held
 alter vcode dc = 31
-ac dec 50 10k 3g
+ac dec 50 100 3g
 wrdata high_cm_free.txt v(xdut.cmfb)
 alter @choldp[capacitance] = 1
 alter @choldn[capacitance] = 1
-ac dec 50 10k 3g
+ac dec 50 100 3g
 wrdata high_cm_held.txt v(xdut.cmfb)
 .endc
 
