@@ -47,7 +47,7 @@ Findings of the plan
      - A capacitor from one side of a node to the same side of another is worth half its value differentially. Mapped at C_k x C_u per side, the notches move to 1197, 1404 and 2328 kHz.
      - high
      - Bridge capacitors are drawn at 2 x C_k x C_u per side, and every per-side parasitic (the 1 pF output load among them) counts as half.
-     - ``make design`` runs the mapped ladder's netlist with ideal transconductors beside the passive ladder in ngspice: 0.0021 dB apart where the passive loss is 65 dB or less, and every notch within 0.01% (*run* m1-check, gm-C ladder guide). The own test ``map-ideal-bridge-half`` draws the bridges at C_k C_u on each side as a deliberate test bug, and the check fails by 25 dB.
+     - ``make design`` runs the mapped ladder's netlist with ideal transconductors beside the passive ladder in ngspice: 0.0026 dB apart where the passive loss is 65 dB or less, and every notch within 0.01% (*run* m2-check, gm-C ladder guide). The own test ``map-ideal-bridge-half`` draws the bridges at C_k C_u on each side as a deliberate test bug, and the check fails by 25 dB.
    * - 6
      - Linear range of plus and minus 106 mV to 128 mV, not 150 mV
      - The doublet is compressed by 1.5 dB to 2.4 dB at plus and minus 150 mV at every corner.
@@ -59,7 +59,7 @@ Findings of the plan
      - A 32-code search at 5 corners and 10 samples, compression by transient bisection and the fault rerun add up to about 140 CPU minutes.
      - high
      - The tune bench bisects, compression comes from 2 or 3 short transients, and CI prints a measured time for every stage.
-     - The ``stage NAME SECONDS`` lines of ``make test`` (*run*, see below). With the filter benches on the filter's schematic, ``.ci/run`` took 20 minutes on 8 cores, 139 CPU minutes in all (*run* ci2, Channel filter guide, Run time). The drawn filter's extracted runs are *to come*.
+     - The ``stage NAME SECONDS`` lines of ``make test`` (*run*, see below). With the filter benches on the filter's schematic, ``.ci/run`` took 20 minutes on 8 cores, 139 CPU minutes in all (*run* ci2, Channel filter guide, Run time). The common-mode loop and start-up benches raised the sign-off alone to 21.6 minutes and 145 CPU minutes (*run* s3). The drawn filter's extracted runs are *to come*.
    * - 8
      - Temperature drift above 5 kHz with a fixed reference mix
      - The PTAT fraction that equalises gm at -30 C and 85 C leaves gm 1.08% low at both ends, which moves the 3 dB frequency by 6.6 kHz to 6.9 kHz.
@@ -121,7 +121,7 @@ Findings after the filter study
      - Sixteen OTAs of 28,658 um2 are 0.46 mm2. At 10,500 um2 each, with 82,000 um2 of arrays and a bias cell of at least 35,000 um2, the filter comes to about 285,000 um2 before top-level routing, and arrays over the OTA rows need the OTAs wired below metal 2.
      - medium
      - The split is fixed from trial layouts of the OTA from the tables and of the bias cell, with stacked MIM as a lever that halves the array footprint. The area row stays at 0.3 mm2.
-     - The map gives 131.86 pF in 150 whole 20 um units and 20 fractions, about 64,900 um2 of MIM before the gaps (*run* m1-map, gm-C ladder guide). The ``filter_area`` row and the trial layouts are *to come*.
+     - The map gives 161.86 pF in 188 whole 20 um units and 34 fractions, about 79,700 um2 of MIM before the gaps, 40 pF of it grounded for the common-mode loops (*run* m2-map, gm-C ladder guide). The ``filter_area`` row and the trial layouts are *to come*.
    * - 18
      - The fastest corner has one code in reserve
      - ff_hot calibrates at code 1 (code 1 to 2 over 10 samples) with the tone 5.05 dB down, and the tone moves by 2.1 dB to 2.7 dB per code near the window. A filter 2.3% faster leaves code 0 under 3 dB, and nothing in the rows shows it, because ref_headroom counts only the codes above. The slow corners keep 5 codes above, so the range is not centred.
@@ -152,8 +152,8 @@ Cases from a reading of the plan and the specification
      - Common-mode stability is checked on one OTA, but each filter node has several loops and little common-mode load
      - Node 1 joins four OTA outputs, each with its own common-mode loop, and its capacitor is connected plus to minus, so it carries no common-mode charge. An OTA bench that loads each side with half of a 12 pF node shows a margin the filter does not have.
      - high
-     - The OTA bench loads each output with 1 pF per side for the common-mode loop, and the 10 pF differential capacitor carries no common-mode charge. In the filter, each node will get one common-mode loop, and its margin will be measured on the extracted filter at every node, corner and end code.
-     - OTA bench rows ``ota_cm_pm_low`` and ``ota_cm_pm_high`` (*run*, met, see below), and row ``node_cm_margin`` on the filter (*to come*).
+     - The map draws 1.25 pF of MIM from each node side to vss for every OTA output on the node, and the node capacitors give up its differential half (gm-C ladder guide, Grounded capacitance). The bridges load the units on n3 and n5 with up to about 9.5 pF per side, so the OTA's trim capacitor MSC has five fingers (OTA design guide, Trim path). The first filter drew none, and its common mode oscillated at every corner (*run* p1, Channel filter guide).
+     - Rows ``node_cm_margin`` (every node at codes 0 and 31), ``filter_startup``, ``filter_cm_hold`` and ``filter_tone`` on the filter's schematic, and the OTA rows ``ota_cm_pm_inner_low`` and ``ota_cm_pm_inner_high`` with an inner node's load (*run* s3, met: 71.9 deg, settled, 0.28 mV, 0.17%, 69.0 deg and 67.3 deg). ``ota_cm_pm_low`` and ``ota_cm_pm_high`` hold with 1 pF per side only. The filter rows stay in ``signoff/pending`` until the filter is drawn.
 
 Results of the covering runs
 ----------------------------

@@ -3,7 +3,7 @@ Channel filter
 
 The filter cell ``chanfilt`` joins the gm-C ladder to the bias and DAC cell. The bias cell takes the receiver's two reference currents (iptat and iconst, both flowing into their pins) and the 5-bit code, and it gives every OTA unit of the ladder its own bias current and the shared references vcm, vrefn and vrefp. The filter's own ports are the supplies, the differential input and output, vcm for the driving stage, the two reference currents and ``code[4:0]``.
 
-The tune and drift benches run on the filter's schematic, driven as the receiver drives it. No bias source of the testbench is left inside the filter. This guide covers both benches, the rows they measure, how those differ from the ladder's rows with testbench bias, and the planted fault on the filter.
+The tune, drift, common-mode loop and start-up benches run on the filter's schematic, driven as the receiver drives it. No bias source of the testbench is left inside the filter. This guide covers these benches, the rows they measure, how those differ from the ladder's rows with testbench bias, and the planted fault on the filter.
 
 Runs
 ----
@@ -35,6 +35,13 @@ Every figure below comes from one of these runs.
      - ``bash .ci/run`` with an empty HOME on a fresh clone of commit 8906ef0: tables, own tests and the whole sign-off. It took 20 minutes and ended SIGNOFF OPEN. Every row item on the schematic reads as in run s1, but for ota_start_settle, which moved from 1.00342 mV to 1.00327 mV.
    * - ci3
      - The same on commit 90428a0, with the run log check of every post script: 17 minutes (tables 138 s, own tests 82 s, sign-off 785 s), SIGNOFF OPEN, the same row items as run ci2.
+
+   * - p1
+     - ``signoff sim signoff/chanfilt.toml ota_loops``, then ``cmloop``, then ``startup``, each at the five corners, on commit 1a677e9, where the map drew no grounded capacitance and MSC had one finger.
+   * - st-step
+     - The startup deck at tt and code 31 with the step limit at 5 ns against 50 ns, on the filter with ideal capacitors of 1 pF per unit and side to ground in place of the MIM.
+   * - s3
+     - ``signoff run signoff/chanfilt.toml`` on the tree of commit 3f386e0, eight runs at a time: the whole sign-off with the grounded capacitance and five MSC fingers. It took 21.6 minutes (spec 1119 s, 145 CPU minutes).
 
 Runs t1 (the ladder with testbench bias) and g1 are described in the gm-C ladder guide and the Filter study.
 
@@ -155,7 +162,7 @@ The three binding rows hold at every corner and sample. The least margins are 0.
 Rows in the sign-off run
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Runs c1, d1, d2, f3 and g2 were made on the bias cell of commit 0df42ee. The cell then changed in one place: the cascode of the DAC's common drain now takes its gate from the reference gate instead of a native diode above it, which moves the unit current by -0.4% to +0.3% over the corners (Bias and DAC cell guide). Run s1 judges every row on the present cell:
+Runs c1, d1, d2, f3 and g2 were made on the bias cell of commit 0df42ee. The cell then changed in one place: the cascode of the DAC's common drain now takes its gate from the reference gate instead of a native diode above it, which moves the unit current by -0.4% to +0.3% over the corners (Bias and DAC cell guide). Run s3 judges every row on the present filter, with the grounded capacitance of the map and five MSC fingers in every OTA. Its corner figures are within 0.01 dB of run s1's in cal_tone and atten_615 and within 0.04 dB in atten_900, at the same codes. The samples moved further, because the kit draws mismatch in the order of the instances and the ladder now holds the grounded capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -168,36 +175,36 @@ Runs c1, d1, d2, f3 and g2 were made on the bias cell of commit 0df42ee. The cel
      - Codes above, below
    * - tt
      - 14
-     - 3.93 (3.26 to 5.15)
-     - -0.239 (-0.047)
-     - 94.41 (82.67)
+     - 3.94 (3.34 to 5.71)
+     - -0.239 (0.009)
+     - 94.38 (82.43)
      - 17, 14
    * - ss_cold
      - 27
-     - 5.57
+     - 5.58
      - -0.050
-     - 83.53
+     - 83.55
      - 4, 27
    * - ss_hot
      - 26
      - 3.76
      - -0.245
-     - 94.96
+     - 95.00
      - 5, 26
    * - ff_cold
      - 3
-     - 3.36
-     - -0.272
-     - 95.69
+     - 3.37
+     - -0.271
+     - 95.67
      - 28, 3
    * - ff_hot
      - 0
      - 5.29
-     - -0.141
-     - 82.77
+     - -0.139
+     - 82.74
      - 31, 0
 
-In brackets are the range or the worst of the 10 samples at tt. Over the 10 samples at each of ss_cold and ff_cold the worst atten_615 is 0.100 dB, the worst atten_900 79.64 dB, and cal_tone runs from 3.32 dB to 5.71 dB. Every binding row holds. ref_headroom keeps 4 codes at ss_cold, and ref_floor fails at ff_hot, which calibrates at code 0, and in 10 of its 20 samples at ff_cold and ff_hot. The filter draws 0.372 mA at tt and code 15 against the 0.5 mA budget (bench ``supply``).
+In brackets are the range or the worst of the 10 samples at tt. Over the 10 samples at each of ss_cold and ff_cold the worst atten_615 is 0.213 dB, the worst atten_900 78.15 dB, and cal_tone runs from 3.24 dB to 5.69 dB. Every binding row holds. ref_headroom keeps 4 codes at ss_cold, and ref_floor fails at ff_hot, which calibrates at code 0, and in all 10 of its samples there. The filter draws 0.372 mA at tt and code 15 against the 0.5 mA budget (bench ``supply``).
 
 Why the filter differs from the ladder
 --------------------------------------
@@ -405,6 +412,89 @@ With the ideal DAC and mix and the stand-in references the ladder drifts by 7.39
 
 The best fixed mix of the study was chosen for the ideal references. With the cell's own temperature behaviour, another PTAT fraction would give a different drift, which was not studied.
 
+Common-mode loops
+-----------------
+
+Every OTA unit holds the common mode of its outputs with its own CMFB loop, so each node carries one loop for every unit whose outputs are on it, four on n1 and two on every other node. The loops of a node close through its common mode, and the bridge capacitors couple the common modes of n1, n3, n5 and the output. The map draws 1.25 pF from each node side to vss for every unit (gm-C ladder guide, Grounded capacitance).
+
+The cmloop bench (``benches/cmloop.tcl``) measures the loop of every node on the filter with its own node loads, with the inputs at vcm through 1 kOhm and 1 pF on each output. It copies the OTA with its CMFB loop opened at the M4A and M4B gates, as the OTA's loop bench does, places a Tian probe in every unit of the ladder, and drives all probes of one node together while the other nodes' loops stay closed. The loop gain is taken from the mean of the node's probes, which is exact for identical units. You run it with:
+
+.. code-block:: sh
+
+   signoff sim signoff/chanfilt.toml cmloop --corner tt
+
+With a node's loops opened, a common-mode path through the inputs of the units on the neighbouring nodes leaves one open-loop pole in the right half plane, between 0.1 Hz and a few hundred hertz on n2 to n6. The loop gain then starts on the negative real axis with a phase of -180 deg, and its rise towards -90 deg is the counterclockwise turn that such a loop needs. The bench sweeps from 0.1 Hz and takes the margins above the frequency where the phase has risen over -135 deg. A low end that falls from -180 deg, or starts below -190 deg or with a gain under 1, fails the bench.
+
+Row node_cm_margin takes the least margin over the seven nodes at code 0 and code 31. In run s3 it is met at every corner, and the least margin is always on n6 at code 31:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least margin (deg)
+     - Crossing (MHz)
+   * - tt
+     - 74.84
+     - 2.34
+   * - ss_cold
+     - 77.21
+     - 1.92
+   * - ss_hot
+     - 76.14
+     - 2.02
+   * - ff_cold
+     - 73.34
+     - 2.64
+   * - ff_hot
+     - 71.87
+     - 2.74
+
+The nodes without bridges (n2, n4 and n6) read 71.9 deg to 78.0 deg. The bridged nodes cross lower, at 0.22 MHz to 0.73 MHz on n3 and n5, and read 81.7 deg or more. n1 reads 87.4 deg or more and the output node 80.8 deg or more. The filter's rows run on the schematic of every cell in it, the OTA's included. On the OTA alone the extracted wiring lowers the CM margin by about 5 deg (OTA design guide, CMFB).
+
+Each corner runs 28 AC sweeps, two for each node and code, and every one solves its operating point from nothing. In run s3 the bench took 135 s to 255 s per corner, eight runs at a time.
+
+Start-up bench
+--------------
+
+The startup bench (``benches/startup.sp`` with ``benches/startup_post.tcl``) feeds the filter as the tune bench does, with each input at vcm through 1 kOhm and half of a 4 mV differential tone at 200 kHz in series, and 1 pF on each output. Nothing is placed on the inner nodes. At code 0 and code 31 it runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Stimulus
+     - Window judged
+   * - ramp
+     - supply from 0 V to vdd over 10 us, 40 us in all
+     - 30 us to 40 us
+   * - kick
+     - an AC point at 200 kHz for the gain, then 20 us from the operating point with 0.1 pC into vcm at 1 us (10 uA for 10 ns)
+     - 15 us to 20 us
+
+Over the window the post takes each node's common mode less vcm, its largest value (cm_error_mv) and its peak to peak (cm_swing_mv), and the 200 kHz fundamental of the output over that of the input, against the AC gain (tone_error_pct). settled is 1 when every run keeps cm_error_mv within 5 mV and cm_swing_mv within 1 mV. The transients are trapezoidal with a 50 ns step limit, which does not damp a growing oscillation. A 5 ns limit gave the same common-mode error to 0.01 uV and the tone error to 0.006% (run st-step).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst in run s3
+   * - filter_startup
+     - settled
+     - 1
+     - 1 at every corner
+   * - filter_cm_hold
+     - cm_error_mv
+     - at most 5 mV
+     - 0.28 mV (ss_hot, n1, code 0, ramp)
+   * - filter_tone
+     - tone_error_pct
+     - at most 1%
+     - 0.17% (ss_cold)
+
+The largest peak to peak of a node's common mode in any window is 0.017 mV (ss_cold). At tt and code 0 the kick lifts vcm by 19.4 mV and the common mode of n1 to n6 by 7.5 mV to 8.0 mV, and each is back within 0.1 mV of its operating point 0.4 us after the kick (run s3). The bench took about 75 s to 100 s per corner in run s3.
+
 Planted fault
 -------------
 
@@ -460,9 +550,11 @@ One tune run reads 6 to 8 codes, each an AC run of 179 points with its own opera
 
 Every row figure of run ci2 equals that of run s1 but ota_start_settle, whose transient moved it from 1.00342 mV to 1.00327 mV. Eight runs at a time, a tune run took 60 s on average in run ci2 against 99 s in run s1, a drift run 89 s against 141 s, and a DAC run 34 s. The whole of ``.ci/run`` took 20 minutes: tables 154 s, own tests 106 s, sign-off 905 s (spec 811 s, faults 92 s).
 
+The cmloop and startup benches add 28 AC sweeps and four transients at each corner. In run s3 the sign-off took 21.6 minutes (spec 1119 s, 145 CPU minutes), with cmloop at 135 s to 255 s per corner and startup at about 75 s to 100 s, eight runs at a time.
+
 When gmin stepping and source stepping both fail, ngspice takes the end of a short transient from zero as the operating point and only notes it in the log. That point need not be a DC solution. In run s2-klu it happened once, at code 27 of the DAC bench at ss_cold (Bias and DAC cell guide, DAC), and the row failed on a unit current read 8.6% high. Every post script now fails a run whose log shows that note, or a failed source stepping, which always comes before it (``lib/runlog.tcl``). No deck of run ci3 shows either.
 
 Not done yet
 ------------
 
-The filter is not drawn, so its rows are met only on the schematic. The bias cell's unit currents and references are read on the schematic only, by study script ``bias_gap.tcl``. The ref_floor row fails at ff_hot and the drift row at every corner. These items stand in ``signoff/pending``.
+The filter is not drawn, so its rows are met only on the schematic, the OTA's included. The bias cell's unit currents and references are read on the schematic only, by study script ``bias_gap.tcl``. The ref_floor row fails at ff_hot and the drift row at every corner. These items stand in ``signoff/pending``.

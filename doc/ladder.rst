@@ -13,9 +13,9 @@ Every figure below comes from one of these runs.
 
    * - Run
      - What it does
-   * - m1-map
-     - ``tclsh bin/bbs map`` on commit 4362178, with the tables of ``make tables`` and the prototype of run s2-study (Filter study, Runs).
-   * - m1-check
+   * - m2-map
+     - ``tclsh bin/bbs map`` on commit 3f386e0, with the tables of ``make tables`` and the prototype of run s2-study (Filter study, Runs).
+   * - m2-check
      - ``make design`` on the same commit: the map, the schematics, their xschem netlists, then ``tclsh benches/ladder_ideal.tcl build/netlist/ladder.spice build/map/ladder.tsv``.
    * - t1
      - ``signoff sim signoff/chanfilt.toml tune --schematic --samples 10 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/t1`` on commit 9036f2e: the tune bench on the ladder's schematic at the five corners and at 10 mismatch samples at each.
@@ -59,13 +59,25 @@ Every OTA unit has the transconductance gm_u that the tables give at tt and the 
    * - RL
      - ``grl`` from the output node back onto itself with its outputs crossed
      - none
+   * - every node
+     - none
+     - 1.25 pF from each side to vss for every OTA output on the node, top plate on the node
 
 A capacitor from one side of a node to one side of another is worth half its value differentially, so the bridge capacitors are drawn at twice the prototype value. The same half applies to every capacitance that hangs on one side of a node.
+
+Grounded capacitance
+--------------------
+
+Every OTA unit holds its outputs' common mode with its own CMFB loop, whose dominant pole lies on the outputs (OTA design guide, CMFB). That pole needs capacitance from each output to ground. The node and bridge capacitors carry none, because they are drawn across a node or between like sides of two nodes. Without it a unit's loop, measured with 10 pF across its outputs and nothing to ground, crosses unity at 8 MHz to 12 MHz with a negative margin, and the filter's common mode oscillates (run p1 of the Channel filter guide). The map therefore draws 1.25 pF of MIM from each side of a node to vss for each OTA output on it, a little more than the 1 pF per side of the OTA's loop bench. Node 1 carries four outputs and gets 5 pF on each side, and every other node gets 2.5 pF.
+
+The value leaves room for the MIM's low corner (0.88 of nominal at ff), where the inner-node rows of the OTA's loop bench read 67.3 deg at worst (run s3 of the Channel filter guide). The bridge capacitors add to the common-mode load of n3 and n5, because their neighbours' loops hold the far plates at low frequencies, so a unit there sees up to about 9.5 pF per side. The OTA's trim capacitor is sized for that (OTA design guide, Trim path), and the least node margin on the filter is 71.9 deg (Channel filter guide, Common-mode loops).
+
+The grounded capacitors are worth half their value across the node, which the node's two halves give up, so the differential response stays as mapped. They add 40 pF of MIM, about 19,700 um2 in 48 units and 14 fractions, and the halves give up 10 pF.
 
 Capacitance taken off the nodes
 -------------------------------
 
-The OTA's own capacitance sits on the nodes, so it is taken off the drawn capacitors. The map uses the OTA's measured figures at tt and the nominal bias from ``spec/ota_measured.tsv`` (run s1-ota of the Filter study), which are already differential: 80.6 fF across the inputs and 95.5 fF across the outputs, the latter interpolated in log current between the bench's two bias ends. The output load of 1 pF on each side counts as 0.5 pF on node 7. The study models only the move of the output capacitance away from this value over the corners and codes, so the map and the study agree on what is drawn.
+The OTA's own capacitance sits on the nodes, so it is taken off the drawn capacitors together with half the grounded capacitance. The map uses the OTA's measured figures at tt and the nominal bias from ``spec/ota_measured.tsv`` (run s1-ota of the Filter study), which are already differential: 80.6 fF across the inputs and 95.5 fF across the outputs, the latter interpolated in log current between the bench's two bias ends. The output load of 1 pF on each side counts as 0.5 pF on node 7. The study models only the move of the output capacitance away from this value over the corners and codes, so the map and the study agree on what is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -73,19 +85,23 @@ The OTA's own capacitance sits on the nodes, so it is taken off the drawn capaci
    * - Node
      - OTA outputs
      - OTA inputs
+     - Grounded, each side (pF)
      - Taken off (pF)
    * - 1
      - 4 (``gin1``, ``gin2``, ``grs``, ``g2c``)
      - 2
-     - 0.543
+     - 5.0
+     - 3.043
    * - 2 to 6
      - 2
      - 2
-     - 0.352
+     - 2.5
+     - 1.602
    * - 7 (output)
      - 2
      - 2
-     - 0.852, with the load
+     - 2.5
+     - 2.102, with the load
 
 The wiring of each node, the capacitors' bottom plates and the gate capacitance change over the corners are not taken off yet. They will be taken from the extracted ladder once it is drawn.
 
@@ -94,7 +110,7 @@ Units
 
 Each drawn capacitor is a number of 20 um x 20 um units (0.8120 pF each at tt, from the kit's C = ca (w + dw)(l + dw)) and at most one smaller square, whose side is solved from the same formula and put on a 0.01 um grid. A square under 2 um is not drawn: a rest under half of the 2 um square is dropped, and a larger one is drawn at 2 um. A rest that rounds to the full unit side becomes one more unit. The map prints each capacitor's target, units, fraction and drawn value, and the error the units leave.
 
-From run m1-map, with gm_u 39.37 uS, f_unit 649.875 kHz and C_u 9.6425 pF:
+From run m2-map, with gm_u 39.37 uS, f_unit 649.875 kHz and C_u 9.6425 pF:
 
 .. list-table::
    :header-rows: 1
@@ -105,45 +121,45 @@ From run m1-map, with gm_u 39.37 uS, f_unit 649.875 kHz and C_u 9.6425 pF:
      - Fraction (um)
      - Error (ppm)
    * - C1
-     - 6.4277
-     - 7
-     - 19.13
-     - +13.0
-   * - L2
-     - 4.5850
-     - 5
-     - 16.05
-     - +25.6
-   * - C3
-     - 9.2289
-     - 11
-     - 12.02
-     - -15.1
-   * - L4
-     - 4.4678
-     - 5
-     - 14.12
-     - -63.4
-   * - C5
-     - 10.0698
-     - 12
-     - 12.60
-     - -15.6
-   * - L6
-     - 5.5781
+     - 5.1777
      - 6
-     - 18.64
-     - +47.2
+     - 12.21
+     - +27.2
+   * - L2
+     - 3.9600
+     - 4
+     - 18.72
+     - +87.6
+   * - C3
+     - 8.6039
+     - 10
+     - 15.40
+     - +23.6
+   * - L4
+     - 3.8428
+     - 4
+     - 17.09
+     - -41.4
+   * - C5
+     - 9.4448
+     - 11
+     - 15.86
+     - +33.1
+   * - L6
+     - 4.9531
+     - 6
+     - 6.21
+     - +6.9
    * - C7
-     - 7.3029
+     - 6.6779
      - 8
-     - 19.93
-     - -20.6
+     - 9.38
+     - +11.8
    * - C2 (bridge)
      - 6.8147
      - 8
      - 12.47
-     - +32.3
+     - +32.4
    * - C4 (bridge)
      - 9.5798
      - 11
@@ -153,9 +169,44 @@ From run m1-map, with gm_u 39.37 uS, f_unit 649.875 kHz and C_u 9.6425 pF:
      - 1.8763
      - 2
      - 11.08
-     - +22.1
+     - +22.4
+   * - G1 (grounded)
+     - 5.0000
+     - 6
+     - 7.84
+     - -10.0
+   * - G2 (grounded)
+     - 2.5000
+     - 3
+     - 5.50
+     - -8.0
+   * - G3 (grounded)
+     - 2.5000
+     - 3
+     - 5.50
+     - -8.0
+   * - G4 (grounded)
+     - 2.5000
+     - 3
+     - 5.50
+     - -8.0
+   * - G5 (grounded)
+     - 2.5000
+     - 3
+     - 5.50
+     - -8.0
+   * - G6 (grounded)
+     - 2.5000
+     - 3
+     - 5.50
+     - -8.0
+   * - G7 (grounded)
+     - 2.5000
+     - 3
+     - 5.50
+     - -8.0
 
-The arrays hold 131.86 pF in 150 whole units and 20 fractions, about 64,900 um2 of MIM before the gaps between units. The largest ratio error is 63 ppm (L4), set by the 0.01 um grid of the fraction.
+The arrays hold 161.86 pF in 188 whole units and 34 fractions, about 79,700 um2 of MIM before the gaps between units. The largest ratio error is 88 ppm (L2), set by the 0.01 um grid of the fraction.
 
 Check against the passive ladder
 --------------------------------
@@ -170,7 +221,7 @@ The two responses are swept from 0.05 to 4 times the passband edge, 40 points a 
 
 The gap in dB is not judged in the deep stopband, because near a transmission zero a notch moved by a few ppm changes the loss by any amount. There the notch frequencies carry the check instead.
 
-Run m1-check passes. The largest gap is 0.0021 dB at 869 kHz, the least mapped loss in the stopband is 73.16 dB at 921 kHz, and the three notches (939.5 kHz, 1100.1 kHz and 1907.1 kHz) fall on the same step of their sweeps in both ladders, so they agree to 0.01%. Over every point the largest gap is 0.052 dB, at 1094.7 kHz next to the second notch, where the loss is 99 dB.
+Run m2-check passes. The largest gap is 0.0026 dB at 690 kHz, and the least mapped loss in the stopband is 73.17 dB at 921 kHz. The first and third notches (939.5 kHz and 1907.1 kHz) fall on the same step of their sweeps in both ladders, and the second lies one step (0.01%) lower in the mapped ladder, at 1100.02 kHz against 1100.13 kHz. Over every point the largest gap is 0.093 dB, at 1094.7 kHz next to the second notch, where the loss is about 99 dB.
 
 The own tests in ``tests/map.test`` run the same check on a copy of the tree, and twice more with a deliberate test bug patched into the copy's map step. With the bridge capacitors drawn at C_k C_u on each side the gap reaches 25 dB near the band edge, and with the OTA capacitance left on the nodes 5.5 dB. Both fail.
 

@@ -46,7 +46,7 @@ The nfet cascode gate is driven by a booster that holds the cascode source (xa, 
 Runs
 ----
 
-Every figure below comes from one of these ngspice-45 runs. The committed table is the round-5 table, which adds the trim path of the CMFB to the round-4 table (see CMFB). The k3 runs were made on the round-4 table. The k2 runs were made on the round-3 table, which differs from it only in the CMFB detector, the dummy branch and the M4 width (see CMFB). The k1 runs were made on the round-2 table, which differs from the round-3 table only in the CMFB branch (three times the fingers) and the M4 width (0.975 um against 0.97 um). That change moves cmfb by less than 1 mV and leaves every other node, the boosters and gm as they were, so the k1 figures outside the CM loop still hold. In the k1 runs drain and source diffusion areas are estimated at 0.29 um per finger, and every instance passes mult equal to m.
+Every figure below comes from one of these ngspice-45 runs. The committed table is the round-6 table, which has five fingers of the trim capacitor MSC where the round-5 table had one (see Trim path). MSC hangs on the trim path's high-impedance node alone, so the b runs, made on the round-5 table, still hold outside the CM loop. The round-5 table adds the trim path of the CMFB to the round-4 table (see CMFB). The k3 runs were made on the round-4 table. The k2 runs were made on the round-3 table, which differs from it only in the CMFB detector, the dummy branch and the M4 width (see CMFB). The k1 runs were made on the round-2 table, which differs from the round-3 table only in the CMFB branch (three times the fingers) and the M4 width (0.975 um against 0.97 um). That change moves cmfb by less than 1 mV and leaves every other node, the boosters and gm as they were, so the k1 figures outside the CM loop still hold. In the k1 runs drain and source diffusion areas are estimated at 0.29 um per finger, and every instance passes mult equal to m.
 
 .. list-table::
    :header-rows: 1
@@ -99,6 +99,8 @@ Every figure below comes from one of these ngspice-45 runs. The committed table 
      - ``signoff sim signoff/study.toml ota_break --corner tt`` and ``--corner ff_cold``, each on the extracted layout and with ``--schematic``, on the committed table.
    * - k5-wiring
      - ``tclsh study/ota_loops/wiring.tcl`` on the extracted netlist of k5-spec at tt, which runs ota_loops once as extracted and once each with every capacitor on gpa and gpb, on ya and yb, on boa and bob, or on gpa, gpb, ya and yb removed.
+   * - t6-load
+     - ``signoff sim signoff/chanfilt.toml ota_loops --schematic --corner tt`` with the bench's output load set to 1 pF, 4 pF and 9.5 pF on each side (10 pF across), on the round-5 table and on variants with three and five MSC fingers.
    * - b0-sch, b0-ext
      - ``signoff sim signoff/chanfilt.toml ota_ac ota_loops ota_start ota_offset ota_comp -j 2`` at commit 0df42ee, where every bench still used the stand-in at 0.8 and 1.22 times 6.8 uA, with ``--schematic`` (b0-sch) and on the extracted OTA (b0-ext). The b0-ext figures equal those of k5-spec.
    * - b1-sch, b1-ext
@@ -386,8 +388,8 @@ Sizes are per finger (w, l in um) with m fingers. The table holds 223 fingers.
      - Trim source into cmfb, gate on cms.
    * - MSC
      - pfet_01v8_lvt
-     - 5 / 8 x 1
-     - Gate capacitor from cms to vdd, about 0.3 pF. It sets the trim path's zero well below the CM crossover.
+     - 5 / 8 x 5
+     - Gate capacitor from cms to vdd, about 1.5 pF. It sets the trim path's zero below the CM crossover of the most heavily loaded ladder node (see Trim path).
    * - MNA1, MNA2 (and B)
      - nfet_03v3_nvt
      - 2 / 0.9 x 1
@@ -612,6 +614,8 @@ The dummy branch sets the loop transconductance. It supplies half the MCD curren
 
 The CM loop has its dominant pole on the outputs and its first non-dominant pole on cmfb, where the gates of M4A and M4B and the wiring load the 1/gm of MCD. On the round-2 table MCD carried a quarter of the M4 current (3.88:1), so this pole lay just above the crossover. The margin at ff_cold and the highest bias was 61.4 deg on the schematic (run k1-ac) and 54.5 deg on the extracted layout (run k1-spec). In run k1-probe the output voltage stays within 3.3 deg of an integrator at the 3.46 MHz crossover, so M4, ya and the pfet cascode with its booster add little, and the remaining 32 deg of lag arise between the outputs and cmfb. Removing the 45 fF of wiring on cmfb raises that margin by 5.1 deg, and removing the wiring on ya and yb by 1.2 deg.
 
+The dominant pole on the outputs needs about 1 pF from each output to ground, which the loop bench gives every output. With only the 10 pF across the outputs the loop crosses unity at 8 MHz to 12 MHz with a negative margin at every corner and at both ends of the code range (run p1 of the Channel filter guide). The ladder's node capacitors are drawn across a node or between like sides of two nodes and carry no common mode. The map therefore draws 1.25 pF of MIM from each node side to vss for every OTA output on the node (gm-C ladder guide, Grounded capacitance). The loop bench measures a second unit with that load and 10 pF across, as on an inner ladder node, in rows ota_cm_pm_inner_low and ota_cm_pm_inner_high. On the round-6 table they read 69.0 deg and 67.3 deg at worst, and the rows with 1 pF per side 67.4 deg and 65.6 deg, all at ff_hot (run s3 of the Channel filter guide).
+
 The CMFB branch therefore carries three times its former current at the same density. The sense, reference and dummy pairs, their tails and both diodes have three times the fingers, and the ratio of M4 to MCD falls from 3.88:1 to 1.30:1. The gm of MCD triples, while the capacitance on cmfb grows only by the added MCD gate and wiring (71 fF of wiring in run k2-spec). The pair gm and the MCD gm scale together, so the loop gain, the crossover and the CM offset stay where they were. A shorter M4 and MCD would also cut the gate capacitance, but the ratio error from the VSD of MCD grows as L falls, and the start-up CM error has no room for that.
 
 .. list-table::
@@ -748,6 +752,8 @@ The trim detector is a copy of the CMFB detector at low current with a mirror lo
 Note that the trim path must act through cmfb. The first form drove its own pfet sources on ya and yb. The ota_loops bench breaks the CM loop at the M4A and M4B gates only, so it saw the trim loop closed around its probe, the loop gain at 10 kHz was below 1, and the CM and booster margin rows gave no value (run k4-first). Broken at the sense gates, the loop of that form had 70.7 deg or more on the schematic (run k4-break). With MSX on cmfb every path passes the M4 gates, and the bench measures the whole loop.
 
 At the nominal bias cms sits within 20 mV of the diode node sd at every corner, which leaves the trim pairs 0.13 V or more of VDS (ss_cold, run k4-spec). The trim path lowers the worst CM margin by 5.4 deg at the lowest bias and 4.3 deg at the highest, to 63.3 deg at ff_cold and the highest bias. The trim path also settles slowly after start-up, and the settle figure is 1.07 mV at ss_hot against 2 mV. The trim gates and their wiring on the outputs raise the worst lag from 0.197 deg to 0.219 deg (ss_hot, lowest bias). The CMFB takes 10 MT units and the two trim tails, about 4.8 uA at the nominal bias. The layout is 69.3 um x 415.9 um (28842 um2 as reported by ``make layout``), 3908 um2 more than the round-4 table, in three more device rows.
+
+Below the trim path's zero the loop has a second integrator, so its phase sits near -150 deg from about 3 kHz to 60 kHz, and a loop whose crossover comes down towards the zero loses margin. On the ladder the bridge capacitors tie n3 and n5 to their neighbours, whose own loops hold them at low frequencies, so each unit on those nodes sees up to about 9.5 pF per side. With one MSC finger the loop had 30.5 deg at 9.5 pF and 49.0 deg at 4 pF, on the schematic at tt and code 0. Five fingers move the zero down about five times and give 67.3 deg and 77.8 deg at those loads, and 73.9 deg at 1 pF against 69.3 deg (run t6-load). Three fingers gave 56.4 deg at 9.5 pF. The round-6 layout is 69.3 um x 430.9 um (29882 um2 as reported by ``make layout``), 1040 um2 more than the round-5 one.
 
 Mismatch
 --------
@@ -1122,11 +1128,11 @@ The wiring of the extracted layout on xa, gna and the outputs raises the worst l
 Unmet and open
 --------------
 
-- The ota_cm_offset row holds or fails by the draw. On the bias cell of commit 0df42ee it fails, 5.19 mV at tt, sample 9 and code 0, against 5 mV (run b1-ext). On the present bias cell, whose devices shift the kit's draws, it holds at 3.21 mV (run s1 of the Channel filter guide). The offset is the OTA's own (run b1-s9), and its sigma over the draw (1.72 mV) leaves no margin (``open:ota_cm_offset_margin``).
+- The ota_cm_offset row holds or fails by the draw. On the bias cell of commit 0df42ee it fails, 5.19 mV at tt, sample 9 and code 0, against 5 mV (run b1-ext). On the present bias cell and table, whose devices shift the kit's draws, it holds at 4.09 mV (run s3 of the Channel filter guide). The offset is the OTA's own (run b1-s9), and its sigma over the draw (1.72 mV) leaves no margin (``open:ota_cm_offset_margin``).
 - Every other OTA row is met at every corner and at code 0 and code 31, on the extracted OTA with the bias cell's schematic (run b1-ext). Signoff holds these rows to the bias cell's schematic until the cell is drawn, so they stand in ``signoff/pending``. ota_gm_predict, ota_gm_sigma and ota_compression run on the stand-in and are met on the extracted OTA alone (run b1-rows).
 - The OTA is clean in DRC, LVS and extraction (run k4-drc).
-- The lag is 0.199 deg at ss_cold and code 0 against 0.25 deg, the start-up settle figure 1.00 mV at ff_cold against 2 mV (run b1-ext), and the DC gain 75.2 dB at ff_hot and code 0 against 70 dB. The gain depends on the room that vrefn leaves the nfet cascode, so a change of vrefn in the bias cell moves it.
-- The layout grew by 3908 um2 for the trim path (see Trim path), which the filter's area budget must allow for.
+- The lag is 0.201 deg at ss_cold and code 0 against 0.25 deg, the start-up settle figure 1.64 mV at ss_cold against 2 mV, and the DC gain 75.2 dB at ff_hot and code 0 against 70 dB (run s3 of the Channel filter guide). The five MSC fingers slow the trim path's settling, which raised the settle figure from 1.00 mV (run b1-ext). The gain depends on the room that vrefn leaves the nfet cascode, so a change of vrefn in the bias cell moves it.
+- The layout grew by 3908 um2 for the trim path and 1040 um2 more for its five MSC fingers (see Trim path), which the filter's area budget must allow for.
 - sigma(gm)/gm has little margin to 0.5%. Raising it needs a larger MB0 and MT, and then every mirror unit that copies them, including the CMFB tails, must change with them, because the CM balance depends on the MCT to MT ratio.
 - The CMFB takes 10 MT units and the two trim tails (about 4.8 uA at the nominal bias), which the filter's supply budget must allow for.
 - The OTA rows on the bias cell take 18 CPU min (run b1-rows), most of it in the ota_offset samples, which the sign-off time budget must allow for.

@@ -15,11 +15,11 @@ Every integrator of the ladder uses one transconductor cell, the OTA, so the res
 | OTA sized from the tables (`bbs size`) | compared with the hand-sized OTA in the guide OTA sizing from the device tables; the signed-off OTA is still the hand-sized one |
 | Elliptic prototype and ladder (`bbs prototype`) | poles and zeros from Jacobi elliptic functions, ladder by zero shifting, checked against a published example and an ngspice run of the passive ladder |
 | Filter study (`bbs study`) | tuning window, integrator error with the OTA's measured figures, mismatch with each corner's own OTA sigma and a distribution term, the thermometer DAC, the planted fault at the ratios measured on the halved OTA, drift and dynamic range on the ideal gm-C ladder; the chosen prototype is in `spec/prototype.tsv` |
-| gm-C map and ladder (`bbs map`, `ladder`) | 16 OTA units and the MIM capacitors of every node from the prototype and the tables, schematic and netlist, checked against the passive ladder with ideal transconductors; not drawn yet |
+| gm-C map and ladder (`bbs map`, `ladder`) | 16 OTA units and the MIM capacitors of every node from the prototype and the tables, with 1.25 pF from each node side to vss for every OTA output on the node for the common-mode loops; schematic and netlist, checked against the passive ladder with ideal transconductors; not drawn yet |
 | Tune bench (`benches/tune.sp`) | the receiver's calibration search on the filter's schematic (ladder and bias cell), fed with the reference currents and code pins as the receiver feeds it; the binding rows are met on the schematic at every corner and over mismatch, ref_floor fails at ff_hot (code 0), and the planted fault (g4a halved, `tests/faults/halved_resonator.patch`) fails atten_900 |
 | Drift bench (`benches/drift.sp`) | the 3 dB frequency at -30 C, 27 C and 85 C with the code held at its 27 C calibration, on the filter's schematic; 10.8 kHz to 13.8 kHz of drift against the 5 kHz stretch limit |
 | Bias and DAC cell (`bbs size --cell bias`, `bias`) | reference mix, thermometer DAC with its decoder, one output per OTA unit, vcm, vrefn and vrefp, sized from the tables; schematic, DAC bench and references bench, not drawn yet |
-| Filter (`chanfilt`) | the ladder and the bias cell with the block's ports; schematic, tune, drift and supply benches, not drawn yet |
+| Filter (`chanfilt`) | the ladder and the bias cell with the block's ports; schematic, tune, drift, supply, common-mode loop (`benches/cmloop.tcl`) and start-up benches (`benches/startup.sp`), not drawn yet |
 
 The OTA is a fully differential telescopic cascode with an nfet_01v8_lvt input pair in weak inversion, gain-boosted cascodes and its own common-mode feedback. Its design, sizes and figures are in the OTA design guide, the choice of the prototype and its predicted rows in the Filter study, and the faults found in the plan and how each is covered in the Design review, all in `doc/`. The rows measured on the ladder's schematic with testbench bias are in the gm-C ladder guide, the bias cell, its DAC and its references in the Bias and DAC cell guide, and the tune and drift benches on the filter with its bias cell in the Channel filter guide.
 
