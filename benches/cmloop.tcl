@@ -16,16 +16,7 @@ set sweep "dec 25 0.1 1g"
 # A plain Newton start fails on the filter and falls back on gmin stepping, so the runs go there at once.
 set options "klu noopiter"
 
-proc figure {name value} {
-    otabench::number $value $name
-    puts [format "%s = %.6g" $name $value]
-    flush stdout
-}
 
-proc say {text} {
-    puts $text
-    flush stdout
-}
 
 proc main {} {
     global env here codes sweep options
@@ -40,9 +31,9 @@ proc main {} {
     set filter [cmloop::open_filter [otabench::slurp $env(SIGNOFF_NETLIST)]]
     set ladder [dict get $filter ladder]
     set nodes [dict get $filter nodes]
-    say "break cmfb at [llength [dict get $filter moved]] gates of every unit: [join [dict get $filter moved] { }]"
+    otabench::say "break cmfb at [llength [dict get $filter moved]] gates of every unit: [join [dict get $filter moved] { }]"
     dict for {node units} $nodes {
-        say "node $node: [join $units { }]"
+        otabench::say "node $node: [join $units { }]"
     }
     set cells [file join $folder cmloop_cells.spice]
     otabench::spill $cells [dict get $filter text]
@@ -58,11 +49,11 @@ proc main {} {
     }
     otabench::spill $deck [cmloop::deck [file normalize $env(SIGNOFF_HEADER)] $cells [file join $here code_bits.sp] \
         [dict get $filter ports] $nodes $ladder $codes $sweep $options]
-    say "ngspice [file tail $deck] in $folder"
+    otabench::say "ngspice [file tail $deck] in $folder"
     set start [clock milliseconds]
     otabench::simulate $deck $folder
     ::bbs::runlog::check $folder
-    say [format "ngspice took %.0f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+    otabench::say [format "ngspice took %.0f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
 
     # Take the margins of every node
     set margins {}
@@ -73,11 +64,11 @@ proc main {} {
                 lassign [cmloop::node_loop $folder $bias $node $ladder $units] frequencies loop own
                 set low [otabench::magnitude [lindex $loop 0]]
                 lassign [cmloop::margin $frequencies $loop] margin crossing rise
-                say [format "node %s at code %d: %.1f dB at %g Hz, least margin %.2f deg at %.4g MHz%s" \
+                otabench::say [format "node %s at code %d: %.1f dB at %g Hz, least margin %.2f deg at %.4g MHz%s" \
                     $node $code [expr {20.0 * log10($low)}] [lindex $frequencies 0] $margin [expr {$crossing / 1e6}] \
                     [expr {$rise > 0 ? [format ", phase risen above -135 deg at %.3g Hz" $rise] : ""}]]
-                figure pm_${node}_${bias}_deg $margin
-                figure fc_${node}_${bias}_mhz [expr {$crossing / 1e6}]
+                otabench::figure pm_${node}_${bias}_deg $margin
+                otabench::figure fc_${node}_${bias}_mhz [expr {$crossing / 1e6}]
                 dict set margins $node $bias [list $margin $crossing]
 
                 # Print each unit's own margin, whose spread shows how far the units differ
@@ -90,11 +81,11 @@ proc main {} {
                             lappend spread [format "%s %.2f" $unit [lindex $result 0]]
                         }
                     }
-                    say "node $node at code $code, each unit's own margin (deg): [join $spread {, }]"
+                    otabench::say "node $node at code $code, each unit's own margin (deg): [join $spread {, }]"
                 }
             } message]} {
                 incr failed
-                say "Error: node $node at code $code: $message"
+                otabench::say "Error: node $node at code $code: $message"
             }
         }
     }
@@ -104,8 +95,8 @@ proc main {} {
 
     # Print the least margin
     lassign [cmloop::least $margins] margin node bias crossing
-    figure pm_min_deg $margin
-    say [format "least margin %.2f deg on node %s at code %d, crossing at %.4g MHz" \
+    otabench::figure pm_min_deg $margin
+    otabench::say [format "least margin %.2f deg on node %s at code %d, crossing at %.4g MHz" \
         $margin $node [dict get $codes $bias] [expr {$crossing / 1e6}]]
 }
 

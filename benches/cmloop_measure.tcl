@@ -314,14 +314,7 @@ proc cmloop::mean {values} {
 # Tian's formula on their means is exact. own holds each unit's loop gain from its own probe in the
 # same runs, whose spread shows how far the units differ.
 proc cmloop::node_loop {folder bias node ladder units} {
-    set vpath [file join $folder ${bias}_${node}_v.txt]
-    set ipath [file join $folder ${bias}_${node}_i.txt]
-    set voltage [otabench::read_table $vpath]
-    set current [otabench::read_table $ipath]
-    set frequencies [otabench::column $voltage scale $vpath]
-    if {$frequencies ne [otabench::column $current scale $ipath]} {
-        error "the probe runs of node $node at the $bias bias have different frequencies"
-    }
+    lassign [otabench::probe_tables $folder $bias $node] frequencies voltage vpath current ipath
     set driven {}
     set moved {}
     set currents {}

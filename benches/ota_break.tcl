@@ -25,10 +25,6 @@ proc usage {} {
     return "usage: ota_break.tcl ?--net NET ...? ?--bias low|high ...? ?--load copy|none ...?"
 }
 
-proc say {text} {
-    puts $text
-    flush stdout
-}
 
 # Read the options into a dict of lists
 proc options {arguments} {
@@ -137,11 +133,11 @@ proc main {arguments} {
     set failed 0
     foreach net [dict get $chosen net] {
         set opened [otabench::open_loops $text ota [list [list $net [dict get $breaks $net]]]]
-        say "break $net at [llength [dict get $opened moved $net]] gates: [join [dict get $opened moved $net] { }]"
+        otabench::say "break $net at [llength [dict get $opened moved $net]] gates: [join [dict get $opened moved $net] { }]"
         otabench::spill [file join $folder break_cells.spice] [dict get $opened text]
         foreach load [dict get $chosen load] {
             set deck [write_deck [file join $folder break_${net}_$load.sp] $header [dict get $opened ports] $net $load [dict get $chosen bias]]
-            say "ngspice [file tail $deck] in $folder"
+            otabench::say "ngspice [file tail $deck] in $folder"
             otabench::simulate $deck $folder
             foreach bias [dict get $chosen bias] {
                 if {[catch {
@@ -149,11 +145,11 @@ proc main {arguments} {
                     lassign [otabench::worst_crossing $frequencies $loop] margin crossing
                     set name ${net}_${bias}_$load
                     otabench::number $margin $name
-                    say [format "%s_pm_deg = %.6g" $name $margin]
-                    say [format "%s_fc_mhz = %.6g" $name [expr {$crossing / 1e6}]]
+                    otabench::say [format "%s_pm_deg = %.6g" $name $margin]
+                    otabench::say [format "%s_fc_mhz = %.6g" $name [expr {$crossing / 1e6}]]
                 } message]} {
                     incr failed
-                    say "Error: break $net at the $bias bias with load $load: $message"
+                    otabench::say "Error: break $net at the $bias bias with load $load: $message"
                 }
             }
         }

@@ -33,16 +33,7 @@ set biases {low 0 high 31}
 # loop's phase sits near -150 deg, so the low end shows the loop's plain negative feedback.
 set sweep "dec 50 100 3g"
 
-proc figure {name value} {
-    otabench::number $value $name
-    puts [format "%s = %.6g" $name $value]
-    flush stdout
-}
 
-proc say {text} {
-    puts $text
-    flush stdout
-}
 
 # Write a deck, with the runs and any node sets
 proc write_deck {path header ports ground nodesets runs} {
@@ -186,14 +177,7 @@ proc probe_runs {} {
 
 # Loop gain of one break from its two probe runs
 proc loop_gain {folder bias net} {
-    set vpath [file join $folder ${bias}_${net}_v.txt]
-    set ipath [file join $folder ${bias}_${net}_i.txt]
-    set voltage [otabench::read_table $vpath]
-    set current [otabench::read_table $ipath]
-    set frequencies [otabench::column $voltage scale $vpath]
-    if {$frequencies ne [otabench::column $current scale $ipath]} {
-        error "the $net probe runs at the $bias bias have different frequencies"
-    }
+    lassign [otabench::probe_tables $folder $bias $net] frequencies voltage vpath current ipath
     set loop [otabench::tian_sweep [otabench::column $voltage v($net) $vpath] \
         [otabench::column $voltage v(${net}_loop) $vpath] [otabench::column $current i(vprobe_$net) $ipath]]
     return [list $frequencies $loop]
@@ -226,23 +210,23 @@ proc main {} {
     }
     set opened [otabench::open_loops [otabench::slurp $env(SIGNOFF_NETLIST)] ota $pairs]
     dict for {net devices} [dict get $opened moved] {
-        say "break $net at [llength $devices] gates: [join $devices { }]"
+        otabench::say "break $net at [llength $devices] gates: [join $devices { }]"
     }
     otabench::spill [file join $folder loops_cells.spice] [dict get $opened text]
 
     # Load the inner-node unit as the map draws its node
     set ground [inner_ground $map_path]
-    say "inner node: 10 pF across, [lindex $ground 0] MIM units and a [lindex $ground 1] um square on each side to ground"
+    otabench::say "inner node: 10 pF across, [lindex $ground 0] MIM units and a [lindex $ground 1] um square on each side to ground"
 
     # Find the operating point, then run the probes from it
     set header [file normalize $env(SIGNOFF_HEADER)]
     set ports [dict get $opened ports]
     file delete [file join $folder loops_nodes.txt]
     set deck [write_deck [file join $folder loops_op.sp] $header $ports $ground "" [op_runs]]
-    say "ngspice [file tail $deck] in $folder"
+    otabench::say "ngspice [file tail $deck] in $folder"
     otabench::simulate $deck $folder
     set deck [write_deck [file join $folder loops.sp] $header $ports $ground [nodesets [file join $folder loops_nodes.txt]] [probe_runs]]
-    say "ngspice [file tail $deck] in $folder"
+    otabench::say "ngspice [file tail $deck] in $folder"
     otabench::simulate $deck $folder
 
     # Margins
@@ -256,25 +240,25 @@ proc main {} {
                 set crossings [lmap crossing [otabench::crossings $frequencies $loop] {
                     format "%.2f deg at %.4g MHz" [lindex $crossing 1] [expr {[lindex $crossing 0] / 1e6}]
                 }]
-                say [format "loop %s at the %s bias: %.1f dB at %g Hz, crossings %s" \
+                otabench::say [format "loop %s at the %s bias: %.1f dB at %g Hz, crossings %s" \
                     $net $bias [expr {20.0 * log10($low)}] [lindex $frequencies 0] [join $crossings {, }]]
                 lassign [otabench::worst_crossing $frequencies $loop] margin crossing
                 if {$group eq "cm"} {
-                    figure cm_pm_${bias}_deg $margin
-                    figure cm_fc_${bias}_mhz [expr {$crossing / 1e6}]
+                    otabench::figure cm_pm_${bias}_deg $margin
+                    otabench::figure cm_fc_${bias}_mhz [expr {$crossing / 1e6}]
                 } elseif {$group eq "inner"} {
-                    figure cm_pm_inner_${bias}_deg $margin
-                    figure cm_fc_inner_${bias}_mhz [expr {$crossing / 1e6}]
+                    otabench::figure cm_pm_inner_${bias}_deg $margin
+                    otabench::figure cm_fc_inner_${bias}_mhz [expr {$crossing / 1e6}]
                 } else {
                     lappend boost $margin
                 }
             } message]} {
                 incr failed
-                say "Error: loop $net at the $bias bias: $message"
+                otabench::say "Error: loop $net at the $bias bias: $message"
             }
         }
         if {[llength $boost] == 4} {
-            figure boost_pm_${bias}_deg [otabench::least $boost "booster margin"]
+            otabench::figure boost_pm_${bias}_deg [otabench::least $boost "booster margin"]
         }
     }
     if {$failed} {

@@ -217,6 +217,32 @@ proc otabench::tian_sweep {voltage_x voltage_y currents} {
     return $result
 }
 
+# Print a figure as sign-off reads it, checked to be a number
+proc otabench::figure {name value} {
+    number $value $name
+    puts [format "%s = %.6g" $name $value]
+    flush stdout
+}
+
+# Print a line of progress at once
+proc otabench::say {text} {
+    puts $text
+    flush stdout
+}
+
+# Read the voltage and current runs of one Tian probe, as {frequencies voltage vpath current ipath}
+proc otabench::probe_tables {folder bias name} {
+    set vpath [file join $folder ${bias}_${name}_v.txt]
+    set ipath [file join $folder ${bias}_${name}_i.txt]
+    set voltage [read_table $vpath]
+    set current [read_table $ipath]
+    set frequencies [column $voltage scale $vpath]
+    if {$frequencies ne [column $current scale $ipath]} {
+        error "the probe runs of $name at the $bias bias have different frequencies"
+    }
+    return [list $frequencies $voltage $vpath $current $ipath]
+}
+
 # Unity crossings of a loop gain, each as {frequency margin}
 # A crossing's margin is the angle between T and -1 there. When the locus passes the negative real
 # axis beyond -1 more often clockwise than back, the loop encircles -1 and every margin is given negative.
