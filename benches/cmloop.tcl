@@ -20,12 +20,7 @@ set options "klu noopiter"
 
 proc main {} {
     global env here codes sweep options
-    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
-    set folder [file normalize $env(SIGNOFF_DIR)]
+    set folder [otabench::signoff_folder]
 
     # Break every unit's CMFB loop and probe it inside the ladder
     set filter [cmloop::open_filter [otabench::slurp $env(SIGNOFF_NETLIST)]]

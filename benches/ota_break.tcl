@@ -50,31 +50,12 @@ proc options {arguments} {
     return $chosen
 }
 
-# Instance line of the OTA with one net broken
-proc instance {name ports suffix net driving moved} {
-    global top_nets
-    set line $name
-    foreach port $ports {
-        if {$port eq $net} {
-            append line " $driving"
-        } elseif {$port eq "${net}_loop"} {
-            append line " $moved"
-        } elseif {[dict exists $top_nets $port]} {
-            set top [dict get $top_nets $port]
-            append line " " [expr {$top in {vdd 0} ? $top : "$top$suffix"}]
-        } else {
-            error "the OTA has a port $port that the bench does not know"
-        }
-    }
-    return "$line ota_loops"
-}
-
 # Write the deck of one break
 # The moved gates take the drive through 1 F and their bias from the driving net through 1e12 H.
 # With the load copied, a second OTA, broken the same way and on its own bias, hangs its moved
 # gates on the driving net, so that net carries exactly the load it has in the closed loop.
 proc write_deck {path header ports net load biases} {
-    global here codes sweep
+    global here codes sweep top_nets
     set copy [expr {$load eq "copy"}]
     set lines [list "* OTA loop broken at $net" "" ".include $header" ".include [file join $here ota_bias.sp]" \
         ".include break_cells.spice" "" "* Supply" "vsup vdd 0 dc {vdd}" "" "* Tuning code of every bias cell, set with alter" "vcode code 0 dc 17"]
@@ -85,9 +66,9 @@ proc write_deck {path header ports net load biases} {
             "xbias$suffix vdd 0 ibias_pin$suffix vcm$suffix vrefn$suffix vrefp$suffix code ota_bias_cell" \
             "vib$suffix ibias_pin$suffix ibias$suffix dc 0"
         if {$suffix eq ""} {
-            lappend lines [instance xdut $ports "" $net $net ${net}_loop]
+            lappend lines [otabench::unit_instance xdut $ports $top_nets "" [list $net [list $net ${net}_loop]]]
         } else {
-            lappend lines [instance xcopy $ports $suffix $net ${net}_copy $net]
+            lappend lines [otabench::unit_instance xcopy $ports $top_nets $suffix [list $net [list ${net}_copy $net]]]
         }
         lappend lines "cloadp$suffix outp$suffix 0 1p" "cloadn$suffix outn$suffix 0 1p" "cnode$suffix outp$suffix outn$suffix 10p"
     }
@@ -120,12 +101,7 @@ proc main {arguments} {
     set chosen [options $arguments]
 
     # Read the inputs that sign-off passes
-    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
-    set folder [file normalize $env(SIGNOFF_DIR)]
+    set folder [otabench::signoff_folder]
     set header [file normalize $env(SIGNOFF_HEADER)]
     set text [otabench::slurp $env(SIGNOFF_NETLIST)]
 

@@ -56,22 +56,7 @@ proc write_deck {path header ports ground nodesets runs} {
     append instance " ota_loops"
 
     # Add the inner-node unit with only its common-mode loop opened
-    set inner "xinner"
-    foreach port $ports {
-        if {$port eq "cmfb"} {
-            append inner " $inner_probe"
-        } elseif {$port eq "cmfb_loop"} {
-            append inner " ${inner_probe}_loop"
-        } elseif {[dict exists $top_nets $port]} {
-            set top [dict get $top_nets $port]
-            append inner " " [expr {$top in {vdd 0} ? $top : "$top$inner_suffix"}]
-        } elseif {[string match *_loop $port]} {
-            append inner " [string range $port 0 end-5]$inner_suffix"
-        } else {
-            append inner " $port$inner_suffix"
-        }
-    }
-    append inner " ota_loops"
+    set inner [otabench::unit_instance xinner $ports $top_nets $inner_suffix [list cmfb [list $inner_probe ${inner_probe}_loop]]]
     set s $inner_suffix
     set inner_load [list "cnode$s outp$s outn$s 10p"]
     lassign $ground units fraction
@@ -196,12 +181,7 @@ proc inner_ground {path} {
 
 proc main {} {
     global env breaks biases map_path inner_probe
-    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
-    set folder [file normalize $env(SIGNOFF_DIR)]
+    set folder [otabench::signoff_folder]
 
     # Break the loops in a copy of the OTA
     set pairs {}

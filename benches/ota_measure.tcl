@@ -230,6 +230,40 @@ proc otabench::say {text} {
     flush stdout
 }
 
+# Check the variables that sign-off sets for a command bench and return its run folder
+proc otabench::signoff_folder {} {
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    return [file normalize $::env(SIGNOFF_DIR)]
+}
+
+# Instance line of an ota_loops unit on the nets of top, each with suffix but the supplies
+# opened maps each probed net to its {driving moved} pair of nets; every other broken net is closed,
+# its _loop port on the net itself.
+proc otabench::unit_instance {name ports top suffix opened} {
+    set line $name
+    foreach port $ports {
+        if {[dict exists $opened $port]} {
+            append line " " [lindex [dict get $opened $port] 0]
+        } elseif {[string match *_loop $port] && [dict exists $opened [string range $port 0 end-5]]} {
+            append line " " [lindex [dict get $opened [string range $port 0 end-5]] 1]
+        } elseif {[dict exists $top $port]} {
+            set net [dict get $top $port]
+            append line " " [expr {$net in {vdd 0} ? $net : "$net$suffix"}]
+        } elseif {[string match *_loop $port]} {
+            append line " [string range $port 0 end-5]$suffix"
+        } elseif {"${port}_loop" in $ports} {
+            append line " $port$suffix"
+        } else {
+            error "the OTA has a port $port that the bench does not know"
+        }
+    }
+    return "$line ota_loops"
+}
+
 # Read the voltage and current runs of one Tian probe, as {frequencies voltage vpath current ipath}
 proc otabench::probe_tables {folder bias name} {
     set vpath [file join $folder ${bias}_${name}_v.txt]
